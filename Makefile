@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------
+# Makefile    launchsize build, sign-off and tests
+# ----------------------------------------------------------------------
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS    := input_pair load_mirror
+GDS      := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=cells/%.spice)
+PICTURES := $(CELLS:%=doc/%.png)
+
+.PHONY: all install tools layout netlists rules signoff pictures test clean
+
+all: install layout netlists rules signoff
+
+# ----------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------
+install: tools
+	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+tools:
+	@for tool in magic netgen klayout ngspice signoff patch; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
+		{ echo "missing kit: $(PDK_ROOT)/sky130A"; exit 1; }
+
+# ----------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------
+layout:
+	$(PYTHON) -m launchsize.layout $(CELLS)
+
+netlists:
+	$(PYTHON) -m launchsize.netlist
+
+rules: layout
+	$(PYTHON) rules/guard_ring.py $(GDS)
+
+pictures: layout
+	for cell in $(CELLS); do \
+		klayout -zz -r launchsize/layout/picture.py \
+			-rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------
+signoff: layout netlists
+	signoff run signoff/opamp.toml
+
+test: install layout
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,303 @@
+# ----------------------------------------------------------------------
+# matched.py    matched transistor arrays with dummies and a guard ring
+# ----------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from .magic import Script, snap
+
+# ----------------------------------------------------------------------
+# Finger geometry of the kit's generator
+# ----------------------------------------------------------------------
+# One finger is drawn with nf = 1 and its poly contact on one side only.
+# The generator centres the poly, not the diffusion, so the diffusion sits
+# off centre by diff_offset. These figures were read off the GDS that the
+# generator writes for 12/2 nfet_01v8_lvt and 15/2 pfet_01v8_lvt fingers.
+FINGER = {
+    "n": {"diff_offset": -0.155, "gate_strip": 0.275},
+    "p": {"diff_offset": -0.180, "gate_strip": 0.320},
+}
+STRIP_OFFSET = 0.145      # centre of a source or drain strip, beyond L/2
+STRIP_HALF = 0.115        # half width of a source or drain strip
+DIFF_BEYOND_GATE = 0.29   # diffusion beyond the gate edge
+
+GENERATOR = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+RING = {"n": ("psd", "psc"), "p": ("nsd", "nsc")}
+
+FINGER_GAP = 0.6          # diffusion to diffusion between fingers
+BUS_WIDTH = 0.48
+BUS_PITCH = 0.9
+FIRST_BUS = 0.7           # from a row's edge to its first bus
+COLUMN_WIDTH = 0.5
+COLUMN_PITCH = 1.1
+RING_CLEARANCE = 1.0      # from the routing to the ring's centre line
+RING_METAL = 0.23
+NWELL_BEYOND_RING = 0.4
+
+
+@dataclass(frozen=True)
+class Role:
+    """What one letter of a row pattern stands for."""
+    device: str
+    gate: str
+    drain: str
+    source: str
+
+
+@dataclass
+class MatchedArray:
+    cell: str
+    polarity: str
+    width: float          # of one finger
+    length: float
+    rows: list            # patterns, top row first, D for a dummy
+    roles: dict           # letter -> Role
+    ring_net: str
+    gate_buses: list      # gate nets, nearest the row first
+    channel_buses: list   # source and drain nets, nearest the row first
+    ports: list
+    placed: list = field(default_factory=list)
+
+
+def finger_name(polarity, width, length):
+    return f"finger_{polarity}_{width:g}_{length:g}".replace(".", "p")
+
+
+def draw(array):
+    """Return the Magic script that draws the array as one cell."""
+    script = Script(array.cell)
+    geometry = FINGER[array.polarity]
+    half_length = array.length / 2
+    pitch = snap(array.length + 2 * DIFF_BEYOND_GATE + FINGER_GAP)
+    columns = len(array.rows[0])
+    if any(len(row) != columns for row in array.rows):
+        raise ValueError(f"{array.cell}: rows of unequal length")
+    if len(array.rows) not in (1, 2):
+        raise ValueError(f"{array.cell}: one or two rows only")
+
+    finger = finger_name(array.polarity, array.width, array.length)
+    script.emit("drc off")
+    script.emit("snap internal")
+    script.comment("Finger from the kit's generator")
+    script.emit(f"load {finger} -force")
+    script.emit("box values 0 0 0 0")
+    script.emit(f"set parameters [dict merge [sky130::{GENERATOR[array.polarity]}_defaults] "
+                f"{{w {array.width:g} l {array.length:g} nf 1 m 1 guard 0 "
+                f"topc 1 botc 0 full_metal 1}}]")
+    script.emit(f"sky130::{GENERATOR[array.polarity]}_draw $parameters")
+    script.emit(f"save {finger}")
+
+    script.comment("Top cell")
+    script.emit(f"load {array.cell} -force")
+    script.emit("snap internal")
+
+    # Vertical plan, from the top down
+    rows = []
+    tap_bar = None
+    buses = []            # (net, y, channel)
+    cursor = 0.0
+    for index, pattern in enumerate(array.rows):
+        contacts_up = index == 0
+        sign = 1 if contacts_up else -1
+        if contacts_up:
+            gate_nets = array.gate_buses
+            for k, net in enumerate(reversed(gate_nets)):
+                buses.append((net, cursor - k * BUS_PITCH, f"gate{index}"))
+            cursor -= (len(gate_nets) - 1) * BUS_PITCH + FIRST_BUS
+            gate_strip = cursor
+            contact_edge = gate_strip - geometry["gate_strip"]
+            centre = contact_edge - array.width / 2
+            far_edge = centre - array.width / 2
+            cursor = far_edge - FIRST_BUS
+            for k, net in enumerate(array.channel_buses):
+                buses.append((net, cursor - k * BUS_PITCH, f"channel{index}"))
+            cursor -= (len(array.channel_buses) - 1) * BUS_PITCH
+        else:
+            # Tap bar between the rows, to keep every diffusion within the
+            # latch-up distance of a substrate or well tap
+            tap_bar = cursor - BUS_PITCH
+            cursor -= 2 * BUS_PITCH
+            for k, net in enumerate(reversed(array.channel_buses)):
+                buses.append((net, cursor - k * BUS_PITCH, f"channel{index}"))
+            cursor -= (len(array.channel_buses) - 1) * BUS_PITCH + FIRST_BUS
+            far_edge = cursor
+            centre = far_edge - array.width / 2
+            contact_edge = centre - array.width / 2
+            gate_strip = contact_edge - geometry["gate_strip"]
+            cursor = gate_strip - FIRST_BUS
+            for k, net in enumerate(array.gate_buses):
+                buses.append((net, cursor - k * BUS_PITCH, f"gate{index}"))
+            cursor -= (len(array.gate_buses) - 1) * BUS_PITCH
+        origin = centre - sign * geometry["diff_offset"]
+        rows.append({"pattern": pattern, "sign": sign, "centre": centre,
+                     "origin": origin, "gate_strip": gate_strip,
+                     "far_edge": far_edge, "contact_edge": contact_edge})
+
+    # Join columns for every net with buses in more than one channel
+    channels_of = {}
+    for net, _, channel in buses:
+        if net != array.ring_net:
+            channels_of.setdefault(net, set()).add(channel)
+    joined = [net for net in array.ports if len(channels_of.get(net, ())) > 1]
+
+    first_x = 0.0
+    last_x = (columns - 1) * pitch
+    finger_half = half_length + DIFF_BEYOND_GATE
+    column_x = {}
+    for k, net in enumerate(joined):
+        offset = finger_half + 1.0 + k * COLUMN_PITCH
+        column_x[net] = (snap(first_x - offset), snap(last_x + offset))
+    outer = finger_half + 1.0 + max(len(joined) - 1, 0) * COLUMN_PITCH
+    bus_left = snap(first_x - outer - 0.4)
+    bus_right = snap(last_x + outer + 0.4)
+
+    top = max(y for _, y, _ in buses) + BUS_WIDTH / 2
+    bottom = min(y for _, y, _ in buses) - BUS_WIDTH / 2
+    ring = (snap(bus_left - RING_CLEARANCE), snap(bottom - RING_CLEARANCE),
+            snap(bus_right + RING_CLEARANCE), snap(top + RING_CLEARANCE))
+
+    # Fingers
+    script.comment("Fingers")
+    for row_index, row in enumerate(rows):
+        orientation = "0" if row["sign"] > 0 else "v"
+        for column, letter in enumerate(row["pattern"]):
+            x = column * pitch
+            name = (f"dummy_{row_index}_{column}" if letter == "D"
+                    else f"{array.roles[letter].device}_{row_index}_{column}")
+            script.emit(f"getcell {finger} {orientation} child 0 0 parent "
+                        f"{round(x / 0.005)} {round(row['origin'] / 0.005)}")
+            script.emit(f"identify {name}")
+
+    # Strips, stubs and vias
+    script.comment("Source, drain and gate connections")
+    for row_index, row in enumerate(rows):
+        sign = row["sign"]
+        for column, letter in enumerate(row["pattern"]):
+            x = column * pitch
+            left = x - half_length - STRIP_OFFSET
+            right = x + half_length + STRIP_OFFSET
+            if letter == "D":
+                _tie_dummy(script, array, row, x, half_length, ring)
+                array.placed.append({"device": None, "x": x, "y": row["centre"],
+                                     "drain": None})
+                continue
+            role = array.roles[letter]
+            # Left half keeps the drain on the left, the right half mirrors it
+            if column < columns / 2:
+                nets = {left: role.drain, right: role.source}
+                drain = "left"
+            else:
+                nets = {left: role.source, right: role.drain}
+                drain = "right"
+            array.placed.append({"device": role.device, "x": x, "y": row["centre"],
+                                 "drain": drain})
+            for strip_x, net in nets.items():
+                y_bus = _bus_y(buses, net, f"channel{row_index}", array)
+                script.paint("metal1", strip_x - STRIP_HALF, row["centre"],
+                             strip_x + STRIP_HALF, y_bus - sign * 0.13)
+                script.via("via1", strip_x, y_bus, 0.26)
+            y_gate = _bus_y(buses, role.gate, f"gate{row_index}", array)
+            script.paint("metal1", x - 0.17, row["gate_strip"], x + 0.17,
+                         y_gate + sign * 0.13)
+            script.via("via1", x, y_gate, 0.26)
+
+    # Buses and join columns
+    script.comment("Buses")
+    for net, y, _ in buses:
+        if net == array.ring_net:
+            x0, x1 = ring[0], ring[2]
+        else:
+            x0, x1 = bus_left, bus_right
+        script.paint("metal2", x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
+        if net == array.ring_net:
+            script.via("via1", ring[0], y, 0.26)
+            script.via("via1", ring[2], y, 0.26)
+
+    script.comment("Join columns")
+    for net, (x_left, x_right) in column_x.items():
+        levels = [y for n, y, _ in buses if n == net]
+        for x in (x_left, x_right):
+            script.paint("metal3", x - COLUMN_WIDTH / 2, min(levels) - 0.3,
+                         x + COLUMN_WIDTH / 2, max(levels) + 0.3)
+            for y in levels:
+                script.via("via2", x, y, 0.28)
+
+    _guard_ring(script, array, ring, tap_bar)
+    _labels(script, array, buses, ring, bus_left)
+
+    script.comment("Write")
+    script.emit("select top cell")
+    script.emit(f"save {array.cell}")
+    script.emit(f"gds write {array.cell}")
+    script.emit("quit -noprompt")
+    return script
+
+
+def _bus_y(buses, net, channel, array):
+    for name, y, where in buses:
+        if name == net and where == channel:
+            return y
+    raise ValueError(f"{array.cell}: no bus for {net} in {channel}")
+
+
+def _tie_dummy(script, array, row, x, half_length, ring):
+    # Gate, source and drain of a dummy go to the ring on first metal
+    sign = row["sign"]
+    outer_gate = row["gate_strip"] + sign * 0.12
+    x0 = x - half_length - STRIP_OFFSET - STRIP_HALF
+    x1 = x + half_length + STRIP_OFFSET + STRIP_HALF
+    script.paint("metal1", x0, row["far_edge"], x1, outer_gate)
+    side = ring[0] if x < 0.5 * (ring[0] + ring[2]) else ring[2]
+    band = 0.5
+    script.paint("metal1", side, row["centre"] - band, x0 if side < x else x1,
+                 row["centre"] + band)
+
+
+def _guard_ring(script, array, ring, tap_bar):
+    x0, y0, x1, y1 = ring
+    width, height = x1 - x0, y1 - y0
+    centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
+    diff_type, contact_type = RING[array.polarity]
+    substrate = "psub" if array.polarity == "n" else "nwell"
+
+    script.comment("Guard ring")
+    script.box(centre_x, centre_y, centre_x, centre_y)
+    script.emit(f"set ring [dict merge $sky130::ruleset {{plus_diff_type {diff_type} "
+                f"plus_contact_type {contact_type} sub_type {substrate} "
+                f"guard_sub_type {substrate} full_metal 1}}]")
+    script.emit(f"sky130::guard_ring {width:.3f} {height:.3f} $ring")
+
+    half = RING_METAL / 2
+    script.paint("metal1", x0 - half, y0 - half, x1 + half, y0 + half)
+    script.paint("metal1", x0 - half, y1 - half, x1 + half, y1 + half)
+    script.paint("metal1", x0 - half, y0 - half, x0 + half, y1 + half)
+    script.paint("metal1", x1 - half, y0 - half, x1 + half, y1 + half)
+    contact = 0.085
+    script.box(x0 + 0.5, y0 - contact, x1 - 0.5, y0 + contact)
+    script.emit("sky130::mcon_draw horz")
+    script.box(x0 + 0.5, y1 - contact, x1 - 0.5, y1 + contact)
+    script.emit("sky130::mcon_draw horz")
+    script.box(x0 - contact, y0 + 0.5, x0 + contact, y1 - 0.5)
+    script.emit("sky130::mcon_draw vert")
+    script.box(x1 - contact, y0 + 0.5, x1 + contact, y1 - 0.5)
+    script.emit("sky130::mcon_draw vert")
+
+    if tap_bar is not None:
+        contact = 0.085
+        script.paint(diff_type, x0, tap_bar - contact, x1, tap_bar + contact)
+        script.paint("locali", x0, tap_bar - contact, x1, tap_bar + contact)
+        script.paint(contact_type, x0 + 0.5, tap_bar - contact, x1 - 0.5, tap_bar + contact)
+
+    if array.polarity == "p":
+        grow = NWELL_BEYOND_RING
+        script.paint("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+
+def _labels(script, array, buses, ring, bus_left):
+    script.comment("Ports")
+    for net in array.ports:
+        if net == array.ring_net:
+            x0, y0 = ring[0], ring[1]
+            script.label(net, "metal1", x0 + 1.0, y0 - 0.1, x0 + 1.4, y0 + 0.1)
+            continue
+        y = max(y for name, y, _ in buses if name == net)
+        script.label(net, "metal2", bus_left + 0.1, y - 0.15, bus_left + 0.5, y + 0.15)
