@@ -128,3 +128,11 @@ def test_finger_geometry_matches_generator(root, cell, polarity, width):
     strip_centre = (strips[0].bottom + strips[0].top) / 2 * unit
     assert strip_centre - diff.top * unit == pytest.approx(FINGER[polarity]["gate_strip"],
                                                            abs=0.003)
+
+
+@pytest.mark.parametrize("first, second", [("D1", "D2"), ("INN", "INP")])
+def test_input_pair_routing_is_balanced(devices, first, second):
+    array = input_pair(devices)
+    draw(array)
+    assert sorted(array.distances[first]) == sorted(array.distances[second])
+    assert len(set(array.distances[first])) == 2

@@ -16,15 +16,17 @@ def input_pair(devices):
     width, length, polarity = _finger(devices, "M1", "M2")
     if polarity != "n" or devices["M1"].fingers != 4:
         raise ValueError("input_pair draws two rows of four nfet fingers")
-    # Common centroid, ABBA over BAAB, a dummy at each row end
+    # Common centroid, ABBA over BAAB, a dummy at each row end. The bus order
+    # of the lower row is that of the upper one with A and B exchanged, so
+    # that either drain and either gate has one near and one far bus.
     return MatchedArray(
         cell="input_pair", polarity="n", width=width, length=length,
         rows=["DABBAD", "DBAABD"],
         roles={"A": Role("M1", gate="INN", drain="D1", source="TAIL"),
                "B": Role("M2", gate="INP", drain="D2", source="TAIL")},
         ring_net="VSS",
-        gate_buses=["INN", "INP"],
-        channel_buses=["D1", "D2", "TAIL"],
+        gate_buses=[["INN", "INP"], ["INP", "INN"]],
+        channel_buses=[["D1", "D2", "TAIL"], ["D2", "D1", "TAIL"]],
         ports=["D1", "D2", "INN", "INP", "TAIL", "VSS"])
 
 
@@ -39,8 +41,8 @@ def load_mirror(devices):
         roles={"A": Role("M3", gate="D1", drain="D1", source="VDD"),
                "B": Role("M4", gate="D1", drain="D2", source="VDD")},
         ring_net="VDD",
-        gate_buses=["D1"],
-        channel_buses=["D1", "D2", "VDD"],
+        gate_buses=[["D1"]],
+        channel_buses=[["D1", "D2", "VDD"]],
         ports=["D1", "D2", "VDD"])
 
 

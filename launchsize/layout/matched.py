@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from .magic import Script, snap
+from .magic import Script, internal, snap
 
 # ----------------------------------------------------------------------
 # Finger geometry of the kit's generator
@@ -52,10 +52,11 @@ class MatchedArray:
     rows: list            # patterns, top row first, D for a dummy
     roles: dict           # letter -> Role
     ring_net: str
-    gate_buses: list      # gate nets, nearest the row first
-    channel_buses: list   # source and drain nets, nearest the row first
+    gate_buses: list      # for each row, gate nets nearest the row first
+    channel_buses: list   # for each row, source and drain nets likewise
     ports: list
     placed: list = field(default_factory=list)
+    distances: dict = field(default_factory=dict)
 
 
 def finger_name(polarity, width, length):
@@ -73,6 +74,8 @@ def draw(array):
         raise ValueError(f"{array.cell}: rows of unequal length")
     if len(array.rows) not in (1, 2):
         raise ValueError(f"{array.cell}: one or two rows only")
+    if not len(array.rows) == len(array.gate_buses) == len(array.channel_buses):
+        raise ValueError(f"{array.cell}: bus lists do not match the rows")
 
     finger = finger_name(array.polarity, array.width, array.length)
     script.emit("drc off")
@@ -98,8 +101,9 @@ def draw(array):
     for index, pattern in enumerate(array.rows):
         contacts_up = index == 0
         sign = 1 if contacts_up else -1
+        gate_nets = array.gate_buses[index]
+        channel_nets = array.channel_buses[index]
         if contacts_up:
-            gate_nets = array.gate_buses
             for k, net in enumerate(reversed(gate_nets)):
                 buses.append((net, cursor - k * BUS_PITCH, f"gate{index}"))
             cursor -= (len(gate_nets) - 1) * BUS_PITCH + FIRST_BUS
@@ -108,29 +112,35 @@ def draw(array):
             centre = contact_edge - array.width / 2
             far_edge = centre - array.width / 2
             cursor = far_edge - FIRST_BUS
-            for k, net in enumerate(array.channel_buses):
+            for k, net in enumerate(channel_nets):
                 buses.append((net, cursor - k * BUS_PITCH, f"channel{index}"))
-            cursor -= (len(array.channel_buses) - 1) * BUS_PITCH
+            cursor -= (len(channel_nets) - 1) * BUS_PITCH
         else:
             # Tap bar between the rows, to keep every diffusion within the
             # latch-up distance of a substrate or well tap
             tap_bar = cursor - BUS_PITCH
             cursor -= 2 * BUS_PITCH
-            for k, net in enumerate(reversed(array.channel_buses)):
+            for k, net in enumerate(reversed(channel_nets)):
                 buses.append((net, cursor - k * BUS_PITCH, f"channel{index}"))
-            cursor -= (len(array.channel_buses) - 1) * BUS_PITCH + FIRST_BUS
+            cursor -= (len(channel_nets) - 1) * BUS_PITCH + FIRST_BUS
             far_edge = cursor
             centre = far_edge - array.width / 2
             contact_edge = centre - array.width / 2
             gate_strip = contact_edge - geometry["gate_strip"]
             cursor = gate_strip - FIRST_BUS
-            for k, net in enumerate(array.gate_buses):
+            for k, net in enumerate(gate_nets):
                 buses.append((net, cursor - k * BUS_PITCH, f"gate{index}"))
-            cursor -= (len(array.gate_buses) - 1) * BUS_PITCH
+            cursor -= (len(gate_nets) - 1) * BUS_PITCH
         origin = centre - sign * geometry["diff_offset"]
         rows.append({"pattern": pattern, "sign": sign, "centre": centre,
                      "origin": origin, "gate_strip": gate_strip,
                      "far_edge": far_edge, "contact_edge": contact_edge})
+
+    # Distance of every bus from the row it serves
+    for net, y, channel in buses:
+        row = rows[int(channel[-1])]
+        edge = row["gate_strip"] if channel.startswith("gate") else row["far_edge"]
+        array.distances.setdefault(net, []).append(round(abs(y - edge), 6))
 
     # Join columns for every net with buses in more than one channel
     channels_of = {}
@@ -164,7 +174,7 @@ def draw(array):
             name = (f"dummy_{row_index}_{column}" if letter == "D"
                     else f"{array.roles[letter].device}_{row_index}_{column}")
             script.emit(f"getcell {finger} {orientation} child 0 0 parent "
-                        f"{round(x / 0.005)} {round(row['origin'] / 0.005)}")
+                        f"{internal(x)} {internal(row['origin'])}")
             script.emit(f"identify {name}")
 
     # Strips, stubs and vias

@@ -1,0 +1,109 @@
+#!/usr/bin/env bash
+#==============================================================================
+# run.sh   Follower loop runs at one or every crossing point
+#==============================================================================
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+run_root=${RUN_ROOT:-${TMPDIR:-/tmp}/crossings}
+kit_lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
+figures=(gain_db ugf_mhz pm_deg crossings ugf_vinj_mhz pm_vinj_deg idd_ua
+         vout_v va_v vb_v vc_v vsg6_v vsg8_v vth8_v rz_kohm rz_gm6
+         margin9_mv id10_ua)
+
+# crossing points, CORNER TEMP VDD PASSIVES
+points=(
+  "tt  27  1.2  nom"   "ss  125 1.2  high"  "ff  -40 1.2  low"
+  "tt  -40 1.2  nom"   "tt  -40 1.14 nom"   "ff  -40 1.14 nom"
+  "ss  -40 1.14 nom"   "ss  -40 1.2  nom"
+  "ss  27  1.2  low"   "ss  125 1.2  low"   "ss  27  1.2  nom"
+  "ss  125 1.2  nom"
+  "tt  -20 1.2  nom"   "tt  -15 1.2  nom"   "tt  -10 1.2  nom"
+  "tt  -5  1.2  nom"   "tt  0   1.2  nom"   "tt  10  1.2  nom"
+  "ss  30  1.2  nom"   "ss  35  1.2  nom"   "ss  40  1.2  nom"
+  "ss  45  1.2  nom"   "ss  50  1.2  nom"   "ss  75  1.2  nom"
+  "ss  100 1.2  nom"
+  "tt  -40 1.26 nom"   "ss  -40 1.26 nom"
+  "ss  125 1.14 nom"   "ss  125 1.14 low"
+  "ff  125 1.14 nom"   "ff  125 1.14 high"
+)
+
+usage() {
+  echo "usage: run.sh CORNER TEMP VDD [nom|low|high]   or   run.sh all" >&2
+  exit 2
+}
+
+#------------------------------------------------------------------------------
+# model library of one point
+#------------------------------------------------------------------------------
+# The kit has no section with ss or ff transistors and shifted passives, so
+# such a point copies the transistor section and swaps in the kit's own
+# low or high R and C parameter files.
+write_corner() {
+  local corner=$1 temp=$2 vdd=$3 passives=$4 out=$5
+  local kit_dir
+  kit_dir=$(dirname "$kit_lib")
+
+  if [[ $passives == nom ]]; then
+    echo ".lib \"$kit_lib\" $corner" > "$out"
+  else
+    local rescap=res_${passives}__cap_${passives}
+    awk -v sec="$corner" '$1==".lib" && $2==sec {on=1; next}
+                          $1==".endl" && $2==sec {on=0}
+                          on' "$kit_lib" |
+      sed -e "s/parameters_res_nom/parameters_res_$passives/" \
+          -e "s/parameters_cap_nom/parameters_cap_$passives/" \
+          -e "s/res_typical__cap_typical/$rescap/" \
+          -e "s|^\.include *|.include $kit_dir/|" > "$out"
+    grep -q "parameters_cap_$passives" "$out" ||
+      { echo "run.sh: no section $corner in $kit_lib" >&2; return 1; }
+  fi
+
+  printf '.temp %s\n.param vdd = %s\n' "$temp" "$vdd" >> "$out"
+}
+
+#------------------------------------------------------------------------------
+# one point
+#------------------------------------------------------------------------------
+run_point() {
+  local corner=$1 temp=$2 vdd=$3 passives=${4:-nom}
+  [[ $corner =~ ^(tt|ss|ff|sf|fs)$ && $passives =~ ^(nom|low|high)$ ]] || usage
+  command -v ngspice > /dev/null || { echo "run.sh: ngspice not found" >&2; return 1; }
+  [[ -f $kit_lib ]] || { echo "run.sh: $kit_lib missing" >&2; return 1; }
+
+  local name=${corner}_${passives}_${temp}C_${vdd}V
+  local folder=$run_root/$name
+  mkdir -p "$folder"
+  cp "$here/loop_follower.sp" "$here/prototype2.spice" "$folder/"
+  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+  write_corner "$corner" "$temp" "$vdd" "$passives" "$folder/corner.spice"
+
+  (cd "$folder" && timeout 300 ngspice -b loop_follower.sp > ngspice.log 2>&1) ||
+    { echo "run.sh: ngspice failed in $folder" >&2; return 1; }
+
+  local row="$corner $passives $temp $vdd" figure value
+  for figure in "${figures[@]}"; do
+    value=$(awk -v f="$figure" '$1=="RESULT" && $2==f && $3=="=" {print $4}' "$folder/ngspice.log")
+    [[ $value =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] ||
+      { echo "run.sh: $figure missing in $folder/ngspice.log" >&2; return 1; }
+    row+=" $value"
+  done
+  echo "$row" | tee "$folder/result.txt"
+}
+
+#------------------------------------------------------------------------------
+# main
+#------------------------------------------------------------------------------
+if [[ ${1:-} == all ]]; then
+  mkdir -p "$run_root"
+  echo "corner passives temp vdd ${figures[*]}" > "$run_root/results.txt"
+  for point in "${points[@]}"; do
+    # shellcheck disable=SC2086
+    run_point $point >> "$run_root/results.txt"
+  done
+  column -t "$run_root/results.txt"
+elif [[ $# -ge 3 ]]; then
+  run_point "$@"
+else
+  usage
+fi

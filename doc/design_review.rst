@@ -1,0 +1,172 @@
+============================
+launchsize design review
+============================
+
+1. Findings
+===========
+
+The findings below are those of "Design review of the launchsize plan"
+(section 2), made before any layout existed. Each is kept with its failing
+case, the fix taken and the test or run that covers it. Where that test or
+run does not exist yet, the row says so, and the part is listed in
+signoff/pending.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 9 26 26 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - serious
+     - The first cut misses 60 dB of gain at every corner (57.4 to 59.4 dB)
+       and leaves the UGF at ss_hot with high MIM capacitance 1% above its
+       limit.
+     - The second prototype (tail 60 uA, Cc 2.2 pF, M1 and M2 48/2, M3 and
+       M4 60/2, M6 216/0.75) is the starting point. The engine is to hold
+       UGF 5% above its limit, gain 61 dB, phase margin 63 deg, noise
+       22 nV/rtHz and a predicted offset sigma of 1.7 mV at schematic level.
+     - Not built yet. The loop, noise and offset benches and the engine's
+       margins come later (pending rows opamp:spec:dc_gain,
+       opamp:spec:unity_gain_frequency, opamp:spec:phase_margin,
+       opamp:spec:input_noise, opamp:spec:offset_sigma and the unbuilt
+       engine rows). The laid-out pair and mirror already take the second
+       prototype's sizes (designs/opamp.toml).
+   * - 2
+     - serious
+     - The offset sigma of the first cut is 2.16 mV from the kit's mismatch
+       constants and 1.93 to 2.35 mV over 40 samples, against 2 mV.
+     - The offset is predicted from A/sqrt(WL) for the pair and the mirror,
+       with a target of 1.7 mV. The first laid-out pair takes the new sizes.
+     - The input_pair layout is drawn at 48/2 in four fingers and passes
+       DRC and LVS in ``signoff run signoff/opamp.toml``. The offset bench
+       and the engine's prediction are not built yet
+       (opamp:spec:offset_sigma, unbuilt:engine:prediction_check).
+   * - 3
+     - serious
+     - 25 minutes of sign-off on 8 cores is about 75 minutes on the 2 cores
+       that CI is guaranteed, so CI would pass 60 minutes.
+     - The budget is set on 2 cores at 45 minutes, and .ci/run times every
+       step against it and prints the table. Each fault's build remakes only
+       the step its patch touches.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME.
+       The step times of the first landing are in section 3.
+   * - 4
+     - serious
+     - Halving M6 raises the phase margin (68 to 81 deg at tt) instead of
+       failing it, because Rz tracks 1/gm6 and M11 holds VB while VA falls.
+       Inverting CL/Cc in the square-law gm6 condition leaves gm6 unchanged
+       on the paper's numbers.
+     - The literal entries stay as listed misses. The same patch is caught
+       by the tracking check (VB - VA at most 50 mV), a halved second stage
+       is planted as well, and the square-law test asserts 2212 uS for
+       2.2 gm1 CL/Cc on its own.
+     - Not built yet (unbuilt:opamp:fault/m6_half_width and the other fault
+       rows, unbuilt:engine:tracking_check, unbuilt:engine:square_law).
+   * - 5
+     - serious
+     - At ff, 125 C and 1.14 V the source-drain voltage of M4 (equal to
+       VSG6) is 0.272 V against a saturation voltage of 0.247 V, and the gain
+       falls to 43.6 dB.
+     - The engine holds VSG6 - VDSsat4 >= 50 mV at that crossing, with tables
+       swept there, and takes the cold-side headroom from M10.
+     - Not built yet (unbuilt:engine:crossing_tables, unbuilt:opamp:crossings).
+   * - 6
+     - moderate
+     - M9 leaves saturation at ff_cold, VB - VA is 22 to 28 mV, and M8 and
+       M10 differ in length and so by 45 mV in threshold.
+     - M8 and M10 are drawn at the same L. The engine takes VSG8 from the
+       simulated operating point and reports the VDS9 margin, the ID10 error,
+       VB - VA and Rz gm6 at every corner.
+     - Not built yet (unbuilt:engine:nulling_bias, unbuilt:engine:tracking_check).
+   * - 7
+     - serious
+     - The locked row opamp:* covers every item, so a met item that
+       regresses still gives SIGNOFF OPEN and CI passes.
+     - signoff/pending holds one explicit row for each failing item, with no
+       wildcard under opamp. The sign-off command rejects a row once its
+       item passes.
+     - A copy of the project whose input_pair schematic has the gate of M1
+       on INP instead of INN gives ``SIGNOFF FAIL`` and exit 1 from
+       ``signoff run signoff/opamp.toml`` (section 3).
+   * - 8
+     - moderate
+     - The plan put the lower edge of the input common-mode window at
+       0.65 V, where it is 0.71 to 0.74 V. With ss transistors and low
+       capacitance the first prototype kept only 1.5 deg of phase margin.
+     - The window is corrected. VCM = 0.85 V keeps at least 111 mV on each
+       side, and the passives crossing is named as close.
+     - Not built yet. The engine's window check comes with the sizing
+       (unbuilt:engine:gmid_tables) and the passives crossing with
+       unbuilt:opamp:crossings.
+
+2. Second review
+================
+
+A second review of the plan raised two cases by reading it. Both were run
+on the second prototype, entered by hand in doc/crossings, and both hold.
+The runs also showed the further cases 2.3 to 2.5. Every figure below comes
+from ``RUN_ROOT=<folder> doc/crossings/run.sh all`` (doc/crossings/README.rst,
+section 4), with the phase margin from double injection in the follower.
+
+.. list-table:: Cases of the second review and of its runs
+   :header-rows: 1
+   :widths: 4 9 30 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 2.1
+     - serious
+     - M8 loses conduction on typical silicon at -40 C. VA is 0.524 V
+       against an M8 threshold of 0.566 V, VC is 16 mV, M9 is 80 mV into
+       triode and ID10 is 2.4 uA. The loop oscillates, with a phase margin
+       of -15 deg at 1.2 V and -24 deg at 1.14 V. At ff, -40 C and 1.14 V
+       the loop holds 67 deg, though M9 is 57 mV into triode.
+     - The nulling bias is sized anew by the engine, which must keep M8 on
+       at -40 C and 1.14 V for tt, ss and ff. An NMOS triode device with
+       its gate on VDD beside M8 is one way, not yet chosen.
+     - Not built yet (unbuilt:engine:nulling_bias,
+       unbuilt:opamp:crossings, whose rows name the case). The loop is to
+       be proved at -40 C and 1.14 V on tt, ss and ff before the amplifier
+       is laid out.
+   * - 2.2
+     - serious
+     - An operating-point bench cannot show instability. With ss
+       transistors and low passives the loop keeps 24.6 deg at 27 C and
+       57.2 deg at 125 C, while the supply current is 195 uA and 201 uA.
+       Over all 31 points the supply current stays within 191 uA to 202 uA,
+       including the ones that oscillate.
+     - The loop bench is the amplifier's crossing bench, and its gain, UGF
+       and phase margin are held to the locked limits at every crossing.
+     - Not built yet (unbuilt:opamp:crossings names the loop bench).
+   * - 2.3
+     - serious
+     - ss transistors at room temperature, inside the operating range: the
+       phase margin is 25.1 deg at 27 C with nominal passives, and falls
+       below 60 deg below about 39 C. On tt it falls below 60 deg below
+       about -11 C. The locked corner ss_hot (125 C) does not show it.
+     - As 2.1. The engine sweeps temperature at each process.
+     - Not built yet (unbuilt:engine:nulling_bias).
+   * - 2.4
+     - moderate
+     - M9 is 25 mV under its saturation voltage at tt, 27 C, and ID10 is
+       8.1 uA instead of 10 uA.
+     - As finding 6.
+     - Not built yet (unbuilt:engine:tracking_check).
+   * - 2.5
+     - serious
+     - At 125 C and 1.14 V the gain is 59.5 dB on ss and 51.8 dB on ff.
+     - As finding 5.
+     - Not built yet (unbuilt:engine:crossing_tables).
+
+The figures of the plan's three corners were rerun in the same way. With
+voltage injection alone they agree with the plan's within 0.8% in UGF and
+1.6 deg in phase margin. Voltage injection reads 2.4 deg to 4.0 deg more
+margin than double injection at those corners, and up to 10 deg more at
+the crossings.

@@ -67,3 +67,10 @@ checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
 and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
+
+## 5. Review and crossing runs
+
+doc/design_review.rst keeps every finding of the design review with its fix
+and the test or run that covers it. doc/crossings holds the second
+prototype of the whole amplifier as hand-written SPICE and the follower loop
+runs at the crossings, which are run outside CI.
