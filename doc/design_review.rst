@@ -170,3 +170,41 @@ voltage injection alone they agree with the plan's within 0.8% in UGF and
 1.6 deg in phase margin. Voltage injection reads 2.4 deg to 4.0 deg more
 margin than double injection at those corners, and up to 10 deg more at
 the crossings.
+
+3. Runs of the first cells
+==========================
+
+Findings 3 and 7 are covered by the two runs below, made on the commit that
+first signed off input_pair and load_mirror.
+
+The CI budget was checked with ``HOME= taskset -c 0,1 bash .ci/run`` on a
+clean clone, with a copy of the locked files beside it. The step times that
+.ci/run printed are given below against the budget on two cores. The
+tables, sizing and verify steps do not exist yet.
+
+.. list-table:: Step times of .ci/run on two cores
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+     - Budget (s)
+   * - install (pip, tool check)
+     - 7
+     - 180
+   * - views (layout and netlists)
+     - 1
+     - 120
+   * - tests (make test)
+     - 7
+     - 300
+   * - signoff, faults included
+     - 11
+     - 1680
+
+The whole run took 26 s and ended with ``SIGNOFF OPEN``.
+
+The explicit pending list was checked on a clone in which the gate of M1
+in cells/input_pair.spice was moved from INN to INP. ``make layout`` and
+``signoff run signoff/opamp.toml`` there gave ``FAIL lvs`` on input_pair
+("port INP lacks 1 nfet_01v8_lvt gate"), the last line ``SIGNOFF FAIL``
+and exit 1.
