@@ -21,6 +21,7 @@ File                   Contents
 ``loop_follower.sp``   follower loop bench with operating-point figures
 ``run.sh``             driver for one point or for every point below
 ``tian_check.sp``      double injection against the return ratio
+``rz_check.sp``        triode resistance of M8 by a drain step
 =====================  ===================================================
 
 2. Testbench
@@ -44,6 +45,15 @@ whose controlled source is driven from a test source. Over 1 kHz to 1 GHz
 the two agree within a relative error of 3.4e-15, while voltage injection
 alone is off by a factor of up to 8.8 there. The command is
 ``ngspice -b tian_check.sp`` in this folder.
+
+The triode resistance of M8 is read as 1/gds at its operating point. At
+tt, 27 C it was checked by ``rz_check.sp``, which steps the drain of M8 by
+1 mV around its bias and divides the step by the change of current. The
+step gives 1.681 kohm and 1/gds 1.677 kohm. The command is ``ngspice -b
+rz_check.sp`` in the run folder of that point (``RUN_ROOT/tt_nom_27C_1.2V``),
+after ``run.sh tt 27 1.2 nom``. The supply current agrees with the sum of
+the branch currents by design, 10 uA + 60 uA + 120 uA + 10 uA = 200 uA,
+against 199 uA at tt, 27 C.
 
 The figures are printed as ``RESULT name = value`` and are defined below.
 
