@@ -9,7 +9,8 @@ The findings below are those of "Design review of the launchsize plan"
 (section 2), made before any layout existed. Each is kept with its failing
 case, the fix taken and the test or run that covers it. Where that test or
 run does not exist yet, the row says so, and the part is listed in
-signoff/pending.
+signoff/pending. The figures of this section are that review's, from its
+own schematic runs, and none of them was rerun for this table.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -125,8 +126,8 @@ section 4), with the phase margin from double injection in the follower.
      - serious
      - M8 loses conduction on typical silicon at -40 C. VA is 0.524 V
        against an M8 threshold of 0.566 V, VC is 16 mV, M9 is 80 mV into
-       triode and ID10 is 2.4 uA. The loop oscillates, with a phase margin
-       of -15 deg at 1.2 V and -24 deg at 1.14 V. At ff, -40 C and 1.14 V
+       triode and ID10 is 2.4 uA. The phase margin is negative, -15 deg at
+       1.2 V and -24 deg at 1.14 V. At ff, -40 C and 1.14 V
        the loop holds 67 deg, though M9 is 57 mV into triode.
      - The nulling bias is sized anew by the engine, which must keep M8 on
        at -40 C and 1.14 V for tt, ss and ff. An NMOS triode device with
@@ -141,7 +142,7 @@ section 4), with the phase margin from double injection in the follower.
        transistors and low passives the loop keeps 24.6 deg at 27 C and
        57.2 deg at 125 C, while the supply current is 195 uA and 201 uA.
        Over all 31 points the supply current stays within 191 uA to 202 uA,
-       including the ones that oscillate.
+       including the ones with a negative phase margin.
      - The loop bench is the amplifier's crossing bench, and its gain, UGF
        and phase margin are held to the locked limits at every crossing.
      - Not built yet (unbuilt:opamp:crossings names the loop bench).
@@ -174,8 +175,11 @@ the crossings.
 3. Runs of the first cells
 ==========================
 
-Findings 3 and 7 are covered by the two runs below, made on the commit that
-first signed off input_pair and load_mirror.
+Findings 3 and 7 are covered by the two runs below. The timed run was made
+on commit c5899ab and the LVS run on commit 5bf422c, before this section
+was written. Commit c5899ab draws the same cells as the present tree.
+Commit 5bf422c differs only in the bus order of the lower row of
+input_pair.
 
 The CI budget was checked with ``HOME= taskset -c 0,1 bash .ci/run`` on a
 clean clone, with a copy of the locked files beside it. The step times that

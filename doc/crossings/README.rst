@@ -192,7 +192,7 @@ supply current passes both. At 27 C the miss comes from the ss
 transistors, because nominal C gives the same 25 deg. At 125 C the low C
 moves the margin from 61.6 deg to 57.2 deg. Note that the supply current
 stays within 191 uA to 202 uA at every point of this document, including
-those that oscillate, so it cannot reveal any loop failure.
+those with a negative phase margin, so it cannot reveal any loop failure.
 
 3.4 Temperature steps
 ~~~~~~~~~~~~~~~~~~~~~

@@ -96,7 +96,7 @@ def draw(array):
     # Vertical plan, from the top down
     rows = []
     tap_bar = None
-    buses = []            # (net, y, channel)
+    buses = []            # (net, y, (gate or channel, row))
     cursor = 0.0
     for index, pattern in enumerate(array.rows):
         contacts_up = index == 0
@@ -105,7 +105,7 @@ def draw(array):
         channel_nets = array.channel_buses[index]
         if contacts_up:
             for k, net in enumerate(reversed(gate_nets)):
-                buses.append((net, cursor - k * BUS_PITCH, f"gate{index}"))
+                buses.append((net, cursor - k * BUS_PITCH, ("gate", index)))
             cursor -= (len(gate_nets) - 1) * BUS_PITCH + FIRST_BUS
             gate_strip = cursor
             contact_edge = gate_strip - geometry["gate_strip"]
@@ -113,7 +113,7 @@ def draw(array):
             far_edge = centre - array.width / 2
             cursor = far_edge - FIRST_BUS
             for k, net in enumerate(channel_nets):
-                buses.append((net, cursor - k * BUS_PITCH, f"channel{index}"))
+                buses.append((net, cursor - k * BUS_PITCH, ("channel", index)))
             cursor -= (len(channel_nets) - 1) * BUS_PITCH
         else:
             # Tap bar between the rows, to keep every diffusion within the
@@ -121,7 +121,7 @@ def draw(array):
             tap_bar = cursor - BUS_PITCH
             cursor -= 2 * BUS_PITCH
             for k, net in enumerate(reversed(channel_nets)):
-                buses.append((net, cursor - k * BUS_PITCH, f"channel{index}"))
+                buses.append((net, cursor - k * BUS_PITCH, ("channel", index)))
             cursor -= (len(channel_nets) - 1) * BUS_PITCH + FIRST_BUS
             far_edge = cursor
             centre = far_edge - array.width / 2
@@ -129,7 +129,7 @@ def draw(array):
             gate_strip = contact_edge - geometry["gate_strip"]
             cursor = gate_strip - FIRST_BUS
             for k, net in enumerate(gate_nets):
-                buses.append((net, cursor - k * BUS_PITCH, f"gate{index}"))
+                buses.append((net, cursor - k * BUS_PITCH, ("gate", index)))
             cursor -= (len(gate_nets) - 1) * BUS_PITCH
         origin = centre - sign * geometry["diff_offset"]
         rows.append({"pattern": pattern, "sign": sign, "centre": centre,
@@ -138,8 +138,8 @@ def draw(array):
 
     # Distance of every bus from the row it serves
     for net, y, channel in buses:
-        row = rows[int(channel[-1])]
-        edge = row["gate_strip"] if channel.startswith("gate") else row["far_edge"]
+        kind, index = channel
+        edge = rows[index]["gate_strip"] if kind == "gate" else rows[index]["far_edge"]
         array.distances.setdefault(net, []).append(round(abs(y - edge), 6))
 
     # Join columns for every net with buses in more than one channel
@@ -201,11 +201,11 @@ def draw(array):
             array.placed.append({"device": role.device, "x": x, "y": row["centre"],
                                  "drain": drain})
             for strip_x, net in nets.items():
-                y_bus = _bus_y(buses, net, f"channel{row_index}", array)
+                y_bus = _bus_y(buses, net, ("channel", row_index), array)
                 script.paint("metal1", strip_x - STRIP_HALF, row["centre"],
                              strip_x + STRIP_HALF, y_bus - sign * 0.13)
                 script.via("via1", strip_x, y_bus, 0.26)
-            y_gate = _bus_y(buses, role.gate, f"gate{row_index}", array)
+            y_gate = _bus_y(buses, role.gate, ("gate", row_index), array)
             script.paint("metal1", x - 0.17, row["gate_strip"], x + 0.17,
                          y_gate + sign * 0.13)
             script.via("via1", x, y_gate, 0.26)
@@ -246,7 +246,7 @@ def _bus_y(buses, net, channel, array):
     for name, y, where in buses:
         if name == net and where == channel:
             return y
-    raise ValueError(f"{array.cell}: no bus for {net} in {channel}")
+    raise ValueError(f"{array.cell}: no bus for {net} in {channel[0]} {channel[1]}")
 
 
 def _tie_dummy(script, array, row, x, half_length, ring):
