@@ -10,9 +10,9 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
 
-.PHONY: all install tools layout netlists rules signoff pictures test clean
+.PHONY: all install tools squarelaw layout netlists rules signoff pictures test clean
 
-all: install layout netlists rules signoff
+all: install squarelaw layout netlists rules signoff
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -27,6 +27,12 @@ tools:
 	done
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
 		{ echo "missing kit: $(PDK_ROOT)/sky130A"; exit 1; }
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+squarelaw:
+	$(PYTHON) -m launchsize squarelaw designs/opamp.toml --out build/squarelaw
 
 # ----------------------------------------------------------------------
 # Views

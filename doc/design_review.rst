@@ -65,8 +65,13 @@ own schematic runs, and none of them was rerun for this table.
        by the tracking check (VB - VA at most 50 mV), a halved second stage
        is planted as well, and the square-law test asserts 2212 uS for
        2.2 gm1 CL/Cc on its own.
-     - Not built yet (unbuilt:opamp:fault/m6_half_width and the other fault
-       rows, unbuilt:engine:tracking_check, unbuilt:engine:square_law).
+     - The square-law part is covered. tests/test_squarelaw.py asserts
+       2.2 gm1 CL/Cc = 2212 uS and 10 gm1 = 5027 uS each on its own, and
+       the planted fault inverted_load_ratio is caught by it in the faults
+       check of ``signoff run signoff/opamp.toml``. The benches, the
+       tracking check and the other fault entries are not built yet
+       (unbuilt:opamp:fault/m6_half_width and the other fault rows,
+       unbuilt:engine:tracking_check).
    * - 5
      - serious
      - At ff, 125 C and 1.14 V the source-drain voltage of M4 (equal to

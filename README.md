@@ -14,10 +14,11 @@ designs/opamp.toml, until the sizing engine writes its own.
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs what is missing, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
+| `make` | installs what is missing, runs the square-law procedure, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
 | `make test` | runs the tests (pytest), after drawing the layouts they read |
 
-`make layout` writes build/layout/CELL.tcl and build/gds/CELL.gds, `make
+`make squarelaw` writes build/squarelaw/opamp.json (section 3), `make
+layout` writes build/layout/CELL.tcl and build/gds/CELL.gds, `make
 netlists` writes cells/CELL.spice, `make rules` runs the guard-ring rule
 check and `make pictures` redraws the PNG files in doc/.
 
@@ -38,7 +39,60 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/opamp.toml`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, signoff/pending, which CI prints.
 
-## 3. Layout
+## 3. Square-law procedure
+
+`launchsize squarelaw FILE` runs the sizing procedure of the nulling-resistor
+paper (section IV.B, steps 1 to 15, equations 1 to 20) and prints each
+figure with its step, equation and unit. The record is written as JSON to
+build/squarelaw/NAME.json. A Cc below 0.22 CL, or an input window that
+leaves M5 no saturation voltage or M3 no overdrive, is refused. A missed
+gain or supply target is printed as MISSED and the record is still written.
+
+FILE is either a table of constants and targets, such as the paper's Table I
+in tests/cases/paper_table1.toml, or a design file. For designs/opamp.toml
+the targets are taken from signoff/opamp.limits.toml with the margins of
+the design file: GBW 5% above the UGF row, gain 1 dB above its row, ID5/Cc
+at twice the slew row, and the input window 100 mV each side of VCM. The
+paper's K', VT and lambda are kept, so this record is the square-law
+baseline of the gm/ID study and is not the design.
+
+The printed form of four parts of the procedure does not follow from the
+circuit, so the code derives them again and marks each figure it changes.
+
+| Printed | Used | Reason |
+| --- | --- | --- |
+| equation 8, (W/L)5 = ID5 / K'n VDS5(sat)^2 | 2 ID5 / K'n VDS5(sat)^2 | saturation current is K'/2 (W/L) VOV^2 |
+| equation 17, ID10 outside the root | (W/L)8 = Cc/(Cc + CL) sqrt((W/L)10 (W/L)6 ID6 / ID10) | VSG8 = VSG10 with the zero on p2 |
+| equation 19, (lambda_n + lambda_p) | (lambda_n + lambda_p)^2 | one factor for each stage |
+| a second step 11 for Av and Pdiss | step 16 | steps 12 to 14 are not printed |
+
+The gm6 of step 7 is the greater of 10 gm1 (equation 11) and 2.2 gm1
+CL/Cc (section II.B). Both are printed. Note that with Cc of at least
+0.22 CL the second can never exceed the first, so a fault in it shows only
+in its own figure. The planted fault inverted_load_ratio
+(tests/faults/) inverts CL/Cc there and must be caught by
+tests/test_squarelaw.py.
+
+The main figures below were printed by `launchsize squarelaw` on the two
+input files.
+
+| Figure | Table I (1.8 V) | designs/opamp.toml (1.2 V) |
+| --- | --- | --- |
+| Cc | 1 pF (0.44 pF minimum) | 2.2 pF |
+| ID5 | 30 uA | 44 uA |
+| gm1 | 502.7 uS | 290.3 uS |
+| 10 gm1, 2.2 gm1 CL/Cc | 5027 uS, 2212 uS | 2903 uS, 580.6 uS |
+| (W/L)1,2 / 3,4 / 5 / 6 / 7 | 31.19 / 10.71 / 1.919 / 359.0 / 32.15 | 7.093 / 10.06 / 33.64 / 165.9 / 277.5 |
+| ID6 | 502.7 uA | 362.9 uA |
+| (W/L)8, Rz | 36.56, 596.8 ohm | 40.64, 657.7 ohm |
+| Av | 78.46 dB | 68.43 dB |
+| Pdiss, IDD with the bias branches | 0.959 mW, 577.7 uA | 0.488 mW, 426.9 uA (misses 250 uA) |
+
+On Table I the power of equation 20 agrees with the 0.96 mW that the
+paper's Table II gives for its Miller design. The paper gives no bias
+branch current, so tests/cases/paper_table1.toml takes ID10 = ID1 = 15 uA.
+
+## 4. Layout
 
 Each cell is written by Python as a Magic Tcl script and run with the kit's
 magicrc. Every finger is drawn by the kit's generator with nf = 1, and the
@@ -60,7 +114,7 @@ to the right.
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 
-## 4. Guard-ring rule
+## 5. Guard-ring rule
 
 The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
@@ -68,7 +122,7 @@ and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
 
-## 5. Review and crossing runs
+## 6. Review and crossing runs
 
 doc/design_review.rst keeps every finding of the design review with its fix
 and the test or run that covers it. doc/crossings holds the second
