@@ -6,9 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KITS = {
-    "sky130": {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"},
-}
+# Kits on this machine; device models stay in design.MODELS
+KITS = ("sky130",)
 
 
 class LimitsError(ValueError):

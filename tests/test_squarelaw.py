@@ -232,9 +232,10 @@ def test_design_at_one_point_against_hand_calculation(root):
     assert supply.value == pytest.approx(426.9, abs=0.1)
 
 
-def design_copy(root, tmp_path, limits_text):
+def design_copy(root, tmp_path, old="", new=""):
+    """designs/opamp.toml beside a copy of the locked limits with old replaced by new."""
     limits = tmp_path / "opamp.limits.toml"
-    limits.write_text(limits_text)
+    limits.write_text((root / "signoff" / "opamp.limits.toml").read_text().replace(old, new))
     design = tmp_path / "opamp.toml"
     text = (root / "designs" / "opamp.toml").read_text()
     design.write_text(text.replace('"signoff/opamp.limits.toml"', f'"{limits}"'))
@@ -242,29 +243,25 @@ def design_copy(root, tmp_path, limits_text):
 
 
 def test_design_with_wrong_kit_in_limits_refused(root, tmp_path):
-    text = (root / "signoff" / "opamp.limits.toml").read_text()
-    design = design_copy(root, tmp_path, text.replace('kit  = "sky130"', 'kit  = "nokit"'))
+    design = design_copy(root, tmp_path, 'kit  = "sky130"', 'kit  = "nokit"')
     with pytest.raises(SquareLawError, match="unknown kit 'nokit'"):
         load_inputs(design)
 
 
 def test_design_with_limits_lacking_a_row_refused(root, tmp_path):
-    text = (root / "signoff" / "opamp.limits.toml").read_text()
-    design = design_copy(root, tmp_path, text.replace('name    = "slew_rate"', 'name = "slope"'))
+    design = design_copy(root, tmp_path, 'name    = "slew_rate"', 'name = "slope"')
     with pytest.raises(SquareLawError, match="no spec row named slew_rate"):
         load_inputs(design)
 
 
 def test_design_with_limits_without_corners_refused(root, tmp_path):
-    text = (root / "signoff" / "opamp.limits.toml").read_text()
-    design = design_copy(root, tmp_path, text.replace("[[corner]]", "[[other]]"))
+    design = design_copy(root, tmp_path, "[[corner]]", "[[other]]")
     with pytest.raises(SquareLawError, match="no \\[\\[corner\\]\\] tables"):
         load_inputs(design)
 
 
 def test_design_margin_at_one_passes_and_below_refused(root, tmp_path):
-    text = (root / "signoff" / "opamp.limits.toml").read_text()
-    design = design_copy(root, tmp_path, text)
+    design = design_copy(root, tmp_path)
     original = design.read_text()
     design.write_text(original.replace("ugf       = 1.05", "ugf       = 1.0"))
     assert load_inputs(design).gbw == pytest.approx(20e6)
@@ -279,7 +276,7 @@ def test_supply_not_above_ground_refused(root, tmp_path):
 
 
 def test_design_with_missing_limits_refused(root, tmp_path):
-    design = design_copy(root, tmp_path, "")
+    design = design_copy(root, tmp_path)
     (tmp_path / "opamp.limits.toml").unlink()
     with pytest.raises(SquareLawError):
         load_inputs(design)
