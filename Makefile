@@ -10,15 +10,18 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
 
-.PHONY: all install tools squarelaw layout netlists rules signoff pictures test clean
+TABLES   := build/tables/.done
+SWEEP    := launchsize/tables.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
 
-all: install squarelaw layout netlists rules signoff
+.PHONY: all install tools tables squarelaw layout netlists rules signoff pictures test clean
+
+all: install tables squarelaw layout netlists rules signoff
 
 # ----------------------------------------------------------------------
 # Set-up
 # ----------------------------------------------------------------------
 install: tools
-	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import klayout.db, pytest, numpy, scipy" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 tools:
@@ -31,6 +34,12 @@ tools:
 # ----------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------
+tables: $(TABLES)
+
+$(TABLES): $(SWEEP)
+	$(PYTHON) -m launchsize tables designs/opamp.toml --out build/tables
+	touch $@
+
 squarelaw:
 	$(PYTHON) -m launchsize squarelaw designs/opamp.toml --out build/squarelaw
 
@@ -46,11 +55,12 @@ netlists:
 rules: layout
 	$(PYTHON) rules/guard_ring.py $(GDS)
 
-pictures: layout
+pictures: layout $(TABLES)
 	for cell in $(CELLS); do \
 		klayout -zz -r launchsize/layout/picture.py \
 			-rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
+	$(PYTHON) -m launchsize.curves designs/opamp.toml build/tables doc/gmid_tt.png
 
 # ----------------------------------------------------------------------
 # Sign-off and tests
@@ -58,7 +68,7 @@ pictures: layout
 signoff: layout netlists
 	signoff run signoff/opamp.toml
 
-test: install layout
+test: install layout $(TABLES)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -79,7 +79,10 @@ own schematic runs, and none of them was rerun for this table.
        falls to 43.6 dB.
      - The engine holds VSG6 - VDSsat4 >= 50 mV at that crossing, with tables
        swept there, and takes the cold-side headroom from M10.
-     - Not built yet (unbuilt:engine:crossing_tables, unbuilt:opamp:crossings).
+     - In part. ``make tables`` sweeps the tables at ff, 125 C and at
+       ss, -40 C (README section 4, tests/test_tables_direct.py). The
+       VSG6 - VDSsat4 bound comes with the sizing and is not built yet
+       (unbuilt:engine:crossing_tables, unbuilt:opamp:crossings).
    * - 6
      - moderate
      - M9 leaves saturation at ff_cold, VB - VA is 22 to 28 mV, and M8 and
@@ -106,8 +109,10 @@ own schematic runs, and none of them was rerun for this table.
      - The window is corrected. VCM = 0.85 V keeps at least 111 mV on each
        side, and the passives crossing is named as close.
      - Not built yet. The engine's window check comes with the sizing
-       (unbuilt:engine:gmid_tables) and the passives crossing with
-       unbuilt:opamp:crossings.
+       (unbuilt:engine:crossing_tables), which reads the tables of every
+       locked corner, and the passives crossing with
+       unbuilt:opamp:crossings. The tables at ff, 27 C for that crossing
+       are swept by ``make tables``.
 
 2. Second review
 ================
@@ -169,7 +174,8 @@ section 4), with the phase margin from double injection in the follower.
      - serious
      - At 125 C and 1.14 V the gain is 59.5 dB on ss and 51.8 dB on ff.
      - As finding 5.
-     - Not built yet (unbuilt:engine:crossing_tables).
+     - In part, as finding 5: the tables at both crossings are swept, the
+       headroom bound is not built yet (unbuilt:engine:crossing_tables).
 
 The figures of the plan's three corners were rerun in the same way. With
 voltage injection alone they agree with the plan's within 0.8% in UGF and
@@ -189,7 +195,9 @@ input_pair.
 The CI budget was checked with ``HOME= taskset -c 0,1 bash .ci/run`` on a
 clean clone, with a copy of the locked files beside it. The step times that
 .ci/run printed are given below against the budget on two cores. The
-tables, sizing and verify steps do not exist yet.
+tables, sizing and verify steps did not exist at that commit, and the
+sign-off budget was then 1680 s; it is now 1620 s (16 and 11 minutes of
+architecture section 10.3), beside 240 s for the tables.
 
 .. list-table:: Step times of .ci/run on two cores
    :header-rows: 1

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import squarelaw
+from . import squarelaw, tables
 
 
 def run_squarelaw(options):
@@ -18,6 +18,28 @@ def run_squarelaw(options):
     return 0
 
 
+def run_tables(options):
+    try:
+        kit, corners = tables.table_corners(options.file)
+        if options.corner:
+            known = {corner.name: corner for corner in corners}
+            missing = [name for name in options.corner if name not in known]
+            if missing:
+                raise tables.TableError(f"no corner named {', '.join(missing)}")
+            corners = [known[name] for name in options.corner]
+        jobs = options.jobs or tables.workers()
+        print(f"tables: {len(corners)} corners, {len(options.device or tables.DEVICES)} devices, "
+              f"{jobs} ngspice runs at once")
+        total, times = tables.build(kit, corners, options.out, options.device, jobs)
+    except tables.TableError as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 2
+    times = sorted(times)
+    print(f"tables: {len(times)} sweeps in {total:.1f} s; one sweep took "
+          f"{times[0]:.1f} to {times[-1]:.1f} s, median {times[len(times) // 2]:.1f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="launchsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -26,6 +48,15 @@ def main(argv=None):
     command.add_argument("file", help="a table of targets (TOML) or a design file")
     command.add_argument("--out", default="build/squarelaw", help="folder of the JSON record")
     command.set_defaults(run=run_squarelaw)
+
+    command = commands.add_parser("tables", help="gm/ID tables swept from the kit by ngspice")
+    command.add_argument("file", help="a design file, whose limits file gives the corners")
+    command.add_argument("--out", default="build/tables", help="folder of the tables")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
+    command.add_argument("--device", action="append", choices=sorted(tables.DEVICES),
+                         help="sweep only this device (may be repeated)")
+    command.add_argument("--corner", action="append", help="sweep only this corner (may be repeated)")
+    command.set_defaults(run=run_tables)
 
     options = parser.parse_args(argv)
     return options.run(options)
