@@ -14,13 +14,15 @@ designs/opamp.toml, until the sizing engine writes its own.
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs what is missing, runs the square-law procedure, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
-| `make test` | runs the tests (pytest), after drawing the layouts they read |
+| `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
+| `make test` | runs the tests (pytest), after drawing the layouts and sweeping the tables they read |
 
-`make squarelaw` writes build/squarelaw/opamp.json (section 3), `make
+`make tables` writes build/tables/DEVICE_CORNER.npz (section 4), `make
+squarelaw` writes build/squarelaw/opamp.json (section 3), `make
 layout` writes build/layout/CELL.tcl and build/gds/CELL.gds, `make
 netlists` writes cells/CELL.spice, `make rules` runs the guard-ring rule
-check and `make pictures` redraws the PNG files in doc/.
+check and `make pictures` redraws the PNG files in doc/ (the only step that
+needs matplotlib, from the `doc` extra of pyproject.toml).
 
 ## 2. Tools
 
@@ -32,8 +34,9 @@ PDK_ROOT (default /opt/pdk):
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows, the lock and the planted faults |
 | Magic | drawing the layouts with the kit's device generators |
 | KLayout (and its Python module) | the guard-ring rule check and the pictures |
-| Netgen, ngspice | used by `signoff` |
-| Python 3.11 | the package, with the pinned dependencies of pyproject.toml |
+| ngspice | the gm/ID tables and the direct checks of their look-ups; also used by `signoff` |
+| Netgen | used by `signoff` |
+| Python 3.11 | the package, with the pinned dependencies of pyproject.toml (numpy and scipy for the tables) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/opamp.toml`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -92,7 +95,95 @@ On Table I the power of equation 20 agrees with the 0.96 mW that the
 paper's Table II gives for its Miller design. The paper gives no bias
 branch current, so tests/cases/paper_table1.toml takes ID10 = ID1 = 15 uA.
 
-## 4. Layout
+## 4. gm/ID tables
+
+`launchsize tables FILE` sweeps each device of the engine at each corner
+with ngspice and writes build/tables/DEVICE_CORNER.npz; `make tables` runs
+it for designs/opamp.toml. Each sweep is one ngspice process with one
+thread, in its own folder under build/tables/run, and loads the kit's
+libs.tech/combined/sky130.lib.spice once at its corner. The sweeps run in
+parallel, as many at once as the process may use cores, and a line is
+printed as each one ends, with its time.
+
+| Device | Lengths (um) | VGS (V) |
+| --- | --- | --- |
+| nfet_01v8_lvt, pfet_01v8_lvt | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.2 |
+| nfet_03v3_nvt (candidate nulling device) | 0.5, 0.6, 0.75, 0.9 | -0.4 to 1.2 |
+
+The corners are the six of signoff/opamp.limits.toml (tt 27 C, ss 125 C,
+ff -40 C, tt -40 C, tt 125 C, ss 27 C), read from that file and never
+repeated, and the crossings of designs/opamp.toml (ss -40 C, ff 125 C, and
+ff 27 C for the passives against fast silicon): 9 corners and 27 sweeps.
+The grid is VGS in 10 mV steps, VDS 0 to 1.2 V in 50 mV steps, VSB 0, 0.2,
+0.4, 0.6 and 0.8 V, at W = 10 um with nf = 1. VSB goes past the 0.4 V
+that the plan asks for so that M13 and the nulling devices, whose sources
+sit well above their bodies, stay on the grid. The width lies in the kit's
+widest bin (7 um and more), so that per-um figures scale to the wide
+fingers of the design. Signs follow the NMOS: a PMOS is stored with VGS,
+VDS and VSB as VSG, VSD and VBS.
+
+Stored per um of width: ID, gm, gds, gmb, VTH, VDSsat and the
+capacitances cgg, cgs, cgd and cdd (intrinsic and overlap parts; the swept
+device has no drain or source area, so no junction capacitance),
+and the triode conductance gtriode, the gds at VDS = 0. A second, coarser
+sweep (VGS in 50 mV steps, VDS 0.2, 0.5, 0.8 and 1.1 V, VSB 0, 0.2 and
+0.4 V) stores the gate-referred thermal and flicker densities at 100 kHz
+and 10 MHz as PSD times W, in V^2 um/Hz, from ngspice's noise analysis
+divided by the gain from gate to drain current. The native device's model
+gives no noise in deep triode; those points are left out of the look-up
+and counted in the table's record.
+
+The file keeps the grid, the kit, the model file's path, a SHA-256 over
+the library and every file it includes, and the ngspice version.
+`load_table` refuses a table from another kit (`nokit` in the tests), an
+unknown or missing device or corner, a garbled file, another grid or
+format, a changed model file, missing arrays, noise gaps, and a table whose
+ID or gm is not positive where it must be, each with the name of the file.
+
+`Table.lookup(L, gm/ID, VDS, VSB)` returns a `Point` with VGS, ID/W, gm/W,
+gds/W, gmb/W, VTH, VDSsat, the capacitances, gm/gds, fT, the four noise
+densities (`Point.density(name, W)` gives V/rtHz for a width W) and the
+triode conductance at that VGS. Along each grid curve gm/ID is used only
+on its falling part, from its peak to strong inversion, and the figures
+are interpolated in gm/ID with a monotone cubic (scipy's Pchip) in their
+logarithms; the curves that bracket the point in ln L, VSB and VDS are
+then weighted linearly. `Table.triode(L, VGS, VSB)` interpolates gtriode on
+its own grid. A look-up outside the grid is refused, as is one between
+0.5 and 0.75 um on the native device: its model changes bins at 0.6 um,
+where VTH jumps by about 90 mV, so no look-up is made across that length.
+
+tests/test_tables_direct.py sets one off-grid point per device and corner
+(L, VDS and VSB between grid values, W = 20 um), looks it up and
+simulates the device directly at the looked-up VGS. The limits are 2% for
+ID and gm, 5 mV for VGS, 3% for cgg (from the gate current at 10 MHz), 5%
+for the noise densities, and for the triode conductance 2% against a
++-1 mV drain step and 5% against +-10 mV. The test writes each comparison
+to build/tables/direct.txt. In the run of CI on commit e8f3a12 (.ci/run on a clean clone, two
+cores) the worst errors over the 27 points were:
+
+| Figure | Worst error | Where |
+| --- | --- | --- |
+| ID, gm | 0.91% | nfet_03v3_nvt, ss -40 C |
+| VGS | 2.3 mV | nfet_03v3_nvt, ff -40 C |
+| cgg | 0.99% | pfet_01v8_lvt, ff -40 C |
+| thermal, flicker at 100 kHz | 0.83%, 0.80% | pfet_01v8_lvt ff 125 C, nfet_03v3_nvt ss -40 C |
+| triode, +-1 mV, +-10 mV | 1.81%, 3.71% | pfet_01v8_lvt ff 125 C, ss -40 C |
+
+tests/test_tables.py also holds the ratio of the flicker densities at
+100 kHz and 10 MHz of nfet_01v8_lvt at tt to 100^EF, with EF read from the
+kit's model file, and the thermal densities at the two frequencies to each
+other.
+
+The 27 sweeps took 99.7 s in that run on two cores, one sweep 4.8 s to
+10.3 s (median 6.2 s), against the 240 s that .ci/run allows the step. On
+the eight cores of the development machine they took 31 s.
+
+![gm/ID curves at tt](doc/gmid_tt.png)
+
+doc/gmid_tt.png is written by launchsize/curves.py (`make pictures`); it
+is not drawn in CI.
+
+## 5. Layout
 
 Each cell is written by Python as a Magic Tcl script and run with the kit's
 magicrc. Every finger is drawn by the kit's generator with nf = 1, and the
@@ -114,7 +205,7 @@ to the right.
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 
-## 5. Guard-ring rule
+## 6. Guard-ring rule
 
 The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
@@ -122,7 +213,7 @@ and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
 
-## 6. Review and crossing runs
+## 7. Review and crossing runs
 
 doc/design_review.rst keeps every finding of the design review with its fix
 and the test or run that covers it. doc/crossings holds the second
