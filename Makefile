@@ -13,7 +13,7 @@ PICTURES := $(CELLS:%=doc/%.png)
 TABLES   := build/tables/.done
 SWEEP    := launchsize/tables.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw layout netlists rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw layout netlists netlist cells rules signoff pictures test clean
 
 all: install tables squarelaw layout netlists rules signoff
 
@@ -51,6 +51,14 @@ layout:
 
 netlists:
 	$(PYTHON) -m launchsize.netlist
+
+netlist: build/cells/miller_opamp.spice
+
+build/cells/miller_opamp.spice: build/design/miller_opamp.json launchsize/schematic.py launchsize/templates/miller_opamp.spice.j2
+	$(PYTHON) -m launchsize.schematic build/design/miller_opamp.json --out build/cells
+
+cells: build/cells/miller_opamp.spice
+	cp build/cells/miller_opamp.spice cells/miller_opamp.spice
 
 rules: layout
 	$(PYTHON) rules/guard_ring.py $(GDS)

@@ -87,7 +87,7 @@ VDS = np.round(np.arange(25) * 0.05, 3)
 VSB = np.array([0.0, 0.2, 0.4, 0.6, 0.8])
 
 NOISE_VDS = np.array([0.2, 0.5, 0.8, 1.1])
-NOISE_VSB = np.array([0.0, 0.2, 0.4])
+NOISE_VSB = np.array([0.0, 0.2, 0.4, 0.6])
 FREQUENCIES = (1e5, 1e7)
 
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
@@ -591,6 +591,7 @@ class Table:
         self._triode = RegularGridInterpolator(
             (self.log_l, VSB, self.vgs), np.log(np.maximum(data["gtriode"], 1e-30)))
         self._noise = {}
+        self._bias = None
 
     def __repr__(self):
         return f"Table({self.kind.name}, {self.corner.name})"
@@ -698,6 +699,25 @@ class Table:
                     curve = self._noise_curve(index_l, index_vsb, index_vds)
                     total += weight * self._at_gm_id(curve, gm_id, where)
         return {name: float(np.exp(value)) for name, value in zip(NOISE, total)}
+
+    def at_vgs(self, l, vgs, vds, vsb=0.0):
+        """Per-um figures at a bias given by VGS, VDS and VSB (V), without noise."""
+        self._lengths(l)
+        self._bracket(VSB, vsb, "VSB")
+        self._bracket(VDS, vds, "VDS")
+        self._bracket(self.vgs, vgs, "VGS")
+        if self._bias is None:
+            names = LINEAR[1:] + LOGARITHMIC
+            stacked = np.stack([self.data[name] if name in LINEAR else
+                                np.log(np.maximum(self.data[name], 1e-30)) for name in names], axis=-1)
+            self._bias = (names, RegularGridInterpolator((self.log_l, VSB, VDS, self.vgs), stacked))
+        names, interpolator = self._bias
+        values = interpolator([(float(np.log(l)), float(vsb), float(vds), float(vgs))])[0]
+        figures = {name: float(value if name in LINEAR else np.exp(value))
+                   for name, value in zip(names, values)}
+        figures.update({name: float("nan") for name in NOISE})
+        figures["gtriode"] = self.triode(l, vgs, vsb)
+        return Point(l=l, gm_id=figures["gm"] / figures["id"], vds=vds, vsb=vsb, vgs=vgs, **figures)
 
     def triode(self, l, vgs, vsb=0.0):
         """Channel conductance per um at VDS = 0, in S/um."""

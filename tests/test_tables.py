@@ -216,8 +216,8 @@ def test_gm_id_just_past_the_peak_fails(table):
 
 def test_noise_outside_its_grid_fails_and_can_be_left_out(table):
     with pytest.raises(TableError, match="VSB of the noise grid"):
-        table.lookup(1.0, 12, 0.6, 0.6)
-    point = table.lookup(1.0, 12, 0.6, 0.6, noise=False)
+        table.lookup(1.0, 12, 0.6, 0.7)
+    point = table.lookup(1.0, 12, 0.6, 0.7, noise=False)
     assert np.isnan(point.thermal_100k) and point.id > 0
 
 

@@ -1,0 +1,391 @@
+# ----------------------------------------------------------------------
+# amplifier.py    Miller amplifier bias and loop from the tables
+# ----------------------------------------------------------------------
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .tables import TableError, pdk_root
+
+# Roles of the amplifier's devices, drain gate source body
+NETS = {
+    "M1":  ("X",     "INN",   "TAIL",  "VSS"),
+    "M2":  ("VA",    "INP",   "TAIL",  "VSS"),
+    "M3":  ("X",     "X",     "VDD",   "VDD"),
+    "M4":  ("VA",    "X",     "VDD",   "VDD"),
+    "M5":  ("TAIL",  "IBIAS", "VSS",   "VSS"),
+    "M6":  ("OUT",   "VA",    "VDD",   "VDD"),
+    "M7":  ("OUT",   "IBIAS", "VSS",   "VSS"),
+    "M8":  ("VA",    "VC",    "VZ",    "VZ"),
+    "M9":  ("VC",    "IBIAS", "VSS",   "VSS"),
+    "M10": ("VC",    "VC",    "VB",    "VB"),
+    "M11": ("VB",    "VB",    "VDD",   "VDD"),
+    "M12": ("IBIAS", "IBIAS", "VSS",   "VSS"),
+    "M13": ("VA",    "VDD",   "VZ",    "VSS"),
+}
+POLARITY = {"M3": "p", "M4": "p", "M6": "p", "M8": "p", "M10": "p", "M11": "p"}
+TABLE_DEVICE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
+MODEL = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class AmplifierError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    """One point of the operating range: process, temperature, supply and passives."""
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    passives: str = "nom"
+
+
+@dataclass
+class Transistor:
+    name: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def polarity(self):
+        return POLARITY.get(self.name, "n")
+
+    @property
+    def model(self):
+        return MODEL[self.polarity]
+
+
+@dataclass
+class Sizes:
+    devices: dict
+    cc_side: float          # MIM square, um
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+# ----------------------------------------------------------------------
+# Kit constants
+# ----------------------------------------------------------------------
+def _parameter(path, name):
+    text = path.read_text()
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    match = re.search(rf"\b{re.escape(name)}\s*=\s*\{{?\s*({number})"
+                      rf"(?:\s*\+\s*corner_factor\s*\*\s*({number}))?", text)
+    if not match:
+        raise AmplifierError(f"{path}: no parameter {name}")
+    value = float(match.group(1))
+    if match.group(2):
+        value += float(match.group(2))
+    return value
+
+
+def mim_capacitance(side, passives):
+    """Capacitance in F of a square cap_mim_m3_1 of this side (um), at nom, low or high."""
+    path = pdk_root() / f"sky130A/libs.tech/combined/continuous/parameters_cap_{passives}.spice"
+    if not path.is_file():
+        raise AmplifierError(f"no kit file {path}")
+    area = _parameter(path, "sw_cap_mim_ca")
+    edge = _parameter(path, "sw_cap_mim_dw") * 1e6
+    return area * (side + edge) ** 2
+
+
+def mim_side(capacitance):
+    """Side in um of the square MIM capacitor of this nominal capacitance (F)."""
+    return brentq(lambda side: mim_capacitance(side, "nom") - capacitance, 1.0, 500.0)
+
+
+def mismatch_constant(polarity):
+    """Threshold matching constant of one device in V um, from the kit."""
+    path = pdk_root() / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    if not path.is_file():
+        raise AmplifierError(f"no kit file {path}")
+    return _parameter(path, f"sw_mm_vth0_{MODEL[polarity]}") * 1e-6 * 1e6
+
+
+# ----------------------------------------------------------------------
+# Device bias
+# ----------------------------------------------------------------------
+@dataclass
+class Bias:
+    """One device at its operating point: per-um point of the tables and totals."""
+    device: Transistor
+    point: object
+    vgs: float
+    vds: float
+    vsb: float
+
+    @property
+    def w(self):
+        return self.device.w
+
+    def total(self, name):
+        return getattr(self.point, name) * self.device.w
+
+    @property
+    def id(self):
+        return self.total("id")
+
+    @property
+    def gm(self):
+        return self.total("gm")
+
+    @property
+    def gds(self):
+        return self.total("gds")
+
+    @property
+    def vdsat(self):
+        return self.point.vdsat
+
+    @property
+    def margin(self):
+        """VDS above the saturation voltage, V."""
+        return self.vds - self.point.vdsat
+
+
+def _vgs_for(table, l, current, vds, vsb, diode=False):
+    """VGS at which a device of length l carries this current per um."""
+    def error(vgs):
+        point = table.at_vgs(l, vgs, vgs if diode else vds, vsb)
+        return math.log(point.id) - math.log(current)
+
+    low, high = 0.02, float(table.vgs[-1])
+    if diode:
+        high = min(high, float(VDS_TOP))
+    if error(low) > 0 or error(high) < 0:
+        raise AmplifierError(f"{table.kind.name} at {table.corner.name}: {current * 1e6:.4g} uA/um "
+                             f"at L {l:g} is outside the table")
+    return brentq(error, low, high, xtol=1e-6)
+
+
+VDS_TOP = 1.2
+
+
+def _bias(device, table, vgs, vds, vsb):
+    try:
+        point = table.at_vgs(device.l, vgs, vds, vsb)
+    except TableError as error:
+        raise AmplifierError(f"{device.name}: {error}") from error
+    return Bias(device, point, vgs, vds, vsb)
+
+
+# ----------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------
+@dataclass
+class OperatingPoint:
+    condition: Condition
+    devices: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    g8: float = 0.0
+    g13: float = 0.0
+    chain_current: float = 0.0
+    systematic_offset: float = 0.0
+
+
+def operating_point(sizes, tables, condition, vcm, ibias):
+    """Bias of every device with the follower holding OUT at VCM."""
+    vdd = condition.vdd
+    n, p = tables["n"], tables["p"]
+    d = sizes.devices
+    op = OperatingPoint(condition)
+    nodes = op.nodes
+    nodes.update(VDD=vdd, OUT=vcm, INP=vcm, INN=vcm)
+
+    # Reference diode and the mirrors that are fixed by the output
+    unit = d["M12"]
+    vbias = _vgs_for(n, unit.l, ibias / unit.w, 0.0, 0.0, diode=True)
+    nodes["IBIAS"] = vbias
+    op.devices["M12"] = _bias(unit, n, vbias, vbias, 0.0)
+    op.devices["M7"] = _bias(d["M7"], n, vbias, vcm, 0.0)
+    sink = op.devices["M7"].id
+
+    # Second stage: M6 carries the sink's current with OUT at VCM
+    vsg6 = _vgs_for(p, d["M6"].l, sink / d["M6"].w, vdd - vcm, 0.0)
+    op.devices["M6"] = _bias(d["M6"], p, vsg6, vdd - vcm, 0.0)
+    nodes["VA"] = vdd - vsg6
+
+    # First stage: tail, pair and mirror, solved together for the tail node
+    tail = vcm - 0.5
+    for _ in range(30):
+        m5 = _bias(d["M5"], n, vbias, max(tail, 0.0), 0.0)
+        half = m5.id / 2
+        vsg3 = _vgs_for(p, d["M3"].l, half / d["M3"].w, 0.0, 0.0, diode=True)
+        x = vdd - vsg3
+        vgs1 = _vgs_for(n, d["M1"].l, half / d["M1"].w, max(x - tail, 0.0), max(tail, 0.0))
+        new = vcm - vgs1
+        if abs(new - tail) < 1e-7:
+            break
+        tail = 0.5 * (tail + new)
+    else:
+        raise AmplifierError(f"{condition.name}: the tail node does not settle")
+    nodes["TAIL"], nodes["X"] = tail, x
+    op.devices["M5"] = m5
+    op.devices["M3"] = _bias(d["M3"], p, vsg3, vsg3, 0.0)
+    op.devices["M1"] = _bias(d["M1"], n, vgs1, x - tail, tail)
+    op.devices["M2"] = _bias(d["M2"], n, vgs1, nodes["VA"] - tail, tail)
+    op.devices["M4"] = _bias(d["M4"], p, vsg3, vsg6, 0.0)
+
+    # M4 and M2 disagree by the systematic offset, referred to the input
+    op.systematic_offset = (op.devices["M4"].id - half) / op.devices["M1"].gm
+
+    # Bias chain M11, M10, M9: the current at which M9 takes what the diodes leave
+    def chain(current):
+        vsg11 = _vgs_for(p, d["M11"].l, current / d["M11"].w, 0.0, 0.0, diode=True)
+        vsg10 = _vgs_for(p, d["M10"].l, current / d["M10"].w, 0.0, 0.0, diode=True)
+        return vsg11, vsg10, vdd - vsg11 - vsg10
+
+    def balance(current):
+        vc = chain(current)[2]
+        if vc <= 0:
+            return -current
+        return _bias(d["M9"], n, vbias, vc, 0.0).id - current
+
+    ceiling = _bias(d["M9"], n, vbias, VDS_TOP, 0.0).id * 1.2
+    floor = 1e-8
+    if balance(floor) <= 0:
+        raise AmplifierError(f"{condition.name}: the bias chain of M10 and M11 does not fit below VDD")
+    current = brentq(balance, floor, ceiling, xtol=1e-12)
+    vsg11, vsg10, vc = chain(current)
+    op.chain_current = current
+    nodes["VB"], nodes["VC"] = vdd - vsg11, vc
+    op.devices["M11"] = _bias(d["M11"], p, vsg11, vsg11, 0.0)
+    op.devices["M10"] = _bias(d["M10"], p, vsg10, vsg10, 0.0)
+    op.devices["M9"] = _bias(d["M9"], n, vbias, vc, 0.0)
+
+    # Nulling pair at VDS = 0: M8 from VC, M13 from VDD with its body on VSS
+    va = nodes["VA"]
+    nodes["VZ"] = va
+    vsg8 = va - vc
+    op.devices["M8"] = _bias(d["M8"], p, max(vsg8, 0.0), 0.0, 0.0)
+    op.g8 = d["M8"].w * p.triode(d["M8"].l, max(vsg8, 0.0), 0.0)
+    try:
+        op.devices["M13"] = _bias(d["M13"], n, vdd - va, 0.0, va)
+        op.g13 = d["M13"].w * n.triode(d["M13"].l, vdd - va, va)
+    except TableError as error:
+        raise AmplifierError(f"M13: {error}") from error
+    return op
+
+
+# ----------------------------------------------------------------------
+# Small-signal loop of the unity follower
+# ----------------------------------------------------------------------
+# Loop nodes; every other net is an AC ground. OUT drives INN through the
+# probe, a zero-volt source whose current is the last unknown.
+LOOP_NODES = ("X", "TAIL", "VA", "VZ", "OUT", "INN")
+
+
+def _stamp(matrix, nodes, a, b, value):
+    ia, ib = nodes.get(a), nodes.get(b)
+    if ia is not None:
+        matrix[ia, ia] += value
+    if ib is not None:
+        matrix[ib, ib] += value
+    if ia is not None and ib is not None:
+        matrix[ia, ib] -= value
+        matrix[ib, ia] -= value
+
+
+def _transconductance(matrix, nodes, out_a, out_b, in_a, in_b, value):
+    """Current value * v(in_a, in_b) from out_a to out_b through the device."""
+    for out, sign_out in ((out_a, 1.0), (out_b, -1.0)):
+        row = nodes.get(out)
+        if row is None:
+            continue
+        for net, sign_in in ((in_a, 1.0), (in_b, -1.0)):
+            column = nodes.get(net)
+            if column is not None:
+                matrix[row, column] += sign_out * sign_in * value
+
+
+def loop_matrices(op, cc, cl):
+    """Conductance and capacitance of the follower with its probe."""
+    nodes = {name: index for index, name in enumerate(LOOP_NODES)}
+    size = len(nodes) + 1
+    g, c = np.zeros((size, size)), np.zeros((size, size))
+
+    for name, bias in op.devices.items():
+        drain, gate, source, body = NETS[name]
+        if name in ("M8", "M13"):
+            conductance = op.g8 if name == "M8" else op.g13
+            _stamp(g, nodes, drain, source, conductance)
+        else:
+            _transconductance(g, nodes, drain, source, gate, source, bias.gm)
+            _transconductance(g, nodes, drain, source, body, source, bias.total("gmb"))
+            _stamp(g, nodes, drain, source, bias.gds)
+        cgs, cgd = bias.total("cgs"), bias.total("cgd")
+        cgb = max(bias.total("cgg") - cgs - cgd, 0.0)
+        cdb = max(bias.total("cdd") - cgd, 0.0)
+        for a, b, value in ((gate, source, cgs), (gate, drain, cgd), (gate, body, cgb), (drain, body, cdb)):
+            _stamp(c, nodes, a, b, value)
+    _stamp(c, nodes, "VZ", "OUT", cc)
+    _stamp(c, nodes, "OUT", "VSS", cl)
+
+    # Probe from INN to OUT
+    probe = size - 1
+    for net, sign in (("INN", 1.0), ("OUT", -1.0)):
+        g[nodes[net], probe] += sign
+        g[probe, nodes[net]] += sign
+    return nodes, g, c
+
+
+@dataclass
+class Loop:
+    gain_db: float
+    ugf: float
+    pm: float
+    poles: np.ndarray
+    frequencies: np.ndarray
+    response: np.ndarray
+
+
+def loop_gain(op, cc, cl, frequencies=None):
+    """Loop gain of the follower by double injection at the probe, and its figures."""
+    nodes, g, c = loop_matrices(op, cc, cl)
+    if frequencies is None:
+        frequencies = np.logspace(0, 10, 1001)
+    probe = len(g) - 1
+    out, inn = nodes["OUT"], nodes["INN"]
+    voltage, current = np.zeros(len(g)), np.zeros(len(g))
+    voltage[probe] = 1.0
+    current[out] = 1.0
+
+    response = np.empty(len(frequencies), dtype=complex)
+    for index, frequency in enumerate(frequencies):
+        matrix = g + 2j * np.pi * frequency * c
+        first = np.linalg.solve(matrix, voltage)
+        second = np.linalg.solve(matrix, current)
+        tv = -first[out] / first[inn]
+        # The probe's branch current flows from INN to OUT; the feedback is its negative
+        feedback = -second[probe]
+        ti = (1 - feedback) / feedback
+        response[index] = (tv * ti - 1) / (tv + ti + 2)
+
+    magnitude = np.abs(response)
+    gain_db = 20 * math.log10(magnitude[0])
+    below = np.nonzero(magnitude < 1.0)[0]
+    if magnitude[0] <= 1.0 or not len(below):
+        raise AmplifierError(f"{op.condition.name}: the loop gain never crosses unity")
+    upper = below[0]
+    lower = upper - 1
+    fraction = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
+    ugf = math.exp(math.log(frequencies[lower]) + fraction * math.log(frequencies[upper] / frequencies[lower]))
+    phase = np.unwrap(np.angle(response))
+    pm = 180.0 + math.degrees(phase[lower] + fraction * (phase[upper] - phase[lower]))
+
+    # Natural frequencies of the closed follower, in Hz
+    size = len(g) - 1
+    reduced_g, reduced_c = g[:size, :size].copy(), c[:size, :size]
+    reduced_g[inn, inn] += 1e3
+    reduced_g[inn, out] -= 1e3
+    eigen = np.linalg.eigvals(np.linalg.solve(reduced_c + 1e-24 * np.eye(size), -reduced_g))
+    poles = np.sort(np.abs(eigen.real[eigen.real < 0])) / (2 * np.pi)
+    return Loop(gain_db, ugf, pm, poles, frequencies, response)

@@ -1,0 +1,228 @@
+# ----------------------------------------------------------------------
+# schematic.py    amplifier netlist from a sizing record
+# ----------------------------------------------------------------------
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from .design import Device
+from .limits import KITS
+
+FORMAT    = 1
+CELL      = "miller_opamp"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+TEMPLATE  = "miller_opamp.spice.j2"
+SOURCE    = "build/design/miller_opamp.json"
+OUT       = "build/cells"
+
+NFET      = "sky130_fd_pr__nfet_01v8_lvt"
+PFET      = "sky130_fd_pr__pfet_01v8_lvt"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+MODELS    = (NFET, PFET, CAPACITOR)
+
+# Model each device needs, from the body nets of the topology
+DEVICES = {
+    "M1":  NFET, "M2":  NFET, "M3":  PFET, "M4":  PFET, "M5":  NFET,
+    "M6":  PFET, "M7":  NFET, "M8":  PFET, "M9":  NFET, "M10": PFET,
+    "M11": PFET, "M12": NFET, "M13": NFET,
+}
+
+MIN_LENGTH = 0.35
+MIN_FINGER = 0.42
+DIFFUSION  = 0.29
+
+# Finger widths come from a division, so 1.26 / 3 must still pass
+GRID_SLACK = 1e-9
+
+
+class SchematicError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    model: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Sizes:
+    path: Path
+    kit: str
+    devices: dict
+    capacitor: Capacitor
+
+
+# ----------------------------------------------------------------------
+# Sizing record
+# ----------------------------------------------------------------------
+def load_sizes(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise SchematicError(f"{path}: cannot read the sizing record: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SchematicError(f"{path}: garbled sizing record: {error}") from error
+    if not isinstance(data, dict):
+        raise SchematicError(f"{path}: garbled sizing record: not a JSON object")
+
+    if data.get("format") != FORMAT:
+        raise SchematicError(f"{path}: format {data.get('format')!r}, this writer reads "
+                             f"format {FORMAT}")
+    if data.get("kit") not in KITS:
+        raise SchematicError(f"{path}: kit {data.get('kit')!r}, this writer knows "
+                             f"{', '.join(KITS)}")
+
+    entries = data.get("devices")
+    if not isinstance(entries, dict):
+        raise SchematicError(f"{path}: no devices table")
+    missing = [name for name in DEVICES if name not in entries]
+    if missing:
+        raise SchematicError(f"{path}: missing device {', '.join(missing)}")
+    devices = {name: _transistor(path, name, entries[name]) for name in DEVICES}
+
+    if "cc" not in data:
+        raise SchematicError(f"{path}: missing device cc")
+    capacitor = _capacitor(path, data["cc"])
+    return Sizes(path, data["kit"], devices, capacitor)
+
+
+def _number(path, name, entry, key):
+    if not isinstance(entry, dict):
+        raise SchematicError(f"{path}: {name} is not a table")
+    if key not in entry:
+        raise SchematicError(f"{path}: {name} lacks {key}")
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SchematicError(f"{path}: {name} has {key} = {value!r}, not a number")
+    return value
+
+
+def _model(path, name, entry, wanted):
+    if not isinstance(entry, dict) or "model" not in entry:
+        raise SchematicError(f"{path}: {name} lacks model")
+    model = entry["model"]
+    if model not in MODELS:
+        raise SchematicError(f"{path}: {name} has unknown model {model!r}")
+    if model != wanted:
+        raise SchematicError(f"{path}: {name} has model {model}, its place needs {wanted}")
+    return model
+
+
+def _transistor(path, name, entry):
+    model = _model(path, name, entry, DEVICES[name])
+    w = float(_number(path, name, entry, "w"))
+    l = float(_number(path, name, entry, "l"))
+    fingers = _number(path, name, entry, "fingers")
+
+    if not isinstance(fingers, int):
+        raise SchematicError(f"{path}: {name} has {fingers!r} fingers, not a whole number")
+    if fingers < 1:
+        raise SchematicError(f"{path}: {name} has {fingers} fingers, needs at least 1")
+    if w <= 0:
+        raise SchematicError(f"{path}: {name} has W = {w:g} um, not positive")
+    if l < MIN_LENGTH:
+        raise SchematicError(f"{path}: {name} has L = {l:g} um, below {MIN_LENGTH:g} um")
+    if w / fingers < MIN_FINGER - GRID_SLACK:
+        raise SchematicError(f"{path}: {name} has fingers of {w / fingers:g} um, narrower "
+                             f"than {MIN_FINGER:g} um")
+    return Device(name, model, w, l, fingers)
+
+
+def _capacitor(path, entry):
+    model = _model(path, "cc", entry, CAPACITOR)
+    w = float(_number(path, "cc", entry, "w"))
+    l = float(_number(path, "cc", entry, "l"))
+    if w <= 0 or l <= 0:
+        raise SchematicError(f"{path}: cc has W = {w:g} um and L = {l:g} um, not both positive")
+    return Capacitor(model, w, l)
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+def junctions(device):
+    finger = device.w / device.fingers
+    drains = (device.fingers + 1) // 2
+    sources = (device.fingers + 2) // 2
+    return {
+        "ad": drains * finger * DIFFUSION,
+        "as": sources * finger * DIFFUSION,
+        "pd": 2 * drains * (finger + DIFFUSION),
+        "ps": 2 * sources * (finger + DIFFUSION),
+    }
+
+
+def _fields(device):
+    fields = {"model": device.model, "w": f"{device.w:g}", "l": f"{device.l:g}",
+              "nf": str(device.fingers)}
+    fields.update({key: f"{value:g}" for key, value in junctions(device).items()})
+    return fields
+
+
+def render(sizes, source):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, autoescape=False,
+                                     trim_blocks=True, lstrip_blocks=True,
+                                     keep_trailing_newline=True)
+    capacitor = sizes.capacitor
+    return environment.get_template(TEMPLATE).render(
+        cell=CELL,
+        source=str(source),
+        template=f"launchsize/templates/{TEMPLATE}",
+        devices={name: _fields(device) for name, device in sizes.devices.items()},
+        cc={"model": capacitor.model, "w": f"{capacitor.w:g}", "l": f"{capacitor.l:g}"},
+    )
+
+
+def write(sizes, source, out_path):
+    out_path = Path(out_path)
+    text = render(sizes, source)
+    try:
+        out_path.parent.mkdir(parents=True, exist_ok=True)
+        out_path.write_text(text)
+    except OSError as error:
+        raise SchematicError(f"{out_path}: cannot write the netlist: {error.strerror}") from error
+    return out_path
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+def _arguments(parser):
+    parser.add_argument("sizes", nargs="?", default=SOURCE, help="sizing record (JSON)")
+    parser.add_argument("--out", default=OUT, help=f"folder of {CELL}.spice")
+
+
+def run(options):
+    try:
+        sizes = load_sizes(options.sizes)
+        path = write(sizes, options.sizes, Path(options.out) / f"{CELL}.spice")
+    except SchematicError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 2
+    print(f"netlist: {path}")
+    return 0
+
+
+def add_command(subparsers):
+    command = subparsers.add_parser("netlist", help="amplifier netlist from a sizing record")
+    _arguments(command)
+    command.set_defaults(run=run)
+    return command
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m launchsize.schematic")
+    _arguments(parser)
+    return run(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

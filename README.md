@@ -126,8 +126,9 @@ Stored per um of width: ID, gm, gds, gmb, VTH, VDSsat and the
 capacitances cgg, cgs, cgd and cdd (intrinsic and overlap parts; the swept
 device has no drain or source area, so no junction capacitance),
 and the triode conductance gtriode, the gds at VDS = 0. A second, coarser
-sweep (VGS in 50 mV steps, VDS 0.2, 0.5, 0.8 and 1.1 V, VSB 0, 0.2 and
-0.4 V) stores the gate-referred thermal and flicker densities at 100 kHz
+sweep (VGS in 50 mV steps, VDS 0.2, 0.5, 0.8 and 1.1 V, VSB 0, 0.2, 0.4
+and 0.6 V, so that the input pair's source stays on the grid at hot
+corners) stores the gate-referred thermal and flicker densities at 100 kHz
 and 10 MHz as PSD times W, in V^2 um/Hz, from ngspice's noise analysis
 divided by the gain from gate to drain current. The native device's model
 gives no noise in deep triode; those points are left out of the look-up
