@@ -12,16 +12,18 @@ PICTURES := $(CELLS:%=doc/%.png)
 
 TABLES   := build/tables/.done
 SWEEP    := launchsize/tables.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
+SIZES    := build/design/miller_opamp.json
+SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw layout netlists netlist cells rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells rules signoff pictures test clean
 
-all: install tables squarelaw layout netlists rules signoff
+all: install tables squarelaw size layout netlists netlist rules signoff
 
 # ----------------------------------------------------------------------
 # Set-up
 # ----------------------------------------------------------------------
 install: tools
-	@$(PYTHON) -c "import klayout.db, pytest, numpy, scipy" 2>/dev/null || \
+	@$(PYTHON) -c "import klayout.db, pytest, numpy, scipy, jinja2" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 tools:
@@ -43,19 +45,24 @@ $(TABLES): $(SWEEP)
 squarelaw:
 	$(PYTHON) -m launchsize squarelaw designs/opamp.toml --out build/squarelaw
 
+size: $(SIZES)
+
+$(SIZES): $(TABLES) $(SIZING)
+	$(PYTHON) -m launchsize size designs/opamp.toml --out build/design
+
 # ----------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------
-layout:
-	$(PYTHON) -m launchsize.layout $(CELLS)
+layout: $(SIZES)
+	$(PYTHON) -m launchsize.layout --sizes $(SIZES) $(CELLS)
 
-netlists:
-	$(PYTHON) -m launchsize.netlist
+netlists: $(SIZES)
+	$(PYTHON) -m launchsize.netlist --sizes $(SIZES)
 
 netlist: build/cells/miller_opamp.spice
 
-build/cells/miller_opamp.spice: build/design/miller_opamp.json launchsize/schematic.py launchsize/templates/miller_opamp.spice.j2
-	$(PYTHON) -m launchsize.schematic build/design/miller_opamp.json --out build/cells
+build/cells/miller_opamp.spice: $(SIZES) launchsize/schematic.py launchsize/templates/miller_opamp.spice.j2
+	$(PYTHON) -m launchsize.schematic $(SIZES) --out build/cells
 
 cells: build/cells/miller_opamp.spice
 	cp build/cells/miller_opamp.spice cells/miller_opamp.spice
@@ -73,10 +80,10 @@ pictures: layout $(TABLES)
 # ----------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------
-signoff: layout netlists
+signoff: layout netlists netlist
 	signoff run signoff/opamp.toml
 
-test: install layout $(TABLES)
+test: install layout $(TABLES) $(SIZES)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import squarelaw, tables
+from . import schematic, squarelaw, tables
 
 
 def run_squarelaw(options):
@@ -57,6 +57,8 @@ def main(argv=None):
                          help="sweep only this device (may be repeated)")
     command.add_argument("--corner", action="append", help="sweep only this corner (may be repeated)")
     command.set_defaults(run=run_tables)
+
+    schematic.add_command(commands)
 
     options = parser.parse_args(argv)
     return options.run(options)

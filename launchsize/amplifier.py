@@ -89,6 +89,8 @@ def _parameter(path, name):
 
 def mim_capacitance(side, passives):
     """Capacitance in F of a square cap_mim_m3_1 of this side (um), at nom, low or high."""
+    if passives not in ("nom", "low", "high"):
+        raise AmplifierError(f"passives {passives!r} must be nom, low or high")
     path = pdk_root() / f"sky130A/libs.tech/combined/continuous/parameters_cap_{passives}.spice"
     if not path.is_file():
         raise AmplifierError(f"no kit file {path}")
@@ -154,8 +156,7 @@ class Bias:
 def _vgs_for(table, l, current, vds, vsb, diode=False):
     """VGS at which a device of length l carries this current per um."""
     def error(vgs):
-        point = table.at_vgs(l, vgs, vgs if diode else vds, vsb)
-        return math.log(point.id) - math.log(current)
+        return math.log(table.current(l, vgs, vgs if diode else vds, vsb)) - math.log(current)
 
     low, high = 0.02, float(table.vgs[-1])
     if diode:
@@ -195,6 +196,10 @@ def operating_point(sizes, tables, condition, vcm, ibias):
     """Bias of every device with the follower holding OUT at VCM."""
     vdd = condition.vdd
     n, p = tables["n"], tables["p"]
+    for polarity, table in (("n", n), ("p", p)):
+        if table.kind.polarity != polarity or table.kind.name != TABLE_DEVICE[polarity]:
+            raise AmplifierError(f"{condition.name}: the {polarity} table is of {table.kind.name}, "
+                                 f"not {TABLE_DEVICE[polarity]} (polarity {polarity})")
     d = sizes.devices
     op = OperatingPoint(condition)
     nodes = op.nodes
@@ -213,24 +218,32 @@ def operating_point(sizes, tables, condition, vcm, ibias):
     op.devices["M6"] = _bias(d["M6"], p, vsg6, vdd - vcm, 0.0)
     nodes["VA"] = vdd - vsg6
 
-    # First stage: tail, pair and mirror, solved together for the tail node
-    tail = vcm - 0.5
-    for _ in range(30):
-        m5 = _bias(d["M5"], n, vbias, max(tail, 0.0), 0.0)
+    # First stage: the tail node at which the pair carries what M5 sinks
+    def first_stage(tail):
+        m5 = _bias(d["M5"], n, vbias, tail, 0.0)
         half = m5.id / 2
         vsg3 = _vgs_for(p, d["M3"].l, half / d["M3"].w, 0.0, 0.0, diode=True)
         x = vdd - vsg3
-        vgs1 = _vgs_for(n, d["M1"].l, half / d["M1"].w, max(x - tail, 0.0), max(tail, 0.0))
-        new = vcm - vgs1
-        if abs(new - tail) < 1e-7:
-            break
-        tail = 0.5 * (tail + new)
-    else:
-        raise AmplifierError(f"{condition.name}: the tail node does not settle")
+        m1 = _bias(d["M1"], n, vcm - tail, min(max(x - tail, 0.0), VDS_TOP), tail)
+        return m5, half, vsg3, x, m1
+
+    def excess(tail):
+        m5, half, _, _, m1 = first_stage(tail)
+        return m1.id - half
+
+    top = vcm - 0.05
+    if excess(0.02) <= 0 or excess(top) >= 0:
+        raise AmplifierError(f"{condition.name}: the input pair and its tail have no operating point")
+    tail = brentq(excess, 0.02, top, xtol=1e-7)
+    m5, half, vsg3, x, _ = first_stage(tail)
+    vgs1 = vcm - tail
     nodes["TAIL"], nodes["X"] = tail, x
     op.devices["M5"] = m5
     op.devices["M3"] = _bias(d["M3"], p, vsg3, vsg3, 0.0)
     op.devices["M1"] = _bias(d["M1"], n, vgs1, x - tail, tail)
+    if nodes["VA"] - tail < 0 or x - tail < 0:
+        raise AmplifierError(f"{condition.name}: the input pair has no drain voltage left "
+                             f"(VA {nodes['VA']:.3f} V, X {x:.3f} V, tail {tail:.3f} V)")
     op.devices["M2"] = _bias(d["M2"], n, vgs1, nodes["VA"] - tail, tail)
     op.devices["M4"] = _bias(d["M4"], p, vsg3, vsg6, 0.0)
 
@@ -250,7 +263,7 @@ def operating_point(sizes, tables, condition, vcm, ibias):
         return _bias(d["M9"], n, vbias, vc, 0.0).id - current
 
     ceiling = _bias(d["M9"], n, vbias, VDS_TOP, 0.0).id * 1.2
-    floor = 1e-8
+    floor = 0.05 * ibias
     if balance(floor) <= 0:
         raise AmplifierError(f"{condition.name}: the bias chain of M10 and M11 does not fit below VDD")
     current = brentq(balance, floor, ceiling, xtol=1e-12)
@@ -321,11 +334,16 @@ def loop_matrices(op, cc, cl):
             _transconductance(g, nodes, drain, source, gate, source, bias.gm)
             _transconductance(g, nodes, drain, source, body, source, bias.total("gmb"))
             _stamp(g, nodes, drain, source, bias.gds)
-        cgs, cgd = bias.total("cgs"), bias.total("cgd")
-        cgb = max(bias.total("cgg") - cgs - cgd, 0.0)
-        cdb = max(bias.total("cdd") - cgd, 0.0)
-        for a, b, value in ((gate, source, cgs), (gate, drain, cgd), (gate, body, cgb), (drain, body, cdb)):
-            _stamp(c, nodes, a, b, value)
+        # Full capacitance matrix: transcapacitances, overlaps and junctions
+        matrix = bias.point.capacitances() * bias.w
+        for row, net_row in enumerate((drain, gate, source, body)):
+            index_row = nodes.get(net_row)
+            if index_row is None:
+                continue
+            for column, net_column in enumerate((drain, gate, source, body)):
+                index_column = nodes.get(net_column)
+                if index_column is not None:
+                    c[index_row, index_column] += matrix[row, column]
     _stamp(c, nodes, "VZ", "OUT", cc)
     _stamp(c, nodes, "OUT", "VSS", cl)
 
@@ -358,16 +376,14 @@ def loop_gain(op, cc, cl, frequencies=None):
     voltage[probe] = 1.0
     current[out] = 1.0
 
-    response = np.empty(len(frequencies), dtype=complex)
-    for index, frequency in enumerate(frequencies):
-        matrix = g + 2j * np.pi * frequency * c
-        first = np.linalg.solve(matrix, voltage)
-        second = np.linalg.solve(matrix, current)
-        tv = -first[out] / first[inn]
-        # The probe's branch current flows from INN to OUT; the feedback is its negative
-        feedback = -second[probe]
-        ti = (1 - feedback) / feedback
-        response[index] = (tv * ti - 1) / (tv + ti + 2)
+    matrices = g[None, :, :] + 2j * np.pi * frequencies[:, None, None] * c[None, :, :]
+    first = np.linalg.solve(matrices, np.broadcast_to(voltage, (len(frequencies), len(g)))[..., None])[..., 0]
+    second = np.linalg.solve(matrices, np.broadcast_to(current, (len(frequencies), len(g)))[..., None])[..., 0]
+    tv = -first[:, out] / first[:, inn]
+    # The probe's branch current flows from INN to OUT; the feedback is its negative
+    feedback = -second[:, probe]
+    ti = (1 - feedback) / feedback
+    response = (tv * ti - 1) / (tv + ti + 2)
 
     magnitude = np.abs(response)
     gain_db = 20 * math.log10(magnitude[0])

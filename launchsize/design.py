@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------
-# design.py    design inputs read from designs/*.toml
+# design.py    sizes of the layout cells from the sizing record
 # ----------------------------------------------------------------------
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt": "n",
     "sky130_fd_pr__pfet_01v8_lvt": "p",
 }
+
+SIZES   = "build/design/miller_opamp.json"
+DRAWN   = ("M1", "M2", "M3", "M4")
 
 
 class DesignError(ValueError):
@@ -32,34 +33,13 @@ class Device:
         return self.w / self.fingers
 
 
-def load_design(path):
-    path = Path(path)
+def load_sizes(path=SIZES, names=DRAWN):
+    """Devices of the layout cells, read from a sizing record (JSON)."""
+    # Imported here: schematic imports Device from this module
+    from .schematic import SchematicError, load_sizes as load_record
+
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from error
-
-    devices = {}
-    for name, entry in data.get("device", {}).items():
-        devices[name] = _device(path, name, entry)
-    if not devices:
-        raise DesignError(f"{path}: no [device.*] tables")
-    return devices
-
-
-def _device(path, name, entry):
-    missing = {"model", "w", "l", "fingers"} - set(entry)
-    if missing:
-        raise DesignError(f"{path}: {name} lacks {', '.join(sorted(missing))}")
-    if entry["model"] not in MODELS:
-        raise DesignError(f"{path}: {name} has unknown model {entry['model']}")
-
-    device = Device(name, entry["model"], float(entry["w"]), float(entry["l"]),
-                    int(entry["fingers"]))
-
-    # Minimum sizes of the lvt devices, and the 0.35 um floor of the amplifier
-    if device.l < 0.35:
-        raise DesignError(f"{path}: {name} has L = {device.l} um, below 0.35 um")
-    if device.fingers < 1 or device.finger_w < 0.42:
-        raise DesignError(f"{path}: {name} has a finger narrower than 0.42 um")
-    return device
+        record = load_record(path)
+    except SchematicError as error:
+        raise DesignError(str(error)) from error
+    return {name: record.devices[name] for name in names}

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------
 # tables.py    gm/ID tables swept from the kit by ngspice
 # ----------------------------------------------------------------------
+import bisect
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -15,12 +17,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator
 
 from .limits import LimitsError, check_kit, load_limits
 from .rawfile import RawFileError, read_raw
 
-FORMAT = 1
+FORMAT = 2
 
 # Kit libraries, loaded once for each corner
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
@@ -91,9 +93,12 @@ NOISE_VSB = np.array([0.0, 0.2, 0.4, 0.6])
 FREQUENCIES = (1e5, 1e7)
 
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
-         "cgso", "cgdo", "cgbo", "capbd")
+         "cdg", "cds", "cbg", "cbd", "cbs", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
-STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
+# Transcapacitances as the model gives them (dQX/dVY, signed) and overlap
+# and junction capacitances, for the full capacitance matrix of a device
+SIGNED = ("cdg", "cds", "cbg", "cbd", "cbs", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd") + SIGNED
 NOISE = ("thermal_100k", "thermal_10m", "flicker_100k", "flicker_10m")
 
 
@@ -375,7 +380,8 @@ def _dc_arrays(kind, plots):
         "cgd": -raw["cgd"] + raw["cgdo"],
         "cdd": raw["cdd"] + raw["cgdo"] + raw["capbd"],
     }
-    for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd"):
+    arrays.update({name: raw[name] for name in SIGNED})
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd") + SIGNED:
         arrays[name] = arrays[name] / WIDTH
     arrays["gtriode"] = arrays["gds"][:, :, 0, :].copy()
     return arrays
@@ -553,6 +559,16 @@ class Point:
     cgs: float
     cgd: float
     cdd: float
+    cdg: float
+    cds: float
+    cbg: float
+    cbd: float
+    cbs: float
+    cgso: float
+    cgdo: float
+    cgbo: float
+    capbd: float
+    capbs: float
     gtriode: float
     thermal_100k: float
     thermal_10m: float
@@ -567,6 +583,24 @@ class Point:
     def ft(self):
         return self.gm / (2 * np.pi * self.cgg)
 
+    def capacitances(self):
+        """Capacitance matrix per um, dQX/dVY over drain, gate, source and body, overlaps included."""
+        cgg = self.cgg - self.cgso - self.cgdo - self.cgbo
+        cgd, cgs = -(self.cgd - self.cgdo), -(self.cgs - self.cgso)
+        cdd = self.cdd - self.cgdo - self.capbd
+        gate = [cgd, cgg, cgs, -(cgg + cgd + cgs)]
+        drain = [cdd, self.cdg, self.cds, -(self.cdg + cdd + self.cds)]
+        body = [self.cbd, self.cbg, self.cbs, -(self.cbg + self.cbd + self.cbs)]
+        source = [-(drain[i] + gate[i] + body[i]) for i in range(4)]
+        matrix = np.array([drain, gate, source, body])
+        for a, b, value in ((0, 1, self.cgdo), (1, 2, self.cgso), (1, 3, self.cgbo),
+                            (0, 3, self.capbd), (2, 3, self.capbs)):
+            matrix[a, a] += value
+            matrix[b, b] += value
+            matrix[a, b] -= value
+            matrix[b, a] -= value
+        return matrix
+
     def density(self, name, width):
         """Gate-referred noise density in V/rtHz of a device of this width in um."""
         return float(np.sqrt(getattr(self, name) / width))
@@ -574,7 +608,7 @@ class Point:
 
 # Quantities interpolated as logarithms, the rest as they are
 LOGARITHMIC = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
-LINEAR = ("vgs", "vth", "vdsat")
+LINEAR = ("vgs", "vth", "vdsat") + SIGNED
 
 
 class Table:
@@ -588,10 +622,11 @@ class Table:
         self.log_l = np.log(np.array(kind.lengths, dtype=float))
         self.vgs = kind.vgs
         self._curves = {}
-        self._triode = RegularGridInterpolator(
-            (self.log_l, VSB, self.vgs), np.log(np.maximum(data["gtriode"], 1e-30)))
         self._noise = {}
         self._bias = None
+        self._current = None
+        self._axes = (list(self.log_l), list(VSB), list(VDS), list(self.vgs))
+        self._triode_values = np.log(np.maximum(data["gtriode"], 1e-30))
 
     def __repr__(self):
         return f"Table({self.kind.name}, {self.corner.name})"
@@ -629,7 +664,7 @@ class Table:
             values = {"vgs": self.vgs[keep]}
             for name in LOGARITHMIC:
                 values[name] = np.log(np.maximum(data[name][index_l, index_vsb, index_vds][keep], 1e-30))
-            for name in ("vth", "vdsat"):
+            for name in LINEAR[1:]:
                 values[name] = data[name][index_l, index_vsb, index_vds][keep]
             x = gm_id[keep][::-1]
             stacked = np.stack([values[name][::-1] for name in LINEAR + LOGARITHMIC], axis=-1)
@@ -706,26 +741,69 @@ class Table:
         self._bracket(VSB, vsb, "VSB")
         self._bracket(VDS, vds, "VDS")
         self._bracket(self.vgs, vgs, "VGS")
+        gtriode = self.triode(l, vgs, vsb)
+        if vds >= VDS[1]:
+            figures = self._at_bias(l, vgs, vds, vsb)
+        else:
+            # Below the first step the current is near linear in VDS: from
+            # the triode slope at VDS = 0 and the current at the first step
+            lower, upper = self._at_bias(l, vgs, 0.0, vsb), self._at_bias(l, vgs, VDS[1], vsb)
+            weight = vds / VDS[1]
+            figures = {name: (1 - weight) * lower[name] + weight * upper[name] for name in lower}
+            figures["id"] = gtriode * vds + (upper["id"] - gtriode * VDS[1]) * weight**2
+        figures.update({name: float("nan") for name in NOISE})
+        figures["gtriode"] = gtriode
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gm_id = figures["gm"] / figures["id"] if figures["id"] > 0 else float("nan")
+        return Point(l=l, gm_id=gm_id, vds=vds, vsb=vsb, vgs=vgs, **figures)
+
+    def current(self, l, vgs, vds, vsb=0.0):
+        """Drain current per um alone, as at_vgs gives it."""
+        if self._current is None:
+            self._current = np.log(np.maximum(self.data["id"], 1e-30))
+        self._lengths(l)
+        self._bracket(VSB, vsb, "VSB")
+        self._bracket(VDS, vds, "VDS")
+        self._bracket(self.vgs, vgs, "VGS")
+        log_l = math.log(l)
+        axes = self._axes
+        if vds >= VDS[1]:
+            return math.exp(_multilinear(axes, self._current, (log_l, vsb, vds, vgs)))
+        gtriode = self.triode(l, vgs, vsb)
+        upper = math.exp(_multilinear(axes, self._current, (log_l, vsb, VDS[1], vgs)))
+        weight = vds / VDS[1]
+        return gtriode * vds + (upper - gtriode * VDS[1]) * weight**2
+
+    def _at_bias(self, l, vgs, vds, vsb):
         if self._bias is None:
             names = LINEAR[1:] + LOGARITHMIC
             stacked = np.stack([self.data[name] if name in LINEAR else
                                 np.log(np.maximum(self.data[name], 1e-30)) for name in names], axis=-1)
-            self._bias = (names, RegularGridInterpolator((self.log_l, VSB, VDS, self.vgs), stacked))
-        names, interpolator = self._bias
-        values = interpolator([(float(np.log(l)), float(vsb), float(vds), float(vgs))])[0]
-        figures = {name: float(value if name in LINEAR else np.exp(value))
-                   for name, value in zip(names, values)}
-        figures.update({name: float("nan") for name in NOISE})
-        figures["gtriode"] = self.triode(l, vgs, vsb)
-        return Point(l=l, gm_id=figures["gm"] / figures["id"], vds=vds, vsb=vsb, vgs=vgs, **figures)
+            self._bias = (names, stacked)
+        names, stacked = self._bias
+        values = _multilinear(self._axes, stacked, (math.log(l), vsb, vds, vgs))
+        return {name: float(value if name in LINEAR else np.exp(value)) for name, value in zip(names, values)}
 
     def triode(self, l, vgs, vsb=0.0):
         """Channel conductance per um at VDS = 0, in S/um."""
         self._lengths(l)
         self._bracket(VSB, vsb, "VSB")
         self._bracket(self.vgs, vgs, "VGS")
-        point = (float(np.log(l)), float(vsb), float(vgs))
-        return float(np.exp(self._triode([point])[0]))
+        axes = (self._axes[0], self._axes[1], self._axes[3])
+        return math.exp(_multilinear(axes, self._triode_values, (math.log(l), vsb, vgs)))
+
+
+def _multilinear(axes, values, point):
+    """Multilinear interpolation of values (last axes trailing) at one point inside the axes."""
+    corner = []
+    for axis, value in zip(axes, point):
+        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+        weight = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        corner.append((upper - 1, weight))
+    block = values[tuple(slice(index, index + 2) for index, _ in corner)]
+    for _, weight in corner:
+        block = block[0] * (1 - weight) + block[1] * weight
+    return block
 
 
 def _falling(gm_id):

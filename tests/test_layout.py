@@ -1,18 +1,34 @@
 # ----------------------------------------------------------------------
 # test_layout.py    layout writer
 # ----------------------------------------------------------------------
+import json
+import os
+import shutil
+
 import klayout.db as db
 import pytest
 
-from launchsize.design import load_design
+from launchsize.design import load_sizes
+from launchsize.layout.__main__ import main
 from launchsize.layout.cells import input_pair, load_mirror
 from launchsize.layout.magic import internal
-from launchsize.layout.matched import FINGER, draw, finger_name
+from launchsize.layout.matched import FINGER, TAP_GAP, draw, finger_name
+
+PROTOTYPE = "tests/cases/third_prototype.json"
+PFET      = "sky130_fd_pr__pfet_01v8_lvt"
 
 
 @pytest.fixture
 def devices(root):
-    return load_design(root / "designs" / "opamp.toml")
+    return load_sizes(root / PROTOTYPE)
+
+
+def changed(root, tmp_path, change):
+    data = json.loads((root / PROTOTYPE).read_text())
+    change(data)
+    path = tmp_path / "miller_opamp.json"
+    path.write_text(json.dumps(data))
+    return path
 
 
 def centroid(array, device):
@@ -85,10 +101,40 @@ def test_three_rows_fail(devices):
 
 
 def test_fingers_of_unequal_size_fail(devices):
-    changed = dict(devices)
-    changed["M2"] = changed["M2"].__class__("M2", devices["M2"].model, 40.0, 2.0, 4)
+    unequal = dict(devices)
+    unequal["M2"] = unequal["M2"].__class__("M2", devices["M2"].model, 40.0, 2.0, 4)
     with pytest.raises(ValueError, match="differ"):
-        input_pair(changed)
+        input_pair(unequal)
+
+
+# ----------------------------------------------------------------------
+# Tap stripe of the load mirror
+# ----------------------------------------------------------------------
+def test_load_mirror_gap_holds_the_stripe(devices):
+    array = load_mirror(devices)
+    draw(array)
+    xs = [finger["x"] for finger in array.placed]
+    gaps = [round(right - left, 6) for left, right in zip(xs, xs[1:])]
+    pitch = gaps[0]
+    assert gaps == [pitch] * 4 + [round(pitch + TAP_GAP, 6)] + [pitch] * 4
+
+
+def test_load_mirror_stripe_spans_the_ring(devices):
+    text = draw(load_mirror(devices)).text().splitlines()
+    stripes = [line for line, after in zip(text, text[1:])
+               if after == "paint nsc" and line.startswith("box values")]
+    # The ring comes from the kit's procedure, so only the stripe paints nsc
+    assert len(stripes) == 1
+    x0, y0, x1, y1 = map(int, stripes[0].split()[2:])
+    assert (x1 - x0) * 0.005 == pytest.approx(0.17)
+    assert (y1 - y0) * 0.005 > devices["M3"].finger_w
+
+
+def test_tap_stripe_outside_the_rows_fails(devices):
+    array = load_mirror(devices)
+    array.tap_columns = (10,)
+    with pytest.raises(ValueError, match="outside"):
+        draw(array)
 
 
 # ----------------------------------------------------------------------
@@ -108,10 +154,13 @@ def test_fingers_come_from_the_generator(devices, build, generator):
 # Finger geometry against what the generator drew
 # ----------------------------------------------------------------------
 @pytest.mark.parametrize("cell, polarity, width", [("input_pair", "n", 12.0),
-                                                   ("load_mirror", "p", 15.0)])
-def test_finger_geometry_matches_generator(root, cell, polarity, width):
-    path = root / "build" / "gds" / f"{cell}.gds"
-    assert path.is_file(), f"{path} is missing, run make layout"
+                                                   ("load_mirror", "p", 45.0)])
+def test_finger_geometry_matches_generator(root, tmp_path, monkeypatch, cell, polarity, width):
+    assert shutil.which("magic"), "magic is not on PATH"
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    assert main(["--sizes", str(root / PROTOTYPE), "--build", str(tmp_path), cell]) == 0
+    path = tmp_path / "gds" / f"{cell}.gds"
+    assert path.is_file(), f"layout wrote no {path}"
     layout = db.Layout()
     layout.read(str(path))
     finger = layout.cell(finger_name(polarity, width, 2.0))
@@ -136,3 +185,50 @@ def test_input_pair_routing_is_balanced(devices, first, second):
     draw(array)
     assert sorted(array.distances[first]) == sorted(array.distances[second])
     assert len(set(array.distances[first])) == 2
+
+
+# ----------------------------------------------------------------------
+# Sizing record on the command line
+# ----------------------------------------------------------------------
+def layout_refuses(path, tmp_path, capsys, words):
+    assert main(["--sizes", str(path), "--build", str(tmp_path / "build"), "--script-only"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"layout: {path}: ")
+    assert words in error
+    assert not (tmp_path / "build" / "layout" / "input_pair.tcl").exists()
+
+
+def test_scripts_from_the_prototype(root, tmp_path):
+    assert main(["--sizes", str(root / PROTOTYPE), "--build", str(tmp_path),
+                 "--script-only"]) == 0
+    text = (tmp_path / "layout" / "load_mirror.tcl").read_text()
+    assert "{w 45 l 2 nf 1 " in text
+
+
+def test_missing_sizes_refused(tmp_path, capsys):
+    layout_refuses(tmp_path / "absent.json", tmp_path, capsys, "cannot read the sizing record")
+
+
+def test_garbled_sizes_refused(root, tmp_path, capsys):
+    path = tmp_path / "miller_opamp.json"
+    shutil.copy(root / PROTOTYPE, path)
+    path.write_text(path.read_text()[:200])
+    layout_refuses(path, tmp_path, capsys, "garbled sizing record")
+
+
+def test_missing_device_refused(root, tmp_path, capsys):
+    path = changed(root, tmp_path, lambda data: data["devices"].pop("M3"))
+    layout_refuses(path, tmp_path, capsys, "missing device M3")
+
+
+def test_wrong_model_refused(root, tmp_path, capsys):
+    path = changed(root, tmp_path, lambda data: data["devices"]["M1"].update(model=PFET))
+    layout_refuses(path, tmp_path, capsys, f"M1 has model {PFET}")
+
+
+def test_finger_count_the_cell_cannot_draw_refused(root, tmp_path, capsys):
+    def six_fingers(data):
+        for name in ("M1", "M2"):
+            data["devices"][name]["fingers"] = 6
+    path = changed(root, tmp_path, six_fingers)
+    layout_refuses(path, tmp_path, capsys, "two rows of four nfet fingers")

@@ -9,6 +9,7 @@ import subprocess
 
 import pytest
 
+from launchsize.__main__ import main as launchsize
 from launchsize.rawfile import RawFileError, read_raw
 from launchsize.schematic import SchematicError, load_sizes, main, render
 
@@ -132,6 +133,24 @@ def test_main_writes_the_netlist(root, tmp_path, capsys, monkeypatch):
     path = tmp_path / "miller_opamp.spice"
     assert capsys.readouterr().out == f"netlist: {path}\n"
     assert path.read_text() == render(load_sizes(PROTOTYPE), PROTOTYPE)
+
+
+def test_netlist_command_with_its_defaults(root, tmp_path, capsys, monkeypatch):
+    (tmp_path / "build" / "design").mkdir(parents=True)
+    shutil.copy(root / PROTOTYPE, tmp_path / "build" / "design" / "miller_opamp.json")
+    monkeypatch.chdir(tmp_path)
+    assert launchsize(["netlist"]) == 0
+    assert capsys.readouterr().out == "netlist: build/cells/miller_opamp.spice\n"
+    text = (tmp_path / "build" / "cells" / "miller_opamp.spice").read_text()
+    assert "from build/design/miller_opamp.json" in text.splitlines()[1]
+    assert instances(text) == instances(render(load_sizes(root / PROTOTYPE), PROTOTYPE))
+
+
+def test_netlist_command_refuses_a_missing_record(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert launchsize(["netlist"]) == 2
+    assert capsys.readouterr().err.startswith("netlist: build/design/miller_opamp.json: ")
+    assert not (tmp_path / "build" / "cells").exists()
 
 
 def test_main_refuses_a_garbled_file(tmp_path, capsys):

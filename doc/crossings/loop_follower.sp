@@ -6,7 +6,8 @@ loop gain of miller_opamp in the unity follower
 * corner.spice is written by run.sh into the run folder and holds the model
 * library, .temp and .param vdd of the point.
 .include corner.spice
-.include prototype2.spice
+* amplifier.spice is the amplifier under test, copied in by run.sh
+.include amplifier.spice
 
 .param vcm   = 0.85
 .param iref  = 10u
@@ -43,9 +44,11 @@ let vsg6_v     = v(vdd) - v(xamp.va)
 let vsg8_v     = v(xamp.vz) - v(xamp.vc)
 let vth8_v     = abs(@m.xamp.xm8.msky130_fd_pr__pfet_01v8_lvt[vth])
 let gds8       = @m.xamp.xm8.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gds13      = 0
+*m13 let gds13      = @m.xamp.xm13.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gm6        = @m.xamp.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
-let rz_kohm    = 1e-3/gds8
-let rz_gm6     = gm6/gds8
+let rz_kohm    = 1e-3/(gds8 + gds13)
+let rz_gm6     = gm6/(gds8 + gds13)
 let vds9_v     = @m.xamp.xm9.msky130_fd_pr__nfet_01v8_lvt[vds]
 let vdsat9_v   = @m.xamp.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin9_mv = (vds9_v - vdsat9_v)*1e3

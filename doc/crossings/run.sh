@@ -6,6 +6,7 @@ set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 run_root=${RUN_ROOT:-${TMPDIR:-/tmp}/crossings}
+netlist=${NETLIST:-$here/prototype2.spice}
 kit_lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 figures=(gain_db ugf_mhz pm_deg crossings ugf_vinj_mhz pm_vinj_deg idd_ua
          vout_v va_v vb_v vc_v vsg6_v vsg8_v vth8_v rz_kohm rz_gm6
@@ -28,8 +29,16 @@ points=(
   "ff  125 1.14 nom"   "ff  125 1.14 high"
 )
 
+# the six locked corners with their passives, then tt, ss and ff at -40 C, 1.14 V
+locked=(
+  "tt  27  1.2  nom"   "ss  125 1.2  high"  "ff  -40 1.2  low"
+  "tt  -40 1.14 nom"   "tt  125 1.14 low"   "ss  27  1.2  nom"
+  "ss  -40 1.14 nom"   "ff  -40 1.14 nom"
+)
+
 usage() {
-  echo "usage: run.sh CORNER TEMP VDD [nom|low|high]   or   run.sh all" >&2
+  echo "usage: run.sh CORNER TEMP VDD [nom|low|high]   or   run.sh all|locked" >&2
+  echo "       NETLIST=FILE picks the amplifier (default prototype2.spice)" >&2
   exit 2
 }
 
@@ -74,7 +83,13 @@ run_point() {
   local name=${corner}_${passives}_${temp}C_${vdd}V
   local folder=$run_root/$name
   mkdir -p "$folder"
-  cp "$here/loop_follower.sp" "$here/prototype2.spice" "$folder/"
+  [[ -f $netlist ]] || { echo "run.sh: $netlist missing" >&2; return 1; }
+  cp "$here/loop_follower.sp" "$folder/"
+  cp "$netlist" "$folder/amplifier.spice"
+  # M13 counts in Rz only where the amplifier has it
+  if grep -qi '^xm13 ' "$folder/amplifier.spice"; then
+    sed -i 's/^\*m13 //' "$folder/loop_follower.sp"
+  fi
   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
   write_corner "$corner" "$temp" "$vdd" "$passives" "$folder/corner.spice"
 
@@ -94,7 +109,8 @@ run_point() {
 #------------------------------------------------------------------------------
 # main
 #------------------------------------------------------------------------------
-if [[ ${1:-} == all ]]; then
+if [[ ${1:-} == all || ${1:-} == locked ]]; then
+  [[ $1 == locked ]] && points=("${locked[@]}")
   mkdir -p "$run_root"
   echo "corner passives temp vdd ${figures[*]}" > "$run_root/results.txt"
   for point in "${points[@]}"; do

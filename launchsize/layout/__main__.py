@@ -7,7 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ..design import DesignError, load_design
+from ..design import SIZES, DesignError, load_sizes
 from .cells import CELLS
 from .matched import draw
 from .magic import run_magic
@@ -15,7 +15,7 @@ from .magic import run_magic
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m launchsize.layout")
-    parser.add_argument("--design", default="designs/opamp.toml")
+    parser.add_argument("--sizes", default=SIZES, help="sizing record (JSON)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--script-only", action="store_true",
                         help="write the Tcl scripts and stop")
@@ -27,7 +27,7 @@ def main(argv=None):
         print("layout: PDK_ROOT is not set", file=sys.stderr)
         return 2
     try:
-        devices = load_design(options.design)
+        devices = load_sizes(options.sizes)
     except DesignError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
@@ -41,7 +41,11 @@ def main(argv=None):
         if cell not in CELLS:
             print(f"layout: no cell {cell}", file=sys.stderr)
             return 2
-        script = draw(CELLS[cell](devices))
+        try:
+            script = draw(CELLS[cell](devices))
+        except ValueError as error:
+            print(f"layout: {options.sizes}: {error}", file=sys.stderr)
+            return 2
         tcl = layout_dir / f"{cell}.tcl"
         tcl.write_text(script.text())
         if options.script_only:

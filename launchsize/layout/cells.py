@@ -34,7 +34,9 @@ def load_mirror(devices):
     width, length, polarity = _finger(devices, "M3", "M4")
     if polarity != "p" or devices["M3"].fingers != 4:
         raise ValueError("load_mirror draws one row of eight pfet fingers")
-    # Interdigitated ABBA ABBA in one n-well, M3 is the diode
+    # Interdigitated ABBA ABBA in one n-well, M3 is the diode. An n-tap
+    # stripe between the halves keeps the middle of long fingers within
+    # the 15 um latch-up distance (LU.3) of a tap.
     return MatchedArray(
         cell="load_mirror", polarity="p", width=width, length=length,
         rows=["DABBAABBAD"],
@@ -43,7 +45,8 @@ def load_mirror(devices):
         ring_net="VDD",
         gate_buses=[["D1"]],
         channel_buses=[["D1", "D2", "VDD"]],
-        ports=["D1", "D2", "VDD"])
+        ports=["D1", "D2", "VDD"],
+        tap_columns=(5,))
 
 
 CELLS = {"input_pair": input_pair, "load_mirror": load_mirror}

@@ -11,7 +11,8 @@ from .magic import Script, internal, snap
 # One finger is drawn with nf = 1 and its poly contact on one side only.
 # The generator centres the poly, not the diffusion, so the diffusion sits
 # off centre by diff_offset. These figures were read off the GDS that the
-# generator writes for 12/2 nfet_01v8_lvt and 15/2 pfet_01v8_lvt fingers.
+# generator writes for 12/2 nfet_01v8_lvt and 15/2 pfet_01v8_lvt fingers,
+# and hold for 45/2 pfet_01v8_lvt fingers.
 FINGER = {
     "n": {"diff_offset": -0.155, "gate_strip": 0.275},
     "p": {"diff_offset": -0.180, "gate_strip": 0.320},
@@ -24,6 +25,7 @@ GENERATOR = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_l
 RING = {"n": ("psd", "psc"), "p": ("nsd", "nsc")}
 
 FINGER_GAP = 0.6          # diffusion to diffusion between fingers
+TAP_GAP = 0.9             # more between two fingers with a tap stripe
 BUS_WIDTH = 0.48
 BUS_PITCH = 0.9
 FIRST_BUS = 0.7           # from a row's edge to its first bus
@@ -55,6 +57,7 @@ class MatchedArray:
     gate_buses: list      # for each row, gate nets nearest the row first
     channel_buses: list   # for each row, source and drain nets likewise
     ports: list
+    tap_columns: tuple = ()   # columns with a tap stripe on their left
     placed: list = field(default_factory=list)
     distances: dict = field(default_factory=dict)
 
@@ -76,6 +79,13 @@ def draw(array):
         raise ValueError(f"{array.cell}: one or two rows only")
     if not len(array.rows) == len(array.gate_buses) == len(array.channel_buses):
         raise ValueError(f"{array.cell}: bus lists do not match the rows")
+    if any(not 0 < tap < columns for tap in array.tap_columns):
+        raise ValueError(f"{array.cell}: a tap stripe lies outside the rows")
+
+    # Column positions and tap stripes
+    finger_x = [column * pitch + TAP_GAP * sum(tap <= column for tap in array.tap_columns)
+                for column in range(columns)]
+    stripes = [snap((finger_x[tap - 1] + finger_x[tap]) / 2) for tap in array.tap_columns]
 
     finger = finger_name(array.polarity, array.width, array.length)
     script.emit("drc off")
@@ -150,7 +160,7 @@ def draw(array):
     joined = [net for net in array.ports if len(channels_of.get(net, ())) > 1]
 
     first_x = 0.0
-    last_x = (columns - 1) * pitch
+    last_x = finger_x[-1]
     finger_half = half_length + DIFF_BEYOND_GATE
     column_x = {}
     for k, net in enumerate(joined):
@@ -170,7 +180,7 @@ def draw(array):
     for row_index, row in enumerate(rows):
         orientation = "0" if row["sign"] > 0 else "v"
         for column, letter in enumerate(row["pattern"]):
-            x = column * pitch
+            x = finger_x[column]
             name = (f"dummy_{row_index}_{column}" if letter == "D"
                     else f"{array.roles[letter].device}_{row_index}_{column}")
             script.emit(f"getcell {finger} {orientation} child 0 0 parent "
@@ -182,7 +192,7 @@ def draw(array):
     for row_index, row in enumerate(rows):
         sign = row["sign"]
         for column, letter in enumerate(row["pattern"]):
-            x = column * pitch
+            x = finger_x[column]
             left = x - half_length - STRIP_OFFSET
             right = x + half_length + STRIP_OFFSET
             if letter == "D":
@@ -231,7 +241,7 @@ def draw(array):
             for y in levels:
                 script.via("via2", x, y, 0.28)
 
-    _guard_ring(script, array, ring, tap_bar)
+    _guard_ring(script, array, ring, tap_bar, stripes)
     _labels(script, array, buses, ring, bus_left)
 
     script.comment("Write")
@@ -262,7 +272,7 @@ def _tie_dummy(script, array, row, x, half_length, ring):
                  row["centre"] + band)
 
 
-def _guard_ring(script, array, ring, tap_bar):
+def _guard_ring(script, array, ring, tap_bar, stripes):
     x0, y0, x1, y1 = ring
     width, height = x1 - x0, y1 - y0
     centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
@@ -296,6 +306,13 @@ def _guard_ring(script, array, ring, tap_bar):
         script.paint(diff_type, x0, tap_bar - contact, x1, tap_bar + contact)
         script.paint("locali", x0, tap_bar - contact, x1, tap_bar + contact)
         script.paint(contact_type, x0 + 0.5, tap_bar - contact, x1 - 0.5, tap_bar + contact)
+
+    # Tap stripes across the rows
+    for x in stripes:
+        contact = 0.085
+        script.paint(diff_type, x - contact, y0, x + contact, y1)
+        script.paint("locali", x - contact, y0, x + contact, y1)
+        script.paint(contact_type, x - contact, y0 + 0.5, x + contact, y1 - 0.5)
 
     if array.polarity == "p":
         grow = NWELL_BEYOND_RING

@@ -7,22 +7,26 @@ Evaluation of 2-Stage OPAMP with Nulling Resistor and Miller Capacitance"
 (section IV), with the device names kept.
 
 The first laid-out cells are the input pair (M1, M2) and the load mirror
-(M3, M4). Their sizes are the second prototype's, entered by hand in
-designs/opamp.toml, until the sizing engine writes its own.
+(M3, M4). Their sizes are read from the sizing record
+build/design/miller_opamp.json, the same record from which the netlist of
+the whole amplifier is written.
 
 ## 1. Commands
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
-| `make test` | runs the tests (pytest), after drawing the layouts and sweeping the tables they read |
+| `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, sizes the amplifier, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
+| `make test` | runs the tests (pytest), after drawing the layouts, sweeping the tables and writing the sizing record they read |
 
 `make tables` writes build/tables/DEVICE_CORNER.npz (section 4), `make
-squarelaw` writes build/squarelaw/opamp.json (section 3), `make
-layout` writes build/layout/CELL.tcl and build/gds/CELL.gds, `make
-netlists` writes cells/CELL.spice, `make rules` runs the guard-ring rule
-check and `make pictures` redraws the PNG files in doc/ (the only step that
-needs matplotlib, from the `doc` extra of pyproject.toml).
+squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
+writes the sizing record build/design/miller_opamp.json, `make netlist`
+writes build/cells/miller_opamp.spice from it and `make cells` copies that
+file to cells/, `make layout` writes build/layout/CELL.tcl and
+build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
+runs the guard-ring rule check and `make pictures` redraws the PNG files in
+doc/ (the only step that needs matplotlib, from the `doc` extra of
+pyproject.toml).
 
 ## 2. Tools
 
@@ -193,7 +197,7 @@ writer places and routes the fingers itself.
 | Cell | Pattern | Ring | Ports |
 | --- | --- | --- | --- |
 | input_pair | two rows, ABBA over BAAB, a dummy at each row end, a tap bar between the rows | p-tap on VSS | D1 D2 INN INP TAIL VSS |
-| load_mirror | one row, ABBA ABBA, a dummy at each end, in one n-well | n-tap on VDD | D1 D2 VDD |
+| load_mirror | one row, ABBA ABBA, a dummy at each end, an n-tap stripe between the halves, in one n-well | n-tap on VDD | D1 D2 VDD |
 
 A is M1 or M3 and B is M2 or M4. Dummies have gate, source and drain on
 the ring's net. Sources and drains are joined on metal 2 buses in the channel
@@ -201,7 +205,9 @@ beside each row, gates on buses on the other side, and nets that have buses
 in more than one channel are joined by metal 3 columns at both ends. Fingers
 in the right half are connected as mirror images of those in the left half,
 so that each device has as many fingers with current flowing to the left as
-to the right.
+to the right. The n-tap stripe of the load mirror keeps the middle of its
+45 um fingers within the 15 um that the latch-up rule LU.3 allows between
+p-diffusion and an n-tap.
 
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
