@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import schematic, squarelaw, tables
+from . import schematic, sizing, squarelaw, tables
 
 
 def run_squarelaw(options):
@@ -58,6 +58,7 @@ def main(argv=None):
     command.add_argument("--corner", action="append", help="sweep only this corner (may be repeated)")
     command.set_defaults(run=run_tables)
 
+    sizing.add_command(commands)
     schematic.add_command(commands)
 
     options = parser.parse_args(argv)

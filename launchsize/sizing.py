@@ -34,7 +34,6 @@ class Inputs:
     corners: tuple          # locked corners, as Condition
     crossings: tuple        # crossing points, as Condition
     cl: float
-    cc: float
     vcm: float
     ibias: float
     margins: dict
@@ -120,7 +119,6 @@ def load_inputs(design_path):
     return Inputs(
         path=design_path, kit=limits.kit, limits=limits, corners=corners, crossings=tuple(crossings),
         cl=read(section, "cl_pf", "[inputs]") * 1e-12,
-        cc=read(section, "cc_pf", "[inputs]") * 1e-12,
         vcm=read(section, "vcm_v", "[inputs]"),
         ibias=read(section, "ibias_ua", "[inputs]") * 1e-6,
         margins=margins, bias=bias, nulling=nulling)
@@ -209,12 +207,17 @@ def predict(sizes, tables, point, inputs, nvt=None):
     for name in sorted(d, key=lambda name: int(name[1:])):
         figures[f"gm_{name.lower()}_us"] = d[name].gm * 1e6
     idd = inputs.ibias + d["M5"].id + d["M7"].id + op.chain_current
+    try:
+        noise = noise_density(op, tables)
+    except TableError as error:
+        prediction.error = f"noise: {error}"
+        noise = float("nan")
     figures.update(
         gain_db=loop.gain_db,
         ugf_mhz=loop.ugf / 1e6,
         gbw_mhz=d["M1"].gm / (2 * math.pi * cc) / 1e6,
         pm_deg=loop.pm,
-        noise_nv=noise_density(op, tables) * 1e9,
+        noise_nv=noise * 1e9,
         idd_ua=idd * 1e6,
         slew_vus=min(d["M5"].id / cc, (d["M7"].id - d["M5"].id) / (inputs.cl + cc)) / 1e6,
         offset_mv=offset_sigma(op) * 1e3,
@@ -238,3 +241,765 @@ def predict(sizes, tables, point, inputs, nvt=None):
             figures.update(nvt_overdrive_mv=float("nan"), nvt_rz_gm6=float("nan"))
             prediction.error = f"nvt candidate: {error}"
     return prediction
+
+
+# ----------------------------------------------------------------------
+# Design choices: every size is a whole number of steps on a grid
+# ----------------------------------------------------------------------
+# The mirror unit of M12, M9, M5 and M7 (W, L in um)
+UNIT_W, UNIT_L = 8.0, 2.0
+
+# Lengths the steps may choose from, um
+LENGTHS = {
+    "l1": (0.5, 0.75, 1.0, 1.5, 2.0, 3.0),
+    "l3": (1.0, 1.5, 2.0, 3.0, 4.0),
+    "l6": (0.5, 0.75, 1.0, 1.5, 2.0),
+    "l8": (0.35, 0.5, 0.75, 1.0),
+    "l13": (0.35, 0.5),
+}
+
+# Width steps in um; the matched devices keep four fingers for the
+# common-centroid cells, the others grow by whole fingers
+STEPS = {"w1": 4.0, "w3": 8.0, "w6": 24.0, "w8": 5.0, "w10": 2.0, "w13": 1.0}
+PAIR_FINGERS = 4
+FINGER = {"M6": 24.0, "M8": 20.0, "M10": 20.0}
+
+# Bounds of each choice, in steps (or units, or um for the MIM side)
+BOUNDS = {
+    "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24),
+    "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 40),
+}
+
+# Scale of each margin in the score: one unit of score is one scale
+SCALES = {
+    "gain_db": 1.0, "ugf_mhz": 1.0, "pm_deg": 2.0, "noise_nv": 1.0, "offset_mv": 0.1,
+    "idd_ua": 10.0, "slew_vus": 2.0, "window_low_mv": 20.0, "window_high_mv": 20.0,
+    "margin9_mv": 20.0, "headroom4_mv": 20.0,
+}
+
+# Passes of the joint search, a count and not a time
+PASSES = 40
+NOISE_MIRROR = 1.5      # first guess of the mirror's share of the pair's thermal noise
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Choice:
+    cc_side: int
+    n5: int
+    n7: int
+    l1: float
+    w1: int
+    l3: float
+    w3: int
+    l6: float
+    w6: int
+    l8: float
+    w8: int
+    w10: int
+    l13: float
+    w13: int
+
+    def key(self):
+        return tuple(getattr(self, name) for name in self.__dataclass_fields__)
+
+    def with_(self, **changes):
+        values = {name: getattr(self, name) for name in self.__dataclass_fields__}
+        values.update(changes)
+        return Choice(**values)
+
+
+def _fingers(width, finger):
+    return max(1, math.ceil(width / finger - 1e-9))
+
+
+def sizes_of(choice):
+    """Transistor sizes of one choice."""
+    def fet(name, w, l, fingers):
+        return Transistor(name, round(w, 3), l, fingers)
+
+    w1, w3 = choice.w1 * STEPS["w1"], choice.w3 * STEPS["w3"]
+    w6 = choice.w6 * STEPS["w6"]
+    w8, w10 = choice.w8 * STEPS["w8"], choice.w10 * STEPS["w10"]
+    devices = {
+        "M1": fet("M1", w1, choice.l1, PAIR_FINGERS),
+        "M2": fet("M2", w1, choice.l1, PAIR_FINGERS),
+        "M3": fet("M3", w3, choice.l3, PAIR_FINGERS),
+        "M4": fet("M4", w3, choice.l3, PAIR_FINGERS),
+        "M5": fet("M5", choice.n5 * UNIT_W, UNIT_L, choice.n5),
+        "M6": fet("M6", w6, choice.l6, _fingers(w6, FINGER["M6"])),
+        "M7": fet("M7", choice.n7 * UNIT_W, UNIT_L, choice.n7),
+        "M8": fet("M8", w8, choice.l8, _fingers(w8, FINGER["M8"])),
+        "M9": fet("M9", UNIT_W, UNIT_L, 1),
+        "M10": fet("M10", w10, choice.l8, _fingers(w10, FINGER["M10"])),
+        # M11 is M6 scaled to the chain's current, so that VSG11 follows VSG6
+        "M11": fet("M11", math.floor(w6 / choice.n7 * 100) / 100, choice.l6, 1),
+        "M12": fet("M12", UNIT_W, UNIT_L, 1),
+        "M13": fet("M13", max(choice.w13 * STEPS["w13"], 0.42), choice.l13, 1),
+    }
+    return Sizes(devices, float(choice.cc_side))
+
+
+# ----------------------------------------------------------------------
+# Margins and score
+# ----------------------------------------------------------------------
+@dataclass(frozen=True)
+class Target:
+    figure: str
+    bound: float
+    side: str           # "min" or "max"
+    points: tuple       # point names where it holds
+    reason: str
+
+
+def targets(inputs):
+    """Every bound the engine holds, with its margin, and the points where it holds."""
+    limits, margins = inputs.limits, inputs.margins
+    locked = tuple(point.name for point in inputs.corners)
+
+    def bound(name, side):
+        try:
+            return float(limits.bound(name, side))
+        except LimitsError as error:
+            raise SizingError(str(error)) from error
+
+    slew = bound("slew_rate", "min")
+    return (
+        Target("gain_db", bound("dc_gain", "min") + margins["gain_db"], "min", locked, "dc_gain"),
+        Target("ugf_mhz", bound("unity_gain_frequency", "min") * margins["ugf"], "min", locked,
+               "unity_gain_frequency"),
+        Target("pm_deg", bound("phase_margin", "min") + margins["pm_deg"] + margins["pm_model_deg"],
+               "min", locked, "phase_margin"),
+        Target("noise_nv", bound("input_noise", "max") - margins["noise_nv"], "max", locked,
+               "input_noise"),
+        Target("offset_mv", bound("offset_sigma", "max") - margins["offset_mv"], "max", locked,
+               "offset_sigma"),
+        Target("idd_ua", bound("supply_current", "max"), "max", locked, "supply_current"),
+        Target("slew_vus", slew * margins["slew"], "min", locked, "slew_rate"),
+        Target("window_low_mv", margins["window_mv"], "min", locked, "window"),
+        Target("window_high_mv", margins["window_mv"], "min", locked, "window"),
+        Target("margin9_mv", margins["margin9_mv"], "min", tuple(inputs.bias["margin9_corners"]),
+               "margin9"),
+        Target("headroom4_mv", margins["headroom4_mv"], "min", (inputs.nulling["headroom4_point"],),
+               "headroom4"),
+    )
+
+
+def margin(target, value):
+    """Distance of a figure from its target in units of its scale; negative is a miss."""
+    if value is None or not math.isfinite(value):
+        return -math.inf
+    distance = value - target.bound if target.side == "min" else target.bound - value
+    return distance / SCALES[target.figure]
+
+
+def misses(target_list, predictions):
+    """(target, point, value) of every figure that misses its target."""
+    found = []
+    for target in target_list:
+        for name in target.points:
+            prediction = predictions[name]
+            value = prediction.figures.get(target.figure)
+            if prediction.error or margin(target, value) < 0:
+                found.append((target, name, value))
+    return found
+
+
+def worst(target_list, predictions):
+    """Least margin over every target and point, with the figure and point that set it."""
+    least = (math.inf, None, None)
+    for target in target_list:
+        for name in target.points:
+            prediction = predictions[name]
+            value = -math.inf if prediction.error else margin(target, prediction.figures.get(
+                target.figure))
+            if value < least[0]:
+                least = (value, target.figure, name)
+    return least
+
+
+# ----------------------------------------------------------------------
+# Engine
+# ----------------------------------------------------------------------
+CC_RATIO = 0.22             # Cc at least 0.22 CL (architecture 3.4, step 1)
+SECOND_POLE = 2.2           # gm6 >= 2.2 gm1 CL / Cc (architecture 3.4, step 6)
+OFFSET_PAIR_SHARE = 0.6     # share of the offset variance left to the pair in step 4
+NOISE_SHARE_THERMAL = 0.8   # share of the noise budget left to thermal noise in step 1
+GM_ID_MIRROR = tuple(range(5, 15))   # gm/ID of M3 and M4 tried in step 5, 1/V
+MIRROR_POLE = 0.5           # pole of the mirror at X over the UGF, at least (step 5)
+BALANCED = ("n5", "n7", "l3", "w3", "l6")   # fields that move M6's balance with M4
+GAIN_SPLIT = 3.0            # dB over half the gain target that the first stage takes (step 4)
+SUPPLY_SHARE = 0.9          # share of the supply row that step 6 may spend
+START = {"l8": 0.5, "w8": 8, "w10": 8, "l13": 0.35, "w13": 5}
+VDS_PAIR, VSB_PAIR = 0.3, 0.3        # first guess of the pair's bias before the mirror exists
+
+
+def _spread(values):
+    """'least .. greatest (worst point)' of a {point: value} map, for the progress lines."""
+    low = min(values, key=values.get)
+    high = max(values, key=values.get)
+    return f"{values[low]:.3g} ({low}) to {values[high]:.3g} ({high})"
+
+
+class Engine:
+    """Steps 1 to 8 of architecture 3.4, then a joint search over the grid of choices."""
+
+    def __init__(self, inputs, tables, log=print):
+        self.inputs, self.tables, self.log = inputs, tables, log
+        self.targets = targets(inputs)
+        self.points = {point.name: point for point in inputs.corners + inputs.crossings}
+        self.searched = tuple(point.name for point in inputs.corners) + (
+            inputs.nulling["headroom4_point"],)
+        self.cache = {}
+        self.designs = 0
+
+    # -- helpers --------------------------------------------------------
+    def corners(self):
+        return self.inputs.corners
+
+    def cc(self, side, point):
+        return amplifier.mim_capacitance(side, point.passives)
+
+    def bound(self, figure):
+        return next(target for target in self.targets if target.figure == figure)
+
+    def evaluate(self, choice, names=None):
+        names = names or self.searched
+        key = (choice.key(), tuple(names))
+        if key not in self.cache:
+            sizes = sizes_of(choice)
+            self.cache[key] = {name: predict(sizes, self.tables[name], self.points[name],
+                                             self.inputs) for name in names}
+            self.designs += 1
+        return self.cache[key]
+
+    def score(self, choice):
+        """Higher is better: the sum of the misses first, so that a step may
+        trade a small miss for a larger one; then the least margin, capped,
+        and the mean margin, capped, once every target holds."""
+        predictions = self.evaluate(choice)
+        margins = []
+        for target in self.targets:
+            for name in target.points:
+                prediction = predictions[name]
+                if prediction.error:
+                    return -1e9
+                margins.append(margin(target, prediction.figures.get(target.figure)))
+        if not all(math.isfinite(value) for value in margins):
+            return -1e9
+        missed = sum(min(value, 0.0) for value in margins)
+        capped = [min(value, 2.0) for value in margins]
+        return missed + 0.1 * min(capped) + 0.02 * sum(capped) / len(capped)
+
+    # -- step 1 ---------------------------------------------------------
+    def step_cc(self):
+        inputs = self.inputs
+        tt = self.tables[self.corners()[0].name]["n"]
+        point = tt.lookup(1.0, 15.0, VDS_PAIR, VSB_PAIR)
+        four_kt_gamma = point.thermal_100k * point.gm
+        noise = self.bound("noise_nv").bound * 1e-9
+        gm1_noise = 2 * NOISE_MIRROR * four_kt_gamma / (NOISE_SHARE_THERMAL * noise**2)
+        self.ugf = self.bound("ugf_mhz").bound * 1e6
+        cc = max(CC_RATIO * inputs.cl, gm1_noise / (2 * math.pi * self.ugf))
+        side = math.ceil(amplifier.mim_side(cc))
+        values = {c.name: self.cc(side, c) * 1e12 for c in self.corners()}
+        self.log(f"size: step 1 Cc: {side} um MIM side for {cc * 1e12:.2f} pf "
+                 f"(0.22 CL {CC_RATIO * inputs.cl * 1e12:.2f} pF, thermal noise wants gm1 "
+                 f"{gm1_noise * 1e6:.0f} uS); Cc {_spread(values)} pF")
+        return side
+
+    # -- step 2 ---------------------------------------------------------
+    def step_tail(self, side):
+        slew = self.bound("slew_vus").bound * 1e6
+        cc = max(self.cc(side, c) for c in self.corners())
+        n5 = math.ceil(slew * cc / self.inputs.ibias - 1e-9)
+        values = {c.name: n5 * self.inputs.ibias / self.cc(side, c) / 1e6 for c in self.corners()}
+        self.log(f"size: step 2 ID5: {n5} units of {self.inputs.ibias * 1e6:g} uA for "
+                 f"{slew / 1e6:g} V/us; ID5/Cc {_spread(values)} V/us")
+        return n5
+
+    # -- step 3 ---------------------------------------------------------
+    def step_gm1(self, side):
+        gm1 = {c.name: 2 * math.pi * self.ugf * self.cc(side, c) for c in self.corners()}
+        self.log(f"size: step 3 gm1: {_spread({k: v * 1e6 for k, v in gm1.items()})} uS "
+                 f"for a UGF of {self.ugf / 1e6:.1f} MHz")
+        return gm1
+
+    # -- step 4 ---------------------------------------------------------
+    def _pair_at(self, l1, w1, id1, name):
+        table = self.tables[name]["n"]
+        vgs = amplifier._vgs_for(table, l1, id1 / w1, VDS_PAIR, VSB_PAIR)
+        point = table.at_vgs(l1, vgs, VDS_PAIR, VSB_PAIR)
+        return table, table.lookup(l1, point.gm / point.id, VDS_PAIR, VSB_PAIR)
+
+    def step_pair(self, n5, gm1):
+        inputs = self.inputs
+        id1 = n5 * inputs.ibias / 2
+        noise = self.bound("noise_nv").bound * 1e-9
+        sigma = self.bound("offset_mv").bound * 1e-3 * math.sqrt(OFFSET_PAIR_SHARE)
+        area = 2 * (amplifier.mismatch_constant("n") / sigma) ** 2
+        window = self.bound("window_low_mv").bound * 1e-3
+        gain = self.bound("gain_db").bound
+        best = None
+        for l1 in LENGTHS["l1"]:
+            # Narrowest width whose gm/ID gives gm1 at every corner
+            steps = max(1, math.ceil(area / l1 / STEPS["w1"]))
+            while steps <= BOUNDS["w1"][1]:
+                w1 = steps * STEPS["w1"]
+                try:
+                    points = {c.name: self._pair_at(l1, w1, id1, c.name)[1] for c in self.corners()}
+                except (TableError, ValueError):
+                    points = None
+                if points and all(p.gm * w1 >= gm1[name] for name, p in points.items()):
+                    break
+                steps += 1
+            else:
+                continue
+            # Then wide enough for the noise, the mirror taken as NOISE_MIRROR
+            while steps <= BOUNDS["w1"][1]:
+                w1 = steps * STEPS["w1"]
+                try:
+                    points = {c.name: self._pair_at(l1, w1, id1, c.name)[1] for c in self.corners()}
+                except (TableError, ValueError):
+                    steps += 1
+                    continue
+                density = {name: math.sqrt(2 * NOISE_MIRROR * (p.thermal_100k + p.flicker_100k) / w1)
+                           for name, p in points.items()}
+                if max(density.values()) <= noise:
+                    break
+                steps += 1
+            else:
+                continue
+            tail_vdsat = {}
+            for c in self.corners():
+                n = self.tables[c.name]["n"]
+                vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0, diode=True)
+                tail_vdsat[c.name] = n.at_vgs(UNIT_L, vbias, VDS_PAIR, 0.0).vdsat
+            low = {name: (inputs.vcm - p.vgs - tail_vdsat[name]) * 1e3
+                   for name, p in points.items()}
+            if min(low.values()) < window * 1e3:
+                continue
+            # The pair's own gm/gds against twice the first stage's share of
+            # the gain, the mirror taken as equal to it
+            intrinsic = min(p.gm / p.gds for p in points.values())
+            enough = intrinsic >= 2 * 10 ** ((gain / 2 + GAIN_SPLIT) / 20)
+            candidate = (enough, -w1 * l1, l1, steps, points, density, low)
+            if best is None or candidate[:2] > best[:2]:
+                best = candidate
+        if best is None:
+            raise SizingError("step 4: no length of the grid gives gm1, the noise and the input "
+                              "window at every locked corner")
+        _, _, l1, steps, points, density, low = best
+        w1 = steps * STEPS["w1"]
+        self.log(f"size: step 4 M1, M2: {w1:g}/{l1:g} um at {id1 * 1e6:.0f} uA; gm/ID "
+                 f"{_spread({k: p.gm / p.id for k, p in points.items()})}; noise with the mirror "
+                 f"guess {_spread({k: v * 1e9 for k, v in density.items()})} nV/rtHz; offset sigma "
+                 f"of the pair {math.sqrt(2) * amplifier.mismatch_constant('n') / math.sqrt(w1 * l1) * 1e3:.2f}"
+                 f" mV; window below VCM {_spread(low)} mV")
+        return l1, steps
+
+    # -- step 5 ---------------------------------------------------------
+    def step_mirror(self, n5, l1, w1):
+        inputs = self.inputs
+        id1 = n5 * inputs.ibias / 2
+        window = self.bound("window_high_mv").bound * 1e-3
+        noise = self.bound("noise_nv").bound * 1e-9
+        tt = self.corners()[0].name
+        best = None
+        for l3 in LENGTHS["l3"]:
+            for gm_id in GM_ID_MIRROR:
+                p = self.tables[tt]["p"]
+                try:
+                    guess = p.lookup(l3, gm_id, 0.6, 0.0)
+                    guess = p.lookup(l3, gm_id, guess.vgs, 0.0)
+                except TableError:
+                    continue
+                steps = max(1, round(id1 / guess.id / STEPS["w3"]))
+                w3 = steps * STEPS["w3"]
+                gains, highs, densities, poles = {}, {}, {}, {}
+                try:
+                    for c in self.corners():
+                        n, p = self.tables[c.name]["n"], self.tables[c.name]["p"]
+                        vsg3 = amplifier._vgs_for(p, l3, id1 / w3, 0.0, 0.0, diode=True)
+                        m3 = p.at_vgs(l3, vsg3, vsg3, 0.0)
+                        vgs1 = amplifier._vgs_for(n, l1, id1 / w1, VDS_PAIR, VSB_PAIR)
+                        tail = inputs.vcm - vgs1
+                        vds1 = c.vdd - vsg3 - tail
+                        m1 = n.at_vgs(l1, vgs1, vds1, tail)
+                        highs[c.name] = (vds1 - m1.vdsat) * 1e3
+                        gains[c.name] = 20 * math.log10(m1.gm * w1 / (m1.gds * w1 + m3.gds * w3))
+                        point1 = n.lookup(l1, m1.gm / m1.id, max(vds1, 0.2), tail)
+                        point3 = p.lookup(l3, m3.gm / m3.id, max(vsg3, 0.2), 0.0)
+                        ratio = m3.gm * w3 / (m1.gm * w1)
+                        poles[c.name] = m3.gm / (2 * math.pi * 2 * m3.cgg)
+                        densities[c.name] = math.sqrt(2 * (
+                            (point1.thermal_100k + point1.flicker_100k) / w1
+                            + ratio**2 * (point3.thermal_100k + point3.flicker_100k) / w3))
+                except (TableError, ValueError):
+                    continue
+                feasible = (min(highs.values()) >= window * 1e3 and max(densities.values()) <= noise
+                            and min(poles.values()) >= MIRROR_POLE * self.ugf)
+                candidate = (feasible, min(gains.values()) if feasible else min(highs.values()),
+                             l3, steps, gains, highs, densities)
+                if best is None or candidate[:2] > best[:2]:
+                    best = candidate
+        if best is None:
+            raise SizingError("step 5: no length and gm/ID of the grid bias M3 and M4 at every "
+                              "locked corner")
+        feasible, _, l3, steps, gains, highs, densities = best
+        self.log(f"size: step 5 M3, M4: {steps * STEPS['w3']:g}/{l3:g} um; first-stage gain "
+                 f"{_spread(gains)} dB; window above VCM {_spread(highs)} mV; noise "
+                 f"{_spread({k: v * 1e9 for k, v in densities.items()})} nV/rtHz"
+                 + ("" if feasible else "; no choice holds the window and the noise"))
+        return l3, steps
+
+    # -- step 6 ---------------------------------------------------------
+    def step_second(self, side, n5, gm1, l1, w1, l3, w3):
+        inputs = self.inputs
+        id1 = n5 * inputs.ibias / 2
+        tt = self.corners()[0]
+        p = self.tables[tt.name]["p"]
+        vsg3 = amplifier._vgs_for(p, l3, id1 / w3, 0.0, 0.0, diode=True)
+        # The second stage takes what the supply row leaves, for the
+        # highest second pole; the reference and the chain take IBIAS each
+        budget = self.bound("idd_ua").bound * 1e-6 * SUPPLY_SHARE - (2 + n5) * inputs.ibias
+        n7 = min(BOUNDS["n7"][1], math.floor(budget / inputs.ibias))
+        id6 = n7 * inputs.ibias
+        gain_target = self.bound("gain_db").bound
+        headroom = self.bound("headroom4_mv").bound * 1e-3
+        hot = self.points[inputs.nulling["headroom4_point"]]
+        best = None
+        for l6 in LENGTHS["l6"]:
+            # Balance: VSG6 = VSG4 at tt, so that VA sits at X
+            per_um = p.current(l6, vsg3, tt.vdd - inputs.vcm, 0.0)
+            steps = max(BOUNDS["w6"][0], round(id6 / per_um / STEPS["w6"]))
+            w6 = steps * STEPS["w6"]
+            gms, gains, rooms = {}, {}, {}
+            try:
+                for c in self.corners() + (hot,):
+                    n, pc = self.tables[c.name]["n"], self.tables[c.name]["p"]
+                    vsg6 = amplifier._vgs_for(pc, l6, id6 / w6, c.vdd - inputs.vcm, 0.0)
+                    m6 = pc.at_vgs(l6, vsg6, c.vdd - inputs.vcm, 0.0)
+                    vsg4 = amplifier._vgs_for(pc, l3, id1 / w3, 0.0, 0.0, diode=True)
+                    m4 = pc.at_vgs(l3, vsg4, vsg6, 0.0)
+                    rooms[c.name] = (vsg6 - m4.vdsat) * 1e3
+                    if c is hot:
+                        continue
+                    vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0,
+                                               diode=True)
+                    m7 = n.at_vgs(UNIT_L, vbias, inputs.vcm, 0.0)
+                    vgs1 = amplifier._vgs_for(n, l1, id1 / w1, VDS_PAIR, VSB_PAIR)
+                    m1 = n.at_vgs(l1, vgs1, c.vdd - vsg4 - inputs.vcm + vgs1, inputs.vcm - vgs1)
+                    m2 = n.at_vgs(l1, vgs1, c.vdd - vsg6 - inputs.vcm + vgs1, inputs.vcm - vgs1)
+                    gms[c.name] = m6.gm * w6 / (SECOND_POLE * gm1[c.name] * inputs.cl
+                                                / self.cc(side, c))
+                    gains[c.name] = (
+                        20 * math.log10(m1.gm * w1 / (m2.gds * w1 + m4.gds * w3))
+                        + 20 * math.log10(m6.gm / (m6.gds + m7.gds * n7 * UNIT_W / w6)))
+            except (TableError, ValueError):
+                continue
+            feasible = (rooms[hot.name] >= headroom * 1e3 and min(gms.values()) >= 1
+                        and min(gains.values()) >= gain_target)
+            candidate = (feasible, l6, steps, gms, gains, rooms)
+            if best is None or (feasible and not best[0]):
+                best = candidate
+            if feasible:
+                break
+        if best is None:
+            raise SizingError("step 6: no length of the grid biases M6 at every locked corner")
+        feasible, l6, steps, gms, gains, rooms = best
+        self.log(f"size: step 6 M6: {steps * STEPS['w6']:g}/{l6:g} um at {n7} units; "
+                 f"gm6 over 2.2 gm1 CL/Cc {_spread(gms)}; DC gain {_spread(gains)} dB; "
+                 f"VSG6 - VDSsat4 {rooms[hot.name]:.0f} mV at {hot.name}"
+                 + ("" if feasible else "; no length holds the gain, gm6 and the headroom"))
+        return l6, steps, n7
+
+    # -- step 7 ---------------------------------------------------------
+    def step_mirrors(self, n5, n7):
+        inputs = self.inputs
+        values = {}
+        for c in self.corners():
+            n = self.tables[c.name]["n"]
+            vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0, diode=True)
+            id5 = n5 * UNIT_W * n.current(UNIT_L, vbias, VSB_PAIR)
+            id7 = n7 * UNIT_W * n.current(UNIT_L, vbias, inputs.vcm)
+            values[c.name] = (2 * inputs.ibias + id5 + id7) * 1e6
+        self.log(f"size: step 7 mirrors: M12 and M9 {UNIT_W:g}/{UNIT_L:g} um, M5 {n5} and M7 {n7} "
+                 f"units; supply current with the chain at IBIAS {_spread(values)} uA")
+
+    # -- step 8 ---------------------------------------------------------
+    def step_nulling(self, choice):
+        inputs = self.inputs
+        margin9 = self.bound("margin9_mv")
+        best = None
+        for l8 in LENGTHS["l8"]:
+            trial = choice.with_(l8=l8)
+            # M10 just wide enough for VDS9 margin at the named corners
+            for w10 in range(BOUNDS["w10"][0], BOUNDS["w10"][1] + 1):
+                trial = trial.with_(w10=w10)
+                sizes = sizes_of(trial)
+                try:
+                    ops = [amplifier.operating_point(sizes, self.tables[name], self.points[name],
+                                                     inputs.vcm, inputs.ibias)
+                           for name in margin9.points]
+                except (AmplifierError, TableError):
+                    continue
+                if min(op.devices["M9"].margin for op in ops) * 1e3 >= margin9.bound:
+                    break
+            # M8 and M13 for the loop at every locked corner
+            trial = self.search(trial, ("w8", "w13", "l13"), passes=8, quiet=True)
+            candidate = (self.score(trial), trial)
+            if best is None or candidate[0] > best[0]:
+                best = candidate
+        choice = best[1]
+        predictions = self.evaluate(choice)
+        rz = {name: p.figures["rz_gm6"] for name, p in predictions.items() if not p.error}
+        pm = {name: p.figures["pm_deg"] for name, p in predictions.items() if not p.error}
+        m9 = {name: predictions[name].figures["margin9_mv"] for name in margin9.points
+              if not predictions[name].error}
+        sizes = sizes_of(choice)
+        self.log(f"size: step 8 nulling: M8 {sizes['M8'].w:g}/{choice.l8:g}, M10 "
+                 f"{sizes['M10'].w:g}/{choice.l8:g}, M11 {sizes['M11'].w:g}/{sizes['M11'].l:g}, "
+                 f"M13 {sizes['M13'].w:g}/{choice.l13:g} um; Rz gm6 {_spread(rz)}; "
+                 f"PM {_spread(pm)} deg; VDS9 margin {_spread(m9)} mV")
+        return choice
+
+    # -- joint search ---------------------------------------------------
+    def balanced(self, choice):
+        """The choice with M6 widened or narrowed to VSG6 = VSG4 at tt (step 6)."""
+        inputs = self.inputs
+        tt = self.corners()[0]
+        p = self.tables[tt.name]["p"]
+        w3 = choice.w3 * STEPS["w3"]
+        try:
+            vsg3 = amplifier._vgs_for(p, choice.l3, choice.n5 * inputs.ibias / 2 / w3, 0.0, 0.0,
+                                      diode=True)
+            per_um = p.current(choice.l6, vsg3, tt.vdd - inputs.vcm, 0.0)
+        except (TableError, ValueError):
+            return choice
+        steps = round(choice.n7 * inputs.ibias / per_um / STEPS["w6"])
+        return choice.with_(w6=min(max(steps, BOUNDS["w6"][0]), BOUNDS["w6"][1]))
+
+    def neighbours(self, choice, fields):
+        """Each choice one grid step away in one field; a step in a field that
+        sets VSG4 or the current of M6 brings M6 back to balance with it."""
+        for name in fields:
+            for direction in (-1, 1):
+                trial = self._step(choice, name, direction)
+                if trial is not None:
+                    yield self.rebalanced(choice, trial) if name in BALANCED else trial
+
+    def rebalanced(self, before, after):
+        """after, with M6 as far from balance as it was in before."""
+        offset = before.w6 - self.balanced(before).w6
+        steps = self.balanced(after).w6 + offset
+        return after.with_(w6=min(max(steps, BOUNDS["w6"][0]), BOUNDS["w6"][1]))
+
+    def search(self, choice, fields, passes=PASSES, quiet=False):
+        """Coordinate search: each step that raises the score is taken, and
+        repeated in its direction while the score still rises; passes end
+        when none does."""
+        current = self.score(choice)
+        for count in range(1, passes + 1):
+            moved = False
+            for name in fields:
+                for trial in list(self.neighbours(choice, (name,))):
+                    value = self.score(trial)
+                    if value <= current + 1e-6:
+                        continue
+                    direction = self._direction(choice, trial, name)
+                    choice, current, moved = trial, value, True
+                    while True:
+                        further = self._step(choice, name, direction)
+                        if further is None:
+                            break
+                        if name in BALANCED:
+                            further = self.rebalanced(choice, further)
+                        value = self.score(further)
+                        if value <= current + 1e-6:
+                            break
+                        choice, current = further, value
+                    break
+            if not quiet:
+                least, figure, name = worst(self.targets, self.evaluate(choice))
+                self.log(f"size: search pass {count}: least margin {least:+.2f} "
+                         f"({figure} at {name}), {self.designs} designs so far")
+            if not moved:
+                break
+        return choice
+
+    @staticmethod
+    def _direction(before, after, name):
+        return 1 if getattr(after, name) > getattr(before, name) else -1
+
+    @staticmethod
+    def _step(choice, name, direction):
+        value = getattr(choice, name)
+        if name in LENGTHS:
+            grid = LENGTHS[name]
+            index = grid.index(value) + direction
+            return choice.with_(**{name: grid[index]}) if 0 <= index < len(grid) else None
+        low, high = BOUNDS[name]
+        return choice.with_(**{name: value + direction}) if low <= value + direction <= high else None
+
+    def run(self):
+        side = self.step_cc()
+        n5 = self.step_tail(side)
+        gm1 = self.step_gm1(side)
+        l1, w1 = self.step_pair(n5, gm1)
+        l3, w3 = self.step_mirror(n5, l1, w1 * STEPS["w1"])
+        l6, w6, n7 = self.step_second(side, n5, gm1, l1, w1 * STEPS["w1"], l3, w3 * STEPS["w3"])
+        self.step_mirrors(n5, n7)
+        choice = Choice(cc_side=side, n5=n5, n7=n7, l1=l1, w1=w1, l3=l3, w3=w3, l6=l6, w6=w6,
+                        **START)
+        choice = self.step_nulling(choice)
+        self.log("size: joint search over every choice, from the steps' design")
+        return self.search(choice, tuple(Choice.__dataclass_fields__))
+
+
+# ----------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------
+COLUMNS = (
+    "point", "locked", "process", "temp", "vdd", "passives", "error",
+    "gain_db", "ugf_mhz", "gbw_mhz", "pm_deg", "noise_nv", "idd_ua", "slew_vus", "offset_mv",
+    "systematic_mv", "cc_pf", "rz_kohm", "rz_gm6", "share13", "vb_va_mv", "margin9_mv",
+    "id10_error", "headroom4_mv", "window_low_mv", "window_high_mv",
+    "nvt_overdrive_mv", "nvt_rz_gm6",
+)
+NVT_LENGTH = 0.5            # the native device's shortest modelled length, um
+
+
+def record(choice, inputs, predictions, found, score):
+    """The sizing record that the netlist and layout writers read."""
+    sizes = sizes_of(choice)
+    tt = predictions[inputs.corners[0].name]
+    devices = {}
+    for name, device in sizes.devices.items():
+        entry = {"model": device.model, "w": device.w, "l": device.l, "fingers": device.fingers}
+        if tt.op is not None:
+            entry["id_ua"] = round(tt.op.devices[name].id * 1e6, 3)
+        devices[name] = entry
+    side = sizes.cc_side
+    return {
+        "format": FORMAT,
+        "generated": "launchsize size (launchsize/sizing.py); do not edit",
+        "kit": inputs.kit,
+        "inputs": str(inputs.path),
+        "devices": devices,
+        "cc": {"model": amplifier.MIM, "w": side, "l": side,
+               "c_pf": round(amplifier.mim_capacitance(side, "nom") * 1e12, 4)},
+        "currents_ua": {"reference": inputs.ibias * 1e6,
+                        "tail": round(tt.op.devices["M5"].id * 1e6, 3) if tt.op else None,
+                        "second_stage": round(tt.op.devices["M7"].id * 1e6, 3) if tt.op else None,
+                        "chain": round(tt.op.chain_current * 1e6, 3) if tt.op else None},
+        "nvt_candidate": {"model": "sky130_fd_pr__" + NVT, "w": sizes["M13"].w, "l": NVT_LENGTH,
+                          "used": False},
+        "choice": {name: getattr(choice, name) for name in Choice.__dataclass_fields__},
+        "score": round(score, 4),
+        "misses": [f"{target.figure} at {name}" for target, name, _ in found],
+    }
+
+
+def write(out, choice, inputs, predictions, found, score):
+    out = Path(out)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        path = out / f"{CELL}.json"
+        path.write_text(json.dumps(record(choice, inputs, predictions, found, score), indent=2)
+                        + "\n")
+        table = out / "predicted.csv"
+        locked = {point.name for point in inputs.corners}
+        with table.open("w", newline="") as handle:
+            gms = sorted({key for p in predictions.values() for key in p.figures
+                          if key.startswith("gm_")}, key=lambda key: int(key[4:-3]))
+            writer = csv.writer(handle)
+            writer.writerow(COLUMNS + tuple(gms))
+            for name, prediction in predictions.items():
+                point = prediction.point
+                row = [name, "yes" if name in locked else "no", point.process, f"{point.temp:g}",
+                       f"{point.vdd:g}", point.passives, prediction.error]
+                for column in COLUMNS[7:] + tuple(gms):
+                    value = prediction.figures.get(column)
+                    row.append("" if value is None else f"{value:.6g}")
+                writer.writerow(row)
+    except OSError as error:
+        raise SizingError(f"{out}: cannot write the design: {error.strerror}") from error
+    return path, table
+
+
+def size(design, tables_folder, out, log=print):
+    """Steps 1 to 8 and the search; writes the record and the predictions."""
+    inputs = load_inputs(design)
+    tables = load_corner_tables(tables_folder, inputs)
+    engine = Engine(inputs, tables, log)
+    choice = engine.run()
+    sizes = sizes_of(choice)
+    nvt = (sizes["M13"].w, NVT_LENGTH)
+    predictions = {name: predict(sizes, tables[name], point, inputs, nvt)
+                   for name, point in engine.points.items()}
+    found = misses(engine.targets, predictions)
+    # The crossings are reported beside the locked corners, not held
+    crossing = [point.name for point in inputs.crossings]
+    for point in inputs.crossings:
+        prediction = predictions[point.name]
+        for target in engine.targets:
+            if point.name in target.points or target.figure in ("margin9_mv", "headroom4_mv"):
+                continue
+            value = prediction.figures.get(target.figure)
+            if prediction.error or margin(target, value) < 0:
+                found.append((target, point.name, value))
+    path, table = write(out, choice, inputs, predictions, found, engine.score(choice))
+    for line in summary(engine, predictions):
+        log(line)
+    for target, name, value in found:
+        kind = "crossing miss" if name in crossing else "predicted miss"
+        shown = "no figure" if value is None or not math.isfinite(value) else f"{value:.4g}"
+        error = predictions[name].error
+        log(f"size: {kind}: {target.figure} at {name} is {shown}, target {target.side} "
+            f"{target.bound:g}" + (f" ({error})" if error else ""))
+    log(f"size: {engine.designs} designs evaluated; wrote {path} and {table}")
+    return choice, predictions, found
+
+
+def summary(engine, predictions):
+    """One line a point: the figures that the rows hold."""
+    lines = ["size: point       gain   UGF    PM     noise  IDD    slew   offset Rz.gm6 M13    "
+             "VDS9   window"]
+    for name, p in predictions.items():
+        f = p.figures
+        if p.error and not f:
+            lines.append(f"size: {name:<10}  {p.error}")
+            continue
+        lines.append(
+            f"size: {name:<10} {f['gain_db']:6.1f} {f['ugf_mhz']:6.1f} {f['pm_deg']:6.1f} "
+            f"{f['noise_nv']:6.1f} {f['idd_ua']:6.0f} {f['slew_vus']:6.1f} {f['offset_mv']:6.2f} "
+            f"{f['rz_gm6']:6.2f} {f['share13']:6.2f} {f['margin9_mv']:6.0f} "
+            f"{min(f['window_low_mv'], f['window_high_mv']):6.0f}")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+def run(options):
+    try:
+        _, _, found = size(options.file, options.tables, options.out)
+    except (SizingError, AmplifierError, TableError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 2
+    if found and options.strict:
+        print(f"size: {len(found)} predicted misses, and --strict was given", file=sys.stderr)
+        return 1
+    return 0
+
+
+def add_command(subparsers):
+    command = subparsers.add_parser("size", help="gm/ID sizing of the Miller amplifier")
+    command.add_argument("file", help="design file (designs/opamp.toml)")
+    command.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
+    command.add_argument("--out", default="build/design", help="folder of the sizing record")
+    command.add_argument("--strict", action="store_true",
+                         help="exit 1 when a target is predicted to be missed")
+    command.set_defaults(run=run)
+    return command

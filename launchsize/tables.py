@@ -85,8 +85,9 @@ WIDTH = 10.0
 VGS_HIGH = 1.2
 VDS = np.round(np.arange(25) * 0.05, 3)
 
-# VSB reaches 0.8 V because the source of M13 sits at VA
-VSB = np.array([0.0, 0.2, 0.4, 0.6, 0.8])
+# VSB reaches 1.0 V because the source of M13 sits at VA (0.80 V at ff,
+# 125 C, 1.14 V in the third prototype)
+VSB = np.array([0.0, 0.2, 0.4, 0.6, 0.8, 1.0])
 
 NOISE_VDS = np.array([0.2, 0.5, 0.8, 1.1])
 NOISE_VSB = np.array([0.0, 0.2, 0.4, 0.6])
@@ -636,14 +637,15 @@ class Table:
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             raise TableError(f"{self.kind.name} at {self.corner.name}: {what} = {value:g} "
                              f"is outside the table ({axis[0]:g} to {axis[-1]:g})")
-        if len(axis) == 1:
+        count = len(axis)
+        if count == 1:
             return [(0, 1.0)]
-        upper = int(np.clip(np.searchsorted(axis, value), 1, len(axis) - 1))
-        weight = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        upper = min(max(bisect.bisect_left(axis, value), 1), count - 1)
+        weight = float((value - axis[upper - 1]) / (axis[upper] - axis[upper - 1]))
         return [(upper - 1, 1.0 - weight), (upper, weight)]
 
     def _lengths(self, l):
-        pairs = self._bracket(self.log_l, np.log(l), "ln L")
+        pairs = self._bracket(self._axes[0], math.log(l), "ln L")
         lengths = [self.kind.lengths[index] for index, weight in pairs if weight > 0]
         for jump in self.kind.jumps:
             if min(lengths) < jump - 1e-9 and max(lengths) > jump - 1e-9 and abs(l - jump) > 1e-9:

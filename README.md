@@ -119,7 +119,7 @@ ff -40 C, tt -40 C, tt 125 C, ss 27 C), read from that file and never
 repeated, and the crossings of designs/opamp.toml (ss -40 C, ff 125 C, and
 ff 27 C for the passives against fast silicon): 9 corners and 27 sweeps.
 The grid is VGS in 10 mV steps, VDS 0 to 1.2 V in 50 mV steps, VSB 0, 0.2,
-0.4, 0.6 and 0.8 V, at W = 10 um with nf = 1. VSB goes past the 0.4 V
+0.4, 0.6, 0.8 and 1.0 V, at W = 10 um with nf = 1. VSB goes past the 0.4 V
 that the plan asks for so that M13 and the nulling devices, whose sources
 sit well above their bodies, stay on the grid. The width lies in the kit's
 widest bin (7 um and more), so that per-um figures scale to the wide
