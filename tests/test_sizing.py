@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------
+# test_sizing.py    gm/ID sizing engine: bounds, worst picks, refusals,
+#                   offset and noise against hand calculations
+# ----------------------------------------------------------------------
+import csv
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from launchsize import amplifier, sizing
+from launchsize.amplifier import Transistor
+from launchsize.schematic import load_sizes
+from launchsize.sizing import Prediction, SizingError, Target
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs/opamp.toml"
+LIMITS = ROOT / "signoff/opamp.limits.toml"
+TABLES = ROOT / "build/tables"
+RECORD = ROOT / "build/design/miller_opamp.json"
+PREDICTED = ROOT / "build/design/predicted.csv"
+
+# Kit threshold matching constants in mV um (sky130 models_global.spice,
+# sw_mm_vth0 of each device), written out here so that a swap shows
+A_N, A_P = 5.456, 10.89
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return sizing.load_inputs(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def corner_tables(inputs):
+    return sizing.load_corner_tables(TABLES, inputs)
+
+
+def _prediction(name, **figures):
+    prediction = Prediction(amplifier.Condition(name, "tt", 27.0, 1.2))
+    prediction.figures.update(figures)
+    return prediction
+
+
+# ----------------------------------------------------------------------
+# Bounds just past each limit, in both directions
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("figure, below, above", [
+    ("window_low_mv", 99.0, 101.0),
+    ("window_high_mv", 99.0, 101.0),
+    ("headroom4_mv", 49.0, 51.0),
+    ("margin9_mv", 49.0, 51.0),
+])
+def test_bound_just_past_each_side(inputs, figure, below, above):
+    target = next(t for t in sizing.targets(inputs) if t.figure == figure)
+    name = target.points[-1]
+    assert target.side == "min"
+
+    def predictions(value):
+        found = {point: _prediction(point, **{figure: above}) for point in target.points}
+        found[name] = _prediction(name, **{figure: value})
+        return found
+
+    missed = sizing.misses([target], predictions(below))
+    held = sizing.misses([target], predictions(above))
+    assert [(t.figure, point) for t, point, _ in missed] == [(figure, name)]
+    assert held == []
+
+
+def test_bounds_come_from_the_limits_and_margins(inputs):
+    bounds = {t.figure: t.bound for t in sizing.targets(inputs)}
+    # Architecture 2.4: UGF 5% over 20 MHz, 61 dB, 63 deg and 1 deg of model
+    # error, 22 nV/rtHz, 1.7 mV, 250 uA
+    assert bounds["ugf_mhz"] == pytest.approx(21.0)
+    assert bounds["gain_db"] == pytest.approx(61.0)
+    assert bounds["pm_deg"] == pytest.approx(64.0)
+    assert bounds["noise_nv"] == pytest.approx(22.0)
+    assert bounds["offset_mv"] == pytest.approx(1.7)
+    assert bounds["idd_ua"] == pytest.approx(250.0)
+    assert bounds["window_low_mv"] == bounds["window_high_mv"] == pytest.approx(100.0)
+    assert bounds["headroom4_mv"] == bounds["margin9_mv"] == pytest.approx(50.0)
+
+
+def test_max_bound_just_past_each_side(inputs):
+    target = next(t for t in sizing.targets(inputs) if t.figure == "idd_ua")
+    assert sizing.misses([target], {n: _prediction(n, idd_ua=250.1) for n in target.points})
+    assert not sizing.misses([target], {n: _prediction(n, idd_ua=249.9) for n in target.points})
+
+
+def test_headroom_and_margin9_points_follow_the_design_file(inputs):
+    points = {t.figure: t.points for t in sizing.targets(inputs)}
+    assert points["headroom4_mv"] == ("ff_hot",)
+    assert set(points["margin9_mv"]) == {"tt", "tt_hot", "ss_hot"}
+    assert len(points["gain_db"]) == 6
+
+
+# ----------------------------------------------------------------------
+# Worst picks with unequal values in both orders
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("values", [(60.5, 62.0), (62.0, 60.5)])
+def test_worst_point_in_both_orders(values):
+    target = Target("gain_db", 61.0, "min", ("a", "b"), "dc_gain")
+    predictions = {"a": _prediction("a", gain_db=values[0]),
+                   "b": _prediction("b", gain_db=values[1])}
+    least, figure, name = sizing.worst([target], predictions)
+    expected = "a" if values[0] < values[1] else "b"
+    assert (figure, name) == ("gain_db", expected)
+    assert least == pytest.approx((min(values) - 61.0) / sizing.SCALES["gain_db"])
+
+
+@pytest.mark.parametrize("values", [(23.0, 20.0), (20.0, 23.0)])
+def test_worst_of_a_max_bound_in_both_orders(values):
+    target = Target("noise_nv", 22.0, "max", ("a", "b"), "input_noise")
+    predictions = {"a": _prediction("a", noise_nv=values[0]),
+                   "b": _prediction("b", noise_nv=values[1])}
+    _, _, name = sizing.worst([target], predictions)
+    assert name == ("a" if values[0] > values[1] else "b")
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_spread_names_least_and_greatest_in_both_orders(order):
+    values = dict(zip(order, (1.0, 2.0)))
+    text = sizing._spread(values)
+    assert text == f"1 ({order[0]}) to 2 ({order[1]})"
+
+
+def test_a_point_without_figures_is_the_worst():
+    target = Target("gain_db", 61.0, "min", ("a", "b"), "dc_gain")
+    broken = _prediction("b")
+    broken.error = "no operating point"
+    predictions = {"a": _prediction("a", gain_db=70.0), "b": broken}
+    assert sizing.worst([target], predictions)[2] == "b"
+    assert [point for _, point, _ in sizing.misses([target], predictions)] == ["b"]
+
+
+# ----------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------
+def _design_copy(tmp_path, limits_text=None, limits=None, drop=None):
+    text = DESIGN.read_text()
+    if limits_text is not None:
+        limits = tmp_path / "limits.toml"
+        limits.write_text(limits_text)
+    limits = limits or LIMITS
+    text = re.sub(r'^limits\s*=.*$', f'limits   = "{limits}"', text, flags=re.M)
+    if drop:
+        text = re.sub(rf'^{drop}\s*=.*$', "", text, flags=re.M)
+    path = tmp_path / "opamp.toml"
+    path.write_text(text)
+    return path
+
+
+def test_missing_limits_file_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="No such file|not found|cannot"):
+        sizing.load_inputs(_design_copy(tmp_path, limits=tmp_path / "none.toml"))
+
+
+def test_garbled_limits_file_is_refused(tmp_path):
+    with pytest.raises(SizingError):
+        sizing.load_inputs(_design_copy(tmp_path, limits_text="kit = \"sky130\"\n[[corner]\n"))
+
+
+def test_limits_without_corners_is_refused(tmp_path):
+    text = re.sub(r"\[\[corner\]\].*?(?=\n# ---|\n\[\[spec)", "", LIMITS.read_text(), flags=re.S)
+    assert "[[corner]]" not in text
+    with pytest.raises(SizingError, match="no \\[\\[corner\\]\\]"):
+        sizing.load_inputs(_design_copy(tmp_path, limits_text=text))
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    text = LIMITS.read_text().replace('kit  = "sky130"', 'kit  = "nokit"')
+    assert "nokit" in text
+    with pytest.raises(SizingError, match="nokit"):
+        sizing.load_inputs(_design_copy(tmp_path, limits_text=text))
+
+
+def test_missing_margin_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="lacks pm_deg"):
+        sizing.load_inputs(_design_copy(tmp_path, drop="pm_deg"))
+
+
+def test_missing_tables_are_refused(inputs, tmp_path):
+    with pytest.raises(SizingError, match="nfet_01v8_lvt"):
+        sizing.load_corner_tables(tmp_path, inputs)
+
+
+def test_garbled_table_is_refused(inputs, tmp_path):
+    for source in TABLES.glob("*.npz"):
+        (tmp_path / source.name).write_bytes(source.read_bytes())
+    victim = sorted(tmp_path.glob("pfet_01v8_lvt_*.npz"))[0]
+    victim.write_bytes(b"not a table")
+    with pytest.raises(SizingError, match=victim.stem.split("_", 3)[-1] + "|garbled|pfet"):
+        sizing.load_corner_tables(tmp_path, inputs)
+
+
+# ----------------------------------------------------------------------
+# Offset and noise against hand calculations
+# ----------------------------------------------------------------------
+class _Bias:
+    def __init__(self, device, gm, point=None, vds=0.3, vsb=0.0):
+        self.device, self.gm, self.point, self.vds, self.vsb = device, gm, point, vds, vsb
+
+    @property
+    def w(self):
+        return self.device.w
+
+
+class _Op:
+    def __init__(self, devices):
+        self.devices = devices
+
+
+def test_offset_against_hand_calculation():
+    m1 = Transistor("M1", 32.0, 1.5, 4)
+    m3 = Transistor("M3", 144.0, 2.0, 4)
+    op = _Op({"M1": _Bias(m1, 500e-6), "M3": _Bias(m3, 250e-6)})
+    # sqrt(2) sqrt((5.456/sqrt(48))^2 + (0.5 10.89/sqrt(288))^2) = 1.2026 mV
+    pair = A_N / math.sqrt(32.0 * 1.5)
+    mirror = 0.5 * A_P / math.sqrt(144.0 * 2.0)
+    hand = math.sqrt(2.0) * math.sqrt(pair**2 + mirror**2)
+    assert hand == pytest.approx(1.2026, abs=1e-3)
+    assert sizing.offset_sigma(op) * 1e3 == pytest.approx(hand, rel=1e-3)
+
+
+def test_noise_against_hand_calculation(corner_tables):
+    tables = corner_tables["tt"]
+    l1, w1, gm_id1 = 1.5, 32.0, 18.0
+    l3, w3, gm_id3 = 2.0, 144.0, 9.0
+    p1 = tables["n"].lookup(l1, gm_id1, 0.4, 0.2)
+    p3 = tables["p"].lookup(l3, gm_id3, 0.6, 0.0)
+    gm1, gm3 = p1.gm * w1, p3.gm * w3
+    # Thermal factor of each device from the tables: S gm / 4kT
+    four_kt = 4 * BOLTZMANN * 300.15
+    gamma1 = p1.thermal_100k * p1.gm / four_kt
+    gamma3 = p3.thermal_100k * p3.gm / four_kt
+    assert 0.5 < gamma1 < 3 and 0.5 < gamma3 < 3
+    hand = 2 * (four_kt * gamma1 / gm1 + p1.flicker_100k / w1) \
+        + 2 * (gm3 / gm1) ** 2 * (four_kt * gamma3 / gm3 + p3.flicker_100k / w3)
+    op = _Op({"M1": _Bias(Transistor("M1", w1, l1, 4), gm1, p1, 0.4, 0.2),
+              "M3": _Bias(Transistor("M3", w3, l3, 4), gm3, p3, 0.6, 0.0)})
+    assert sizing.noise_density(op, tables) == pytest.approx(math.sqrt(hand), rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Search moves
+# ----------------------------------------------------------------------
+def test_steps_stay_on_the_grid_and_within_bounds():
+    choice = sizing.Choice(cc_side=16, n5=2, n7=24, l1=0.5, w1=1, l3=4.0, w3=1, l6=1.0, w6=15,
+                           l8=0.35, w8=16, w10=16, l13=0.35, w13=10)
+    assert sizing.Engine._step(choice, "cc_side", -1) is None
+    assert sizing.Engine._step(choice, "n7", 1) is None
+    assert sizing.Engine._step(choice, "l1", -1) is None
+    assert sizing.Engine._step(choice, "l3", 1) is None
+    assert sizing.Engine._step(choice, "l1", 1).l1 == 0.75
+    assert sizing.Engine._step(choice, "n5", 1).n5 == 3
+
+
+def test_sizes_of_a_choice():
+    choice = sizing.Choice(cc_side=31, n5=5, n7=15, l1=1.5, w1=12, l3=3.0, w3=19, l6=1.0, w6=15,
+                           l8=0.5, w8=16, w10=16, l13=0.35, w13=10)
+    sizes = sizing.sizes_of(choice)
+    assert (sizes["M1"].w, sizes["M1"].l, sizes["M1"].fingers) == (48.0, 1.5, 4)
+    assert (sizes["M5"].w, sizes["M5"].fingers) == (40.0, 5)
+    assert (sizes["M7"].w, sizes["M7"].fingers) == (120.0, 15)
+    assert (sizes["M6"].w, sizes["M6"].fingers) == (360.0, 15)
+    assert sizes["M11"].w == pytest.approx(24.0) and sizes["M11"].l == 1.0
+    assert sizes["M8"].l == sizes["M10"].l == 0.5
+    assert sizes.cc_side == 31.0
+
+
+# ----------------------------------------------------------------------
+# The engine's written design (make size)
+# ----------------------------------------------------------------------
+def test_record_is_read_by_the_netlist_writer():
+    sizes = load_sizes(RECORD)
+    assert set(sizes.devices) >= {f"M{i}" for i in range(1, 14)}
+    data = json.loads(RECORD.read_text())
+    assert data["nvt_candidate"]["used"] is False
+    assert "generated" in data
+
+
+def test_predictions_have_every_point_and_column(inputs):
+    with PREDICTED.open() as handle:
+        rows = list(csv.DictReader(handle))
+    names = [row["point"] for row in rows]
+    assert names == [p.name for p in inputs.corners + inputs.crossings]
+    for row in rows:
+        for column in ("gain_db", "gbw_mhz", "pm_deg", "noise_nv", "idd_ua", "slew_vus",
+                       "offset_mv", "rz_gm6", "share13", "vb_va_mv", "margin9_mv",
+                       "window_low_mv", "window_high_mv", "nvt_rz_gm6", "gm_m1_us", "gm_m13_us"):
+            assert row[column] != "", (row["point"], column)
+            float(row[column])
+
+
+def test_strict_exit_status(monkeypatch, capsys):
+    target = Target("pm_deg", 64.0, "min", ("tt",), "phase_margin")
+    monkeypatch.setattr(sizing, "size", lambda *args, **kwargs: (None, {}, [(target, "tt", 60.0)]))
+
+    class Options:
+        file, tables, out = "x", "y", "z"
+        strict = False
+
+    assert sizing.run(Options) == 0
+    Options.strict = True
+    assert sizing.run(Options) == 1
+
+
+def test_steps_one_to_seven_print_a_line_checked_at_the_corners(inputs, corner_tables):
+    lines = []
+    engine = sizing.Engine(inputs, corner_tables, log=lines.append)
+    side = engine.step_cc()
+    n5 = engine.step_tail(side)
+    gm1 = engine.step_gm1(side)
+    l1, w1 = engine.step_pair(n5, gm1)
+    l3, w3 = engine.step_mirror(n5, l1, w1 * sizing.STEPS["w1"])
+    _, _, n7 = engine.step_second(side, n5, gm1, l1, w1 * sizing.STEPS["w1"], l3,
+                                  w3 * sizing.STEPS["w3"])
+    engine.step_mirrors(n5, n7)
+    assert [line.split(":")[1].strip()[:6] for line in lines] == [f"step {i}" for i in range(1, 8)]
+    # Cc at least 0.22 CL, ID5/Cc at its slew target at the highest Cc
+    assert amplifier.mim_capacitance(side, "nom") >= 0.22 * inputs.cl
+    high = max(amplifier.mim_capacitance(side, c.passives) for c in inputs.corners)
+    assert n5 * inputs.ibias / high >= 20e6
+    assert set(gm1) == {c.name for c in inputs.corners}
