@@ -263,9 +263,9 @@ def test_design_with_limits_without_corners_refused(root, tmp_path):
 def test_design_margin_at_one_passes_and_below_refused(root, tmp_path):
     design = design_copy(root, tmp_path)
     original = design.read_text()
-    design.write_text(original.replace("ugf       = 1.05", "ugf       = 1.0"))
+    design.write_text(original.replace("ugf          = 1.05", "ugf          = 1.0"))
     assert load_inputs(design).gbw == pytest.approx(20e6)
-    design.write_text(original.replace("ugf       = 1.05", "ugf       = 0.99"))
+    design.write_text(original.replace("ugf          = 1.05", "ugf          = 0.99"))
     with pytest.raises(SquareLawError, match="would ease its limit"):
         load_inputs(design)
 
