@@ -225,3 +225,80 @@ in cells/input_pair.spice was moved from INN to INP. ``make layout`` and
 ``signoff run signoff/opamp.toml`` there gave ``FAIL lvs`` on input_pair
 ("port INP lacks 1 nfet_01v8_lvt gate"), the last line ``SIGNOFF FAIL``
 and exit 1.
+
+4. Review of the nulling network over the operating range
+=========================================================
+
+Findings 9 to 13 are those of "Design review of the launchsize plan",
+section 5, made on the third prototype with M13 beside M8. The figures in
+the "Failing case" column are that review's. The figures in the last
+column come from the follower loop runs of the engine's design in
+doc/crossings/engine_design.rst (run on 2026-12-25, ngspice first and the
+engine's prediction second) and from ``python3 -m pytest tests/test_sizing.py
+tests/test_amplifier.py``.
+
+.. list-table:: Findings of the review of the nulling network
+   :header-rows: 1
+   :widths: 4 9 26 26 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 9
+     - serious
+     - Second prototype, M8 alone: PM -14.7 deg at tt, -40 C, 1.2 V and
+       25.1 deg at ss, 27 C, while the three corners of the plan pass.
+     - M13 beside M8; corners tt_cold, tt_hot and ss_room locked. The
+       engine (launchsize/sizing.py) holds gain, UGF and phase margin with
+       their margins at all six locked corners from its loop model.
+     - The follower loop on the engine's netlist meets every row at the
+       six locked corners: PM 64.9 deg (ff_cold) to 77.3 deg (ss_hot),
+       gain 61.6 dB (tt_hot) and up, UGF 23.6 MHz (ss_hot) and up. The
+       spec rows on the schematic come with the benches
+       (opamp:spec:* pending). After extraction: not run, no layout of the
+       amplifier yet (unbuilt:opamp:layout).
+   * - 10
+     - serious
+     - Low MIM capacitance with hot silicon: third prototype at tt, 125 C,
+       1.14 V gives 58.4 deg with low R and C.
+     - tt_hot locked with low R and C; the netlist carries junction areas.
+     - tt_hot in the same runs: 65.6 deg in ngspice and 65.6 deg predicted,
+       with the junction areas in the netlist. The fast-hot crossing at
+       1.14 V with low R and C holds 63.3 deg and misses 60 dB of gain
+       (58.2 dB), on unbuilt:opamp:crossings.
+   * - 11
+     - serious
+     - M13 with its gate on VDD does not track gm6 (r13 gm6 from 1.66 to
+       14.5 over the range); slow-cold fails at 13/0.35.
+     - The engine sizes M8, M10 and M13 from the triode tables against the
+       loop at every locked corner, and reports Rz gm6 and M13's share at
+       every corner and crossing, with nfet_03v3_nvt offered beside it.
+     - Rz gm6 runs from 2.02 (ss, -40 C, 1.14 V, M13 carrying all of Rz)
+       to 6.23 (ff_cold) in ngspice, and ss, -40 C, 1.14 V misses the phase
+       margin at 58.9 deg. The replica bias of M13 and its runs come with
+       the nulling-network issue (unbuilt:engine:nulling_bias,
+       unbuilt:opamp:crossings). Rz of the M8 and M13 pair from the
+       tables against a 1 mV drain step in ngspice at ss_room:
+       ``test_rz_of_the_nulling_pair_against_a_drain_step`` in
+       tests/test_amplifier.py.
+   * - 12
+     - moderate
+     - The tracking check at every corner rejects the clean prototype at
+       tt_cold and ss_room, where M9 is starved by design.
+     - VDS9 margin held at tt, tt_hot and ss_hot only ([bias] of
+       designs/opamp.toml), reported at every corner.
+     - The engine holds at least 50 mV there (57, 249 and 139 mV
+       predicted; 66, 257 and 147 mV in ngspice); bounds at 49 and 51 mV in
+       ``test_bound_just_past_each_side``. The tracking check from a
+       simulated operating point is not built yet
+       (unbuilt:engine:tracking_check).
+   * - 13
+     - moderate
+     - The plan put the gate area at about 1000 um2; the third prototype's
+       W L adds up to 1709 um2.
+     - Budget corrected in the plan.
+     - The engine's design adds up to 1593 um2 of W L, with 1156 um2 of
+       MIM for Cc (build/design/miller_opamp.json). The area row is
+       measured after layout (unbuilt:opamp:layout).

@@ -192,7 +192,7 @@ def table(built):
     (4.01, 12, 0.6, 0.0, "ln L"),
     (1.0, 12, 0.049, 0.0, "VDS = 0.049"),
     (1.0, 12, 1.201, 0.0, "VDS = 1.201"),
-    (1.0, 12, 0.6, 0.81, "VSB = 0.81"),
+    (1.0, 12, 0.6, 1.01, "VSB = 1.01"),
     (1.0, 12, 0.6, -0.01, "VSB = -0.01"),
 ])
 def test_a_look_up_just_outside_the_table_fails(table, l, gm_id, vds, vsb, message):

@@ -126,10 +126,14 @@ widest bin (7 um and more), so that per-um figures scale to the wide
 fingers of the design. Signs follow the NMOS: a PMOS is stored with VGS,
 VDS and VSB as VSG, VSD and VBS.
 
-Stored per um of width: ID, gm, gds, gmb, VTH, VDSsat and the
-capacitances cgg, cgs, cgd and cdd (intrinsic and overlap parts; the swept
-device has no drain or source area, so no junction capacitance),
-and the triode conductance gtriode, the gds at VDS = 0. A second, coarser
+Stored per um of width (table format 2): ID, gm, gds, gmb, VTH, VDSsat,
+the capacitances cgg, cgs, cgd and cdd (intrinsic and overlap parts), the
+signed intrinsic transcapacitances cdg, cds, cbg, cbd and cbs, the overlap
+capacitances cgso, cgdo and cgbo, the junction capacitances capbd and
+capbs (the swept device has no drain or source area, so these are near
+zero), and the triode conductance gtriode, the gds at VDS = 0.
+`Point.capacitances()` assembles the 4 by 4 matrix dQ/dV over drain, gate,
+source and body that the loop model of the amplifier stamps. A second, coarser
 sweep (VGS in 50 mV steps, VDS 0.2, 0.5, 0.8 and 1.1 V, VSB 0, 0.2, 0.4
 and 0.6 V, so that the input pair's source stays on the grid at hot
 corners) stores the gate-referred thermal and flicker densities at 100 kHz
@@ -153,7 +157,11 @@ on its falling part, from its peak to strong inversion, and the figures
 are interpolated in gm/ID with a monotone cubic (scipy's Pchip) in their
 logarithms; the curves that bracket the point in ln L, VSB and VDS are
 then weighted linearly. `Table.triode(L, VGS, VSB)` interpolates gtriode on
-its own grid. A look-up outside the grid is refused, as is one between
+its own grid. `Table.at_vgs(L, VGS, VDS, VSB)` gives the same figures at a
+bias (without noise), interpolated multilinearly in ln L, VSB, VDS and VGS;
+below VDS = 50 mV the current follows gtriode from VDS = 0.
+`Table.current` gives the current alone, for the bias solvers. A look-up
+outside the grid is refused, as is one between
 0.5 and 0.75 um on the native device: its model changes bins at 0.6 um,
 where VTH jumps by about 90 mV, so no look-up is made across that length.
 
@@ -188,7 +196,89 @@ the eight cores of the development machine they took 31 s.
 doc/gmid_tt.png is written by launchsize/curves.py (`make pictures`); it
 is not drawn in CI.
 
-## 5. Layout
+## 5. Sizing engine
+
+`launchsize size designs/opamp.toml` (`make size`) sizes the whole
+amplifier, M13 included, from the tables. The corners and limits are read
+from signoff/opamp.limits.toml, named by `[inputs] limits`; CL, VCM, IBIAS,
+the margins beyond each limit, the corners where M9 must stay saturated
+and the crossings are read from designs/opamp.toml. A design that misses a
+target is still written, with every predicted miss printed by name; the
+exit status is 0 unless `--strict` is given.
+
+The engine (launchsize/sizing.py) takes steps 1 to 8 of architecture
+section 3.4, and prints a line for each, with its check at every locked
+corner:
+
+| Step | Choice | Checked at every locked corner |
+| --- | --- | --- |
+| 1 | Cc from 0.22 CL and from the gm1 that thermal noise asks for | Cc with the corner's passives |
+| 2 | ID5 in units of IBIAS from the slew target at the highest Cc | ID5/Cc |
+| 3 | gm1 from the UGF target and each corner's Cc | gm1 wanted |
+| 4 | L and W of M1, M2: gm1, noise at 100 kHz with a first guess of the mirror, offset area, window below VCM | gm/ID, noise, window |
+| 5 | L and gm/ID of M3, M4: first-stage gain, window above VCM, noise with the mirror term, mirror pole | gain, window, noise |
+| 6 | M6 at the current the supply row leaves, balanced with M4 at tt, shortest L for the gain | gm6 over 2.2 gm1 CL/Cc, DC gain, VSG6 - VDSsat4 at ff, 125 C, 1.14 V |
+| 7 | M5, M7, M9, M12 as whole units of the 8/2 mirror device | supply current |
+| 8 | M8 and M10 at one L, M10 for the VDS9 margin, M8 and M13 for the loop | Rz gm6, phase margin, VDS9 margin |
+
+Every choice is a whole number of steps on a declared grid (lengths from a
+list, widths in fixed steps, fingers whole). After step 8 a coordinate
+search over all fourteen choices takes each single step, and its repeats
+in the same direction, that raise a score: first the sum of the misses in
+units of each target's scale, then the least margin. It ends when a pass
+finds no such step, or after 40 passes. A step that moves VSG4 or the
+current of M6 moves W6 with it, keeping M6 as far from balance as before.
+
+At each point the engine solves the bias of all thirteen devices from the
+tables with the follower holding OUT at VCM (launchsize/amplifier.py), and
+the loop gain of the follower from a small-signal nodal model that stamps
+each device's conductances and its full capacitance matrix. From these it
+predicts gm of every device, DC gain, UGF, GBW, phase margin, input noise
+at 100 kHz (pair and mirror, the mirror referred by gm3/gm1), supply
+current, slew (the lesser of ID5/Cc and (ID7 - ID5)/(CL + Cc)), offset
+sigma from the kit's threshold mismatch, the systematic offset, Rz, Rz gm6,
+M13's share of the nulling conductance, VB - VA, the VDS9 margin, the
+ID10 error, VSG6 - VDSsat4 and the window each side of VCM. nfet_03v3_nvt
+is offered as a nulling device in place of M13 (its overdrive and Rz gm6
+are reported); the design does not use it.
+
+The targets at every locked corner are UGF 5% over its limit, gain 61 dB,
+phase margin 63 deg plus 1 deg for the loop model's error, noise
+22 nV/rtHz, offset sigma 1.7 mV, supply current 250 uA, ID5/Cc twice the
+slew row and a window of 100 mV each side of VCM; VDS9 at least 50 mV over
+its saturation voltage at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at
+least 50 mV at ff, 125 C, 1.14 V. The crossings are predicted and their
+misses printed as crossing misses; they are not held.
+
+`make size` writes build/design/miller_opamp.json (sizes, fingers,
+currents at tt, the choice and the misses) and build/design/predicted.csv
+(one row a locked corner and crossing). `launchsize netlist` (`make
+netlist`) writes build/cells/miller_opamp.spice from the record through
+the Jinja2 template launchsize/templates/miller_opamp.spice.j2, with
+drain and source areas for every finger and no m= on any instance; `make
+cells` copies it to cells/miller_opamp.spice, which is committed and which
+CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
+
+The follower loop of doc/crossings on that netlist, at the six locked
+corners and at four crossings, is given in doc/crossings/engine_design.rst
+with the run that made it. All six locked corners meet gain, UGF, phase
+margin and supply current there; ss, -40 C, 1.14 V misses the phase margin
+(58.9 deg) and ff, 125 C, 1.14 V with low R and C misses the gain
+(58.2 dB), both listed under unbuilt:opamp:crossings.
+
+tests/test_sizing.py holds each bound just past its limit on both sides
+(window 99 and 101 mV, VSG6 - VDSsat4 and the VDS9 margin 49 and 51 mV,
+supply 249.9 and 250.1 uA), the worst point picked with unequal values in
+both orders, the refusal of a missing or garbled limits file, a limits
+file without corners, the kit nokit, a missing margin, missing and garbled
+tables, the offset against a hand calculation from the kit constants, and
+the noise against a hand calculation with the thermal factor taken from
+the tables. tests/test_amplifier.py runs ngspice on the third prototype of
+architecture section 2.4 and compares the model's operating point at tt,
+its loop figures at tt and tt_cold, and Rz of the M8 and M13 pair at
+ss_room against a 1 mV drain step (within 10%).
+
+## 6. Layout
 
 Each cell is written by Python as a Magic Tcl script and run with the kit's
 magicrc. Every finger is drawn by the kit's generator with nf = 1, and the
@@ -206,13 +296,13 @@ in more than one channel are joined by metal 3 columns at both ends. Fingers
 in the right half are connected as mirror images of those in the left half,
 so that each device has as many fingers with current flowing to the left as
 to the right. The n-tap stripe of the load mirror keeps the middle of its
-45 um fingers within the 15 um that the latch-up rule LU.3 allows between
-p-diffusion and an n-tap.
+fingers (36 um wide at the engine's sizes) within the 15 um that the
+latch-up rule LU.3 allows between p-diffusion and an n-tap.
 
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 
-## 6. Guard-ring rule
+## 7. Guard-ring rule
 
 The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
@@ -220,7 +310,7 @@ and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
 
-## 7. Review and crossing runs
+## 8. Review and crossing runs
 
 doc/design_review.rst keeps every finding of the design review with its fix
 and the test or run that covers it. doc/crossings holds the second
