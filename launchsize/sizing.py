@@ -503,7 +503,7 @@ class Engine:
         cc = max(CC_RATIO * inputs.cl, gm1_noise / (2 * math.pi * self.ugf))
         side = math.ceil(amplifier.mim_side(cc))
         values = {c.name: self.cc(side, c) * 1e12 for c in self.corners()}
-        self.log(f"size: step 1 Cc: {side} um MIM side for {cc * 1e12:.2f} pf "
+        self.log(f"size: step 1 Cc: {side} um MIM side for {cc * 1e12:.2f} pF "
                  f"(0.22 CL {CC_RATIO * inputs.cl * 1e12:.2f} pF, thermal noise wants gm1 "
                  f"{gm1_noise * 1e6:.0f} uS); Cc {_spread(values)} pF")
         return side

@@ -171,8 +171,9 @@ simulates the device directly at the looked-up VGS. The limits are 2% for
 ID and gm, 5 mV for VGS, 3% for cgg (from the gate current at 10 MHz), 5%
 for the noise densities, and for the triode conductance 2% against a
 +-1 mV drain step and 5% against +-10 mV. The test writes each comparison
-to build/tables/direct.txt. In the run of CI on commit e8f3a12 (.ci/run on a clean clone, two
-cores) the worst errors over the 27 points were:
+to build/tables/direct.txt. In the run of CI on commit b250752 (.ci/run on a
+clean clone, two cores, table format 2) the worst errors over the 27 points
+were the same as on commit e8f3a12, the first tables:
 
 | Figure | Worst error | Where |
 | --- | --- | --- |
@@ -187,9 +188,11 @@ tests/test_tables.py also holds the ratio of the flicker densities at
 kit's model file, and the thermal densities at the two frequencies to each
 other.
 
-The 27 sweeps took 99.7 s in that run on two cores, one sweep 4.8 s to
-10.3 s (median 6.2 s), against the 240 s that .ci/run allows the step. On
-the eight cores of the development machine they took 31 s.
+The 27 sweeps took 129.1 s in the CI run on commit b250752 (two cores),
+one sweep 5.8 to 10.4 s (median 8.1 s), against the 240 s that .ci/run
+allows the step. The first tables (commit e8f3a12, VSB to 0.8 V and fewer
+capacitances) took 99.7 s there. On the eight cores of the development
+machine the present sweeps took 38.1 s.
 
 ![gm/ID curves at tt](doc/gmid_tt.png)
 
@@ -249,6 +252,12 @@ slew row and a window of 100 mV each side of VCM; VDS9 at least 50 mV over
 its saturation voltage at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at
 least 50 mV at ff, 125 C, 1.14 V. The crossings are predicted and their
 misses printed as crossing misses; they are not held.
+
+In the CI run on commit b250752 (two cores) the engine evaluated 569
+designs over nine passes of the search, and the size step (square law,
+sizing and netlist) took 116 s against the 240 s that .ci/run allows it.
+The search ended with a least margin of +0.37 scale units at the locked
+corners (slew at ss_hot), so every target held in the engine's model.
 
 `make size` writes build/design/miller_opamp.json (sizes, fingers,
 currents at tt, the choice and the misses) and build/design/predicted.csv
