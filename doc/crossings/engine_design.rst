@@ -4,9 +4,11 @@ Follower loop runs of the engine's design
 1. Design and run
 -----------------
 
-The amplifier is ``cells/miller_opamp.spice``, written by ``make size
-netlist cells`` from the sizing record of ``launchsize size
-designs/opamp.toml`` (launchsize/sizing.py). Unlike ``prototype2.spice``,
+The amplifier is ``cells/miller_opamp.spice`` as committed in 5b4ca66
+(unchanged since), written by ``make size netlist cells`` from the sizing
+record of ``launchsize size designs/opamp.toml`` (launchsize/sizing.py).
+The CI runs on commits b250752 and f8d4039 rebuilt the same netlist from
+source. Unlike ``prototype2.spice``,
 this netlist gives every transistor its drain and source areas and
 perimeters, so junction capacitance is simulated. The sizes are below (W
 and L in um, currents at tt from the engine's operating point).
