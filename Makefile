@@ -13,11 +13,12 @@ PICTURES := $(CELLS:%=doc/%.png)
 TABLES   := build/tables/.done
 SWEEP    := launchsize/tables.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
 SIZES    := build/design/miller_opamp.json
+BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches rules signoff pictures test clean
 
-all: install tables squarelaw size layout netlists netlist rules signoff
+all: install tables squarelaw size layout netlists netlist benches rules signoff
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -67,6 +68,14 @@ build/cells/miller_opamp.spice: $(SIZES) launchsize/schematic.py launchsize/temp
 cells: build/cells/miller_opamp.spice
 	cp build/cells/miller_opamp.spice cells/miller_opamp.spice
 
+# Benches go to build/benches; `launchsize benches --out benches` writes
+# the committed copies, which [[rebuilt]] compares with these
+benches: $(BENCHES)
+
+$(BENCHES): launchsize/benches.py $(wildcard launchsize/templates/benches/*.j2) designs/opamp.toml
+	$(PYTHON) -m launchsize benches designs/opamp.toml --out build/benches
+	touch $@
+
 rules: layout
 	$(PYTHON) rules/guard_ring.py $(GDS)
 
@@ -80,7 +89,7 @@ pictures: layout $(TABLES)
 # ----------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------
-signoff: layout netlists netlist
+signoff: layout netlists netlist benches
 	signoff run signoff/opamp.toml
 
 test: install layout $(TABLES) $(SIZES)

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import schematic, sizing, squarelaw, tables
+from . import benches, schematic, sizing, squarelaw, tables
 
 
 def run_squarelaw(options):
@@ -60,6 +60,7 @@ def main(argv=None):
 
     sizing.add_command(commands)
     schematic.add_command(commands)
+    benches.add_command(commands)
 
     options = parser.parse_args(argv)
     return options.run(options)

@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# benches.py    testbenches of the amplifier from Jinja2 templates
+# ----------------------------------------------------------------------
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+CELL      = "miller_opamp"
+TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
+BENCHES   = ("loop", "noise", "supply", "offset", "cmrr", "psrr", "slew")
+DESIGN    = "designs/opamp.toml"
+OUT       = "build/benches"
+
+# AC points a decade of the loop bench, and the input step of the slew bench
+POINTS    = 100
+STEP_V    = 0.3
+
+
+class BenchError(ValueError):
+    pass
+
+
+def load_inputs(path):
+    """CL, VCM and IBIAS of the design file, as the benches print them."""
+    path = Path(path)
+    try:
+        section = tomllib.loads(path.read_text()).get("inputs", {})
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    values = {}
+    for key in ("cl_pf", "vcm_v", "ibias_ua"):
+        value = section.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise BenchError(f"{path}: [inputs] {key} is missing or not a positive number")
+        values[key] = float(value)
+    return values
+
+
+def render(name, inputs, source):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, autoescape=False,
+                                     trim_blocks=True, lstrip_blocks=True,
+                                     keep_trailing_newline=True)
+    return environment.get_template(f"{name}.sp.j2").render(
+        name=name, cell=CELL, source=str(source),
+        vcm=f"{inputs['vcm_v']:g}", vcm_v=inputs["vcm_v"], iref=f"{inputs['ibias_ua']:g}u",
+        cload=f"{inputs['cl_pf']:g}p", points=POINTS, step=STEP_V)
+
+
+def write(design, out, names=BENCHES):
+    inputs = load_inputs(design)
+    out = Path(out)
+    written = []
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            path = out / f"{name}.sp"
+            path.write_text(render(name, inputs, design))
+            written.append(path)
+    except OSError as error:
+        raise BenchError(f"{out}: cannot write the benches: {error.strerror}") from error
+    except jinja2.TemplateError as error:
+        raise BenchError(f"template of bench {name}: {error}") from error
+    return written
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+def _arguments(parser):
+    parser.add_argument("design", nargs="?", default=DESIGN, help="design file (CL, VCM, IBIAS)")
+    parser.add_argument("--out", default=OUT, help="folder of the benches")
+
+
+def run(options):
+    try:
+        paths = write(options.design, options.out)
+    except BenchError as error:
+        print(f"benches: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"benches: {path}")
+    return 0
+
+
+def add_command(subparsers):
+    command = subparsers.add_parser("benches", help="testbenches of the amplifier")
+    _arguments(command)
+    command.set_defaults(run=run)
+    return command
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m launchsize.benches")
+    _arguments(parser)
+    return run(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
