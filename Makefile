@@ -85,6 +85,7 @@ pictures: layout $(TABLES)
 			-rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 	$(PYTHON) -m launchsize.curves designs/opamp.toml build/tables doc/gmid_tt.png
+	$(PYTHON) -m launchsize.plots
 
 # ----------------------------------------------------------------------
 # Sign-off and tests
@@ -93,7 +94,7 @@ signoff: layout netlists netlist benches
 	signoff run signoff/opamp.toml
 
 test: install layout $(TABLES) $(SIZES)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 clean:
 	rm -rf build
