@@ -30,22 +30,26 @@ own schematic runs, and none of them was rerun for this table.
        M4 60/2, M6 216/0.75) is the starting point. The engine is to hold
        UGF 5% above its limit, gain 61 dB, phase margin 63 deg, noise
        22 nV/rtHz and a predicted offset sigma of 1.7 mV at schematic level.
-     - Not built yet. The loop, noise and offset benches and the engine's
-       margins come later (pending rows opamp:spec:dc_gain,
-       opamp:spec:unity_gain_frequency, opamp:spec:phase_margin,
-       opamp:spec:input_noise, opamp:spec:offset_sigma and the unbuilt
-       engine rows). The laid-out pair and mirror already take the second
-       prototype's sizes (designs/opamp.toml).
+     - The engine (launchsize/sizing.py) holds these margins at the six
+       locked corners in its model, and the benches of every row measure
+       the engine's schematic there (README section 6): gain 61.6 to
+       67.1 dB, UGF 23.6 to 49.4 MHz, PM 64.9 to 77.3 deg, noise 11.0 to
+       18.1 nV/rtHz, offset sigma 1.32 mV at tt. After extraction: not run,
+       no layout of the amplifier yet (opamp:spec:* pending). The laid-out
+       pair and mirror take the engine's sizes from its record.
    * - 2
      - serious
      - The offset sigma of the first cut is 2.16 mV from the kit's mismatch
        constants and 1.93 to 2.35 mV over 40 samples, against 2 mV.
      - The offset is predicted from A/sqrt(WL) for the pair and the mirror,
        with a target of 1.7 mV. The first laid-out pair takes the new sizes.
-     - The input_pair layout is drawn at 48/2 in four fingers and passes
-       DRC and LVS in ``signoff run signoff/opamp.toml``. The offset bench
-       and the engine's prediction are not built yet
-       (opamp:spec:offset_sigma, unbuilt:engine:prediction_check).
+     - The engine predicts 1.30 to 1.34 mV, and the offset bench gives a
+       sigma of 1.32 mV over 40 samples at tt on the schematic
+       (``signoff sim signoff/opamp.toml offset --schematic``). The
+       prediction is held against a hand calculation from the kit
+       constants in tests/test_sizing.py. The input_pair layout, now at
+       32/1.5 in four fingers, passes DRC and LVS. The comparison within
+       25% as a gate comes with unbuilt:engine:prediction_check.
    * - 3
      - serious
      - 25 minutes of sign-off on 8 cores is about 75 minutes on the 2 cores
@@ -68,10 +72,12 @@ own schematic runs, and none of them was rerun for this table.
      - The square-law part is covered. tests/test_squarelaw.py asserts
        2.2 gm1 CL/Cc = 2212 uS and 10 gm1 = 5027 uS each on its own, and
        the planted fault inverted_load_ratio is caught by it in the faults
-       check of ``signoff run signoff/opamp.toml``. The benches, the
-       tracking check and the other fault entries are not built yet
-       (unbuilt:opamp:fault/m6_half_width and the other fault rows,
-       unbuilt:engine:tracking_check).
+       check of ``signoff run signoff/opamp.toml``. On the engine's design,
+       m6_half_width and second_stage_half are planted in the faults check
+       against phase_margin/schematic (README section 6).
+       inverted_load_ratio_spec is not caught and stays on signoff/pending
+       (opamp:faults:inverted_load_ratio_spec). The tracking check is not
+       built yet (unbuilt:engine:tracking_check).
    * - 5
      - serious
      - At ff, 125 C and 1.14 V the source-drain voltage of M4 (equal to
@@ -79,10 +85,11 @@ own schematic runs, and none of them was rerun for this table.
        falls to 43.6 dB.
      - The engine holds VSG6 - VDSsat4 >= 50 mV at that crossing, with tables
        swept there, and takes the cold-side headroom from M10.
-     - In part. ``make tables`` sweeps the tables at ff, 125 C and at
-       ss, -40 C (README section 4, tests/test_tables_direct.py). The
-       VSG6 - VDSsat4 bound comes with the sizing and is not built yet
-       (unbuilt:engine:crossing_tables, unbuilt:opamp:crossings).
+     - The engine holds VSG6 - VDSsat4 >= 50 mV at ff, 125 C, 1.14 V with
+       low R and C (131 mV predicted for its design); the bound is tested at
+       49 and 51 mV in tests/test_sizing.py. The loop at that crossing holds
+       63.3 deg and misses the gain at 58.2 dB
+       (doc/crossings/engine_design.rst, unbuilt:opamp:crossings).
    * - 6
      - moderate
      - M9 leaves saturation at ff_cold, VB - VA is 22 to 28 mV, and M8 and
@@ -90,7 +97,11 @@ own schematic runs, and none of them was rerun for this table.
      - M8 and M10 are drawn at the same L. The engine takes VSG8 from the
        simulated operating point and reports the VDS9 margin, the ID10 error,
        VB - VA and Rz gm6 at every corner.
-     - Not built yet (unbuilt:engine:nulling_bias, unbuilt:engine:tracking_check).
+     - M8 and M10 are drawn at 0.35 um in the engine's design. The engine
+       reports the VDS9 margin, the ID10 error, VB - VA and Rz gm6 at every
+       locked corner and crossing (build/design/predicted.csv). The check
+       from a simulated operating point is not built yet
+       (unbuilt:engine:tracking_check).
    * - 7
      - serious
      - The locked row opamp:* covers every item, so a met item that
@@ -108,11 +119,12 @@ own schematic runs, and none of them was rerun for this table.
        capacitance the first prototype kept only 1.5 deg of phase margin.
      - The window is corrected. VCM = 0.85 V keeps at least 111 mV on each
        side, and the passives crossing is named as close.
-     - Not built yet. The engine's window check comes with the sizing
-       (unbuilt:engine:crossing_tables), which reads the tables of every
-       locked corner, and the passives crossing with
-       unbuilt:opamp:crossings. The tables at ff, 27 C for that crossing
-       are swept by ``make tables``.
+     - The engine holds 100 mV each side of VCM at every locked corner (its
+       design keeps at least 118 mV, at ss_room), with bounds tested at 99
+       and 101 mV. At the slow-cold crossing the window above VCM is
+       74 mV, printed as a crossing miss. The passives crossing (ff, 27 C,
+       high R and C) holds 77.4 deg in the follower loop
+       (doc/crossings/engine_design.rst).
 
 2. Second review
 ================

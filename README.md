@@ -287,7 +287,75 @@ architecture section 2.4 and compares the model's operating point at tt,
 its loop figures at tt and tt_cold, and Rz of the M8 and M13 pair at
 ss_room against a 1 mV drain step (within 10%).
 
-## 6. Layout
+## 6. Benches
+
+`launchsize benches designs/opamp.toml` (`make benches`) writes one
+ngspice deck for each row of the specification into build/benches from the
+Jinja2 templates in launchsize/templates/benches, with CL, VCM and IBIAS
+from the design file. The committed copies in benches/ are compared with
+them by CI and by the sign-off's [[rebuilt]] entry. Each deck holds the
+amplifier in the unity follower with CL = 2 pF and 10 uA fed from VDD into
+IBIAS, and prints its figures as `name = number` in the row's unit.
+
+| Bench | Method | Figures |
+| --- | --- | --- |
+| loop | double injection through a probe between OUT and INN, two AC runs, 100 points a decade to 10 GHz | gain_db, ugf_mhz, pm_deg |
+| noise | .noise of OUT referred to INP at 100 kHz | vn_100k_nv |
+| supply | operating point, the current of the VDD source (IREF included) | idd_ua |
+| offset | operating point, OUT - INP; the mismatch seed is signoff's | vos_mv |
+| cmrr | follower closed at DC by 1 GH, AC at 1 Hz on INP alone and on INP and INN together | cmrr_db |
+| psrr | AC at 1 Hz on VDD, the inverse of OUT over VDD | psrr_db |
+| slew | 0.3 V step about VCM, each edge from 10% to 90% | rise_vus, fall_vus, slew_vus (the lesser) |
+
+signoff/opamp.toml lists the benches and the cell miller_opamp, whose
+schematic is cells/miller_opamp.spice and which has no layout yet. Every
+binding row is therefore open as ROW (no layout) and held as
+ROW/schematic. `signoff sim signoff/opamp.toml BENCH --schematic` runs one
+bench at the six locked corners. The figures of the run on commit
+<COMMIT> are below; the offset is the sigma of 40 mismatch samples at tt.
+
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 66.5 | 33.7 | 73.5 | 13.9 | 231 | 18.2 | 64.1 | 80.7 |
+| ss_hot | 65.5 | 23.6 | 77.3 | 18.1 | 232 | 14.8 | 64.4 | 85.2 |
+| ff_cold | 67.1 | 49.4 | 64.9 | 11.0 | 230 | 21.2 | 64.8 | 78.8 |
+| tt_cold | 64.4 | 36.7 | 75.6 | 11.1 | 225 | 19.1 | 54.2 | 56.7 |
+| tt_hot | 61.6 | 25.6 | 65.6 | 18.0 | 232 | 17.4 | 64.2 | 70.0 |
+| ss_room | 66.1 | 33.0 | 74.9 | 14.0 | 229 | 18.6 | 60.1 | 67.2 |
+
+The offset sigma is 1.32 mV over seeds 1 to 40 at tt. Every binding row
+is met on the schematic at every locked corner. The stretch row cmrr is
+missed at every corner (54.2 to 64.8 dB against 70 dB); signoff prints it
+as a note, and it gates nothing.
+
+![Loop gain at three corners](doc/loop_bode.png)
+![Input noise density](doc/noise_density.png)
+
+doc/loop_bode.png and doc/noise_density.png are drawn by
+launchsize/plots.py (`make pictures`), from its own copies of the loop and
+noise circuits that write whole curves; each names its run.
+
+tests/test_benches.py checks the benches at tt on the schematic with
+second methods. The loop bench's phase margin and UGF are held against a
+broken loop (the follower closed at DC through 1 GH, INN driven through
+1 F) within 2 deg and 5%. The slew edges are held on a copy of the netlist
+with M7 at half its fingers, where the two edges differ: the rising edge
+between 0.55 and 1.05 of ID5/Cc, the falling edge between (ID7 - ID5)/CL
+(VA free) and ID7/(CL + Cc) (VA held). The noise is held within 10% of a
+hand calculation of the pair and the mirror, with the thermal factor and
+flicker density of the tables at each device's gm/ID and the gm of the
+operating point. Each of these is also shown to refuse a factor of 2 and
+a swapped edge. The plan's formula (ID7 - ID5)/(CL + Cc) for the falling
+edge fails (10.7 V/us simulated against 3.3 V/us) and stays as a listed
+miss (an expected failure that pytest prints); the gate capacitance of M6
+keeps VA from settling, so the edge lies between the two limits above.
+
+The planted faults m6_half_width (M6 at half width in the sizing record)
+and second_stage_half (M6 and M7 at half width) must fail
+phase_margin/schematic; inverted_load_ratio_spec (Cc/CL in step 6 of the
+engine) is not caught and stays on signoff/pending with its figures.
+
+## 7. Layout
 
 Each cell is written by Python as a Magic Tcl script and run with the kit's
 magicrc. Every finger is drawn by the kit's generator with nf = 1, and the
@@ -311,7 +379,7 @@ latch-up rule LU.3 allows between p-diffusion and an n-tap.
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 
-## 7. Guard-ring rule
+## 8. Guard-ring rule
 
 The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
@@ -319,7 +387,7 @@ and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
 
-## 8. Review and crossing runs
+## 9. Review and crossing runs
 
 doc/design_review.rst keeps every finding of the design review with its fix
 and the test or run that covers it. doc/crossings holds the second
