@@ -22,11 +22,12 @@ the whole amplifier is written.
 squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
 writes the sizing record build/design/miller_opamp.json, `make netlist`
 writes build/cells/miller_opamp.spice from it and `make cells` copies that
-file to cells/, `make layout` writes build/layout/CELL.tcl and
+file to cells/, `make benches` writes the testbenches to build/benches
+(section 6), `make layout` writes build/layout/CELL.tcl and
 build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
 doc/ (the only step that needs matplotlib, from the `doc` extra of
-pyproject.toml).
+pyproject.toml, and the loop and noise runs of launchsize/plots.py).
 
 ## 2. Tools
 
