@@ -16,9 +16,9 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking rules signoff pictures test clean
 
-all: install tables squarelaw size layout netlists netlist benches rules signoff
+all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -50,6 +50,20 @@ size: $(SIZES)
 
 $(SIZES): $(TABLES) $(SIZING)
 	$(PYTHON) -m launchsize size designs/opamp.toml --out build/design
+
+# Predictions against the simulated schematic, and the tracking check on
+# the simulated operating points
+POINTS   := build/design/operating_points.json
+
+verify: $(SIZES) $(BENCHES)
+	$(PYTHON) -m launchsize verify designs/opamp.toml
+
+tracking: $(POINTS)
+	$(PYTHON) -m launchsize tracking designs/opamp.toml
+
+# verify writes the same file, so that tracking after it simulates nothing
+$(POINTS): $(SIZES) $(BENCHES) cells/miller_opamp.spice launchsize/verify.py
+	$(PYTHON) -m launchsize verify designs/opamp.toml --points-only
 
 # ----------------------------------------------------------------------
 # Views

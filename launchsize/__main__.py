@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import benches, schematic, sizing, squarelaw, tables
+from . import benches, schematic, sizing, squarelaw, tables, tracking, verify
 
 
 def run_squarelaw(options):
@@ -61,6 +61,8 @@ def main(argv=None):
     sizing.add_command(commands)
     schematic.add_command(commands)
     benches.add_command(commands)
+    verify.add_command(commands)
+    tracking.add_command(commands)
 
     options = parser.parse_args(argv)
     return options.run(options)

@@ -4,6 +4,7 @@
 import csv
 import json
 import math
+import multiprocessing
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -12,7 +13,7 @@ from pathlib import Path
 from . import amplifier
 from .amplifier import AmplifierError, Condition, Sizes, Transistor
 from .limits import LimitsError, load_limits
-from .tables import DEVICES, TableCorner, TableError, load_table
+from .tables import DEVICES, TableCorner, TableError, load_table, workers
 
 FORMAT = 1
 CELL = "miller_opamp"
@@ -225,6 +226,8 @@ def predict(sizes, tables, point, inputs, nvt=None):
         rz_kohm=1e-3 / (op.g8 + op.g13),
         rz_gm6=d["M6"].gm / (op.g8 + op.g13),
         share13=op.g13 / (op.g8 + op.g13),
+        gds_m8_us=op.g8 * 1e6,
+        gds_m13_us=op.g13 * 1e6,
         vb_va_mv=(op.nodes["VB"] - op.nodes["VA"]) * 1e3,
         margin9_mv=d["M9"].margin * 1e3,
         id10_error=op.chain_current / (d["M9"].device.w / d["M12"].device.w * inputs.ibias) - 1,
@@ -441,11 +444,23 @@ def _spread(values):
     return f"{values[low]:.3g} ({low}) to {values[high]:.3g} ({high})"
 
 
+# The engine that forked workers read, inherited from the parent
+_SHARED = {}
+
+
+def _figures(job):
+    sizes, name = job
+    engine = _SHARED["engine"]
+    prediction = predict(sizes, engine.tables[name], engine.points[name], engine.inputs)
+    return name, prediction.figures, prediction.error
+
+
 class Engine:
     """Steps 1 to 8 of architecture 3.4, then a joint search over the grid of choices."""
 
-    def __init__(self, inputs, tables, log=print):
+    def __init__(self, inputs, tables, log=print, jobs=1):
         self.inputs, self.tables, self.log = inputs, tables, log
+        self.jobs, self.pool = jobs, None
         self.targets = targets(inputs)
         self.points = {point.name: point for point in inputs.corners + inputs.crossings}
         self.searched = tuple(point.name for point in inputs.corners) + (
@@ -468,8 +483,14 @@ class Engine:
         key = (choice.key(), tuple(names))
         if key not in self.cache:
             sizes = sizes_of(choice)
-            self.cache[key] = {name: predict(sizes, self.tables[name], self.points[name],
-                                             self.inputs) for name in names}
+            if self.pool is None:
+                self.cache[key] = {name: predict(sizes, self.tables[name], self.points[name],
+                                                 self.inputs) for name in names}
+            else:
+                # Workers return the figures alone; the bias stays with them
+                found = self.pool.map(_figures, [(sizes, name) for name in names], chunksize=1)
+                self.cache[key] = {name: Prediction(self.points[name], figures=figures, error=error)
+                                   for name, figures, error in found}
             self.designs += 1
         return self.cache[key]
 
@@ -843,6 +864,20 @@ class Engine:
         return choice.with_(**{name: value + direction}) if low <= value + direction <= high else None
 
     def run(self):
+        if self.jobs <= 1:
+            return self._steps()
+        # The points of one design are predicted in parallel, in forked
+        # workers that inherit the tables
+        _SHARED["engine"] = self
+        with multiprocessing.get_context("fork").Pool(self.jobs) as pool:
+            self.pool = pool
+            try:
+                return self._steps()
+            finally:
+                self.pool = None
+                _SHARED.clear()
+
+    def _steps(self):
         side = self.step_cc()
         n5 = self.step_tail(side)
         gm1 = self.step_gm1(side)
@@ -863,7 +898,8 @@ class Engine:
 COLUMNS = (
     "point", "locked", "process", "temp", "vdd", "passives", "error",
     "gain_db", "ugf_mhz", "gbw_mhz", "pm_deg", "noise_nv", "idd_ua", "slew_vus", "offset_mv",
-    "systematic_mv", "cc_pf", "rz_kohm", "rz_gm6", "share13", "vb_va_mv", "margin9_mv",
+    "systematic_mv", "cc_pf", "rz_kohm", "rz_gm6", "share13", "gds_m8_us", "gds_m13_us",
+    "vb_va_mv", "margin9_mv",
     "id10_error", "headroom4_mv", "window_low_mv", "window_high_mv",
     "nvt_overdrive_mv", "nvt_rz_gm6",
 )
@@ -928,11 +964,11 @@ def write(out, choice, inputs, predictions, found, score):
     return path, table
 
 
-def size(design, tables_folder, out, log=print):
+def size(design, tables_folder, out, log=print, jobs=None):
     """Steps 1 to 8 and the search; writes the record and the predictions."""
     inputs = load_inputs(design)
     tables = load_corner_tables(tables_folder, inputs)
-    engine = Engine(inputs, tables, log)
+    engine = Engine(inputs, tables, log, jobs or workers())
     choice = engine.run()
     sizes = sizes_of(choice)
     nvt = (sizes["M13"].w, NVT_LENGTH)
@@ -984,7 +1020,7 @@ def summary(engine, predictions):
 # ----------------------------------------------------------------------
 def run(options):
     try:
-        _, _, found = size(options.file, options.tables, options.out)
+        _, _, found = size(options.file, options.tables, options.out, jobs=options.jobs)
     except (SizingError, AmplifierError, TableError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 2
@@ -999,6 +1035,7 @@ def add_command(subparsers):
     command.add_argument("file", help="design file (designs/opamp.toml)")
     command.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
     command.add_argument("--out", default="build/design", help="folder of the sizing record")
+    command.add_argument("--jobs", type=int, help="processes at once (default: the usable cores)")
     command.add_argument("--strict", action="store_true",
                          help="exit 1 when a target is predicted to be missed")
     command.set_defaults(run=run)

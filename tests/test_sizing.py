@@ -299,7 +299,7 @@ def test_strict_exit_status(monkeypatch, capsys):
     monkeypatch.setattr(sizing, "size", lambda *args, **kwargs: (None, {}, [(target, "tt", 60.0)]))
 
     class Options:
-        file, tables, out = "x", "y", "z"
+        file, tables, out, jobs = "x", "y", "z", 1
         strict = False
 
     assert sizing.run(Options) == 0

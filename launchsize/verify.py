@@ -1,0 +1,340 @@
+# ----------------------------------------------------------------------
+# verify.py    engine's predictions against the simulated schematic
+# ----------------------------------------------------------------------
+import argparse
+import csv
+import json
+import math
+import statistics
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import simulate
+from .amplifier import Condition, NETS, POLARITY
+from .limits import LimitsError, load_limits
+from .tables import workers
+
+DESIGN     = "designs/opamp.toml"
+NETLIST    = "cells/miller_opamp.spice"
+PREDICTED  = "build/design/predicted.csv"
+OUT        = "build/design"
+RUNS       = "build/verify"
+
+DEVICES    = tuple(NETS)
+MODEL      = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
+QUANTITIES = ("gm", "gds", "id", "vds", "vdsat")
+
+# M8 and M13 sit at VDS = 0, where gm vanishes: their conductance is compared
+CONDUCTANCE = ("M8", "M13")
+
+RATIO_LOW, RATIO_HIGH = 0.5, 2.0
+RZ_TOLERANCE     = 0.10
+OFFSET_TOLERANCE = 0.25
+SAMPLES          = 40
+FIRST_SEED       = 1001     # the sign-off's own offset run takes seeds 1 to 40
+GBW_FREQUENCY    = 1e6
+
+
+class VerifyError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+def _device(name, quantity):
+    polarity = POLARITY.get(name, "n")
+    return f"@m.xdut.x{name.lower()}.{MODEL[polarity]}[{quantity}]"
+
+
+def operating_point_deck(vcm, iref, cload):
+    """Follower at VCM: every device's bias, the nodes, and T at 1 MHz."""
+    lines = [
+        "operating point and mid-band loop gain of miller_opamp",
+        f".param vcm = {vcm:g}", f".param iref = {iref:g}", f".param cload = {cload:g}",
+        "VDD    vdd    0      {vdd}",
+        "IREF   vdd    ibias  {iref}",
+        "VINP   inp    0      {vcm}",
+        "XDUT   vdd 0 inp inn out ibias miller_opamp",
+        "CL     out    0      {cload}",
+        "Vprobe inn    out    DC 0 AC 1",
+        "Iprobe 0      out    DC 0 AC 0",
+        ".control", "set noaskquit", "op",
+    ]
+    for name in DEVICES:
+        for quantity in QUANTITIES:
+            label = f"{name.lower()}_{quantity}"
+            lines += [f"let {label} = {_device(name, quantity)}", f'echo "{label} = $&{label}"']
+    for node in ("va", "vb", "vc", "vz", "x", "tail", "out"):
+        lines += [f"let node_{node} = v(xdut.{node})" if node != "out" else "let node_out = v(out)",
+                  f'echo "node_{node} = $&node_{node}"']
+    lines += [
+        "let idd_ua = -i(vdd)*1e6", 'echo "idd_ua = $&idd_ua"',
+        f"ac lin 1 {GBW_FREQUENCY:g} {GBW_FREQUENCY:g}",
+        "let tv = -v(out)/v(inn)",
+        "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1",
+        f"ac lin 1 {GBW_FREQUENCY:g} {GBW_FREQUENCY:g}",
+        "let ifb = -i(vprobe)", "let ti = (1 - ifb)/ifb", "let tv = ac1.tv",
+        "let t = (tv*ti - 1)/(tv + ti + 2)",
+        f"let gbw_mhz = mag(t)*{GBW_FREQUENCY / 1e6:g}",
+        'echo "gbw_mhz = $&gbw_mhz"',
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+def load_design(path):
+    """Corners from the limits file, bench values and the tracking settings."""
+    path = Path(path)
+    try:
+        design = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise VerifyError(f"{path}: {error}") from error
+    inputs = design.get("inputs", {})
+    limits_name = inputs.get("limits")
+    if not isinstance(limits_name, str):
+        raise VerifyError(f"{path}: [inputs] names no limits file")
+    limits_path = Path(limits_name)
+    if not limits_path.is_absolute():
+        limits_path = path.resolve().parent.parent / limits_path
+    try:
+        limits = load_limits(limits_path)
+    except LimitsError as error:
+        raise VerifyError(str(error)) from error
+    corners = []
+    for name, entry in limits.corners.items():
+        res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
+        if res != cap:
+            raise VerifyError(f"{limits_path}: corner {name} has res {res} and cap {cap}")
+        corners.append(Condition(name, entry["process"], float(entry["temp"]),
+                                 float(entry["vdd"]), cap))
+    values = {}
+    for key in ("cl_pf", "vcm_v", "ibias_ua"):
+        value = inputs.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise VerifyError(f"{path}: [inputs] {key} is missing or not a positive number")
+        values[key] = float(value)
+    return corners, values, design
+
+
+def load_predictions(path):
+    """{point: {column: float or text}} from predicted.csv."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise VerifyError(f"{path}: cannot read the predictions: {error.strerror}") from error
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise VerifyError(f"{path}: garbled predictions: {error}") from error
+    if not rows or "point" not in rows[0]:
+        raise VerifyError(f"{path}: garbled predictions: no header with a point column")
+    found = {}
+    for number, row in enumerate(rows, start=2):
+        if None in row or any(value is None for value in row.values()):
+            raise VerifyError(f"{path}: garbled predictions: line {number} has the wrong count of fields")
+        found[row["point"]] = row
+    return found
+
+
+def predicted(predictions, point, column, path=PREDICTED):
+    row = predictions.get(point)
+    if row is None:
+        raise VerifyError(f"{path}: no prediction at {point}")
+    if row.get("error"):
+        raise VerifyError(f"{path}: no prediction at {point}: {row['error']}")
+    text = row.get(column)
+    if text is None:
+        raise VerifyError(f"{path}: no column {column}")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise VerifyError(f"{path}: garbled {column} at {point}: {text!r}") from error
+    if not math.isfinite(value):
+        raise VerifyError(f"{path}: {column} at {point} is {text}")
+    return value
+
+
+# ----------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------
+def ratio_verdict(ratio):
+    return "pass" if RATIO_LOW <= ratio <= RATIO_HIGH else "fail"
+
+
+def simulated_value(op, key, corner):
+    if key not in op:
+        raise VerifyError(f"{corner}: the operating point lacks {key}")
+    value = op[key]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise VerifyError(f"{corner}: the operating point has {key} = {value!r}")
+    return float(value)
+
+
+def simulated_rz_gm6(op, corner):
+    conductance = simulated_value(op, "m8_gds", corner) + simulated_value(op, "m13_gds", corner)
+    if conductance <= 0:
+        raise VerifyError(f"{corner}: the nulling pair conducts nothing")
+    return simulated_value(op, "m6_gm", corner) / conductance
+
+
+def compare_corner(corner, op, predictions, path=PREDICTED):
+    """Rows of verified.csv at one corner: (corner, figure, predicted, simulated, ratio, verdict)."""
+    rows = []
+    for name in DEVICES:
+        if name in CONDUCTANCE:
+            figure, column, key = f"gds {name}", f"gds_{name.lower()}_us", f"{name.lower()}_gds"
+        else:
+            figure, column, key = f"gm {name}", f"gm_{name.lower()}_us", f"{name.lower()}_gm"
+        value = abs(simulated_value(op, key, corner)) * 1e6
+        guess = predicted(predictions, corner, column, path)
+        ratio = guess / value if value > 0 else math.inf
+        rows.append((corner, figure, guess, value, ratio, ratio_verdict(ratio)))
+    for figure, column, key in (("noise at 100 kHz", "noise_nv", "vn_100k_nv"),
+                                ("GBW", "gbw_mhz", "gbw_mhz")):
+        value = simulated_value(op, key, corner)
+        guess = predicted(predictions, corner, column, path)
+        ratio = guess / value if value > 0 else math.inf
+        rows.append((corner, figure, guess, value, ratio, ratio_verdict(ratio)))
+    value = simulated_rz_gm6(op, corner)
+    guess = predicted(predictions, corner, "rz_gm6", path)
+    ratio = guess / value
+    rows.append((corner, "Rz gm6", guess, value, ratio,
+                 "pass" if abs(ratio - 1) <= RZ_TOLERANCE else "fail"))
+    return rows
+
+
+def offset_row(corner, samples, predictions, path=PREDICTED):
+    if len(samples) < 2:
+        raise VerifyError(f"{corner}: {len(samples)} offset samples, need at least 2")
+    sigma = statistics.stdev(samples)
+    guess = predicted(predictions, corner, "offset_mv", path)
+    ratio = guess / sigma
+    return (corner, f"offset sigma, {len(samples)} samples", guess, sigma, ratio,
+            "pass" if abs(ratio - 1) <= OFFSET_TOLERANCE else "fail")
+
+
+# ----------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------
+def simulate_corner(corner, values, netlist, folder, noise=True):
+    deck = operating_point_deck(values["vcm_v"], values["ibias_ua"] * 1e-6, values["cl_pf"] * 1e-12)
+    figures = simulate.run_deck(deck, netlist, corner, Path(folder) / "op")
+    if not noise:
+        return figures
+    noise = simulate.run_deck(Path("benches/noise.sp"), netlist, corner, Path(folder) / "noise")
+    if "vn_100k_nv" not in noise:
+        raise VerifyError(f"{corner.name}: the noise bench printed no vn_100k_nv")
+    figures["vn_100k_nv"] = noise["vn_100k_nv"]
+    return figures
+
+
+def simulate_offset(corner, netlist, folder, samples=SAMPLES, first=FIRST_SEED, jobs=1):
+    """Offset of each mismatch sample in mV, one ngspice run a seed, with the
+    kit's mismatch section of the corner."""
+    mismatch = Condition(corner.name, f"{corner.process}_mm", corner.temp, corner.vdd, "nom")
+    title, _, body = Path("benches/offset.sp").read_text().partition("\n")
+
+    def one(seed):
+        text = f"{title}\n.option seed={seed}\n{body}"
+        found = simulate.run_deck(text, netlist, mismatch, Path(folder) / f"seed_{seed}")
+        if "vos_mv" not in found:
+            raise VerifyError(f"{corner.name}: seed {seed} printed no vos_mv")
+        return found["vos_mv"]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, range(first, first + samples)))
+
+
+def write_points(points, out):
+    path = Path(out) / "operating_points.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(points, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def write_rows(rows, out):
+    path = Path(out) / "verified.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("corner", "figure", "predicted", "simulated", "ratio", "verdict"))
+        for corner, figure, guess, value, ratio, verdict in rows:
+            writer.writerow((corner, figure, f"{guess:.5g}", f"{value:.5g}", f"{ratio:.4f}", verdict))
+    return path
+
+
+def verify(design, netlist, predictions_path, out, runs, only_points=False, jobs=None):
+    corners, values, _ = load_design(design)
+    jobs = jobs or workers()
+    if not Path(netlist).is_file():
+        raise VerifyError(f"{netlist}: no netlist")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner.name: pool.submit(simulate_corner, corner, values, netlist,
+                                            Path(runs) / corner.name, not only_points)
+                   for corner in corners}
+        points = {name: future.result() for name, future in futures.items()}
+    written = [write_points(points, out)]
+    if only_points:
+        return written, []
+    predictions = load_predictions(predictions_path)
+    rows = []
+    for corner in corners:
+        rows += compare_corner(corner.name, points[corner.name], predictions, predictions_path)
+    typical = corners[0]
+    samples = simulate_offset(typical, netlist, Path(runs) / "offset", jobs=jobs)
+    rows.append(offset_row(typical.name, samples, predictions, predictions_path))
+    written.append(write_rows(rows, out))
+    return written, rows
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+def run(options):
+    try:
+        written, rows = verify(options.design, options.netlist, options.predicted, options.out,
+                               options.runs, options.points_only, options.jobs)
+    except (VerifyError, simulate.SimulationError) as error:
+        print(f"verify: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"verify: wrote {path}")
+    failed = [row for row in rows if row[5] != "pass"]
+    for corner, figure, guess, value, ratio, _ in failed:
+        print(f"verify: FAIL {figure} at {corner}: predicted {guess:.4g}, simulated {value:.4g}, "
+              f"ratio {ratio:.3f}")
+    if rows:
+        print(f"verify: {len(rows) - len(failed)} of {len(rows)} comparisons within their bounds")
+    return 1 if failed else 0
+
+
+def _arguments(parser):
+    parser.add_argument("design", nargs="?", default=DESIGN, help="design file")
+    parser.add_argument("--netlist", default=NETLIST, help="amplifier schematic")
+    parser.add_argument("--predicted", default=PREDICTED, help="the engine's predictions")
+    parser.add_argument("--out", default=OUT, help="folder of verified.csv")
+    parser.add_argument("--runs", default=RUNS, help="folder of the ngspice runs")
+    parser.add_argument("--points-only", action="store_true",
+                        help="simulate the operating points alone, for the tracking check")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
+
+
+def add_command(subparsers):
+    command = subparsers.add_parser("verify", help="predictions against the simulated schematic")
+    _arguments(command)
+    command.set_defaults(run=run)
+    return command
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m launchsize.verify")
+    _arguments(parser)
+    return run(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,253 @@
+# ----------------------------------------------------------------------
+# test_tracking.py    tracking check and verify comparisons on set data
+# ----------------------------------------------------------------------
+import csv
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from launchsize import amplifier, tracking, verify
+from launchsize.tables import TableCorner, load_table
+from launchsize.verify import VerifyError
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs/opamp.toml"
+PREDICTED = ROOT / "build/design/predicted.csv"
+LOCKED = ("tt", "ss_hot", "ff_cold", "tt_cold", "tt_hot", "ss_room")
+HELD = ("tt", "tt_hot", "ss_hot")
+
+
+def point(vb_va_mv=10.0, margin9_mv=100.0, rz_gm6=5.0):
+    """Simulated operating point with the figures the check reads."""
+    gm6 = 2e-3
+    return {"node_va": 0.65, "node_vb": 0.65 + vb_va_mv * 1e-3, "m9_vds": 0.2,
+            "m9_vdsat": 0.2 - margin9_mv * 1e-3, "m6_gm": gm6,
+            "m8_gds": 0.7 * gm6 / rz_gm6, "m13_gds": 0.3 * gm6 / rz_gm6}
+
+
+def predictions(rz_gm6=5.0):
+    return {name: {"point": name, "error": "", "rz_gm6": f"{rz_gm6}"} for name in LOCKED}
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return tracking.load_settings(DESIGN)
+
+
+def test_settings_come_from_the_design_file(settings):
+    assert settings.corners == HELD
+    assert settings.locked == LOCKED
+    assert (settings.vb_va_mv, settings.margin9_mv, settings.rz_tolerance) == (50, 50, 0.10)
+
+
+# ----------------------------------------------------------------------
+# Each limit just past on both sides
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("figure, keyword, holding, failing", [
+    ("|VB - VA|", "vb_va_mv", 49.0, 51.0),
+    ("|VB - VA|", "vb_va_mv", -49.0, -51.0),
+    ("VDS9 - VDSAT9", "margin9_mv", 51.0, 49.0),
+])
+def test_limit_just_past_each_side(settings, figure, keyword, holding, failing):
+    for value, passes in ((holding, True), (failing, False)):
+        points = {name: point() for name in LOCKED}
+        points["tt_hot"] = point(**{keyword: value})
+        items = tracking.check(points, predictions(), settings)
+        item = next(i for i in items if i.figure == figure and i.corner == "tt_hot")
+        assert item.passed is passes, (value, item)
+        assert all(i.passed for i in items if i is not item)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.09, True), (1.11, False), (0.91, True), (0.89, False)])
+def test_rz_gm6_against_its_target(settings, ratio, passes):
+    points = {name: point() for name in LOCKED}
+    points["tt_cold"] = point(rz_gm6=5.0 * ratio)
+    items = tracking.check(points, predictions(5.0), settings)
+    item = next(i for i in items if i.figure == "Rz gm6" and i.corner == "tt_cold")
+    assert item.passed is passes
+
+
+def test_cold_corners_are_not_held_to_the_bias_limits(settings):
+    points = {name: point() for name in LOCKED}
+    points["tt_cold"] = point(vb_va_mv=125.0, margin9_mv=-70.0)
+    assert all(item.passed for item in tracking.check(points, predictions(), settings))
+
+
+# ----------------------------------------------------------------------
+# Worst corner with unequal values in both orders
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("values", [(20.0, 40.0), (40.0, 20.0)])
+def test_worst_gap_in_both_orders(settings, values):
+    points = {name: point() for name in LOCKED}
+    points["tt"] = point(vb_va_mv=values[0])
+    points["ss_hot"] = point(vb_va_mv=values[1])
+    item = tracking.worst(tracking.check(points, predictions(), settings), "|VB - VA|")
+    assert item.corner == ("tt" if values[0] > values[1] else "ss_hot")
+
+
+@pytest.mark.parametrize("values", [(60.0, 90.0), (90.0, 60.0)])
+def test_worst_margin_in_both_orders(settings, values):
+    points = {name: point() for name in LOCKED}
+    points["tt"] = point(margin9_mv=values[0])
+    points["tt_hot"] = point(margin9_mv=values[1])
+    item = tracking.worst(tracking.check(points, predictions(), settings), "VDS9 - VDSAT9")
+    assert item.corner == ("tt" if values[0] < values[1] else "tt_hot")
+
+
+# ----------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------
+def test_missing_operating_points_fail(tmp_path):
+    with pytest.raises(VerifyError, match="cannot read"):
+        tracking.load_points(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"tt": 3}'])
+def test_garbled_operating_points_fail(tmp_path, text):
+    path = tmp_path / "points.json"
+    path.write_text(text)
+    with pytest.raises(VerifyError, match="garbled"):
+        tracking.load_points(path)
+
+
+def test_a_corner_without_an_operating_point_fails(settings):
+    points = {name: point() for name in LOCKED if name != "ss_hot"}
+    with pytest.raises(VerifyError, match="ss_hot"):
+        tracking.check(points, predictions(), settings)
+
+
+def test_an_operating_point_without_a_figure_fails(settings):
+    points = {name: point() for name in LOCKED}
+    del points["tt"]["m9_vdsat"]
+    with pytest.raises(VerifyError, match="m9_vdsat"):
+        tracking.check(points, predictions(), settings)
+
+
+def test_a_corner_missing_from_the_configuration_fails(tmp_path):
+    text = DESIGN.read_text().replace('margin9_corners = ["tt", "tt_hot", "ss_hot"]',
+                                      'margin9_corners = ["tt", "nowhere"]')
+    assert "nowhere" in text
+    text = re.sub(r'^limits\s*=.*$', f'limits   = "{ROOT / "signoff/opamp.limits.toml"}"', text,
+                  flags=re.M)
+    design = tmp_path / "opamp.toml"
+    design.write_text(text)
+    with pytest.raises(VerifyError, match="nowhere"):
+        tracking.load_settings(design)
+
+
+def test_a_configuration_without_tracking_limits_fails(tmp_path):
+    text = re.sub(r"^vb_va_mv\s*=.*$", "", DESIGN.read_text(), flags=re.M)
+    text = re.sub(r'^limits\s*=.*$', f'limits   = "{ROOT / "signoff/opamp.limits.toml"}"', text,
+                  flags=re.M)
+    design = tmp_path / "opamp.toml"
+    design.write_text(text)
+    with pytest.raises(VerifyError, match="vb_va_mv"):
+        tracking.load_settings(design)
+
+
+# ----------------------------------------------------------------------
+# verify: the ratio gate and its inputs
+# ----------------------------------------------------------------------
+def simulated_op():
+    op = {}
+    for name in verify.DEVICES:
+        op[f"{name.lower()}_gm"] = 100e-6
+        op[f"{name.lower()}_gds"] = 10e-6
+    op.update(vn_100k_nv=14.0, gbw_mhz=30.0)
+    return op
+
+
+def predicted_row(scale=1.0, device="M1"):
+    row = {"point": "tt", "error": ""}
+    for name in verify.DEVICES:
+        key = "gds" if name in verify.CONDUCTANCE else "gm"
+        value = 10.0 if key == "gds" else 100.0
+        row[f"{key}_{name.lower()}_us"] = f"{value * (scale if name == device else 1.0)}"
+    row.update(noise_nv="14.0", gbw_mhz="30.0", rz_gm6=f"{100e-6 / 20e-6}", offset_mv="1.3")
+    return {"tt": row}
+
+
+@pytest.mark.parametrize("ratio, verdict", [(0.49, "fail"), (0.51, "pass"), (1.99, "pass"),
+                                            (2.01, "fail")])
+def test_ratio_gate(ratio, verdict):
+    rows = verify.compare_corner("tt", simulated_op(), predicted_row(ratio, "M7"))
+    row = next(row for row in rows if row[1] == "gm M7")
+    assert row[4] == pytest.approx(ratio)
+    assert row[5] == verdict
+    assert all(other[5] == "pass" for other in rows if other is not row)
+
+
+def test_conductance_of_the_nulling_pair_is_compared():
+    rows = verify.compare_corner("tt", simulated_op(), predicted_row(3.0, "M13"))
+    assert [row[5] for row in rows if row[1] == "gds M13"] == ["fail"]
+
+
+def test_a_device_missing_from_the_operating_point_fails():
+    op = simulated_op()
+    del op["m10_gm"]
+    with pytest.raises(VerifyError, match="m10_gm"):
+        verify.compare_corner("tt", op, predicted_row())
+
+
+@pytest.mark.parametrize("text, match", [
+    ("point,gm_m1_us\ntt,1,2\n", "wrong count"),
+    ("", "no header"),
+])
+def test_garbled_predictions_fail(tmp_path, text, match):
+    path = tmp_path / "predicted.csv"
+    path.write_text(text)
+    with pytest.raises(VerifyError, match=match):
+        verify.load_predictions(path)
+
+
+def test_a_garbled_figure_in_the_predictions_fails():
+    rows = predicted_row()
+    rows["tt"]["gbw_mhz"] = "fast"
+    with pytest.raises(VerifyError, match="garbled gbw_mhz"):
+        verify.compare_corner("tt", simulated_op(), rows)
+
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(VerifyError, match="cannot read"):
+        verify.load_predictions(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("ratio, verdict", [(1.24, "pass"), (1.26, "fail"), (0.76, "pass"),
+                                            (0.74, "fail")])
+def test_offset_within_a_quarter(ratio, verdict):
+    samples = [-1.0, 1.0] * 20
+    sigma = math.sqrt(40 / 39)
+    rows = predicted_row()
+    rows["tt"]["offset_mv"] = f"{ratio * sigma}"
+    assert verify.offset_row("tt", samples, rows)[5] == verdict
+
+
+# ----------------------------------------------------------------------
+# One predicted gm against a hand calculation
+# ----------------------------------------------------------------------
+def test_gm_of_the_reference_diode_against_a_hand_calculation():
+    """M12 carries IBIAS as a diode: gm is the slope of its own current at its VGS."""
+    with PREDICTED.open() as handle:
+        row = next(row for row in csv.DictReader(handle) if row["point"] == "tt")
+    record = json.loads((ROOT / "build/design/miller_opamp.json").read_text())
+    width = record["devices"]["M12"]["w"]
+    length = record["devices"]["M12"]["l"]
+    table = load_table(ROOT / "build/tables", "nfet_01v8_lvt", TableCorner("tt", "tt", 27.0),
+                       "sky130")
+    current = 10e-6 / width
+    low, high = 0.2, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.current(length, middle, middle) < current:
+            low = middle
+        else:
+            high = middle
+    vgs, step = (low + high) / 2, 0.005
+    # Slope at fixed VDS = VGS, as the mirror's gate sees it
+    slope = (table.current(length, vgs + step, vgs) - table.current(length, vgs - step, vgs)) / (2 * step)
+    hand = slope * width * 1e6
+    assert float(row["gm_m12_us"]) == pytest.approx(hand, rel=0.03)
+    assert not float(row["gm_m12_us"]) == pytest.approx(2 * hand, rel=0.03)
