@@ -55,8 +55,9 @@ $(SIZES): $(TABLES) $(SIZING)
 # the simulated operating points
 POINTS   := build/design/operating_points.json
 
-verify: $(SIZES) $(BENCHES)
+verify: $(SIZES) $(BENCHES) squarelaw
 	$(PYTHON) -m launchsize verify designs/opamp.toml
+	$(PYTHON) -m launchsize verify designs/opamp.toml --squarelaw build/squarelaw/opamp.json
 
 tracking: $(POINTS)
 	$(PYTHON) -m launchsize tracking designs/opamp.toml

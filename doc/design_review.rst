@@ -48,8 +48,9 @@ own schematic runs, and none of them was rerun for this table.
        (``signoff sim signoff/opamp.toml offset --schematic``). The
        prediction is held against a hand calculation from the kit
        constants in tests/test_sizing.py. The input_pair layout, now at
-       32/1.5 in four fingers, passes DRC and LVS. The comparison within
-       25% as a gate comes with unbuilt:engine:prediction_check.
+       32/1.5 in four fingers, passes DRC and LVS. ``make verify`` holds
+       the prediction within 25% of its own 40-sample run at tt (seeds
+       1001 to 1040, 1.36 mV against 1.31 mV predicted).
    * - 3
      - serious
      - 25 minutes of sign-off on 8 cores is about 75 minutes on the 2 cores
@@ -76,8 +77,10 @@ own schematic runs, and none of them was rerun for this table.
        m6_half_width and second_stage_half are planted in the faults check
        against phase_margin/schematic (README section 6).
        inverted_load_ratio_spec is not caught and stays on signoff/pending
-       (opamp:faults:inverted_load_ratio_spec). The tracking check is not
-       built yet (unbuilt:engine:tracking_check).
+       (opamp:faults:inverted_load_ratio_spec). m6_half_width_tracking
+       plants the same patch and is caught by ``make tracking``, whose
+       check reports VB - VA of 68 to 75 mV at tt, tt_hot and ss_hot
+       (tests of the check in tests/test_tracking.py).
    * - 5
      - serious
      - At ff, 125 C and 1.14 V the source-drain voltage of M4 (equal to
@@ -99,9 +102,13 @@ own schematic runs, and none of them was rerun for this table.
        VB - VA and Rz gm6 at every corner.
      - M8 and M10 are drawn at 0.35 um in the engine's design. The engine
        reports the VDS9 margin, the ID10 error, VB - VA and Rz gm6 at every
-       locked corner and crossing (build/design/predicted.csv). The check
-       from a simulated operating point is not built yet
-       (unbuilt:engine:tracking_check).
+       locked corner and crossing (build/design/predicted.csv). ``make
+       tracking`` checks the simulated schematic: at tt, tt_hot and ss_hot
+       VB - VA is at most 10.5 mV and VDS9 keeps at least 66.2 mV over its
+       saturation voltage (both at tt). ``make verify`` holds the gm of
+       every device, the noise and the GBW within 0.5 to 2 of the
+       engine's prediction at every locked corner. Their limits are tested
+       just past each side in tests/test_tracking.py.
    * - 7
      - serious
      - The locked row opamp:* covers every item, so a met item that
@@ -181,7 +188,9 @@ section 4), with the phase margin from double injection in the follower.
      - M9 is 25 mV under its saturation voltage at tt, 27 C, and ID10 is
        8.1 uA instead of 10 uA.
      - As finding 6.
-     - Not built yet (unbuilt:engine:tracking_check).
+     - The engine's design keeps M9 66.2 mV over its saturation voltage at
+       tt, 27 C in the tracking check (``make tracking``), and its ID10 is
+       9.4 uA there in the follower loop of doc/crossings.
    * - 2.5
      - serious
      - At 125 C and 1.14 V the gain is 59.5 dB on ss and 51.8 dB on ff.
@@ -303,9 +312,14 @@ tests/test_amplifier.py``.
        designs/opamp.toml), reported at every corner.
      - The engine holds at least 50 mV there (57, 249 and 139 mV
        predicted; 66, 257 and 147 mV in ngspice); bounds at 49 and 51 mV in
-       ``test_bound_just_past_each_side``. The tracking check from a
-       simulated operating point is not built yet
-       (unbuilt:engine:tracking_check).
+       ``test_bound_just_past_each_side``. The tracking check (``make
+       tracking``) holds VB - VA and the VDS9 margin at the corners named
+       in designs/opamp.toml ([bias] margin9_corners) and Rz gm6 within 10%
+       of the engine's figure at every locked corner; tests/test_tracking.py
+       covers its limits, its worst-corner picks and its refusals.
+       m6_half_width fails phase_margin/schematic at tt_cold (59.4 deg) in
+       the faults check, and m6_half_width_tracking fails the tracking
+       check.
    * - 13
      - moderate
      - The plan put the gate area at about 1000 um2; the third prototype's

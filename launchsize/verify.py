@@ -49,7 +49,7 @@ def _device(name, quantity):
     return f"@m.xdut.x{name.lower()}.{MODEL[polarity]}[{quantity}]"
 
 
-def operating_point_deck(vcm, iref, cload):
+def operating_point_deck(vcm, iref, cload, devices=DEVICES):
     """Follower at VCM: every device's bias, the nodes, and T at 1 MHz."""
     lines = [
         "operating point and mid-band loop gain of miller_opamp",
@@ -63,7 +63,7 @@ def operating_point_deck(vcm, iref, cload):
         "Iprobe 0      out    DC 0 AC 0",
         ".control", "set noaskquit", "op",
     ]
-    for name in DEVICES:
+    for name in devices:
         for quantity in QUANTITIES:
             label = f"{name.lower()}_{quantity}"
             lines += [f"let {label} = {_device(name, quantity)}", f'echo "{label} = $&{label}"']
@@ -221,8 +221,9 @@ def offset_row(corner, samples, predictions, path=PREDICTED):
 # ----------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------
-def simulate_corner(corner, values, netlist, folder, noise=True):
-    deck = operating_point_deck(values["vcm_v"], values["ibias_ua"] * 1e-6, values["cl_pf"] * 1e-12)
+def simulate_corner(corner, values, netlist, folder, noise=True, devices=DEVICES):
+    deck = operating_point_deck(values["vcm_v"], values["ibias_ua"] * 1e-6, values["cl_pf"] * 1e-12,
+                                devices)
     figures = simulate.run_deck(deck, netlist, corner, Path(folder) / "op")
     if not noise:
         return figures
@@ -292,9 +293,103 @@ def verify(design, netlist, predictions_path, out, runs, only_points=False, jobs
 
 
 # ----------------------------------------------------------------------
+# Square-law sizing, kept as data for the study of the two methods
+# ----------------------------------------------------------------------
+SQUARE_LAW_LENGTH = 1.0     # um; the procedure gives W/L alone
+SQUARE_LAW_FINGER = 20.0    # widest finger, um
+SQUARE_LAW_RATIOS = {"M1": "wl1", "M2": "wl1", "M3": "wl3", "M4": "wl3", "M5": "wl5",
+                     "M6": "wl6", "M7": "wl7", "M8": "wl8", "M9": "wl9", "M10": "wl10",
+                     "M11": "wl11", "M12": "wl12"}
+SQUARE_LAW_FIGURES = (("gm M1", "gm1", "m1_gm", 1e-6), ("gm M4", "gm4", "m4_gm", 1e-6),
+                      ("gm M6", "gm6", "m6_gm", 1e-6), ("supply current", "idd", "idd_ua", 1.0))
+
+
+def squarelaw_figures(path):
+    """{name: value} of every step of a square-law record."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        return {figure["name"]: float(figure["value"])
+                for step in record["steps"] for figure in step["figures"]}
+    except OSError as error:
+        raise VerifyError(f"{path}: cannot read the square-law record: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise VerifyError(f"{path}: garbled square-law record: {error}") from error
+
+
+def squarelaw_netlist(figures):
+    """miller_opamp at the square-law ratios, every L at SQUARE_LAW_LENGTH; no M13."""
+    from .amplifier import MIM, MODEL, mim_side
+    lines = ["* miller_opamp at the square-law sizes, written by launchsize verify --squarelaw",
+             ".subckt miller_opamp VDD VSS INP INN OUT IBIAS"]
+    for name, key in SQUARE_LAW_RATIOS.items():
+        if key not in figures:
+            raise VerifyError(f"the square-law record has no {key}")
+        width = figures[key] * SQUARE_LAW_LENGTH
+        fingers = max(1, math.ceil(width / SQUARE_LAW_FINGER))
+        drain, gate, source, body = NETS[name]
+        model = MODEL[POLARITY.get(name, "n")]
+        lines.append(f"X{name} {drain} {gate} {source} {body} {model} W={width:.3f} "
+                     f"L={SQUARE_LAW_LENGTH:g} nf={fingers}")
+    side = mim_side(figures["cc"] * 1e-12)
+    lines += [f"XCC VZ OUT {MIM} W={side:.2f} L={side:.2f}", ".ends", ""]
+    return "\n".join(lines)
+
+
+def squarelaw_comparison(design, record, out, runs, jobs=None):
+    """Rows of the square-law predictions against its simulated schematic; misses are data."""
+    corners, values, _ = load_design(design)
+    figures = squarelaw_figures(record)
+    netlist = Path(runs) / "squarelaw.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(squarelaw_netlist(figures))
+    gbw = figures["gm1"] * 1e-6 / (2 * math.pi * figures["cc"] * 1e-12) / 1e6
+    rows = []
+
+    def one(corner):
+        try:
+            return simulate_corner(corner, values, netlist, Path(runs) / f"squarelaw_{corner.name}",
+                                   noise=False, devices=tuple(SQUARE_LAW_RATIOS))
+        except simulate.SimulationError as error:
+            return {"error": str(error)}
+
+    with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
+        points = dict(zip((corner.name for corner in corners), pool.map(one, corners)))
+    for corner in corners:
+        op = points[corner.name]
+        entries = [(label, figures[key], key_sim, scale) for label, key, key_sim, scale
+                   in SQUARE_LAW_FIGURES] + [("GBW", gbw, "gbw_mhz", 1.0)]
+        for label, guess, key, scale in entries:
+            if "error" in op:
+                rows.append((corner.name, label, guess, math.nan, math.nan, "no operating point"))
+                continue
+            value = abs(simulated_value(op, key, corner.name)) / scale
+            ratio = guess / value if value > 0 else math.inf
+            rows.append((corner.name, label, guess, value, ratio, ratio_verdict(ratio)))
+    path = Path(out) / "verified_squarelaw.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("corner", "figure", "predicted", "simulated", "ratio", "verdict"))
+        for corner, label, guess, value, ratio, verdict in rows:
+            writer.writerow((corner, label, f"{guess:.5g}", f"{value:.5g}", f"{ratio:.4f}", verdict))
+    return path, rows
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 def run(options):
+    if options.squarelaw:
+        try:
+            path, rows = squarelaw_comparison(options.design, options.squarelaw, options.out,
+                                              options.runs, options.jobs)
+        except VerifyError as error:
+            print(f"verify: {error}", file=sys.stderr)
+            return 2
+        missed = [row for row in rows if row[5] != "pass"]
+        print(f"verify: wrote {path}; the square-law sizing misses {len(missed)} of {len(rows)} "
+              "comparisons, kept as data")
+        return 0
     try:
         written, rows = verify(options.design, options.netlist, options.predicted, options.out,
                                options.runs, options.points_only, options.jobs)
@@ -321,6 +416,8 @@ def _arguments(parser):
     parser.add_argument("--points-only", action="store_true",
                         help="simulate the operating points alone, for the tracking check")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
+    parser.add_argument("--squarelaw", metavar="RECORD",
+                        help="compare a square-law record with its own schematic instead (data only)")
 
 
 def add_command(subparsers):

@@ -251,3 +251,30 @@ def test_gm_of_the_reference_diode_against_a_hand_calculation():
     hand = slope * width * 1e6
     assert float(row["gm_m12_us"]) == pytest.approx(hand, rel=0.03)
     assert not float(row["gm_m12_us"]) == pytest.approx(2 * hand, rel=0.03)
+
+
+# ----------------------------------------------------------------------
+# Square-law sizing, as data
+# ----------------------------------------------------------------------
+def test_squarelaw_netlist_takes_the_ratios_at_one_length():
+    figures = {key: 10.0 for key in set(verify.SQUARE_LAW_RATIOS.values())}
+    figures.update(wl6=165.876, cc=2.2)
+    text = verify.squarelaw_netlist(figures)
+    assert "XM13" not in text
+    line = next(line for line in text.splitlines() if line.startswith("XM6 "))
+    assert f"W={165.876 * verify.SQUARE_LAW_LENGTH:.3f}" in line
+    assert f"L={verify.SQUARE_LAW_LENGTH:g}" in line and "nf=9" in line
+
+
+@pytest.mark.parametrize("text", ["{broken", '{"steps": [{"figures": [{"name": "wl1"}]}]}'])
+def test_garbled_squarelaw_record_fails(tmp_path, text):
+    path = tmp_path / "opamp.json"
+    path.write_text(text)
+    with pytest.raises(VerifyError, match="garbled"):
+        verify.squarelaw_figures(path)
+
+
+def test_squarelaw_record_without_a_ratio_fails():
+    with pytest.raises(VerifyError, match="wl8"):
+        verify.squarelaw_netlist({key: 1.0 for key in set(verify.SQUARE_LAW_RATIOS.values())
+                                  if key != "wl8"} | {"cc": 2.2})

@@ -23,7 +23,8 @@ squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
 writes the sizing record build/design/miller_opamp.json, `make netlist`
 writes build/cells/miller_opamp.spice from it and `make cells` copies that
 file to cells/, `make benches` writes the testbenches to build/benches
-(section 6), `make layout` writes build/layout/CELL.tcl and
+(section 6), `make verify` and `make tracking` compare the predictions with
+the simulated schematic (section 7), `make layout` writes build/layout/CELL.tcl and
 build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
 doc/ (the only step that needs matplotlib, from the `doc` extra of
@@ -356,7 +357,64 @@ and second_stage_half (M6 and M7 at half width) must fail
 phase_margin/schematic; inverted_load_ratio_spec (Cc/CL in step 6 of the
 engine) is not caught and stays on signoff/pending with its figures.
 
-## 7. Layout
+## 7. Predicted against simulated
+
+`launchsize verify designs/opamp.toml` (`make verify`) simulates
+cells/miller_opamp.spice in the unity follower at each locked corner and
+compares the engine's build/design/predicted.csv with it. The gm of every
+device (the conductance for M8 and M13, which sit at VDS = 0), the input
+noise at 100 kHz (the noise bench) and the GBW (|T| times 1 MHz, with T
+from double injection at 1 MHz) must lie within 0.5 to 2 of the
+prediction, Rz gm6 of the M8 and M13 pair within 10%, and the offset sigma
+within 25% of its own run of 40 mismatch samples at tt, with the kit's
+tt_mm section and seeds 1001 to 1040 (the sign-off's run takes seeds 1
+to 40). A figure outside its bound fails the step with the device, figure
+and corner named. Every comparison goes to build/design/verified.csv and
+the operating points to build/design/operating_points.json.
+
+The figures of the run on commit <COMMIT> are below, as the ratio of
+prediction to simulation over the six locked corners.
+
+| Figure | Least ratio | Greatest ratio |
+| --- | --- | --- |
+| gm, eleven devices | 0.850 (M9, tt_cold) | 1.047 (M10, tt_hot) |
+| conductance of M8 and M13 | 0.980 (M8, ss_room) | 1.112 (M8, ff_cold) |
+| noise at 100 kHz | 0.997 (ff_cold) | 1.006 (tt_hot) |
+| GBW | 1.069 (ss_room) | 1.109 (tt_hot) |
+| Rz gm6 | 0.918 (ff_cold) | 0.996 (ss_room) |
+| offset sigma at tt | 0.968 (1.31 mV against 1.36 mV) | |
+
+`make verify` also runs `launchsize verify --squarelaw
+build/squarelaw/opamp.json`, which draws the square-law sizing as a
+netlist (its W/L ratios at L = 1 um, no M13) and compares its predicted
+gm1, gm4, gm6, supply current and GBW with that netlist at the same
+corners. Its misses are kept as data for the study of the two methods
+(build/design/verified_squarelaw.csv) and never fail the step. In the
+same run its gm predictions lay within 0.97 to 1.51 of simulation, its
+GBW missed the 0.5 to 2 band at tt_cold and ss_room (0.34), and its
+supply current was 434 to 439 uA against the 250 uA row.
+
+`launchsize tracking designs/opamp.toml` (`make tracking`) checks the
+simulated operating points: |VB - VA| at most 50 mV and VDS9 at least
+50 mV over its saturation voltage at the corners that designs/opamp.toml
+names in [bias] margin9_corners (tt, tt_hot and ss_hot), and Rz gm6
+within 10% of the engine's figure at every locked corner. On the engine's
+design the worst items are |VB - VA| of 10.5 mV and a VDS9 margin of
+66.2 mV, both at tt, and Rz gm6 of 6.23 against 5.72 at ff_cold. The
+planted fault m6_half_width_tracking (the m6_half_width patch) must make
+it fail.
+
+tests/test_tracking.py sets each limit just past on both sides (|VB - VA|
+49 and 51 mV, the VDS9 margin 49 and 51 mV, Rz gm6 at 0.89, 0.91, 1.09
+and 1.11 of its target, the ratio gate at 0.49, 0.51, 1.99 and 2.01, the
+offset at 0.74, 0.76, 1.24 and 1.26), picks the worst corner with unequal
+values in both orders, refuses missing and garbled operating points,
+predictions and square-law records, a device missing from the operating
+point and a corner missing from the configuration, and holds the gm of
+M12 predicted from the tables within 3% of a hand calculation (the slope
+of the table's own current at the diode's VGS).
+
+## 8. Layout
 
 Each cell is written by Python as a Magic Tcl script and run with the kit's
 magicrc. Every finger is drawn by the kit's generator with nf = 1, and the
@@ -380,7 +438,7 @@ latch-up rule LU.3 allows between p-diffusion and an n-tap.
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 
-## 8. Guard-ring rule
+## 9. Guard-ring rule
 
 The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
@@ -388,7 +446,7 @@ and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
 
-## 9. Review and crossing runs
+## 10. Review and crossing runs
 
 doc/design_review.rst keeps every finding of the design review with its fix
 and the test or run that covers it. doc/crossings holds the second
