@@ -86,3 +86,44 @@ ff_cold, where it reads 3.2 deg more, and the UGF within 7.1%. Its Rz gm6
 is 0.4% to 8.2% lower than the simulated one. At ff_cold the phase margin
 of the engine's 64 deg target (63 deg and 1 deg of model error) is thus
 not a safe bound; ngspice still gives 64.9 deg there.
+
+3. Crossings of architecture section 6.5
+----------------------------------------
+
+The twelve crossing points of architecture section 6.5 were run on the
+same netlist with the same bench on 2026-12-25, with::
+
+    printf '%s\n' "ss -40 1.14 nom" "ss -40 1.2 nom" "ss -40 1.26 nom" \
+        "ss -40 1.14 low" "ss -40 1.2 low" "ss -40 1.26 low" \
+        "ff 125 1.14 nom" "ff 125 1.26 nom" "ff 125 1.14 low" "ff 125 1.26 low" \
+        "ss 27 1.2 low" "ff 27 1.2 high" |
+      NETLIST=$PWD/cells/miller_opamp.spice RUN_ROOT=/tmp/cx2 \
+      xargs -P 6 -L 1 bash doc/crossings/run.sh
+
+``engine_crossings.txt`` holds the lines that run.sh printed. Each point
+has one unity crossing of abs(T). A miss is against the locked limits
+(60 dB, 20 MHz, 60 deg, 250 uA).
+
+=============  ========  =======  =========  =========  ========  ======  ======
+Crossing       Passives  VDD (V)  Gain (dB)  UGF (MHz)  PM (deg)  Rz gm6  Misses
+=============  ========  =======  =========  =========  ========  ======  ======
+ss, -40 C      nom       1.14     61.7       27.9       58.9      2.02    PM
+ss, -40 C      nom       1.2      65.7       28.9       60.6      2.27    none
+ss, -40 C      nom       1.26     67.4       29.5       62.6      2.53    none
+ss, -40 C      low       1.14     61.7       30.4       54.9      2.02    PM
+ss, -40 C      low       1.2      65.7       31.5       56.4      2.27    PM
+ss, -40 C      low       1.26     67.4       32.1       58.2      2.53    PM
+ff, 125 C      nom       1.14     58.2       22.4       68.5      4.07    gain
+ff, 125 C      nom       1.26     62.3       22.9       67.7      4.00    none
+ff, 125 C      low       1.14     58.2       24.0       63.3      4.07    gain
+ff, 125 C      low       1.26     62.3       24.6       62.4      4.00    none
+ss, 27 C       low       1.2      66.1       34.9       69.1      5.24    none
+ff, 27 C       high      1.2      66.3       31.8       77.4      5.27    none
+=============  ========  =======  =========  =========  ========  ======  ======
+
+The supply current stays between 222 and 232 uA at every point. Slow and
+cold silicon misses the phase margin at four of its six points. M8 is off
+there (VA is 0.39 to 0.51 V) and M13, with its gate on VDD, sets Rz alone,
+too small for the loop (Rz gm6 2.0 to 2.5, design review finding 11).
+Fast and hot silicon at 1.14 V misses the gain by 1.8 dB. Both passives
+points hold.
