@@ -190,9 +190,9 @@ tests/test_tables.py also holds the ratio of the flicker densities at
 kit's model file, and the thermal densities at the two frequencies to each
 other.
 
-The 27 sweeps took 129.1 s in the CI run on commit b250752 (two cores),
-one sweep 5.8 to 10.4 s (median 8.1 s), against the 240 s that .ci/run
-allows the step. The first tables (commit e8f3a12, VSB to 0.8 V and fewer
+The 27 sweeps took 107.4 s in the CI run on commit 73d305f (two cores),
+one sweep 5.2 to 9.0 s (median 6.7 s), against the 240 s that .ci/run
+allows the step (129.1 s on commit b250752). The first tables (commit e8f3a12, VSB to 0.8 V and fewer
 capacitances) took 99.7 s there. On the eight cores of the development
 machine the present sweeps took 38.1 s.
 
@@ -255,9 +255,11 @@ its saturation voltage at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at
 least 50 mV at ff, 125 C, 1.14 V. The crossings are predicted and their
 misses printed as crossing misses; they are not held.
 
-In the CI run on commit b250752 (two cores) the engine evaluated 569
-designs over nine passes of the search, and the size step (square law,
-sizing and netlist) took 116 s against the 240 s that .ci/run allows it.
+In the CI run on commit 73d305f (two cores) the engine evaluated 569
+designs over nine passes of the search, its points predicted in parallel,
+and the size step (square law, sizing, netlist, benches, verify and
+tracking, sections 6 and 7) took 203 s against the 240 s that .ci/run
+allows it.
 The search ended with a least margin of +0.37 scale units at the locked
 corners (slew at ss_hot), so every target held in the engine's model.
 
@@ -314,7 +316,7 @@ schematic is cells/miller_opamp.spice and which has no layout yet. Every
 binding row is therefore open as ROW (no layout) and held as
 ROW/schematic. `signoff sim signoff/opamp.toml BENCH --schematic` runs one
 bench at the six locked corners. The figures of the run on commit
-<COMMIT> are below; the offset is the sigma of 40 mismatch samples at tt.
+73d305f (CI, clean clone, two cores) are below; the offset is the sigma of 40 mismatch samples at tt.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -372,7 +374,7 @@ to 40). A figure outside its bound fails the step with the device, figure
 and corner named. Every comparison goes to build/design/verified.csv and
 the operating points to build/design/operating_points.json.
 
-The figures of the run on commit <COMMIT> are below, as the ratio of
+The figures of the run on commit 73d305f (CI, clean clone) are below, as the ratio of
 prediction to simulation over the six locked corners.
 
 | Figure | Least ratio | Greatest ratio |
