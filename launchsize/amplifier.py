@@ -26,7 +26,19 @@ NETS = {
     "M12": ("IBIAS", "IBIAS", "VSS",   "VSS"),
     "M13": ("VA",    "VDD",   "VZ",    "VSS"),
 }
-POLARITY = {"M3": "p", "M4": "p", "M6": "p", "M8": "p", "M10": "p", "M11": "p"}
+# The replica that sets the gate of M13 (architecture 2.2): M15 mirrors M3
+# into the diode M14, whose source VR is held at a copy of VA by the diode
+# M16 (M6 scaled) and the sink M17 (a mirror of M12)
+REPLICA_NETS = {
+    "M13": ("VA",    "VG13",  "VZ",    "VSS"),
+    "M14": ("VG13",  "VG13",  "VR",    "VSS"),
+    "M15": ("VG13",  "X",     "VDD",   "VDD"),
+    "M16": ("VR",    "VR",    "VDD",   "VDD"),
+    "M17": ("VR",    "IBIAS", "VSS",   "VSS"),
+}
+FORMS = ("vdd", "replica")
+POLARITY = {"M3": "p", "M4": "p", "M6": "p", "M8": "p", "M10": "p", "M11": "p",
+            "M15": "p", "M16": "p"}
 TABLE_DEVICE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 MODEL = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -34,6 +46,10 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 class AmplifierError(ValueError):
     pass
+
+
+class ReplicaError(AmplifierError):
+    """The replica cannot set the gate of M13 at this point."""
 
 
 @dataclass(frozen=True)
@@ -66,9 +82,16 @@ class Transistor:
 class Sizes:
     devices: dict
     cc_side: float          # MIM square, um
+    form: str = "vdd"       # gate of M13: on VDD, or set by the replica M14 to M17
 
     def __getitem__(self, name):
         return self.devices[name]
+
+    def nets(self, name):
+        """Drain, gate, source and body of one device in this form."""
+        if self.form == "replica" and name in REPLICA_NETS:
+            return REPLICA_NETS[name]
+        return NETS[name]
 
 
 # ----------------------------------------------------------------------
@@ -189,7 +212,9 @@ class OperatingPoint:
     g8: float = 0.0
     g13: float = 0.0
     chain_current: float = 0.0
+    replica_current: float = 0.0
     systematic_offset: float = 0.0
+    form: str = "vdd"
 
 
 def operating_point(sizes, tables, condition, vcm, ibias):
@@ -201,7 +226,9 @@ def operating_point(sizes, tables, condition, vcm, ibias):
             raise AmplifierError(f"{condition.name}: the {polarity} table is of {table.kind.name}, "
                                  f"not {TABLE_DEVICE[polarity]} (polarity {polarity})")
     d = sizes.devices
-    op = OperatingPoint(condition)
+    if sizes.form not in FORMS:
+        raise AmplifierError(f"form {sizes.form!r} of M13's gate is not one of {', '.join(FORMS)}")
+    op = OperatingPoint(condition, form=sizes.form)
     nodes = op.nodes
     nodes.update(VDD=vdd, OUT=vcm, INP=vcm, INN=vcm)
 
@@ -274,18 +301,87 @@ def operating_point(sizes, tables, condition, vcm, ibias):
     op.devices["M10"] = _bias(d["M10"], p, vsg10, vsg10, 0.0)
     op.devices["M9"] = _bias(d["M9"], n, vbias, vc, 0.0)
 
-    # Nulling pair at VDS = 0: M8 from VC, M13 from VDD with its body on VSS
+    # Nulling pair at VDS = 0: M8 from VC, M13 from VDD or from the replica,
+    # with its body on VSS
     va = nodes["VA"]
     nodes["VZ"] = va
     vsg8 = va - vc
     op.devices["M8"] = _bias(d["M8"], p, max(vsg8, 0.0), 0.0, 0.0)
     op.g8 = d["M8"].w * p.triode(d["M8"].l, max(vsg8, 0.0), 0.0)
+    gate13 = vdd
+    if sizes.form == "replica":
+        try:
+            gate13 = replica(op, d, tables, vbias, vsg3)
+        except TableError as error:
+            raise ReplicaError(f"{condition.name}: replica: {error}") from error
     try:
-        op.devices["M13"] = _bias(d["M13"], n, vdd - va, 0.0, va)
-        op.g13 = d["M13"].w * n.triode(d["M13"].l, vdd - va, va)
-    except TableError as error:
+        op.devices["M13"] = _bias(d["M13"], n, max(gate13 - va, 0.0), 0.0, va)
+        op.g13 = d["M13"].w * n.triode(d["M13"].l, max(gate13 - va, 0.0), va)
+    except (TableError, AmplifierError) as error:
         raise AmplifierError(f"M13: {error}") from error
     return op
+
+
+def replica(op, d, tables, vbias, vsg3):
+    """Bias of M14 to M17 and the gate voltage of M13 that they set.
+
+    M15 (gate on X) mirrors the current of M3 into the diode M14, whose
+    source VR sits where the sink M17 takes what M14 and the diode M16
+    bring. The gate of M13 is VR + VGS14. Refused with ReplicaError where
+    that gate would sit above VDD or where M15 leaves saturation."""
+    n, p = tables["n"], tables["p"]
+    vdd, name = op.condition.vdd, op.condition.name
+    m14, m15, m16, m17 = d["M14"], d["M15"], d["M16"], d["M17"]
+
+    def source(current):
+        def balance(vr):
+            sink = m17.w * n.current(m17.l, vbias, vr, 0.0)
+            diode = m16.w * p.current(m16.l, vdd - vr, vdd - vr, 0.0)
+            return sink - current - diode
+        low, high = max(0.02, vdd - VDS_TOP + 1e-6), min(vdd - 0.02, VDS_TOP)
+        if balance(low) >= 0 or balance(high) <= 0:
+            raise ReplicaError(f"{name}: the sink M17 cannot hold VR with {current * 1e6:.3g} uA "
+                               "from M14")
+        return brentq(balance, low, high, xtol=1e-7)
+
+    def gate(current):
+        vr = source(current)
+        return vr, vr + _vgs_for(n, m14.l, current / m14.w, 0.0, vr, diode=True)
+
+    # The mirror's own current, at the source-drain voltage of M3
+    nominal = m15.w * p.current(m15.l, vsg3, vsg3, 0.0)
+    vr, needed = gate(nominal)
+    if needed > vdd:
+        raise ReplicaError(f"{name}: the replica would set the gate of M13 at {needed:.3f} V, "
+                           f"above VDD {vdd:.3f} V")
+
+    def excess(current):
+        vsd = vdd - gate(current)[1]
+        if vsd <= 0:
+            return -current
+        return m15.w * p.current(m15.l, vsg3, vsd, 0.0) - current
+
+    # Channel-length modulation moves the current by a few percent about
+    # the mirror's own; the bracket widens until it holds the root
+    high = nominal
+    while excess(high) > 0:
+        high *= 1.05
+        if high > 2 * nominal:
+            raise ReplicaError(f"{name}: no current of M15 up to twice its mirror's balances "
+                               "the replica")
+    current = brentq(excess, 0.2 * nominal, high, xtol=1e-13)
+    vr, vg13 = gate(current)
+    m15_bias = _bias(m15, p, vsg3, vdd - vg13, 0.0)
+    if m15_bias.margin < 0:
+        raise ReplicaError(f"{name}: M15 is out of saturation (VSD {vdd - vg13:.3f} V, "
+                           f"VDSsat {m15_bias.vdsat:.3f} V)")
+    op.nodes["VR"], op.nodes["VG13"] = vr, vg13
+    op.devices["M14"] = _bias(m14, n, vg13 - vr, vg13 - vr, vr)
+    op.devices["M15"] = m15_bias
+    op.devices["M16"] = _bias(m16, p, vdd - vr, vdd - vr, 0.0)
+    op.devices["M17"] = _bias(m17, n, vbias, vr, 0.0)
+    op.replica_current = op.devices["M17"].id
+    return vg13
 
 
 # ----------------------------------------------------------------------
@@ -326,7 +422,8 @@ def loop_matrices(op, cc, cl):
     g, c = np.zeros((size, size)), np.zeros((size, size))
 
     for name, bias in op.devices.items():
-        drain, gate, source, body = NETS[name]
+        drain, gate, source, body = (REPLICA_NETS if op.form == "replica" and name in REPLICA_NETS
+                                     else NETS)[name]
         if name in ("M8", "M13"):
             conductance = op.g8 if name == "M8" else op.g13
             _stamp(g, nodes, drain, source, conductance)

@@ -22,13 +22,28 @@ OUT       = "build/cells"
 NFET      = "sky130_fd_pr__nfet_01v8_lvt"
 PFET      = "sky130_fd_pr__pfet_01v8_lvt"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-MODELS    = (NFET, PFET, CAPACITOR)
+RESISTOR  = "sky130_fd_pr__res_high_po_0p35"
+MODELS    = (NFET, PFET, CAPACITOR, RESISTOR)
 
 # Model each device needs, from the body nets of the topology
 DEVICES = {
     "M1":  NFET, "M2":  NFET, "M3":  PFET, "M4":  PFET, "M5":  NFET,
     "M6":  PFET, "M7":  NFET, "M8":  PFET, "M9":  NFET, "M10": PFET,
     "M11": PFET, "M12": NFET, "M13": NFET,
+    "M14": NFET, "M15": PFET, "M16": PFET, "M17": NFET,
+}
+
+# Devices of each form of the nulling network. vdd and replica are the
+# engine's two forms of M13's gate; m8 (M8 alone) and resistor (a fixed
+# res_high_po in place of M8 and M13, without their bias) are drawn for
+# the nulling study only.
+CORE  = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12")
+CHAIN = ("M8", "M9", "M10", "M11")
+FORMS = {
+    "vdd":      CORE + CHAIN + ("M13",),
+    "replica":  CORE + CHAIN + ("M13", "M14", "M15", "M16", "M17"),
+    "m8":       CORE + CHAIN,
+    "resistor": CORE,
 }
 
 MIN_LENGTH = 0.35
@@ -51,11 +66,19 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    model: str
+    l: float
+
+
+@dataclass(frozen=True)
 class Sizes:
     path: Path
     kit: str
     devices: dict
     capacitor: Capacitor
+    form: str = "vdd"
+    resistor: Resistor = None
 
 
 # ----------------------------------------------------------------------
@@ -79,18 +102,31 @@ def load_sizes(path):
         raise SchematicError(f"{path}: kit {data.get('kit')!r}, this writer knows "
                              f"{', '.join(KITS)}")
 
+    nulling = data.get("nulling", {"form": "vdd"})
+    form = nulling.get("form") if isinstance(nulling, dict) else None
+    if form not in FORMS:
+        raise SchematicError(f"{path}: nulling form {form!r}, this writer draws "
+                             f"{', '.join(FORMS)}")
     entries = data.get("devices")
     if not isinstance(entries, dict):
         raise SchematicError(f"{path}: no devices table")
-    missing = [name for name in DEVICES if name not in entries]
+    missing = [name for name in FORMS[form] if name not in entries]
     if missing:
         raise SchematicError(f"{path}: missing device {', '.join(missing)}")
-    devices = {name: _transistor(path, name, entries[name]) for name in DEVICES}
+    extra = [name for name in entries if name not in FORMS[form]]
+    if extra:
+        raise SchematicError(f"{path}: device {', '.join(extra)} has no place in the {form} form")
+    devices = {name: _transistor(path, name, entries[name]) for name in FORMS[form]}
 
     if "cc" not in data:
         raise SchematicError(f"{path}: missing device cc")
     capacitor = _capacitor(path, data["cc"])
-    return Sizes(path, data["kit"], devices, capacitor)
+    resistor = None
+    if form == "resistor":
+        if "rz" not in nulling:
+            raise SchematicError(f"{path}: the resistor form lacks its resistor rz")
+        resistor = _resistor(path, nulling["rz"])
+    return Sizes(path, data["kit"], devices, capacitor, form, resistor)
 
 
 def _number(path, name, entry, key):
@@ -133,6 +169,14 @@ def _transistor(path, name, entry):
         raise SchematicError(f"{path}: {name} has fingers of {w / fingers:g} um, narrower "
                              f"than {MIN_FINGER:g} um")
     return Device(name, model, w, l, fingers)
+
+
+def _resistor(path, entry):
+    model = _model(path, "rz", entry, RESISTOR)
+    l = float(_number(path, "rz", entry, "l"))
+    if l <= 0:
+        raise SchematicError(f"{path}: rz has L = {l:g} um, not positive")
+    return Resistor(model, l)
 
 
 def _capacitor(path, entry):
@@ -178,6 +222,9 @@ def render(sizes, source):
         template=f"launchsize/templates/{TEMPLATE}",
         devices={name: _fields(device) for name, device in sizes.devices.items()},
         cc={"model": capacitor.model, "w": f"{capacitor.w:g}", "l": f"{capacitor.l:g}"},
+        form=sizes.form,
+        rz=({"model": sizes.resistor.model, "l": f"{sizes.resistor.l:g}"}
+            if sizes.resistor else None),
     )
 
 

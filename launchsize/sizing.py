@@ -33,7 +33,8 @@ class Inputs:
     kit: str
     limits: object
     corners: tuple          # locked corners, as Condition
-    crossings: tuple        # crossing points, as Condition
+    crossings: tuple        # crossing points of architecture 6.5, as Condition
+    table_points: tuple     # the tables' own crossings, which name their files
     cl: float
     vcm: float
     ibias: float
@@ -43,7 +44,7 @@ class Inputs:
 
 
 MARGINS = ("ugf", "gain_db", "pm_deg", "noise_nv", "offset_mv", "slew", "window_mv",
-           "headroom4_mv", "margin9_mv", "pm_model_deg")
+           "headroom4_mv", "margin9_mv", "margin15_mv", "pm_model_deg")
 
 
 def _passives(entry, where):
@@ -87,16 +88,29 @@ def load_inputs(design_path):
                   _passives(entry, f"{limits_path}: corner {name}"))
         for name, entry in limits.corners.items())
 
-    crossings = []
-    for entry in design.get("tables", {}).get("crossing", []):
-        where = f"{design_path}: crossing {entry.get('name')!r}"
-        missing = {"name", "process", "temp", "vdd"} - set(entry)
-        if missing:
-            raise SizingError(f"{where} lacks {', '.join(sorted(missing))}")
-        crossings.append(Condition(entry["name"], entry["process"], float(entry["temp"]),
-                                   _number(entry["vdd"], f"{where} vdd"),
+    def points(entries, where):
+        found = []
+        for entry in entries:
+            if not isinstance(entry, dict):
+                raise SizingError(f"{design_path}: {where} entry {entry!r} is not a table")
+            place = f"{design_path}: {where} {entry.get('name')!r}"
+            missing = {"name", "process", "temp", "vdd"} - set(entry)
+            if missing:
+                raise SizingError(f"{place} lacks {', '.join(sorted(missing))}")
+            found.append(Condition(entry["name"], entry["process"],
+                                   _number(entry["temp"], f"{place} temp", positive=False),
+                                   _number(entry["vdd"], f"{place} vdd"),
                                    _passives({"res": entry.get("passives", "nom"),
-                                              "cap": entry.get("passives", "nom")}, where)))
+                                              "cap": entry.get("passives", "nom")}, place)))
+        return tuple(found)
+
+    table_points = points(design.get("tables", {}).get("crossing", []), "tables crossing")
+    crossings = points(design.get("crossing", []), "crossing")
+    names = [point.name for point in corners + crossings]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SizingError(f"{design_path}: crossing names a locked corner or another crossing: "
+                          f"{', '.join(twice)}")
 
     def read(table, key, what):
         if key not in table:
@@ -113,12 +127,18 @@ def load_inputs(design_path):
         if unknown:
             raise SizingError(f"{design_path}: [bias] {key} names no locked corner "
                               f"{', '.join(sorted(unknown))}")
+    crossing_names = {point.name for point in crossings}
     headroom = nulling.get("headroom4_point")
-    if not isinstance(headroom, str) or headroom not in {point.name for point in crossings}:
+    if not isinstance(headroom, str) or headroom not in crossing_names:
         raise SizingError(f"{design_path}: [nulling] headroom4_point names no crossing")
+    searched = nulling.get("search_points")
+    if (not isinstance(searched, list) or not searched
+            or not all(isinstance(name, str) and name in crossing_names for name in searched)):
+        raise SizingError(f"{design_path}: [nulling] search_points must name crossings")
 
     return Inputs(
-        path=design_path, kit=limits.kit, limits=limits, corners=corners, crossings=tuple(crossings),
+        path=design_path, kit=limits.kit, limits=limits, corners=corners, crossings=crossings,
+        table_points=table_points,
         cl=read(section, "cl_pf", "[inputs]") * 1e-12,
         vcm=read(section, "vcm_v", "[inputs]"),
         ibias=read(section, "ibias_ua", "[inputs]") * 1e-6,
@@ -126,12 +146,18 @@ def load_inputs(design_path):
 
 
 def load_corner_tables(folder, inputs):
-    """Tables of the three devices at every locked corner and crossing, by point name."""
+    """Tables of the three devices at every locked corner and crossing, by point name.
+    The locked corners and the tables' own crossings name the files; a
+    crossing of architecture 6.5 takes the table of its process and
+    temperature."""
     known = {}
     loaded = {}
-    for point in inputs.corners + inputs.crossings:
+    for point in inputs.corners + inputs.table_points + inputs.crossings:
         key = (point.process, point.temp)
         if key not in known:
+            if point in inputs.crossings and point not in inputs.table_points:
+                raise SizingError(f"crossing {point.name}: no table at {point.process}, "
+                                  f"{point.temp:g} C; add it to [[tables.crossing]]")
             corner = TableCorner(point.name, point.process, point.temp)
             try:
                 known[key] = {
@@ -207,7 +233,7 @@ def predict(sizes, tables, point, inputs, nvt=None):
     figures = prediction.figures
     for name in sorted(d, key=lambda name: int(name[1:])):
         figures[f"gm_{name.lower()}_us"] = d[name].gm * 1e6
-    idd = inputs.ibias + d["M5"].id + d["M7"].id + op.chain_current
+    idd = inputs.ibias + d["M5"].id + d["M7"].id + op.chain_current + op.replica_current
     try:
         noise = noise_density(op, tables)
     except TableError as error:
@@ -236,6 +262,15 @@ def predict(sizes, tables, point, inputs, nvt=None):
         window_high_mv=d["M1"].margin * 1e3,
         cc_pf=cc * 1e12,
     )
+    if op.form == "replica":
+        figures.update(
+            margin15_mv=d["M15"].margin * 1e3,
+            vr_va_mv=(op.nodes["VR"] - op.nodes["VA"]) * 1e3,
+            vgs13_mv=(op.nodes["VG13"] - op.nodes["VA"]) * 1e3,
+            replica_ua=op.replica_current * 1e6,
+        )
+    else:
+        figures.update(vgs13_mv=(op.condition.vdd - op.nodes["VA"]) * 1e3)
     if nvt is not None:
         try:
             overdrive, rz_gm6 = nvt_candidate(op, tables, *nvt)
@@ -263,25 +298,33 @@ LENGTHS = {
 
 # Width steps in um; the matched devices keep four fingers for the
 # common-centroid cells, the others grow by whole fingers
-STEPS = {"w1": 4.0, "w3": 8.0, "w6": 24.0, "w8": 5.0, "w10": 2.0, "w13": 1.0}
+STEPS = {"w1": 4.0, "w3": 8.0, "w6": 24.0, "w8": 5.0, "w10": 2.0, "w13": 1.0, "w14": 0.5,
+         "w15": 1.0}
 PAIR_FINGERS = 4
-FINGER = {"M6": 24.0, "M8": 20.0, "M10": 20.0}
+FINGER = {"M6": 24.0, "M8": 20.0, "M10": 20.0, "M13": 20.0}
+REPLICA_SINK = 0.5      # M17's width over the mirror unit's, so its current over IBIAS
+REPLICA_LEAST = 0.2     # least share of M17's current left to M16
 
 # Bounds of each choice, in steps (or units, or um for the MIM side)
 BOUNDS = {
     "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24),
-    "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 40),
+    "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 80),
+    "w14": (1, 120), "w15": (1, 40),
 }
 
 # Scale of each margin in the score: one unit of score is one scale
 SCALES = {
     "gain_db": 1.0, "ugf_mhz": 1.0, "pm_deg": 2.0, "noise_nv": 1.0, "offset_mv": 0.1,
     "idd_ua": 10.0, "slew_vus": 2.0, "window_low_mv": 20.0, "window_high_mv": 20.0,
-    "margin9_mv": 20.0, "headroom4_mv": 20.0,
+    "margin9_mv": 20.0, "headroom4_mv": 20.0, "margin15_mv": 20.0,
 }
 
 # Passes of the joint search, a count and not a time
 PASSES = 40
+NULLING_PASSES = 12
+REPLICA_FIELDS = ("form", "w14", "w15")
+REPLICA_GRID = {"w14": (2, 8, 32, 120), "w15": (1, 3, 10, 30)}
+NULLING_FIELDS = {"vdd": ("w8", "w13", "l13"), "replica": ("w8", "w13", "l13", "w14", "w15")}
 NOISE_MIRROR = 1.5      # first guess of the mirror's share of the pair's thermal noise
 BOLTZMANN = 1.380649e-23
 
@@ -302,6 +345,9 @@ class Choice:
     w10: int
     l13: float
     w13: int
+    form: str = "vdd"       # gate of M13 on VDD, or on the replica M14 to M17
+    w14: int = 0
+    w15: int = 0
 
     def key(self):
         return tuple(getattr(self, name) for name in self.__dataclass_fields__)
@@ -338,9 +384,28 @@ def sizes_of(choice):
         # M11 is M6 scaled to the chain's current, so that VSG11 follows VSG6
         "M11": fet("M11", math.floor(w6 / choice.n7 * 100) / 100, choice.l6, 1),
         "M12": fet("M12", UNIT_W, UNIT_L, 1),
-        "M13": fet("M13", max(choice.w13 * STEPS["w13"], 0.42), choice.l13, 1),
+        "M13": fet("M13", max(choice.w13 * STEPS["w13"], 0.42), choice.l13,
+                   _fingers(choice.w13 * STEPS["w13"], FINGER["M13"])),
     }
-    return Sizes(devices, float(choice.cc_side))
+    if choice.form == "replica":
+        # M15 mirrors M3 at its length; M14 matches M13's length; M17 is
+        # half a mirror unit; M16 is M6 scaled to what M17 leaves it, so
+        # that VR follows VA
+        w15 = choice.w15 * STEPS["w15"]
+        share14 = w15 / w3 * choice.n5 / 2          # M14's current over IBIAS
+        share16 = REPLICA_SINK - share14            # M16's current over IBIAS
+        if share16 < REPLICA_LEAST * REPLICA_SINK:
+            raise SizingError(f"M15 at {w15:g} um takes {share14 / REPLICA_SINK:.0%} of what M17 "
+                              "sinks, which leaves M16 too little to hold VR at VA")
+        w16 = max(math.floor(w6 * share16 / choice.n7 * 100) / 100, 0.42)
+        devices.update({
+            "M14": fet("M14", max(choice.w14 * STEPS["w14"], 0.42), choice.l13,
+                       _fingers(choice.w14 * STEPS["w14"], FINGER["M13"])),
+            "M15": fet("M15", w15, choice.l3, 1),
+            "M16": fet("M16", w16, choice.l6, 1),
+            "M17": fet("M17", REPLICA_SINK * UNIT_W, UNIT_L, 1),
+        })
+    return Sizes(devices, float(choice.cc_side), choice.form)
 
 
 # ----------------------------------------------------------------------
@@ -353,6 +418,7 @@ class Target:
     side: str           # "min" or "max"
     points: tuple       # point names where it holds
     reason: str
+    form: str = ""      # held only in this form of M13's gate, or in every form
 
 
 def targets(inputs):
@@ -385,7 +451,20 @@ def targets(inputs):
                "margin9"),
         Target("headroom4_mv", margins["headroom4_mv"], "min", (inputs.nulling["headroom4_point"],),
                "headroom4"),
+        Target("margin15_mv", margins["margin15_mv"], "min", locked, "margin15", form="replica"),
     )
+
+
+def crossing_targets(inputs, names):
+    """The loop rows at these crossings, with the margins of the locked corners
+    (architecture 6.5 holds gain, UGF and phase margin there)."""
+    loop = ("gain_db", "ugf_mhz", "pm_deg")
+    return tuple(Target(target.figure, target.bound, target.side, tuple(names), "crossing")
+                 for target in targets(inputs) if target.figure in loop)
+
+
+def applies(target, form):
+    return not target.form or target.form == form
 
 
 def margin(target, value):
@@ -396,10 +475,12 @@ def margin(target, value):
     return distance / SCALES[target.figure]
 
 
-def misses(target_list, predictions):
+def misses(target_list, predictions, form="vdd"):
     """(target, point, value) of every figure that misses its target."""
     found = []
     for target in target_list:
+        if not applies(target, form):
+            continue
         for name in target.points:
             prediction = predictions[name]
             value = prediction.figures.get(target.figure)
@@ -408,10 +489,12 @@ def misses(target_list, predictions):
     return found
 
 
-def worst(target_list, predictions):
+def worst(target_list, predictions, form="vdd"):
     """Least margin over every target and point, with the figure and point that set it."""
     least = (math.inf, None, None)
     for target in target_list:
+        if not applies(target, form):
+            continue
         for name in target.points:
             prediction = predictions[name]
             value = -math.inf if prediction.error else margin(target, prediction.figures.get(
@@ -439,6 +522,8 @@ VDS_PAIR, VSB_PAIR = 0.3, 0.3        # first guess of the pair's bias before the
 
 def _spread(values):
     """'least .. greatest (worst point)' of a {point: value} map, for the progress lines."""
+    if not values:
+        return "none"
     low = min(values, key=values.get)
     high = max(values, key=values.get)
     return f"{values[low]:.3g} ({low}) to {values[high]:.3g} ({high})"
@@ -465,6 +550,12 @@ class Engine:
         self.points = {point.name: point for point in inputs.corners + inputs.crossings}
         self.searched = tuple(point.name for point in inputs.corners) + (
             inputs.nulling["headroom4_point"],)
+        self.crossing_targets = crossing_targets(inputs, inputs.nulling["search_points"])
+        # Every point where a form of M13's gate is counted: the loop rows at
+        # every crossing, beside every target at the locked corners
+        self.form_targets = self.targets + crossing_targets(
+            inputs, [point.name for point in inputs.crossings])
+        self.forms = {}
         self.cache = {}
         self.designs = 0
 
@@ -482,7 +573,13 @@ class Engine:
         names = names or self.searched
         key = (choice.key(), tuple(names))
         if key not in self.cache:
-            sizes = sizes_of(choice)
+            try:
+                sizes = sizes_of(choice)
+            except SizingError as error:
+                self.cache[key] = {name: Prediction(self.points[name], error=str(error))
+                                   for name in names}
+                self.designs += 1
+                return self.cache[key]
             if self.pool is None:
                 self.cache[key] = {name: predict(sizes, self.tables[name], self.points[name],
                                                  self.inputs) for name in names}
@@ -501,6 +598,8 @@ class Engine:
         predictions = self.evaluate(choice)
         margins = []
         for target in self.targets:
+            if not applies(target, choice.form):
+                continue
             for name in target.points:
                 prediction = predictions[name]
                 if prediction.error:
@@ -842,7 +941,7 @@ class Engine:
                         choice, current = further, value
                     break
             if not quiet:
-                least, figure, name = worst(self.targets, self.evaluate(choice))
+                least, figure, name = worst(self.targets, self.evaluate(choice), choice.form)
                 self.log(f"size: search pass {count}: least margin {least:+.2f} "
                          f"({figure} at {name}), {self.designs} designs so far")
             if not moved:
@@ -889,7 +988,97 @@ class Engine:
                         **START)
         choice = self.step_nulling(choice)
         self.log("size: joint search over every choice, from the steps' design")
-        return self.search(choice, tuple(Choice.__dataclass_fields__))
+        fields = tuple(name for name in Choice.__dataclass_fields__ if name not in REPLICA_FIELDS)
+        choice = self.search(choice, fields)
+        return self.step_forms(choice)
+
+    # -- the gate of M13 (architecture 2.2) -----------------------------
+    def step_forms(self, choice):
+        """M13 on VDD and M13 on the replica, each with its nulling devices
+        searched at the locked corners and the search crossings, then both
+        predicted at every locked corner and crossing; the form that holds
+        more points with margin is kept."""
+        every = tuple(self.points)
+        for form, start in (("vdd", choice), ("replica", self.replica_start(choice))):
+            found = self.nulling_search(start)
+            predictions = self.evaluate(found, every)
+            held = held_points(self.form_targets, predictions, form)
+            self.forms[form] = (found, predictions, held)
+            sizes = sizes_of(found)
+            rz = {name: p.figures["rz_gm6"] for name, p in predictions.items() if not p.error}
+            pm = {name: p.figures["pm_deg"] for name, p in predictions.items() if not p.error}
+            refused = [name for name, p in predictions.items() if p.error]
+            devices = ", ".join(f"{name} {sizes[name].w:g}/{sizes[name].l:g}"
+                                for name in ("M8", "M13", "M14", "M15", "M16", "M17")
+                                if name in sizes.devices)
+            self.log(f"size: form {form}: {devices} um; Rz gm6 {_spread(rz)}; PM {_spread(pm)} "
+                     f"deg; holds {len(held)} of {len(every)} points"
+                     + (f"; no operating point at {', '.join(refused)}" if refused else ""))
+        form = pick({form: len(held) for form, (_, _, held) in self.forms.items()})
+        self.log(f"size: M13 on {'the replica' if form == 'replica' else 'VDD'} holds the most "
+                 f"points with margin, and is kept")
+        return self.forms[form][0]
+
+    def replica_start(self, choice):
+        """The replica form of a choice: of a coarse grid of M14 and M15, the
+        pair that has an operating point at the most locked corners, then M13
+        as wide as gives the Rz gm6 of the choice at the first of them."""
+        locked = tuple(point.name for point in self.corners())
+        wanted = self.evaluate(choice, locked)
+        best = None
+        for w14 in REPLICA_GRID["w14"]:
+            for w15 in REPLICA_GRID["w15"]:
+                trial = choice.with_(form="replica", w14=w14, w15=w15)
+                found = self.evaluate(trial, locked)
+                held = [name for name in locked if not found[name].error]
+                if best is None or len(held) > len(best[0]):
+                    best = (held, trial)
+        held, start = best
+        if not held:
+            return start
+        name = held[0]
+        target = wanted[name].figures.get("rz_gm6", math.nan)
+        closest = None
+        low, high = BOUNDS["w13"]
+        for w13 in range(max(low, 1), high + 1, 4):
+            trial = start.with_(w13=w13)
+            found = self.evaluate(trial, (name,))[name]
+            if found.error:
+                continue
+            distance = abs(math.log(found.figures["rz_gm6"] / target))
+            if closest is None or distance < closest[0]:
+                closest = (distance, trial)
+        return closest[1] if closest else start
+
+    def nulling_search(self, choice):
+        """Search of the nulling devices alone, with the loop rows held at the
+        search crossings as well."""
+        saved = self.targets, self.searched
+        self.targets = saved[0] + self.crossing_targets
+        self.searched = saved[1] + tuple(name for name in self.inputs.nulling["search_points"]
+                                         if name not in saved[1])
+        try:
+            return self.search(choice, NULLING_FIELDS[choice.form], passes=NULLING_PASSES,
+                               quiet=True)
+        finally:
+            self.targets, self.searched = saved
+
+
+def held_points(target_list, predictions, form):
+    """Names of the points where every target that names them holds, in order."""
+    failed = {name for _, name, _ in misses(target_list, predictions, form)}
+    named = {name for target in target_list if applies(target, form) for name in target.points}
+    return [name for name in predictions if name in named and name not in failed]
+
+
+def pick(counts):
+    """The form that holds the most points; on a tie the first of amplifier.FORMS,
+    which adds no devices."""
+    unknown = set(counts) - set(amplifier.FORMS)
+    if unknown or not counts:
+        raise SizingError(f"no form to pick from, or unknown forms: {', '.join(sorted(unknown))}")
+    return max((form for form in amplifier.FORMS if form in counts),
+               key=lambda form: (counts[form], -amplifier.FORMS.index(form)))
 
 
 # ----------------------------------------------------------------------
@@ -901,8 +1090,11 @@ COLUMNS = (
     "systematic_mv", "cc_pf", "rz_kohm", "rz_gm6", "share13", "gds_m8_us", "gds_m13_us",
     "vb_va_mv", "margin9_mv",
     "id10_error", "headroom4_mv", "window_low_mv", "window_high_mv",
+    "vgs13_mv", "margin15_mv", "vr_va_mv", "replica_ua",
     "nvt_overdrive_mv", "nvt_rz_gm6",
 )
+FORM_COLUMNS = ("form", "point", "locked", "process", "temp", "vdd", "passives", "held", "error",
+                "rz_gm6", "share13", "vgs13_mv", "pm_deg", "gain_db", "ugf_mhz", "idd_ua")
 NVT_LENGTH = 0.5            # the native device's shortest modelled length, um
 
 
@@ -931,20 +1123,21 @@ def record(choice, inputs, predictions, found, score):
                         "chain": round(tt.op.chain_current * 1e6, 3) if tt.op else None},
         "nvt_candidate": {"model": "sky130_fd_pr__" + NVT, "w": sizes["M13"].w, "l": NVT_LENGTH,
                           "used": False},
+        "nulling": {"form": choice.form},
         "choice": {name: getattr(choice, name) for name in Choice.__dataclass_fields__},
         "score": round(score, 4),
         "misses": [f"{target.figure} at {name}" for target, name, _ in found],
     }
 
 
-def write(out, choice, inputs, predictions, found, score):
+def write(out, choice, inputs, predictions, found, score, name=CELL):
     out = Path(out)
     try:
         out.mkdir(parents=True, exist_ok=True)
-        path = out / f"{CELL}.json"
+        path = out / f"{name}.json"
         path.write_text(json.dumps(record(choice, inputs, predictions, found, score), indent=2)
                         + "\n")
-        table = out / "predicted.csv"
+        table = out / ("predicted.csv" if name == CELL else f"{name}_predicted.csv")
         locked = {point.name for point in inputs.corners}
         with table.open("w", newline="") as handle:
             gms = sorted({key for p in predictions.values() for key in p.figures
@@ -974,18 +1167,26 @@ def size(design, tables_folder, out, log=print, jobs=None):
     nvt = (sizes["M13"].w, NVT_LENGTH)
     predictions = {name: predict(sizes, tables[name], point, inputs, nvt)
                    for name, point in engine.points.items()}
-    found = misses(engine.targets, predictions)
+    found = misses(engine.targets, predictions, choice.form)
     # The crossings are reported beside the locked corners, not held
     crossing = [point.name for point in inputs.crossings]
     for point in inputs.crossings:
         prediction = predictions[point.name]
         for target in engine.targets:
-            if point.name in target.points or target.figure in ("margin9_mv", "headroom4_mv"):
+            if (point.name in target.points or not applies(target, choice.form)
+                    or target.figure in ("margin9_mv", "headroom4_mv", "margin15_mv")):
                 continue
             value = prediction.figures.get(target.figure)
             if prediction.error or margin(target, value) < 0:
                 found.append((target, point.name, value))
     path, table = write(out, choice, inputs, predictions, found, engine.score(choice))
+    # Both forms of M13's gate, for the study of the nulling network
+    for form, (other, _, _) in engine.forms.items():
+        other_predictions = {name: predict(sizes_of(other), tables[name], point, inputs)
+                             for name, point in engine.points.items()}
+        write(Path(out) / "forms", other, inputs, other_predictions,
+              misses(engine.targets, other_predictions, form), engine.score(other), name=form)
+    write_forms(Path(out) / "forms.csv", engine, inputs)
     for line in summary(engine, predictions):
         log(line)
     for target, name, value in found:
@@ -996,6 +1197,28 @@ def size(design, tables_folder, out, log=print, jobs=None):
             f"{target.bound:g}" + (f" ({error})" if error else ""))
     log(f"size: {engine.designs} designs evaluated; wrote {path} and {table}")
     return choice, predictions, found
+
+
+def write_forms(path, engine, inputs):
+    """Each form of M13's gate at every point: Rz gm6, the loop and whether it holds."""
+    locked = {point.name for point in inputs.corners}
+    try:
+        with Path(path).open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(FORM_COLUMNS)
+            for form, (_, predictions, held) in engine.forms.items():
+                for name, prediction in predictions.items():
+                    point = prediction.point
+                    row = [form, name, "yes" if name in locked else "no", point.process,
+                           f"{point.temp:g}", f"{point.vdd:g}", point.passives,
+                           "yes" if name in held else "no", prediction.error]
+                    for column in FORM_COLUMNS[9:]:
+                        value = prediction.figures.get(column)
+                        row.append("" if value is None else f"{value:.6g}")
+                    writer.writerow(row)
+    except OSError as error:
+        raise SizingError(f"{path}: cannot write the forms: {error.strerror}") from error
+    return path
 
 
 def summary(engine, predictions):

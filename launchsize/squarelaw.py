@@ -126,7 +126,7 @@ def _design_targets(path, data):
     # The gm/ID engine's own margins share the table; the square law reads its four
     margins = _table(path, data, "margins", MARGINS,
                      extra={"pm_deg", "pm_model_deg", "noise_nv", "offset_mv", "headroom4_mv",
-                            "margin9_mv"})
+                            "margin9_mv", "margin15_mv"})
     for name in ("ugf", "slew"):
         if margins[name] < 1:
             raise SquareLawError(f"{path}: [margins] {name} = {margins[name]} would ease its limit")

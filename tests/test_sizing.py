@@ -91,7 +91,7 @@ def test_max_bound_just_past_each_side(inputs):
 
 def test_headroom_and_margin9_points_follow_the_design_file(inputs):
     points = {t.figure: t.points for t in sizing.targets(inputs)}
-    assert points["headroom4_mv"] == ("ff_hot",)
+    assert points["headroom4_mv"] == ("ff_hot_114_low",)
     assert set(points["margin9_mv"]) == {"tt", "tt_hot", "ss_hot"}
     assert len(points["gain_db"]) == 6
 
@@ -324,3 +324,107 @@ def test_steps_one_to_seven_print_a_line_checked_at_the_corners(inputs, corner_t
     high = max(amplifier.mim_capacitance(side, c.passives) for c in inputs.corners)
     assert n5 * inputs.ibias / high >= 20e6
     assert set(gm1) == {c.name for c in inputs.corners}
+
+
+# ----------------------------------------------------------------------
+# Forms of M13's gate
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("counts, expected", [
+    ({"vdd": 15, "replica": 16}, "replica"),
+    ({"replica": 16, "vdd": 15}, "replica"),
+    ({"vdd": 16, "replica": 15}, "vdd"),
+    ({"replica": 15, "vdd": 16}, "vdd"),
+    ({"replica": 15, "vdd": 15}, "vdd"),
+])
+def test_pick_takes_the_form_that_holds_more_points(counts, expected):
+    assert sizing.pick(counts) == expected
+
+
+@pytest.mark.parametrize("counts", [{}, {"vdd": 3, "nokit": 4}])
+def test_pick_refuses_no_form_or_an_unknown_one(counts):
+    with pytest.raises(SizingError, match="no form to pick from"):
+        sizing.pick(counts)
+
+
+def test_held_points_need_every_target_that_names_them():
+    target = Target("pm_deg", 64.0, "min", ("tt", "ss_hot"), "phase_margin")
+    gain = Target("gain_db", 61.0, "min", ("tt",), "dc_gain")
+    predictions = {"tt": _prediction("tt", pm_deg=64.1, gain_db=60.9),
+                   "ss_hot": _prediction("ss_hot", pm_deg=64.1, gain_db=50.0)}
+    assert sizing.held_points([target, gain], predictions, "vdd") == ["ss_hot"]
+
+
+def test_a_replica_target_counts_only_in_the_replica_form():
+    target = Target("margin15_mv", 50.0, "min", ("tt",), "margin15", form="replica")
+    predictions = {"tt": _prediction("tt")}
+    assert sizing.held_points([target], predictions, "vdd") == []
+    assert sizing.misses([target], predictions, "vdd") == []
+    assert sizing.misses([target], predictions, "replica")
+
+
+def _replica(choice, **changes):
+    return choice.with_(form="replica", **changes)
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return sizing.Choice(**json.loads(RECORD.read_text())["choice"])
+
+
+def _operating_point(choice, corner_tables, inputs, name):
+    point = {p.name: p for p in inputs.corners + inputs.crossings}[name]
+    return amplifier.operating_point(sizing.sizes_of(choice), corner_tables[name], point,
+                                     inputs.vcm, inputs.ibias)
+
+
+def test_replica_gate_above_vdd_is_refused(chosen, corner_tables, inputs):
+    # A narrow M14 needs more than VSG6 of gate voltage at tt
+    with pytest.raises(amplifier.ReplicaError, match=r"gate of M13 at 1\.\d+ V, above VDD 1\.200"):
+        _operating_point(_replica(chosen, w14=4, w15=10, w13=15), corner_tables, inputs, "tt")
+
+
+def test_replica_mirror_out_of_saturation_is_refused(chosen, corner_tables, inputs):
+    with pytest.raises(amplifier.ReplicaError, match="M15 is out of saturation"):
+        _operating_point(_replica(chosen, w14=80, w15=5, w13=15), corner_tables, inputs, "tt")
+
+
+def test_replica_that_starves_m16_is_refused(chosen):
+    with pytest.raises(SizingError, match="leaves M16 too little"):
+        sizing.sizes_of(_replica(chosen, w14=4, w15=24, w13=15))
+
+
+def test_replica_holds_vr_at_va_on_cold_silicon(chosen, corner_tables, inputs):
+    op = _operating_point(_replica(chosen, w14=120, w15=3, w13=40), corner_tables, inputs,
+                          "tt_cold")
+    assert abs(op.nodes["VR"] - op.nodes["VA"]) < 0.02
+    assert op.nodes["VG13"] < inputs.corners[3].vdd
+    assert op.devices["M15"].margin > 0
+    # The supply carries what M17 sinks
+    assert op.replica_current == pytest.approx(op.devices["M17"].id)
+    assert op.devices["M15"].id + op.devices["M16"].id == pytest.approx(op.replica_current,
+                                                                        rel=1e-3)
+
+
+def test_crossing_with_no_table_is_refused(tmp_path):
+    text = DESIGN.read_text() + ('\n[[crossing]]\nname = "tt_warm"\nprocess = "tt"\n'
+                                 'temp = 75\nvdd = 1.2\n')
+    design = tmp_path / "designs" / "opamp.toml"
+    design.parent.mkdir()
+    design.write_text(text)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "opamp.limits.toml").write_text(LIMITS.read_text())
+    inputs = sizing.load_inputs(design)
+    with pytest.raises(SizingError, match="no table at tt, 75 C"):
+        sizing.load_corner_tables(TABLES, inputs)
+
+
+def test_crossing_named_as_a_locked_corner_is_refused(tmp_path):
+    text = DESIGN.read_text() + ('\n[[crossing]]\nname = "tt"\nprocess = "tt"\n'
+                                 'temp = 27\nvdd = 1.14\n')
+    design = tmp_path / "designs" / "opamp.toml"
+    design.parent.mkdir()
+    design.write_text(text)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "opamp.limits.toml").write_text(LIMITS.read_text())
+    with pytest.raises(SizingError, match="names a locked corner or another crossing: tt"):
+        sizing.load_inputs(design)
