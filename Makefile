@@ -16,7 +16,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling rules signoff pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -65,6 +65,13 @@ tracking: $(POINTS)
 # verify writes the same file, so that tracking after it simulates nothing
 $(POINTS): $(SIZES) $(BENCHES) cells/miller_opamp.spice launchsize/verify.py
 	$(PYTHON) -m launchsize verify designs/opamp.toml --points-only
+
+# Study 2: the four forms of the nulling network at every locked corner and
+# crossing. The ngspice runs go to STUDY_RUNS, and JOBS caps the runs at once.
+STUDY_RUNS ?= /tmp/nulling_study
+
+study-nulling: $(SIZES)
+	$(PYTHON) -m launchsize.nulling_study designs/opamp.toml --runs $(STUDY_RUNS) $(if $(JOBS),--jobs $(JOBS))
 
 # ----------------------------------------------------------------------
 # Views
