@@ -75,9 +75,13 @@ own schematic runs, and none of them was rerun for this table.
        the planted fault inverted_load_ratio is caught by it in the faults
        check of ``signoff run signoff/opamp.toml``. On the engine's design,
        m6_half_width and second_stage_half are planted in the faults check
-       against phase_margin/schematic (README section 6).
-       inverted_load_ratio_spec is not caught and stays on signoff/pending
-       (opamp:faults:inverted_load_ratio_spec). m6_half_width_tracking
+       against phase_margin/schematic (README section 6). second_stage_half
+       is caught. Since M13 was narrowed to 11/0.5, m6_half_width raises
+       the phase margin again (69.1 to 83.2 deg) and stays on
+       signoff/pending with its figures (opamp:faults:m6_half_width). The
+       same patch fails dc_gain/schematic at tt_hot (58.8 dB), planted as
+       m6_half_width_gain. inverted_load_ratio_spec is not caught and stays
+       on signoff/pending (opamp:faults:inverted_load_ratio_spec). m6_half_width_tracking
        plants the same patch and is caught by ``make tracking``, whose
        check reports VB - VA of 68 to 75 mV at tt, tt_hot and ss_hot
        (tests of the check in tests/test_tracking.py).
@@ -161,10 +165,10 @@ section 4), with the phase margin from double injection in the follower.
      - The nulling bias is sized anew by the engine, which must keep M8 on
        at -40 C and 1.14 V for tt, ss and ff. An NMOS triode device with
        its gate on VDD beside M8 is one way, not yet chosen.
-     - Not built yet (unbuilt:engine:nulling_bias,
-       unbuilt:opamp:crossings, whose rows name the case). The loop is to
-       be proved at -40 C and 1.14 V on tt, ss and ff before the amplifier
-       is laid out.
+     - The engine's design with M13 on VDD holds 68.3 deg at tt, -40 C,
+       1.14 V, 63.9 deg on ff and 67.3 deg on ss there, in the follower
+       loop of doc/crossings/engine_design.rst, section 3 (55 points, run
+       on commit 7f85eb0).
    * - 2.2
      - serious
      - An operating-point bench cannot show instability. With ss
@@ -174,15 +178,22 @@ section 4), with the phase margin from double injection in the follower.
        including the ones with a negative phase margin.
      - The loop bench is the amplifier's crossing bench, and its gain, UGF
        and phase margin are held to the locked limits at every crossing.
-     - Not built yet (unbuilt:opamp:crossings names the loop bench).
+     - The loop bench (benches/loop.sp) holds gain, UGF and phase margin
+       at the six locked corners in CI, and the crossing rows
+       phase_margin_slow_cold, phase_margin_fast_hot and dc_gain_fast_hot
+       of signoff/opamp.toml hold it at the crossings that the kit's
+       corners can express. The rest run through doc/crossings/run.sh.
    * - 2.3
      - serious
      - ss transistors at room temperature, inside the operating range: the
        phase margin is 25.1 deg at 27 C with nominal passives, and falls
        below 60 deg below about 39 C. On tt it falls below 60 deg below
        about -11 C. The locked corner ss_hot (125 C) does not show it.
-     - As 2.1. The engine sweeps temperature at each process.
-     - Not built yet (unbuilt:engine:nulling_bias).
+     - As 2.1. The engine predicts ss, 27 C at 1.2 V and 1.14 V (ss_room,
+       ss_room_114) and holds the loop there in its nulling search.
+     - ss_room holds 72.2 deg and ss, 27 C, 1.14 V 63.5 deg; on tt the
+       least phase margin below 27 C is 65.6 deg (0 C, 1.14 V), in the
+       runs of doc/crossings/engine_design.rst, section 3.
    * - 2.4
      - moderate
      - M9 is 25 mV under its saturation voltage at tt, 27 C, and ID10 is
@@ -195,8 +206,10 @@ section 4), with the phase margin from double injection in the follower.
      - serious
      - At 125 C and 1.14 V the gain is 59.5 dB on ss and 51.8 dB on ff.
      - As finding 5.
-     - In part, as finding 5: the tables at both crossings are swept, the
-       headroom bound is not built yet (unbuilt:engine:crossing_tables).
+     - As finding 5 for the headroom of M4. On the engine's design ss holds
+       62.6 dB at 125 C, 1.14 V and ff 58.2 dB. The ff point is out of
+       reach after three attempts and stays as the unmet row
+       dc_gain_fast_hot (doc/crossings/engine_design.rst, section 5).
 
 The figures of the plan's three corners were rerun in the same way. With
 voltage injection alone they agree with the plan's within 0.8% in UGF and
@@ -274,21 +287,24 @@ tests/test_amplifier.py``.
      - M13 beside M8; corners tt_cold, tt_hot and ss_room locked. The
        engine (launchsize/sizing.py) holds gain, UGF and phase margin with
        their margins at all six locked corners from its loop model.
-     - The follower loop on the engine's netlist meets every row at the
-       six locked corners: PM 64.9 deg (ff_cold) to 77.3 deg (ss_hot),
-       gain 61.6 dB (tt_hot) and up, UGF 23.6 MHz (ss_hot) and up. The
-       spec rows on the schematic come with the benches
-       (opamp:spec:* pending). After extraction: not run, no layout of the
+     - The spec rows on the schematic meet every binding row at the six
+       locked corners: PM 63.3 deg (ff_cold) to 77.5 deg (ss_hot), gain
+       61.6 dB (tt_hot) and up, UGF 23.8 MHz (ss_hot) and up (``signoff
+       run``, spec/values.csv). Over the 55 points of
+       doc/crossings/engine_design.rst, section 3, the phase margin is at
+       least 62.4 deg. After extraction: not run, no layout of the
        amplifier yet (unbuilt:opamp:layout).
    * - 10
      - serious
      - Low MIM capacitance with hot silicon: third prototype at tt, 125 C,
        1.14 V gives 58.4 deg with low R and C.
      - tt_hot locked with low R and C; the netlist carries junction areas.
-     - tt_hot in the same runs: 65.6 deg in ngspice and 65.6 deg predicted,
-       with the junction areas in the netlist. The fast-hot crossing at
-       1.14 V with low R and C holds 63.3 deg and misses 60 dB of gain
-       (58.2 dB), on unbuilt:opamp:crossings.
+     - tt_hot: 65.7 deg in ngspice and 65.6 deg predicted, with the
+       junction areas in the netlist. The fast-hot crossing with low R and
+       C holds 63.3 deg at 1.14 V and 62.4 deg at 1.26 V, held in CI by the
+       row phase_margin_fast_hot. Its gain at 1.14 V (58.2 dB) is out of
+       reach after three attempts (row dc_gain_fast_hot,
+       doc/crossings/engine_design.rst, section 5).
    * - 11
      - serious
      - M13 with its gate on VDD does not track gm6 (r13 gm6 from 1.66 to
@@ -296,14 +312,19 @@ tests/test_amplifier.py``.
      - The engine sizes M8, M10 and M13 from the triode tables against the
        loop at every locked corner, and reports Rz gm6 and M13's share at
        every corner and crossing, with nfet_03v3_nvt offered beside it.
-     - Rz gm6 runs from 2.02 (ss, -40 C, 1.14 V, M13 carrying all of Rz)
-       to 6.23 (ff_cold) in ngspice, and ss, -40 C, 1.14 V misses the phase
-       margin at 58.9 deg. The replica bias of M13 and its runs come with
-       the nulling-network issue (unbuilt:engine:nulling_bias,
-       unbuilt:opamp:crossings). Rz of the M8 and M13 pair from the
-       tables against a 1 mV drain step in ngspice at ss_room:
-       ``test_rz_of_the_nulling_pair_against_a_drain_step`` in
-       tests/test_amplifier.py.
+     - The engine evaluates M13 on VDD and on a replica at every locked
+       corner and crossing and keeps M13 on VDD, which holds 15 of the 19
+       points against none (doc/crossings/engine_design.rst, section 7).
+       Its nulling search narrowed M13 to 11/0.5: the slow and cold
+       crossing holds 62.7 deg at 1.14 V with low R and C (58.9 deg and
+       54.9 deg before), and Rz gm6 runs from 3.14 to 6.98 over 55 points
+       (section 3 there, commit 7f85eb0). The nulling study (Nulling
+       network tracking, section 3) compares a fixed res_high_po, M8
+       alone and both forms of M13. Rz gm6 of each form from the tables
+       against a 1 mV drain step in ngspice at a cold and a hot point:
+       tests/test_nulling_forms.py (the replica has no hot point with an
+       operating point, so its hot case asserts the refusal); the pick
+       and the refusals: tests/test_sizing.py.
    * - 12
      - moderate
      - The tracking check at every corner rejects the clean prototype at
@@ -317,9 +338,9 @@ tests/test_amplifier.py``.
        in designs/opamp.toml ([bias] margin9_corners) and Rz gm6 within 10%
        of the engine's figure at every locked corner; tests/test_tracking.py
        covers its limits, its worst-corner picks and its refusals.
-       m6_half_width fails phase_margin/schematic at tt_cold (59.4 deg) in
-       the faults check, and m6_half_width_tracking fails the tracking
-       check.
+       m6_half_width no longer fails phase_margin/schematic (finding 4),
+       while m6_half_width_gain fails dc_gain/schematic and
+       m6_half_width_tracking fails the tracking check.
    * - 13
      - moderate
      - The plan put the gate area at about 1000 um2; the third prototype's

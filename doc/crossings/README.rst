@@ -293,3 +293,14 @@ runs ngspice 45 in a folder of its own (``RUN_ROOT/ss_low_125C_1.2V``) with a
 the directory that holds ``sky130A``. A point takes about 4 s, and all 31
 take about 2 minutes on one core. The driver exits non-zero when ngspice
 fails or a figure is missing from its log.
+
+5. The engine's design
+----------------------
+
+The runs of the engine's design are kept apart from this prototype's.
+``engine_design.rst`` describes them. ``grid_points.txt`` lists the 55
+points of its operating-range run and ``engine_grid.txt`` holds the lines
+that run.sh printed for them. ``gain_attempts.py`` writes the netlists of
+the three attempts on the fast-hot gain, whose runs are in
+``attempt_*.txt``. ``engine_design.txt`` and ``engine_crossings.txt`` are
+the runs of the engine's first design, with M13 at 15/0.35.

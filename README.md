@@ -234,6 +234,21 @@ units of each target's scale, then the least margin. It ends when a pass
 finds no such step, or after 40 passes. A step that moves VSG4 or the
 current of M6 moves W6 with it, keeping M6 as far from balance as before.
 
+The gate of M13 then takes one of two forms (architecture section 2.2).
+In the vdd form it is on VDD. In the replica form M15 (gate on X) mirrors
+M3 into the diode M14, whose source VR is held at a copy of VA by the
+diode M16 (M6 scaled to its current) and the sink M17 (half a mirror
+unit), and the gate of M13 is VR + VGS14. A replica whose gate would sit
+above VDD, or whose M15 leaves saturation, has no operating point at that
+point and is refused there with the reason printed. For each form the
+engine searches M8, M13 and, for the replica, M14 and M15 once more, with
+gain, UGF and phase margin held at the crossings named in `[nulling]
+search_points` as well. It then predicts both forms at every locked corner
+and crossing and keeps the one that holds more points with every target
+met (M13 on VDD on a tie, since it adds no devices). Both records go to
+build/design/forms, and build/design/forms.csv gives Rz gm6, the loop and
+the verdict of each form at each point.
+
 At each point the engine solves the bias of all thirteen devices from the
 tables with the follower holding OUT at VCM (launchsize/amplifier.py), and
 the loop gain of the follower from a small-signal nodal model that stamps
@@ -252,8 +267,11 @@ phase margin 63 deg plus 1 deg for the loop model's error, noise
 22 nV/rtHz, offset sigma 1.7 mV, supply current 250 uA, ID5/Cc twice the
 slew row and a window of 100 mV each side of VCM; VDS9 at least 50 mV over
 its saturation voltage at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at
-least 50 mV at ff, 125 C, 1.14 V. The crossings are predicted and their
-misses printed as crossing misses; they are not held.
+least 50 mV at ff, 125 C, 1.14 V. The thirteen crossings of `[[crossing]]`
+in designs/opamp.toml (architecture section 6.5, and ss at 27 C and
+1.14 V) are predicted and their misses printed as crossing misses. The
+joint search does not hold them; the search of the nulling devices holds
+the loop rows at three of them.
 
 In the CI run on commit 73d305f (two cores) the engine evaluated 569
 designs over nine passes of the search, its points predicted in parallel,
@@ -272,12 +290,15 @@ drain and source areas for every finger and no m= on any instance; `make
 cells` copies it to cells/miller_opamp.spice, which is committed and which
 CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
 
-The follower loop of doc/crossings on that netlist, at the six locked
-corners and at four crossings, is given in doc/crossings/engine_design.rst
-with the run that made it. All six locked corners meet gain, UGF, phase
-margin and supply current there; ss, -40 C, 1.14 V misses the phase margin
-(58.9 deg) and ff, 125 C, 1.14 V with low R and C misses the gain
-(58.2 dB), both listed under unbuilt:opamp:crossings.
+In the present design M13 is 11/0.5, and the vdd form holds 15 of the
+19 points against none for the replica, which is refused at every warm
+point. The follower loop of doc/crossings on its netlist, at 55 points of
+the operating range (doc/crossings/engine_design.rst, run on commit
+7f85eb0), keeps at least 62.4 deg of phase margin everywhere, the slow and
+cold crossing included. It misses the gain only on fast silicon at 125 C
+and 1.14 V (58.2 dB). That point was shown out of reach within the supply
+row by three recorded attempts, and stays printed as the unmet row
+dc_gain_fast_hot.
 
 tests/test_sizing.py holds each bound just past its limit on both sides
 (window 99 and 101 mV, VSG6 - VDSsat4 and the VDS9 margin 49 and 51 mV,
@@ -289,7 +310,14 @@ the noise against a hand calculation with the thermal factor taken from
 the tables. tests/test_amplifier.py runs ngspice on the third prototype of
 architecture section 2.4 and compares the model's operating point at tt,
 its loop figures at tt and tt_cold, and Rz of the M8 and M13 pair at
-ss_room against a 1 mV drain step (within 10%).
+ss_room against a 1 mV drain step (within 10%). tests/test_sizing.py also
+holds the pick between the two forms with unequal counts in both orders,
+the refusal of a replica whose gate would sit above VDD, of one whose M15
+leaves saturation and of one that leaves M16 no current, and crossings
+without tables. tests/test_nulling_forms.py compares Rz gm6 of each form
+from the tables with a 1 mV drain step in ngspice at a cold and a hot
+point, within 10%. The replica has an operating point at no hot point, so
+its hot case asserts the refusal instead.
 
 ## 6. Benches
 
@@ -315,17 +343,18 @@ signoff/opamp.toml lists the benches and the cell miller_opamp, whose
 schematic is cells/miller_opamp.spice and which has no layout yet. Every
 binding row is therefore open as ROW (no layout) and held as
 ROW/schematic. `signoff sim signoff/opamp.toml BENCH --schematic` runs one
-bench at the six locked corners. The figures of the run on commit
-73d305f (CI, clean clone, two cores) are below; the offset is the sigma of 40 mismatch samples at tt.
+bench at the six locked corners. The figures of the CI run on commit
+7f85eb0 (clean clone, two cores) are below. The offset is the sigma of
+40 mismatch samples at tt.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 66.5 | 33.7 | 73.5 | 13.9 | 231 | 18.2 | 64.1 | 80.7 |
-| ss_hot | 65.5 | 23.6 | 77.3 | 18.1 | 232 | 14.8 | 64.4 | 85.2 |
-| ff_cold | 67.1 | 49.4 | 64.9 | 11.0 | 230 | 21.2 | 64.8 | 78.8 |
-| tt_cold | 64.4 | 36.7 | 75.6 | 11.1 | 225 | 19.1 | 54.2 | 56.7 |
-| tt_hot | 61.6 | 25.6 | 65.6 | 18.0 | 232 | 17.4 | 64.2 | 70.0 |
-| ss_room | 66.1 | 33.0 | 74.9 | 14.0 | 229 | 18.6 | 60.1 | 67.2 |
+| tt | 66.5 | 34.7 | 73.4 | 13.9 | 231 | 18.3 | 64.1 | 80.7 |
+| ss_hot | 65.5 | 23.8 | 77.5 | 18.1 | 232 | 14.8 | 64.4 | 85.2 |
+| ff_cold | 67.1 | 51.4 | 63.3 | 11.0 | 230 | 21.3 | 64.8 | 78.8 |
+| tt_cold | 64.4 | 52.8 | 68.3 | 11.1 | 225 | 20.1 | 54.2 | 56.7 |
+| tt_hot | 61.6 | 25.7 | 65.7 | 18.0 | 232 | 17.4 | 64.2 | 70.0 |
+| ss_room | 66.1 | 39.7 | 72.2 | 14.0 | 229 | 18.8 | 60.1 | 67.2 |
 
 The offset sigma is 1.32 mV over seeds 1 to 40 at tt. Every binding row
 is met on the schematic at every locked corner. The stretch row cmrr is
@@ -356,8 +385,19 @@ keeps VA from settling, so the edge lies between the two limits above.
 
 The planted faults m6_half_width (M6 at half width in the sizing record)
 and second_stage_half (M6 and M7 at half width) must fail
-phase_margin/schematic; inverted_load_ratio_spec (Cc/CL in step 6 of the
-engine) is not caught and stays on signoff/pending with its figures.
+phase_margin/schematic, and m6_half_width_gain (the same patch as
+m6_half_width) dc_gain/schematic. second_stage_half and
+m6_half_width_gain are caught. m6_half_width raises the phase margin of
+the present design (69.1 to 83.2 deg), because Rz follows 1/gm6, and
+inverted_load_ratio_spec (Cc/CL in step 6 of the engine) writes the same
+netlist; both stay on signoff/pending with their figures.
+
+Three crossings are held as rows of signoff/opamp.toml, each run at a
+locked corner with the crossing's temperature and supply:
+phase_margin_slow_cold (ss_room at -40 C, 1.14 to 1.26 V),
+phase_margin_fast_hot (ff_cold at 125 C, 1.14 and 1.26 V) and
+dc_gain_fast_hot (ff_cold at 125 C and 1.14 V). The last is out of reach
+and carries its three attempts as out_of_reach records.
 
 ## 7. Predicted against simulated
 
@@ -374,8 +414,8 @@ to 40). A figure outside its bound fails the step with the device, figure
 and corner named. Every comparison goes to build/design/verified.csv and
 the operating points to build/design/operating_points.json.
 
-The figures of the run on commit 73d305f (CI, clean clone) are below, as the ratio of
-prediction to simulation over the six locked corners.
+The figures of the run on commit 7f85eb0 (CI, clean clone) are below, as
+the ratio of prediction to simulation over the six locked corners.
 
 | Figure | Least ratio | Greatest ratio |
 | --- | --- | --- |
@@ -383,7 +423,7 @@ prediction to simulation over the six locked corners.
 | conductance of M8 and M13 | 0.980 (M8, ss_room) | 1.112 (M8, ff_cold) |
 | noise at 100 kHz | 0.997 (ff_cold) | 1.006 (tt_hot) |
 | GBW | 1.069 (ss_room) | 1.109 (tt_hot) |
-| Rz gm6 | 0.918 (ff_cold) | 0.996 (ss_room) |
+| Rz gm6 | 0.916 (ff_cold) | 0.997 (ss_room) |
 | offset sigma at tt | 0.968 (1.31 mV against 1.36 mV) | |
 
 `make verify` also runs `launchsize verify --squarelaw
@@ -402,7 +442,7 @@ simulated operating points: |VB - VA| at most 50 mV and VDS9 at least
 names in [bias] margin9_corners (tt, tt_hot and ss_hot), and Rz gm6
 within 10% of the engine's figure at every locked corner. On the engine's
 design the worst items are |VB - VA| of 10.5 mV and a VDS9 margin of
-66.2 mV, both at tt, and Rz gm6 of 6.23 against 5.72 at ff_cold. The
+66.2 mV, both at tt, and Rz gm6 of 6.43 against 5.89 at ff_cold. The
 planted fault m6_half_width_tracking (the m6_half_width patch) must make
 it fail.
 
@@ -454,3 +494,20 @@ doc/design_review.rst keeps every finding of the design review with its fix
 and the test or run that covers it. doc/crossings holds the second
 prototype of the whole amplifier as hand-written SPICE and the follower loop
 runs at the crossings, which are run outside CI.
+doc/crossings/engine_design.rst gives the runs of the engine's design over
+the operating range, the attempts on the fast-hot gain and the analysis of
+the replica form.
+
+## 11. Nulling network study
+
+`make study-nulling` (launchsize/nulling_study.py) draws the nulling
+network in four forms on the engine's core: a fixed res_high_po_0p35 of
+the vdd form's Rz at tt, M8 alone, M8 with M13 on VDD, and M8 with M13 on
+the replica. It runs the follower loop and a 1 mV drain step of the
+network at every locked corner and crossing, and sweeps temperature at
+1.2 V for tt, ss and ff. doc/nulling_tracking.rst gives the table and
+doc/nulling_tracking.png the sweep, both from the run on commit 7f85eb0.
+There the fixed resistor (1.74 um long) kept at least 63.8 deg with Rz gm6
+from 4.17 to 6.44, M13 on VDD at least 62.4 deg with Rz gm6 from 3.17 to
+6.98, while M8 alone and the replica fell below 60 deg at 11 of the 19
+points. The study is not run in CI.
