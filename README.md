@@ -27,8 +27,10 @@ file to cells/, `make benches` writes the testbenches to build/benches
 the simulated schematic (section 7), `make layout` writes build/layout/CELL.tcl and
 build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
-doc/ (the only step that needs matplotlib, from the `doc` extra of
-pyproject.toml, and the loop and noise runs of launchsize/plots.py).
+doc/ (with the loop and noise runs of launchsize/plots.py). `make
+study-nulling` runs the nulling network study (section 11). These two
+steps need matplotlib, from the `doc` extra of pyproject.toml, and CI runs
+neither.
 
 ## 2. Tools
 
