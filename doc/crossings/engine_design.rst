@@ -137,7 +137,7 @@ Attempt                    Sizes changed (W/L in um)                          Ga
                            243 uA                                                               and C
 2 hot_gain_long_m6         as 1, with L6 of 1.5 um or more; M1, M2 36/1.5,    60.5              UGF 18.6 to 19.8 MHz on ff at 125 C (every supply),
                            M3, M4 136/2, M6 624/1.5, Cc 40 um, 242 uA                           59.9 deg at ss, -40 C, 1.14 V, low R and C
-3 hot_gain_at_limit        as 2, with the gain held at 60 dB there only; M1,  59.9              PM under 60 deg at 12 other points, down to 54.3
+3 hot_gain_at_limit        as 2, with the gain held at 60 dB there only; M1,  59.9              PM under 60 deg at 11 points, down to 54.3
                            M2 28/1.5, M3, M4 128/2, M6 624/1.5, M13 15/0.5                      deg (ff, 0 C, 1.26 V)
 =========================  =================================================  ================  =================================================
 
