@@ -67,8 +67,8 @@ slow and cold crossing now holds at all six of its points (62.7 deg at
 1.14 V with low R and C), as does every passives point. The one miss is
 the gain on fast silicon at 125 C and 1.14 V (58.2 dB, section 5).
 
-The loop model reads the phase margin within 0.7 deg of ngspice at 17 of
-the 19 points. It reads 4.1 deg more at ff_cold and 1.8 deg more at
+The loop model reads the phase margin within 0.8 deg of ngspice at 17 of
+the 19 points. It reads 4.1 deg more at ff_cold and 1.7 deg more at
 ss_room_114, so at those two the engine's 1 deg allowance for its model is
 not a safe bound.
 
