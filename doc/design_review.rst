@@ -192,7 +192,7 @@ section 4), with the phase margin from double injection in the follower.
      - As 2.1. The engine predicts ss, 27 C at 1.2 V and 1.14 V (ss_room,
        ss_room_114) and holds the loop there in its nulling search.
      - ss_room holds 72.2 deg and ss, 27 C, 1.14 V 63.5 deg; on tt the
-       least phase margin below 27 C is 65.6 deg (0 C, 1.14 V), in the
+       least phase margin below 27 C is 66.8 deg (0 C, 1.14 V), in the
        runs of doc/crossings/engine_design.rst, section 3.
    * - 2.4
      - moderate
