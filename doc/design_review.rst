@@ -33,7 +33,7 @@ own schematic runs, and none of them was rerun for this table.
      - The engine (launchsize/sizing.py) holds these margins at the six
        locked corners in its model, and the benches of every row measure
        the engine's schematic there (README section 6): gain 61.6 to
-       67.1 dB, UGF 23.6 to 49.4 MHz, PM 64.9 to 77.3 deg, noise 11.0 to
+       67.1 dB, UGF 23.8 to 52.8 MHz, PM 63.3 to 77.5 deg, noise 11.0 to
        18.1 nV/rtHz, offset sigma 1.32 mV at tt. After extraction: not run,
        no layout of the amplifier yet (opamp:spec:* pending). The laid-out
        pair and mirror take the engine's sizes from its record.
@@ -95,8 +95,9 @@ own schematic runs, and none of them was rerun for this table.
      - The engine holds VSG6 - VDSsat4 >= 50 mV at ff, 125 C, 1.14 V with
        low R and C (131 mV predicted for its design); the bound is tested at
        49 and 51 mV in tests/test_sizing.py. The loop at that crossing holds
-       63.3 deg and misses the gain at 58.2 dB
-       (doc/crossings/engine_design.rst, unbuilt:opamp:crossings).
+       63.3 deg and misses the gain at 58.2 dB, out of reach after three
+       attempts (doc/crossings/engine_design.rst, section 5, and the row
+       dc_gain_fast_hot).
    * - 6
      - moderate
      - M9 leaves saturation at ff_cold, VB - VA is 22 to 28 mV, and M8 and
