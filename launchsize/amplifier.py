@@ -88,10 +88,14 @@ class Sizes:
         return self.devices[name]
 
     def nets(self, name):
-        """Drain, gate, source and body of one device in this form."""
-        if self.form == "replica" and name in REPLICA_NETS:
-            return REPLICA_NETS[name]
-        return NETS[name]
+        return nets(self.form, name)
+
+
+def nets(form, name):
+    """Drain, gate, source and body of one device in this form of M13's gate."""
+    if form == "replica" and name in REPLICA_NETS:
+        return REPLICA_NETS[name]
+    return NETS[name]
 
 
 # ----------------------------------------------------------------------
@@ -422,8 +426,7 @@ def loop_matrices(op, cc, cl):
     g, c = np.zeros((size, size)), np.zeros((size, size))
 
     for name, bias in op.devices.items():
-        drain, gate, source, body = (REPLICA_NETS if op.form == "replica" and name in REPLICA_NETS
-                                     else NETS)[name]
+        drain, gate, source, body = nets(op.form, name)
         if name in ("M8", "M13"):
             conductance = op.g8 if name == "M8" else op.g13
             _stamp(g, nodes, drain, source, conductance)

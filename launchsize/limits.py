@@ -41,6 +41,27 @@ class Limits:
         return entry[side]
 
 
+def named_limits(design_path, design):
+    """The limits file that a design file names under [inputs], read. A
+    relative name is taken from the project root, above designs/."""
+    name = design.get("inputs", {}).get("limits")
+    if not isinstance(name, str):
+        raise LimitsError(f"{design_path}: [inputs] names no limits file")
+    path = Path(name)
+    if not path.is_absolute():
+        path = Path(design_path).resolve().parent.parent / path
+    return load_limits(path)
+
+
+def passives(entry, where):
+    """The shift of R and C that a corner names: nom, low or high for both."""
+    res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
+    if res != cap or cap not in ("nom", "low", "high"):
+        raise LimitsError(f"{where}: res {res!r} and cap {cap!r} must be one of nom, low, high, "
+                          "and equal")
+    return cap
+
+
 def load_limits(path):
     path = Path(path)
     try:

@@ -19,10 +19,9 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import schematic, simulate
+from . import schematic, simulate, sizing
 from .amplifier import Condition
 from .tables import workers
-from .verify import VerifyError, load_design
 
 ROOT     = Path(__file__).resolve().parent.parent
 DESIGN   = "designs/opamp.toml"
@@ -157,25 +156,18 @@ class Result:
 # Points
 # ----------------------------------------------------------------------
 def load_points(design):
-    """Locked corners, crossings of the design file, and the temperature sweep."""
+    """Locked corners and crossings of the engine, and the temperature sweep."""
     try:
-        locked, values, data = load_design(design)
-    except VerifyError as error:
+        inputs = sizing.load_inputs(design)
+    except sizing.SizingError as error:
         raise StudyError(str(error)) from error
-
-    crossings = []
-    for entry in data.get("crossing", []):
-        for field in ("name", "process", "temp", "vdd", "passives"):
-            if field not in entry:
-                raise StudyError(f"{design}: a [[crossing]] lacks {field}")
-        crossings.append(simulate.condition(entry["name"], entry["process"], entry["temp"],
-                                            entry["vdd"], entry["passives"]))
-    if not crossings:
+    if not inputs.crossings:
         raise StudyError(f"{design}: no [[crossing]] tables")
 
     sweep = [simulate.condition(f"{process}_{temp}C", process, temp, SWEEP_VDD)
              for process in SWEEP_PROCESSES for temp in SWEEP_TEMPS]
-    return locked, crossings, sweep, values
+    values = {"vcm_v": inputs.vcm, "ibias_ua": inputs.ibias * 1e6, "cl_pf": inputs.cl * 1e12}
+    return inputs.corners, inputs.crossings, sweep, values
 
 
 def condition_key(point):

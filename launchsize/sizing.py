@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import amplifier
 from .amplifier import AmplifierError, Condition, Sizes, Transistor
-from .limits import LimitsError, load_limits
+from .limits import LimitsError, named_limits, passives
 from .tables import DEVICES, TableCorner, TableError, load_table, workers
 
 FORMAT = 1
@@ -48,11 +48,10 @@ MARGINS = ("ugf", "gain_db", "pm_deg", "noise_nv", "offset_mv", "slew", "window_
 
 
 def _passives(entry, where):
-    res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
-    if res != cap or cap not in ("nom", "low", "high"):
-        raise SizingError(f"{where}: res {res!r} and cap {cap!r} must be one of nom, low, high, "
-                          "and equal")
-    return cap
+    try:
+        return passives(entry, where)
+    except LimitsError as error:
+        raise SizingError(str(error)) from error
 
 
 def _number(value, what, positive=True):
@@ -72,20 +71,14 @@ def load_inputs(design_path):
         raise SizingError(f"{design_path}: {error}") from error
 
     section = design.get("inputs", {})
-    limits_name = section.get("limits")
-    if not isinstance(limits_name, str):
-        raise SizingError(f"{design_path}: [inputs] names no limits file")
-    limits_path = Path(limits_name)
-    if not limits_path.is_absolute():
-        limits_path = design_path.resolve().parent.parent / limits_path
     try:
-        limits = load_limits(limits_path)
+        limits = named_limits(design_path, design)
     except LimitsError as error:
         raise SizingError(str(error)) from error
 
     corners = tuple(
         Condition(name, entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                  _passives(entry, f"{limits_path}: corner {name}"))
+                  _passives(entry, f"{limits.path}: corner {name}"))
         for name, entry in limits.corners.items())
 
     def points(entries, where):
@@ -1182,8 +1175,9 @@ def size(design, tables_folder, out, log=print, jobs=None):
     path, table = write(out, choice, inputs, predictions, found, engine.score(choice))
     # Both forms of M13's gate, for the study of the nulling network
     for form, (other, _, _) in engine.forms.items():
-        other_predictions = {name: predict(sizes_of(other), tables[name], point, inputs)
-                             for name, point in engine.points.items()}
+        other_predictions = predictions if other == choice else {
+            name: predict(sizes_of(other), tables[name], point, inputs)
+            for name, point in engine.points.items()}
         write(Path(out) / "forms", other, inputs, other_predictions,
               misses(engine.targets, other_predictions, form), engine.score(other), name=form)
     write_forms(Path(out) / "forms.csv", engine, inputs)

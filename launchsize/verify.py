@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import simulate
 from .amplifier import Condition, NETS, POLARITY
-from .limits import LimitsError, load_limits
+from .limits import LimitsError, named_limits, passives
 from .tables import workers
 
 DESIGN     = "designs/opamp.toml"
@@ -95,23 +95,13 @@ def load_design(path):
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise VerifyError(f"{path}: {error}") from error
     inputs = design.get("inputs", {})
-    limits_name = inputs.get("limits")
-    if not isinstance(limits_name, str):
-        raise VerifyError(f"{path}: [inputs] names no limits file")
-    limits_path = Path(limits_name)
-    if not limits_path.is_absolute():
-        limits_path = path.resolve().parent.parent / limits_path
     try:
-        limits = load_limits(limits_path)
+        limits = named_limits(path, design)
+        corners = [Condition(name, entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                             passives(entry, f"{limits.path}: corner {name}"))
+                   for name, entry in limits.corners.items()]
     except LimitsError as error:
         raise VerifyError(str(error)) from error
-    corners = []
-    for name, entry in limits.corners.items():
-        res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
-        if res != cap:
-            raise VerifyError(f"{limits_path}: corner {name} has res {res} and cap {cap}")
-        corners.append(Condition(name, entry["process"], float(entry["temp"]),
-                                 float(entry["vdd"]), cap))
     values = {}
     for key in ("cl_pf", "vcm_v", "ibias_ua"):
         value = inputs.get(key)

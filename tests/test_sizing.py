@@ -138,8 +138,8 @@ def test_a_point_without_figures_is_the_worst():
 # ----------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------
-def _design_copy(tmp_path, limits_text=None, limits=None, drop=None):
-    text = DESIGN.read_text()
+def _design_copy(tmp_path, limits_text=None, limits=None, drop=None, extra=""):
+    text = DESIGN.read_text() + extra
     if limits_text is not None:
         limits = tmp_path / "limits.toml"
         limits.write_text(limits_text)
@@ -406,25 +406,13 @@ def test_replica_holds_vr_at_va_on_cold_silicon(chosen, corner_tables, inputs):
 
 
 def test_crossing_with_no_table_is_refused(tmp_path):
-    text = DESIGN.read_text() + ('\n[[crossing]]\nname = "tt_warm"\nprocess = "tt"\n'
-                                 'temp = 75\nvdd = 1.2\n')
-    design = tmp_path / "designs" / "opamp.toml"
-    design.parent.mkdir()
-    design.write_text(text)
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "opamp.limits.toml").write_text(LIMITS.read_text())
-    inputs = sizing.load_inputs(design)
+    extra = '\n[[crossing]]\nname = "tt_warm"\nprocess = "tt"\ntemp = 75\nvdd = 1.2\n'
+    inputs = sizing.load_inputs(_design_copy(tmp_path, extra=extra))
     with pytest.raises(SizingError, match="no table at tt, 75 C"):
         sizing.load_corner_tables(TABLES, inputs)
 
 
 def test_crossing_named_as_a_locked_corner_is_refused(tmp_path):
-    text = DESIGN.read_text() + ('\n[[crossing]]\nname = "tt"\nprocess = "tt"\n'
-                                 'temp = 27\nvdd = 1.14\n')
-    design = tmp_path / "designs" / "opamp.toml"
-    design.parent.mkdir()
-    design.write_text(text)
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "opamp.limits.toml").write_text(LIMITS.read_text())
+    extra = '\n[[crossing]]\nname = "tt"\nprocess = "tt"\ntemp = 27\nvdd = 1.14\n'
     with pytest.raises(SizingError, match="names a locked corner or another crossing: tt"):
-        sizing.load_inputs(design)
+        sizing.load_inputs(_design_copy(tmp_path, extra=extra))
