@@ -195,8 +195,9 @@ other.
 The 27 sweeps took 107.4 s in the CI run on commit 73d305f (two cores),
 one sweep 5.2 to 9.0 s (median 6.7 s), against the 240 s that .ci/run
 allows the step (129.1 s on commit b250752). The first tables (commit e8f3a12, VSB to 0.8 V and fewer
-capacitances) took 99.7 s there. On the eight cores of the development
-machine the present sweeps took 38.1 s.
+capacitances) took 99.7 s there. `make tables` on six cores of the
+development machine (taskset -c 2-7, commit 73d305f, whose sweeps are
+unchanged since) took 37.7 s.
 
 ![gm/ID curves at tt](doc/gmid_tt.png)
 
@@ -275,13 +276,13 @@ in designs/opamp.toml (architecture section 6.5, and ss at 27 C and
 joint search does not hold them; the search of the nulling devices holds
 the loop rows at three of them.
 
-In the CI run on commit 73d305f (two cores) the engine evaluated 569
-designs over nine passes of the search, its points predicted in parallel,
-and the size step (square law, sizing, netlist, benches, verify and
-tracking, sections 6 and 7) took 203 s against the 240 s that .ci/run
-allows it.
-The search ended with a least margin of +0.37 scale units at the locked
-corners (slew at ss_hot), so every target held in the engine's model.
+In the CI run on commit fd48963 (two cores) the joint search took nine
+passes and 569 designs, its points predicted in parallel, and ended with
+a least margin of +0.37 scale units at the locked corners (slew at
+ss_hot), so every target held in the engine's model. The searches of the
+two forms brought the count to 631 designs, and the size step (square
+law, sizing, netlist, benches, verify and tracking, sections 6 and 7)
+took 173 s against the 240 s that .ci/run allows it.
 
 `make size` writes build/design/miller_opamp.json (sizes, fingers,
 currents at tt, the choice and the misses) and build/design/predicted.csv
