@@ -7,6 +7,8 @@ import math
 import multiprocessing
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -573,12 +575,23 @@ class Engine:
                                    for name in names}
                 self.designs += 1
                 return self.cache[key]
-            if self.pool is None:
+            found = None
+            if self.pool is not None:
+                # Workers return the figures alone; the bias stays with them.
+                # A worker that dies (killed for memory, say) breaks the pool:
+                # the search says so and goes on in this process, which
+                # predicts the same figures, instead of waiting on it
+                try:
+                    found = list(self.pool.map(_figures, [(sizes, name) for name in names]))
+                except BrokenProcessPool as error:
+                    self.log(f"size: a worker of the search ended without its result ({error}); "
+                             "the search goes on in one process")
+                    self.pool.shutdown(wait=True, cancel_futures=True)
+                    self.pool = None
+            if found is None:
                 self.cache[key] = {name: predict(sizes, self.tables[name], self.points[name],
                                                  self.inputs) for name in names}
             else:
-                # Workers return the figures alone; the bias stays with them
-                found = self.pool.map(_figures, [(sizes, name) for name in names], chunksize=1)
                 self.cache[key] = {name: Prediction(self.points[name], figures=figures, error=error)
                                    for name, figures, error in found}
             self.designs += 1
@@ -959,9 +972,15 @@ class Engine:
         if self.jobs <= 1:
             return self._steps()
         # The points of one design are predicted in parallel, in forked
-        # workers that inherit the tables
+        # workers that inherit the tables. The look-up arrays are built
+        # before the fork, so that the workers share them; no more workers
+        # are started than there are points to predict
+        for corner_tables in self.tables.values():
+            for table in corner_tables.values():
+                table.warm()
         _SHARED["engine"] = self
-        with multiprocessing.get_context("fork").Pool(self.jobs) as pool:
+        jobs = min(self.jobs, len(self.points))
+        with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
             self.pool = pool
             try:
                 return self._steps()

@@ -759,10 +759,28 @@ class Table:
             gm_id = figures["gm"] / figures["id"] if figures["id"] > 0 else float("nan")
         return Point(l=l, gm_id=gm_id, vds=vds, vsb=vsb, vgs=vgs, **figures)
 
-    def current(self, l, vgs, vds, vsb=0.0):
-        """Drain current per um alone, as at_vgs gives it."""
+    def warm(self):
+        """Build the whole-grid arrays of the look-ups now, so that processes
+        forked afterwards share them instead of each building its own copy."""
+        self._bias_arrays()
+        self._current_array()
+
+    def _current_array(self):
         if self._current is None:
             self._current = np.log(np.maximum(self.data["id"], 1e-30))
+        return self._current
+
+    def _bias_arrays(self):
+        if self._bias is None:
+            names = LINEAR[1:] + LOGARITHMIC
+            stacked = np.stack([self.data[name] if name in LINEAR else
+                                np.log(np.maximum(self.data[name], 1e-30)) for name in names], axis=-1)
+            self._bias = (names, stacked)
+        return self._bias
+
+    def current(self, l, vgs, vds, vsb=0.0):
+        """Drain current per um alone, as at_vgs gives it."""
+        self._current_array()
         self._lengths(l)
         self._bracket(VSB, vsb, "VSB")
         self._bracket(VDS, vds, "VDS")
@@ -777,12 +795,7 @@ class Table:
         return gtriode * vds + (upper - gtriode * VDS[1]) * weight**2
 
     def _at_bias(self, l, vgs, vds, vsb):
-        if self._bias is None:
-            names = LINEAR[1:] + LOGARITHMIC
-            stacked = np.stack([self.data[name] if name in LINEAR else
-                                np.log(np.maximum(self.data[name], 1e-30)) for name in names], axis=-1)
-            self._bias = (names, stacked)
-        names, stacked = self._bias
+        names, stacked = self._bias_arrays()
         values = _multilinear(self._axes, stacked, (math.log(l), vsb, vds, vgs))
         return {name: float(value if name in LINEAR else np.exp(value)) for name, value in zip(names, values)}
 

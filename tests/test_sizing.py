@@ -5,6 +5,7 @@
 import csv
 import json
 import math
+import os
 import re
 from pathlib import Path
 
@@ -326,6 +327,64 @@ def test_steps_one_to_seven_print_a_line_checked_at_the_corners(inputs, corner_t
     assert set(gm1) == {c.name for c in inputs.corners}
 
 
+@pytest.fixture(scope="module")
+def chosen():
+    return sizing.Choice(**json.loads(RECORD.read_text())["choice"])
+
+
+# ----------------------------------------------------------------------
+# The engine's forked workers
+# ----------------------------------------------------------------------
+def _evaluate_once(engine, choice):
+    """Stands in for the steps inside the pool: one design at the searched points."""
+    return engine.evaluate(choice)
+
+
+def test_workers_predict_what_the_serial_engine_does(monkeypatch, inputs, corner_tables, chosen):
+    serial = sizing.Engine(inputs, corner_tables, log=lambda line: None, jobs=1)
+    expected = serial.evaluate(chosen)
+    parallel = sizing.Engine(inputs, corner_tables, log=lambda line: None, jobs=2)
+    monkeypatch.setattr(sizing.Engine, "_steps", lambda self: _evaluate_once(self, chosen))
+    found = parallel.run()
+    assert list(found) == list(expected)
+    for name in expected:
+        assert found[name].figures == expected[name].figures, name
+
+
+def _die(job):
+    os._exit(1)
+
+
+def test_a_worker_that_dies_leaves_the_search_to_one_process(monkeypatch, inputs,
+                                                             corner_tables, chosen):
+    # A worker that died once left the pool waiting for ever
+    expected = sizing.Engine(inputs, corner_tables, log=lambda line: None).evaluate(chosen)
+    lines = []
+    engine = sizing.Engine(inputs, corner_tables, log=lines.append, jobs=2)
+    monkeypatch.setattr(sizing, "_figures", _die)
+    monkeypatch.setattr(sizing.Engine, "_steps", lambda self: _evaluate_once(self, chosen))
+    found = engine.run()
+    assert [line for line in lines if "worker of the search ended" in line]
+    assert engine.designs == 1
+    for name in expected:
+        assert found[name].figures == expected[name].figures, name
+
+
+def test_no_more_workers_than_points(monkeypatch, inputs, corner_tables):
+    started = []
+    real = sizing.ProcessPoolExecutor
+
+    def counting(jobs, **kwargs):
+        started.append(jobs)
+        return real(jobs, **kwargs)
+
+    engine = sizing.Engine(inputs, corner_tables, log=lambda line: None, jobs=500)
+    monkeypatch.setattr(sizing, "ProcessPoolExecutor", counting)
+    monkeypatch.setattr(sizing.Engine, "_steps", lambda self: None)
+    engine.run()
+    assert started == [len(inputs.corners) + len(inputs.crossings)]
+
+
 # ----------------------------------------------------------------------
 # Forms of M13's gate
 # ----------------------------------------------------------------------
@@ -364,11 +423,6 @@ def test_a_replica_target_counts_only_in_the_replica_form():
 
 def _replica(choice, **changes):
     return choice.with_(form="replica", **changes)
-
-
-@pytest.fixture(scope="module")
-def chosen():
-    return sizing.Choice(**json.loads(RECORD.read_text())["choice"])
 
 
 def _operating_point(choice, corner_tables, inputs, name):

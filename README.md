@@ -284,6 +284,19 @@ two forms brought the count to 631 designs, and the size step (square
 law, sizing, netlist, benches, verify and tracking, sections 6 and 7)
 took 173 s against the 240 s that .ci/run allows it.
 
+The points of one design are predicted in forked worker processes, one
+per usable core and no more than there are points (19). The look-up arrays
+of the tables are built before the fork, so the workers share them: on
+commit 9ce5f84 each worker built its own, about 430 MB, and in the project's
+CI run of that commit one `make size` of a planted fault (the signoff faults
+check runs two at once) had not finished after 60 minutes. That run's
+build log is not at hand; the likeliest cause is a worker that ended, for
+here a worker killed during the search left the pool of multiprocessing
+waiting for ever. The search now runs in a pool that reports a worker that
+ends; it prints a line and goes on in one process, which predicts the same
+figures (tests/test_sizing.py, and a worker killed by hand here). Measured
+here with `--jobs 6`: each worker's own memory fell from 430 MB to 9 MB.
+
 `make size` writes build/design/miller_opamp.json (sizes, fingers,
 currents at tt, the choice and the misses) and build/design/predicted.csv
 (one row a locked corner and crossing). `launchsize netlist` (`make
