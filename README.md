@@ -288,14 +288,17 @@ The points of one design are predicted in forked worker processes, one
 per usable core and no more than there are points (19). The look-up arrays
 of the tables are built before the fork, so the workers share them: on
 commit 9ce5f84 each worker built its own, about 430 MB, and in the project's
-CI run of that commit one `make size` of a planted fault (the signoff faults
-check runs two at once) had not finished after 60 minutes. That run's
-build log is not at hand; the likeliest cause is a worker that ended, for
-here a worker killed during the search left the pool of multiprocessing
-waiting for ever. The search now runs in a pool that reports a worker that
-ends; it prints a line and goes on in one process, which predicts the same
-figures (tests/test_sizing.py, and a worker killed by hand here). Measured
-here with `--jobs 6`: each worker's own memory fell from 430 MB to 9 MB.
+CI run of that commit one `make size` of a planted fault had not finished
+after 60 minutes (the signoff faults check builds several faults at once).
+That run's build log is not at hand. Here, five sizings of commit 9ce5f84
+at once with `--jobs 8` filled the 24 GB of memory, the kernel killed
+workers, and two of the five waited for ever on the pool of
+multiprocessing, which does not notice a worker that ends. The same five
+on commit dfa3cd7 used at most 8.8 GB and wrote the same record as one
+run alone. Each worker's own memory fell from 430 MB to 9 MB (`--jobs 6`).
+The search now runs in a pool that reports a worker that ends; it then
+prints a line and goes on in one process, which predicts the same figures
+(tests/test_sizing.py, and a worker killed by hand here).
 
 `make size` writes build/design/miller_opamp.json (sizes, fingers,
 currents at tt, the choice and the misses) and build/design/predicted.csv
