@@ -39,12 +39,20 @@ def load_inputs(path):
     return values
 
 
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, autoescape=False,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def double_injection(points=POINTS):
+    """Control lines of the loop bench's probe, for the other decks that
+    measure the follower's loop gain the same way."""
+    return str(environment().get_template("common.j2").module.double_injection(points)) + "\n"
+
+
 def render(name, inputs, source):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, autoescape=False,
-                                     trim_blocks=True, lstrip_blocks=True,
-                                     keep_trailing_newline=True)
-    return environment.get_template(f"{name}.sp.j2").render(
+    return environment().get_template(f"{name}.sp.j2").render(
         name=name, cell=CELL, source=str(source),
         vcm=f"{inputs['vcm_v']:g}", vcm_v=inputs["vcm_v"], iref=f"{inputs['ibias_ua']:g}u",
         cload=f"{inputs['cl_pf']:g}p", points=POINTS, step=STEP_V)

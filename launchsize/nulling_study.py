@@ -19,7 +19,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import schematic, simulate, sizing
+from . import benches, schematic, simulate, sizing
 from .amplifier import Condition
 from .tables import workers
 
@@ -71,11 +71,10 @@ RESULT = re.compile(r"^RESULT\s+(\w+)\s+=\s+(\S+)\s*$")
 # network beside the amplifier. The copy's nodes follow the amplifier's
 # through ideal controlled sources, so stepping its drain leaves the loop
 # alone. The copy is taken from the netlist, so every form is measured the
-# same way.
+# same way. simulate.run_deck puts the corner and the netlist after the
+# title line.
 BENCH = """\
 nulling study bench of miller_opamp in the unity follower
-.include corner.spice
-.include {netlist}
 
 .param vcm   = {vcm:g}
 .param iref  = {iref:g}
@@ -106,24 +105,8 @@ let rz      = 2m/(i(vnull_step)[0] - i(vnull_step)[2])
 let rz_kohm = rz/1e3
 let rz_gm6  = op1.gm6*rz
 
-* voltage injection, then current injection
-ac dec 100 1 10g
-let tv = -v(out)/v(inn)
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 100 1 10g
-let ifb = -i(vprobe)
-let ti  = (1 - ifb)/ifb
-let tv  = ac1.tv
-let t   = (tv*ti - 1)/(tv + ti + 2)
-
-* loop figures
-let tmag    = mag(t)
-let tph     = 180 + cph(t)*180/pi
-let gain_db = db(t)[0]
-meas ac ugf_hz when tmag=1 fall=1
-meas ac pm_deg find tph at=ugf_hz
-let ugf_mhz   = ugf_hz/1e6
+* voltage injection, then current injection, as in the loop bench
+{loop}let ugf_mhz   = ugf_hz/1e6
 let above     = tmag gt 1
 let points    = length(above)
 let steps     = above[1,points-1] - above[0,points-2]
@@ -281,9 +264,9 @@ def nulling_copy(text):
 
 
 def bench(netlist, values):
-    netlist = Path(netlist).resolve()
-    return BENCH.format(netlist=netlist, vcm=values["vcm_v"], iref=values["ibias_ua"] * 1e-6,
-                        cload=values["cl_pf"] * 1e-12, copy=nulling_copy(netlist.read_text()))
+    return BENCH.format(vcm=values["vcm_v"], iref=values["ibias_ua"] * 1e-6,
+                        cload=values["cl_pf"] * 1e-12, copy=nulling_copy(Path(netlist).read_text()),
+                        loop=benches.double_injection())
 
 
 def parse_results(log, where="the log"):
@@ -317,27 +300,12 @@ def run_point(netlist, point, folder, values):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     try:
-        (folder / "corner.spice").write_text(simulate.corner_library(point))
+        simulate.run_deck(bench(netlist, values), netlist, point, folder, timeout=TIMEOUT)
     except simulate.SimulationError as error:
         raise StudyError(str(error)) from error
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "bench.sp").write_text(bench(netlist, values))
-
-    try:
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise StudyError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise StudyError(f"ngspice failed in {folder}: {errors[:3] or done.returncode}")
-    return parse_results(log, folder / "ngspice.log")
+    log = folder / simulate.LOG
+    return parse_results(log.read_text(), log)
 
 
 # ----------------------------------------------------------------------

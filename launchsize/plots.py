@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import simulate
+from .benches import double_injection
 from .simulate import SimulationError
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -40,7 +41,8 @@ PM_TOLERANCE  = 0.5
 DC_PHASE_DEG  = 10.0
 
 # Circuits of benches/loop.sp and benches/noise.sp; the control blocks
-# write whole curves with the frequency as first column
+# write whole curves with the frequency as first column. The loop deck
+# takes its probe lines from the loop bench's template
 LOOP_DECK = """\
 loop gain of miller_opamp in the unity follower, whole curve
 * plots.py    follower loop gain by double injection, T to loop.data
@@ -61,23 +63,9 @@ Iprobe 0      out    DC 0 AC 0
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-ac dec 100 1 10g
-let tv = -v(out)/v(inn)
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 100 1 10g
-* i(vprobe) flows from inn to out inside the probe
-let ifb = -i(vprobe)
-let ti  = (1 - ifb)/ifb
-let tv  = ac1.tv
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let t_real = real(t)
+""" + double_injection() + """let t_real = real(t)
 let t_imag = imag(t)
 wrdata loop.data t_real t_imag
-let tmag = mag(t)
-let tph  = 180 + cph(t)*180/pi
-meas ac ugf_hz when tmag=1 fall=1
-meas ac pm_deg find tph at=ugf_hz
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
 .endc

@@ -9,6 +9,7 @@ from .amplifier import Condition
 from .tables import LIBRARIES, pdk_root
 
 TIMEOUT = 600
+LOG     = "run.log"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -46,7 +47,7 @@ def corner_library(condition, kit="sky130"):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, netlist, condition, folder, kit="sky130"):
+def run_deck(deck, netlist, condition, folder, kit="sky130", timeout=TIMEOUT):
     """Figures that a deck prints as 'name = number', run at one point in its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -58,14 +59,14 @@ def run_deck(deck, netlist, condition, folder, kit="sky130"):
                                    f"{body}")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT)
+                              text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise SimulationError("ngspice not found") from error
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice ran past {TIMEOUT} s in {folder}") from error
+        raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from error
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    (folder / LOG).write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {folder}: {errors[:3] or done.returncode}")
     figures = {}

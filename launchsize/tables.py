@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .limits import LimitsError, check_kit, load_limits
+from .limits import LimitsError, check_kit, named_limits
 from .rawfile import RawFileError, read_raw
 
 FORMAT = 2
@@ -131,15 +131,8 @@ def table_corners(design_path):
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{design_path}: {error}") from error
 
-    limits_path = design.get("inputs", {}).get("limits")
-    if not isinstance(limits_path, str):
-        raise TableError(f"{design_path}: [inputs] names no limits file")
-    # A design file sits in designs/, and names the limits from the root
-    limits_path = Path(limits_path)
-    if not limits_path.is_absolute():
-        limits_path = design_path.resolve().parent.parent / limits_path
     try:
-        limits = load_limits(limits_path)
+        limits = named_limits(design_path, design)
     except LimitsError as error:
         raise TableError(str(error)) from error
 

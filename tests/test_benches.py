@@ -122,6 +122,17 @@ def test_committed_benches_are_current(tmp_path):
                                                      "designs/opamp.toml"), path.name
 
 
+def test_every_loop_deck_measures_with_the_loop_bench_lines():
+    # The loop bench, the pictures and the nulling study take one probe block
+    from launchsize import nulling_study, plots
+    block = benches.double_injection()
+    assert block.startswith("ac dec 100 1 10g\n") and "meas ac pm_deg" in block
+    assert block in (BENCHES / "loop.sp").read_text()
+    assert block in plots.LOOP_DECK
+    values = {"vcm_v": 0.85, "ibias_ua": 10.0, "cl_pf": 2.0}
+    assert block in nulling_study.bench(ROOT / "cells/miller_opamp.spice", values)
+
+
 def test_benches_refuse_a_garbled_design(tmp_path):
     design = tmp_path / "opamp.toml"
     design.write_text("[inputs]\ncl_pf = 2\nvcm_v = 'high'\nibias_ua = 10\n")

@@ -1,4 +1,4 @@
-{% from "common.j2" import header, supply with context %}
+{% from "common.j2" import header, supply, double_injection with context %}
 {{ header("loop gain of miller_opamp in the unity follower", "follower loop gain by double injection") }}
 
 * OUT drives INN through the probe (Vprobe, Iprobe). Two AC runs, the
@@ -14,21 +14,7 @@ Iprobe 0      out    DC 0 AC 0
 
 .control
 set noaskquit
-ac dec {{ points }} 1 10g
-let tv = -v(out)/v(inn)
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec {{ points }} 1 10g
-* i(vprobe) flows from inn to out inside the probe
-let ifb = -i(vprobe)
-let ti  = (1 - ifb)/ifb
-let tv  = ac1.tv
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tmag = mag(t)
-let tph  = 180 + cph(t)*180/pi
-let gain_db = db(t[0])
-meas ac ugf_hz when tmag=1 fall=1
-meas ac pm_deg find tph at=ugf_hz
+{{ double_injection(points) }}
 let ugf_mhz = ugf_hz/1e6
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
