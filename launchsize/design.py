@@ -1,12 +1,10 @@
 # ----------------------------------------------------------------------
 # design.py    sizes of the layout cells from the sizing record
 # ----------------------------------------------------------------------
-from dataclasses import dataclass
+from .devices import MODELS, Device
+from .schematic import SchematicError, load_sizes as load_record
 
-MODELS = {
-    "sky130_fd_pr__nfet_01v8_lvt": "n",
-    "sky130_fd_pr__pfet_01v8_lvt": "p",
-}
+__all__ = ["MODELS", "SIZES", "DRAWN", "Device", "DesignError", "load_sizes"]
 
 SIZES   = "build/design/miller_opamp.json"
 DRAWN   = ("M1", "M2", "M3", "M4")
@@ -16,28 +14,8 @@ class DesignError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    w: float
-    l: float
-    fingers: int
-
-    @property
-    def polarity(self):
-        return MODELS[self.model]
-
-    @property
-    def finger_w(self):
-        return self.w / self.fingers
-
-
 def load_sizes(path=SIZES, names=DRAWN):
     """Devices of the layout cells, read from a sizing record (JSON)."""
-    # Imported here: schematic imports Device from this module
-    from .schematic import SchematicError, load_sizes as load_record
-
     try:
         record = load_record(path)
     except SchematicError as error:

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-# Kits on this machine; device models stay in design.MODELS
+# Kits on this machine; device models stay in devices.MODELS
 KITS = ("sky130",)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import jinja2
 
-from .design import Device
+from .devices import Device
 from .limits import KITS
 
 FORMAT    = 1

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 import json
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -98,3 +100,20 @@ def test_missing_key_fails(root, tmp_path):
 def test_length_below_floor_fails(root, tmp_path):
     path = changed(root, tmp_path, lambda data: data["devices"]["M1"].update(l=0.3))
     refused(path, "M1 has L = 0.3 um, below 0.35")
+
+
+# ----------------------------------------------------------------------
+# Import order
+# ----------------------------------------------------------------------
+def test_schematic_does_not_import_design(root):
+    # A fresh interpreter, so that no other test has imported design first
+    probe = ("import sys, launchsize.schematic; "
+             "assert 'launchsize.design' not in sys.modules, 'schematic imports design'")
+    done = subprocess.run([sys.executable, "-c", probe], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_design_keeps_the_device_of_the_writer():
+    from launchsize import devices, schematic
+
+    assert Device is devices.Device is schematic.Device

@@ -1,0 +1,26 @@
+# ----------------------------------------------------------------------
+# devices.py    one transistor of a sizing record
+# ----------------------------------------------------------------------
+from dataclasses import dataclass
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8_lvt": "n",
+    "sky130_fd_pr__pfet_01v8_lvt": "p",
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def polarity(self):
+        return MODELS[self.model]
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
