@@ -1,9 +1,16 @@
 # ----------------------------------------------------------------------
 # Makefile    launchsize build, sign-off and tests
 # ----------------------------------------------------------------------
-PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+
+# The Python packages go into a virtual environment, because a system
+# Python can be externally managed (PEP 668). Python 3.11 is taken where
+# it is on PATH, since pyproject.toml pins the packages for it.
+VENV        := .venv
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+PYTHON      := $(VENV)/bin/python
+INSTALLED   := $(VENV)/.installed
 
 CELLS    := input_pair load_mirror
 GDS      := $(CELLS:%=build/gds/%.gds)
@@ -23,9 +30,12 @@ all: install tables squarelaw size layout netlists netlist benches verify tracki
 # ----------------------------------------------------------------------
 # Set-up
 # ----------------------------------------------------------------------
-install: tools
-	@$(PYTHON) -c "import klayout.db, pytest, numpy, scipy, jinja2" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+install: tools $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 tools:
 	@for tool in magic netgen klayout ngspice signoff patch; do \
@@ -39,11 +49,11 @@ tools:
 # ----------------------------------------------------------------------
 tables: $(TABLES)
 
-$(TABLES): $(SWEEP)
+$(TABLES): $(SWEEP) | $(INSTALLED)
 	$(PYTHON) -m launchsize tables designs/opamp.toml --out build/tables
 	touch $@
 
-squarelaw:
+squarelaw: | $(INSTALLED)
 	$(PYTHON) -m launchsize squarelaw designs/opamp.toml --out build/squarelaw
 
 size: $(SIZES)
@@ -59,7 +69,7 @@ verify: $(SIZES) $(BENCHES) squarelaw
 	$(PYTHON) -m launchsize verify designs/opamp.toml
 	$(PYTHON) -m launchsize verify designs/opamp.toml --squarelaw build/squarelaw/opamp.json
 
-tracking: $(POINTS)
+tracking: $(POINTS) | $(INSTALLED)
 	$(PYTHON) -m launchsize tracking designs/opamp.toml
 
 # verify writes the same file, so that tracking after it simulates nothing
@@ -94,7 +104,7 @@ cells: build/cells/miller_opamp.spice
 # the committed copies, which [[rebuilt]] compares with these
 benches: $(BENCHES)
 
-$(BENCHES): launchsize/benches.py $(wildcard launchsize/templates/benches/*.j2) designs/opamp.toml
+$(BENCHES): launchsize/benches.py $(wildcard launchsize/templates/benches/*.j2) designs/opamp.toml | $(INSTALLED)
 	$(PYTHON) -m launchsize benches designs/opamp.toml --out build/benches
 	touch $@
 
