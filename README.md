@@ -41,10 +41,18 @@ PDK_ROOT (default /opt/pdk):
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows, the lock and the planted faults |
 | Magic | drawing the layouts with the kit's device generators |
-| KLayout (and its Python module) | the guard-ring rule check and the pictures |
+| KLayout | the pictures of the layouts (`klayout -zz`) |
 | ngspice | the gm/ID tables and the direct checks of their look-ups; also used by `signoff` |
 | Netgen | used by `signoff` |
-| Python 3.11 | the package, with the pinned dependencies of pyproject.toml (numpy and scipy for the tables) |
+| Python 3.11 | the package, with the pinned dependencies of pyproject.toml (numpy and scipy for the tables, klayout for the guard-ring rule check) |
+
+`make` installs the Python packages into a virtual environment at .venv,
+because the system Python of a Debian machine is externally managed (PEP
+668) and refuses `pip install`. The environment is made from `python3.11`
+where it is on PATH, and from `python3` otherwise (BASE_PYTHON names
+another), and every later step runs `.venv/bin/python`, so nothing has to
+be activated. The klayout module of the guard-ring rule check is one of
+the pinned packages and is installed there too.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/opamp.toml`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the
