@@ -89,7 +89,8 @@ MARGINS = {
     "slew":      ("slew", ""),
     "window_mv": ("window", "mV"),
 }
-SIGNED = {"vss", "gain_db"}
+# Rail and window voltages may take either sign
+SIGNED = {"vdd", "vss", "icmr_min", "icmr_max", "gain_db"}
 
 
 def load_inputs(path):
@@ -194,10 +195,16 @@ def _table(path, data, name, keys, extra=()):
 
 def _sane(path, inputs):
     if inputs.vdd <= inputs.vss:
-        raise SquareLawError(f"{path}: VDD {inputs.vdd} V is not above VSS {inputs.vss} V")
-    if not inputs.vss <= inputs.icmr_min < inputs.icmr_max <= inputs.vdd:
-        raise SquareLawError(f"{path}: ICMR {inputs.icmr_min} V to {inputs.icmr_max} V "
-                             f"does not lie between the rails")
+        raise SquareLawError(f"{path}: VDD {inputs.vdd:g} V is not above VSS {inputs.vss:g} V")
+    if inputs.icmr_min < inputs.vss:
+        raise SquareLawError(f"{path}: ICMR(-) {inputs.icmr_min:g} V is below VSS "
+                             f"{inputs.vss:g} V, outside the rails")
+    if inputs.icmr_max > inputs.vdd:
+        raise SquareLawError(f"{path}: ICMR(+) {inputs.icmr_max:g} V is above VDD "
+                             f"{inputs.vdd:g} V, outside the rails")
+    if inputs.icmr_min >= inputs.icmr_max:
+        raise SquareLawError(f"{path}: ICMR(-) {inputs.icmr_min:g} V is not below "
+                             f"ICMR(+) {inputs.icmr_max:g} V")
 
 
 # ----------------------------------------------------------------------
@@ -281,7 +288,8 @@ def step5_load_mirror(inputs, id1):
     room = inputs.vdd - inputs.icmr_max - inputs.vtp + inputs.vtn
     step.add("vov3_max", "VDD - ICMR(+) - |VTP| + VTN", room, "V", "(7)")
     if room <= 0:
-        raise SquareLawError(f"ICMR(+) {inputs.icmr_max:g} V leaves M3 no overdrive "
+        raise SquareLawError(f"ICMR(+) {inputs.icmr_max:g} V under VDD {inputs.vdd:g} V "
+                             f"leaves M3 no overdrive "
                              f"({room * 1e3:.1f} mV, equation 7)")
     step.add("wl3", "(W/L)3,4", 2 * id1 / (inputs.kp * room ** 2), "", "(7)")
     return step
@@ -290,9 +298,12 @@ def step5_load_mirror(inputs, id1):
 def step6_tail_source(inputs, id5, id1, wl1):
     step = Step(6, "M5 and M12 from the lower ICMR")
     vov1 = math.sqrt(2 * id1 / (inputs.kn * wl1))
-    vds5 = step.add("vds5_sat", "VDS5(sat)", inputs.icmr_min - vov1 - inputs.vtn, "V", "(9)")
+    # M5 sits on VSS, so equation 9 takes ICMR(-) from the lower rail
+    vds5 = step.add("vds5_sat", "VDS5(sat)", inputs.icmr_min - inputs.vss - vov1 - inputs.vtn,
+                    "V", "(9)")
     if vds5 <= 0:
-        raise SquareLawError(f"ICMR(-) {inputs.icmr_min:g} V leaves M5 no saturation voltage "
+        raise SquareLawError(f"ICMR(-) {inputs.icmr_min:g} V over VSS {inputs.vss:g} V "
+                             f"leaves M5 no saturation voltage "
                              f"({vds5 * 1e3:.1f} mV, equation 9)")
     # Printed equation 8 lacks the 2 of ID = K'/2 (W/L) VOV^2
     wl5 = step.add("wl5", "(W/L)5", 2 * id5 / (inputs.kn * vds5 ** 2), "", "(8)",

@@ -4,6 +4,7 @@
 import json
 import math
 import re
+import tomllib
 
 import pytest
 
@@ -12,6 +13,8 @@ from launchsize.__main__ import main
 from launchsize.squarelaw import SquareLawError, load_inputs, size
 
 TABLE1 = "tests/cases/paper_table1.toml"
+SPLIT = "tests/cases/table1_split.toml"
+RAILS = ("vdd", "vss", "icmr_min", "icmr_max")
 
 
 @pytest.fixture
@@ -19,15 +22,24 @@ def paper(root):
     return size(load_inputs(root / TABLE1))
 
 
-def table1(root, tmp_path, **changes):
-    """Table I with some values replaced, as a file in tmp_path."""
-    text = (root / TABLE1).read_text()
+def edited(case, path, **changes):
+    """A case file with some values replaced, written to path."""
+    text = case.read_text()
     for key, value in changes.items():
         text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, flags=re.M)
         assert count == 1, key
-    path = tmp_path / "table1.toml"
     path.write_text(text)
     return path
+
+
+def table1(root, tmp_path, **changes):
+    """Table I with some values replaced, as a file in tmp_path."""
+    return edited(root / TABLE1, tmp_path / "table1.toml", **changes)
+
+
+def split(root, tmp_path, **changes):
+    """The split-rail case with some values replaced, as a file in tmp_path."""
+    return edited(root / SPLIT, tmp_path / "split.toml", **changes)
 
 
 def close(value, expected, tolerance=1e-3):
@@ -187,7 +199,7 @@ def test_garbled_value_refused(root, tmp_path, value):
 
 
 def test_window_outside_rails_refused(root, tmp_path):
-    with pytest.raises(SquareLawError, match="between the rails"):
+    with pytest.raises(SquareLawError, match="ICMR\\(\\+\\) 1.9 V is above VDD 1.8 V"):
         load_inputs(table1(root, tmp_path, icmr_max_v=1.9))
 
 
@@ -203,6 +215,125 @@ def test_wrong_kit_refused(root, tmp_path):
     path.write_text('kit = "nokit"\n' + path.read_text())
     with pytest.raises(SquareLawError, match="unknown kit 'nokit'"):
         load_inputs(path)
+
+
+# ----------------------------------------------------------------------
+# Split rails
+# ----------------------------------------------------------------------
+def test_split_rails_against_hand_calculation(root):
+    record = size(load_inputs(root / SPLIT))
+    assert (record.inputs.vss, record.inputs.icmr_min) == (-0.9, -0.1)
+    assert record.as_dict()["inputs"]["vss"] == -0.9
+
+    # VDS5   = -0.1 + 0.9 - 0.05968 - 0.5                  = 0.2403 V
+    # (W/L)5 = 2 30u / (270u 0.2403^2)                     = 3.848
+    # VOV3   = 0.9 - 0.6 - 0.5 + 0.5                       = 0.3 V
+    # (W/L)3 = 2 15u / (70u 0.3^2)                         = 4.762
+    # ID6    = 5026.5u 100u / (2 70u 4.762)                = 754.0 uA
+    # Pdiss  = (30 + 754.0) uA 1.8 V                       = 1.411 mW
+    assert close(record.value("vds5_sat", "V"), 0.2403)
+    assert close(record.si("wl5"), 3.848)
+    assert close(record.value("vov3_max", "V"), 0.3)
+    assert close(record.si("wl3"), 4.762)
+    assert close(record.value("id6", "uA"), 754.0)
+    assert close(record.value("pdiss", "mW"), 1.411)
+
+
+def test_equation_9_takes_icmr_from_vss(root, tmp_path):
+    # VSS alone moves to -0.3 V: 0.9 + 0.3 - 0.05968 - 0.5 = 0.6403 V
+    # (W/L)5 = 2 30u / (270u 0.6403^2) = 0.5420; Pdiss = 532.7 uA 2.1 V = 1.119 mW
+    record = size(load_inputs(table1(root, tmp_path, vss_v=-0.3)))
+    assert close(record.value("vds5_sat", "V"), 0.6403)
+    assert close(record.si("wl5"), 0.5420)
+    assert close(record.value("pdiss", "mW"), 1.119)
+
+
+def flat(node, path=()):
+    """{path: leaf} of a record as written."""
+    if isinstance(node, dict):
+        return {key: leaf for name, child in node.items()
+                for key, leaf in flat(child, path + (name,)).items()}
+    if isinstance(node, list):
+        return {key: leaf for index, child in enumerate(node)
+                for key, leaf in flat(child, path + (index,)).items()}
+    return {path: node}
+
+
+@pytest.mark.parametrize("shift", [0.9, -1.0])
+def test_split_rails_equal_the_case_raised(root, tmp_path, shift):
+    # 0.9 V is -VSS, which puts VSS at 0 V; -1.0 V puts VDD below 0 V as well
+    targets = tomllib.loads((root / SPLIT).read_text())["targets"]
+    raised = edited(root / SPLIT, tmp_path / "raised.toml",
+                    **{f"{name}_v": repr(targets[f"{name}_v"] + shift) for name in RAILS})
+    low = size(load_inputs(root / SPLIT))
+    high = size(load_inputs(raised))
+    assert high.inputs.vss == pytest.approx(-0.9 + shift, abs=1e-12)
+
+    lows, highs = flat(low.as_dict()), flat(high.as_dict())
+    assert lows.keys() == highs.keys()
+    figures = [key for key in lows if key[0] == "steps" and key[-1] == "value"]
+    assert len(figures) == sum(len(step.figures) for step in low.steps) > 30
+    numbers = 0
+    for key, value in lows.items():
+        other = highs[key]
+        if key == ("inputs", "name"):
+            assert (value, other) == ("table1_split", "raised")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)):
+            assert value == other, key
+        else:
+            if key[0] == "inputs" and key[1] in RAILS:
+                value += shift
+            assert math.isclose(value, other, rel_tol=1e-9), f"{key}: {value} against {other}"
+            numbers += 1
+    assert numbers > len(figures)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("icmr_min_v", -0.901, r"ICMR\(-\) -0.901 V is below VSS -0.9 V"),
+    ("icmr_max_v", 0.901, r"ICMR\(\+\) 0.901 V is above VDD 0.9 V"),
+])
+def test_window_1_mv_outside_a_rail_refused(root, tmp_path, key, value, message):
+    with pytest.raises(SquareLawError, match=message):
+        load_inputs(split(root, tmp_path, **{key: value}))
+
+
+def test_window_1_mv_inside_the_upper_rail_accepted(root, tmp_path):
+    # 0.9 - 0.899 - 0.5 + 0.5 = 1 mV for M3
+    record = size(load_inputs(split(root, tmp_path, icmr_max_v=0.899)))
+    assert record.value("vov3_max", "V") == pytest.approx(0.001)
+
+
+def test_window_1_mv_inside_the_lower_rail_accepted(root, tmp_path):
+    # The window is taken, and 1 mV above VSS is then too low for M5 by equation 9
+    inputs = load_inputs(split(root, tmp_path, icmr_min_v=-0.899))
+    assert inputs.icmr_min == -0.899
+    with pytest.raises(SquareLawError, match="over VSS -0.9 V leaves M5 no saturation voltage"):
+        size(inputs)
+
+
+@pytest.mark.parametrize("vdd", [-0.9, -0.901])
+def test_vdd_at_or_below_vss_refused(root, tmp_path, vdd):
+    with pytest.raises(SquareLawError, match=f"VDD {vdd} V is not above VSS -0.9 V"):
+        load_inputs(split(root, tmp_path, vdd_v=vdd))
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 0.3), (0.6, -0.1)])
+def test_window_not_rising_refused(root, tmp_path, low, high):
+    with pytest.raises(SquareLawError, match=f"ICMR\\(-\\) {low} V is not below"):
+        load_inputs(split(root, tmp_path, icmr_min_v=low, icmr_max_v=high))
+
+
+def test_missing_vss_refused(root, tmp_path):
+    path = split(root, tmp_path)
+    path.write_text(re.sub(r"^vss_v.*\n", "", path.read_text(), flags=re.M))
+    with pytest.raises(SquareLawError, match="lacks vss_v"):
+        load_inputs(path)
+
+
+@pytest.mark.parametrize("value", ['"-0.9"', "true", "nan", "-inf"])
+def test_garbled_vss_refused(root, tmp_path, value):
+    with pytest.raises(SquareLawError, match="vss_v is not a number"):
+        load_inputs(split(root, tmp_path, vss_v=value))
 
 
 # ----------------------------------------------------------------------

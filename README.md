@@ -75,6 +75,13 @@ at twice the slew row, and the input window 100 mV each side of VCM. The
 paper's K', VT and lambda are kept, so this record is the square-law
 baseline of the gm/ID study and is not the design.
 
+A table of targets can place the rails on either side of 0 V (vss_v is
+required, and designs/opamp.toml is taken at VSS = 0 V). Each voltage is
+measured from its rail, so equation 9 reads VDS5(sat) = ICMR(-) - VSS -
+VOV1 - VTN and power is (ID5 + ID6)(VDD - VSS), which equals the printed
+VDD + |VSS| for VSS at or below 0 V. A VDD at or below VSS, an ICMR(-) below
+VSS, an ICMR(+) above VDD or an ICMR(-) not below ICMR(+) is refused.
+
 The printed form of four parts of the procedure does not follow from the
 circuit, so the code derives them again and marks each figure it changes.
 
