@@ -834,6 +834,8 @@ class Engine:
         if best is None:
             raise SizingError("step 6: no length of the grid biases M6 at every locked corner")
         feasible, l6, steps, gms, gains, rooms = best
+        # gm6 over the condition at each locked corner
+        self.step6 = dict(gms)
         self.log(f"size: step 6 M6: {steps * STEPS['w6']:g}/{l6:g} um at {n7} units; "
                  f"gm6 over 2.2 gm1 CL/Cc {_spread(gms)}; DC gain {_spread(gains)} dB; "
                  f"VSG6 - VDSsat4 {rooms[hot.name]:.0f} mV at {hot.name}"

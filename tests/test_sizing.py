@@ -470,3 +470,114 @@ def test_crossing_named_as_a_locked_corner_is_refused(tmp_path):
     extra = '\n[[crossing]]\nname = "tt"\nprocess = "tt"\ntemp = 27\nvdd = 1.14\n'
     with pytest.raises(SizingError, match="names a locked corner or another crossing: tt"):
         sizing.load_inputs(_design_copy(tmp_path, extra=extra))
+
+
+# ----------------------------------------------------------------------
+# Step 6: gm6 over 2.2 gm1 CL/Cc against a hand calculation
+# ----------------------------------------------------------------------
+# tt_hot has the low MIM capacitance, where CL/Cc is largest (1.24), so
+# that a swap of CL and Cc moves the figure most, by (CL/Cc)^2
+STEP6_CORNER = "tt_hot"
+UGF_TARGET = 21e6           # the 20 MHz row times the 1.05 margin of designs/opamp.toml
+
+
+@pytest.fixture(scope="module")
+def step6(inputs, corner_tables):
+    engine = sizing.Engine(inputs, corner_tables, log=lambda line: None)
+    side = engine.step_cc()
+    n5 = engine.step_tail(side)
+    gm1 = engine.step_gm1(side)
+    l1, w1 = engine.step_pair(n5, gm1)
+    l3, w3 = engine.step_mirror(n5, l1, w1 * sizing.STEPS["w1"])
+    l6, w6, n7 = engine.step_second(side, n5, gm1, l1, w1 * sizing.STEPS["w1"], l3,
+                                    w3 * sizing.STEPS["w3"])
+    return {"engine": engine, "side": side, "n5": n5, "gm1": gm1,
+            "l1": l1, "w1": w1 * sizing.STEPS["w1"], "l3": l3, "w3": w3 * sizing.STEPS["w3"],
+            "l6": l6, "w6": w6 * sizing.STEPS["w6"], "n7": n7}
+
+
+def _vgs_carrying(table, l, w, current, vds, vsb, diode=False):
+    """VGS at which a device of width w carries this current, by bisection
+    on the table's own current."""
+    def carried(vgs):
+        return w * table.current(l, vgs, vgs if diode else vds, vsb)
+
+    low, high = 0.02, float(table.vgs[-1])
+    if not carried(low) < current < carried(high):
+        raise ValueError(f"{current * 1e6:g} uA is outside the table at L {l:g}, W {w:g}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if carried(middle) < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _hand_step6(step6, inputs, corner_tables, name):
+    """gm6, the step's gm1, the pair's gm1 at its bias and Cc at one locked corner."""
+    if name not in corner_tables:
+        raise KeyError(f"no tables at {name}")
+    corner = next(c for c in inputs.corners if c.name == name)
+    n, p = corner_tables[name]["n"], corner_tables[name]["p"]
+
+    # M6 at n7 IBIAS with VSD6 = VDD - VCM
+    id6 = step6["n7"] * inputs.ibias
+    vsd6 = corner.vdd - inputs.vcm
+    vsg6 = _vgs_carrying(p, step6["l6"], step6["w6"], id6, vsd6, 0.0)
+    m6 = p.at_vgs(step6["l6"], vsg6, vsd6, 0.0)
+    assert m6.id * step6["w6"] == pytest.approx(id6, rel=1e-4)
+
+    # The pair at the step's bias: VGS1 from the first guess, VDS1 below M4
+    id1 = step6["n5"] * inputs.ibias / 2
+    vgs1 = _vgs_carrying(n, step6["l1"], step6["w1"], id1, sizing.VDS_PAIR, sizing.VSB_PAIR)
+    vsg4 = _vgs_carrying(p, step6["l3"], step6["w3"], id1, 0.0, 0.0, diode=True)
+    tail = inputs.vcm - vgs1
+    m1 = n.at_vgs(step6["l1"], vgs1, corner.vdd - vsg4 - tail, tail)
+
+    cc = amplifier.mim_capacitance(step6["side"], corner.passives)
+    return {"gm6": m6.gm * step6["w6"], "gm1": 2 * math.pi * UGF_TARGET * cc,
+            "gm1_pair": m1.gm * step6["w1"], "cc": cc}
+
+
+def test_step6_condition_against_hand_calculation(step6, inputs, corner_tables):
+    # The engine takes gm1 of step 3 (2 pi UGF Cc), the gm that the pair
+    # must give, and not the pair's gm1 at its bias
+    engine = step6["engine"].step6
+    assert set(engine) == {c.name for c in inputs.corners}
+    hand = _hand_step6(step6, inputs, corner_tables, STEP6_CORNER)
+    assert step6["gm1"][STEP6_CORNER] == pytest.approx(hand["gm1"], rel=1e-9)
+    assert inputs.cl == pytest.approx(2e-12)
+    value = hand["gm6"] / (2.2 * hand["gm1"] * inputs.cl / hand["cc"])
+    assert engine[STEP6_CORNER] == pytest.approx(value, rel=0.01), (
+        f"step 6 gm6 over 2.2 gm1 CL/Cc at {STEP6_CORNER} is {engine[STEP6_CORNER]:.4f} "
+        f"in the engine, {value:.4f} by hand")
+
+
+def test_step6_hand_calculation_with_cl_and_cc_swapped_fails(step6, inputs, corner_tables):
+    engine = step6["engine"].step6[STEP6_CORNER]
+    hand = _hand_step6(step6, inputs, corner_tables, STEP6_CORNER)
+    swapped = hand["gm6"] / (2.2 * hand["gm1"] * hand["cc"] / inputs.cl)
+    assert (inputs.cl / hand["cc"]) ** 2 > 1.2
+    assert engine != pytest.approx(swapped, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="step 6 holds gm6 against the gm1 that step 3 wants, "
+                   "2 pi UGF Cc, where the pair of step 4 gives 1.8 times as much at its bias "
+                   "at tt_hot, so the figure overstates the second pole's room over the GBW")
+def test_step6_condition_with_the_pair_gm1_at_its_bias(step6, inputs, corner_tables):
+    engine = step6["engine"].step6[STEP6_CORNER]
+    hand = _hand_step6(step6, inputs, corner_tables, STEP6_CORNER)
+    value = hand["gm6"] / (2.2 * hand["gm1_pair"] * inputs.cl / hand["cc"])
+    assert engine == pytest.approx(value, rel=0.01)
+
+
+def test_step6_corner_missing_from_the_tables_is_refused(step6, inputs, corner_tables, tmp_path):
+    others = {name: tables for name, tables in corner_tables.items() if name != STEP6_CORNER}
+    with pytest.raises(KeyError, match=f"no tables at {STEP6_CORNER}"):
+        _hand_step6(step6, inputs, others, STEP6_CORNER)
+    for source in TABLES.glob("*.npz"):
+        if not source.stem.endswith(f"_{STEP6_CORNER}"):
+            (tmp_path / source.name).symlink_to(source)
+    with pytest.raises(SizingError, match=f"no table of .* at {STEP6_CORNER}"):
+        sizing.load_corner_tables(tmp_path, inputs)
