@@ -43,7 +43,7 @@ def load_settings(design):
         raise VerifyError(f"{design}: [bias] names no margin9_corners")
     unknown = [name for name in named if name not in locked]
     if unknown:
-        raise VerifyError(f"{design}: [bias] margin9_corners names {', '.join(unknown)}, "
+        raise VerifyError(f"{design}: [bias] margin9_corners names {', '.join(map(str, unknown))}, "
                           "which is no locked corner")
     section = data.get("tracking", {})
     values = {}

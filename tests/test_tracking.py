@@ -278,3 +278,84 @@ def test_squarelaw_record_without_a_ratio_fails():
     with pytest.raises(VerifyError, match="wl8"):
         verify.squarelaw_netlist({key: 1.0 for key in set(verify.SQUARE_LAW_RATIOS.values())
                                   if key != "wl8"} | {"cc": 2.2})
+
+
+# ----------------------------------------------------------------------
+# tracking.run: settings refused and the printed report
+# ----------------------------------------------------------------------
+def design_file(tmp_path, corners_line=None):
+    """designs/opamp.toml with its limits file by full path, and another
+    margin9_corners line if given (an empty one drops it)."""
+    text = DESIGN.read_text()
+    if corners_line is not None:
+        text, count = re.subn(r"^margin9_corners\s*=.*$", corners_line, text, flags=re.M)
+        assert count == 1
+    text = re.sub(r'^limits\s*=.*$', f'limits   = "{ROOT / "signoff/opamp.limits.toml"}"', text,
+                  flags=re.M)
+    path = tmp_path / "opamp.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("line", ["margin9_corners = []", "", 'margin9_corners = "tt"',
+                                  "margin9_corners = 3"])
+def test_margin9_corners_empty_missing_or_not_a_list_fail(tmp_path, line):
+    with pytest.raises(VerifyError, match=r"\[bias\] names no margin9_corners"):
+        tracking.load_settings(design_file(tmp_path, line))
+
+
+def test_margin9_corners_of_numbers_fail(tmp_path):
+    with pytest.raises(VerifyError, match="margin9_corners names 1, which is no locked corner"):
+        tracking.load_settings(design_file(tmp_path, "margin9_corners = [1]"))
+
+
+def report(tmp_path, capsys, points):
+    """Exit status and printed lines of tracking.main on files in tmp_path."""
+    points_path = tmp_path / "operating_points.json"
+    points_path.write_text(json.dumps(points))
+    predicted_path = tmp_path / "predicted.csv"
+    predicted_path.write_text("point,error,rz_gm6\n" + "".join(f"{name},,5.5\n" for name in LOCKED))
+    status = tracking.main([str(design_file(tmp_path)), "--points", str(points_path),
+                            "--predicted", str(predicted_path)])
+    out, err = capsys.readouterr()
+    return status, out.splitlines(), err
+
+
+def test_report_names_each_failing_item_with_its_unit(tmp_path, capsys):
+    points = {name: point(rz_gm6=5.5) for name in LOCKED}
+    points["tt"] = point(vb_va_mv=12.5, margin9_mv=80.0, rz_gm6=5.3)
+    points["tt_hot"] = point(vb_va_mv=61.5, margin9_mv=72.5, rz_gm6=5.7)
+    points["ss_hot"] = point(vb_va_mv=-20.0, margin9_mv=33.5, rz_gm6=5.5)
+    points["ff_cold"] = point(rz_gm6=6.2)
+    status, lines, err = report(tmp_path, capsys, points)
+    assert lines == [
+        "tracking: worst |VB - VA| 61.5 mV at tt_hot (at most 50 mV)",
+        "tracking: worst VDS9 - VDSAT9 33.5 mV at ss_hot (at least 50 mV)",
+        "tracking: worst Rz gm6 6.2 at ff_cold (5.5 within 10%)",
+        "tracking: FAIL |VB - VA| at tt_hot: 61.5 mV, at most 50 mV",
+        "tracking: FAIL VDS9 - VDSAT9 at ss_hot: 33.5 mV, at least 50 mV",
+        "tracking: FAIL Rz gm6 at ff_cold: 6.2, 5.5 within 10%",
+        "tracking: 9 of 12 items hold",
+    ]
+    assert (status, err) == (1, "")
+
+
+def test_report_of_a_holding_design(tmp_path, capsys):
+    points = {name: point(rz_gm6=5.5) for name in LOCKED}
+    points["tt_hot"] = point(vb_va_mv=31.5, margin9_mv=57.5, rz_gm6=5.9)
+    status, lines, err = report(tmp_path, capsys, points)
+    assert lines == [
+        "tracking: worst |VB - VA| 31.5 mV at tt_hot (at most 50 mV)",
+        "tracking: worst VDS9 - VDSAT9 57.5 mV at tt_hot (at least 50 mV)",
+        "tracking: worst Rz gm6 5.9 at tt_hot (5.5 within 10%)",
+        "tracking: 12 of 12 items hold",
+    ]
+    assert (status, err) == (0, "")
+
+
+def test_report_without_operating_points_exits_2(tmp_path, capsys):
+    status = tracking.main([str(design_file(tmp_path)), "--points", str(tmp_path / "none.json"),
+                            "--predicted", str(PREDICTED)])
+    out, err = capsys.readouterr()
+    assert (status, out) == (2, "")
+    assert err.startswith("tracking: ") and "cannot read the operating points" in err

@@ -348,10 +348,14 @@ ss_room against a 1 mV drain step (within 10%). tests/test_sizing.py also
 holds the pick between the two forms with unequal counts in both orders,
 the refusal of a replica whose gate would sit above VDD, of one whose M15
 leaves saturation and of one that leaves M16 no current, and crossings
-without tables. tests/test_nulling_forms.py compares Rz gm6 of each form
-from the tables with a 1 mV drain step in ngspice at a cold and a hot
-point, within 10%. The replica has an operating point at no hot point, so
-its hot case asserts the refusal instead.
+without tables. Its step 6 case computes gm6 over 2.2 gm1 CL/Cc at tt_hot
+by hand from the tables, with the gm1 that step 3 wants, and holds the
+engine's value to it within 1%, a comparison that fails under the fault
+inverted_load_ratio_engine (Cc/CL in step 6). tests/test_nulling_forms.py
+compares Rz gm6 of each form from the tables with a 1 mV drain step in
+ngspice at a cold and a hot point, within 10%. The replica has an
+operating point at no hot point, so its hot case asserts the refusal
+instead.
 
 ## 6. Benches
 
@@ -489,6 +493,15 @@ predictions and square-law records, a device missing from the operating
 point and a corner missing from the configuration, and holds the gm of
 M12 predicted from the tables within 3% of a hand calculation (the slope
 of the table's own current at the diode's VGS).
+
+tests/test_verify.py refuses a garbled row of the predictions with its
+line in the file, runs the operating point of cells/miller_opamp.spice at
+tt in ngspice, and holds every ratio of the square-law comparison (gm in
+uS against S, GBW in MHz from gm1/(2 pi Cc)) to a hand calculation, on set
+numbers and on its own ngspice run of the square-law schematic at tt.
+tests/test_tracking.py also checks the printed report of tracking line by
+line, with a holding and a failing item of each figure, and refuses an
+empty, missing or non-list margin9_corners.
 
 ## 8. Layout
 
