@@ -4,6 +4,7 @@
 import re
 from pathlib import Path
 
+import docutils.core
 import pytest
 
 from launchsize import nulling_study, schematic, simulate, verify
@@ -153,11 +154,10 @@ def test_table_rows_and_columns_line_up():
 
 
 def test_table_reads_as_restructuredtext():
-    core = pytest.importorskip("docutils.core", reason="docutils not installed")
     block = nulling_study.report_block(outcome(), ("python3 -m launchsize.nulling_study",
                                                    "2026-12-25", "commit 0b63f00"))
-    html = core.publish_string(block, writer_name="html",
-                               settings_overrides={"halt_level": 2, "report_level": 5}).decode()
+    html = docutils.core.publish_string(block, writer_name="html",
+                                        settings_overrides={"halt_level": 2, "report_level": 5}).decode()
     assert html.count("<tr") == 4
     assert '<th class="head" colspan="4">Rz gm6</th>' in html
 
