@@ -156,8 +156,9 @@ def test_table_rows_and_columns_line_up():
 def test_table_reads_as_restructuredtext():
     block = nulling_study.report_block(outcome(), ("python3 -m launchsize.nulling_study",
                                                    "2026-12-25", "commit 0b63f00"))
+    settings = {"halt_level": 2, "report_level": 5}
     html = docutils.core.publish_string(block, writer_name="html",
-                                        settings_overrides={"halt_level": 2, "report_level": 5}).decode()
+                                        settings_overrides=settings).decode()
     assert html.count("<tr") == 4
     assert '<th class="head" colspan="4">Rz gm6</th>' in html
 
