@@ -886,8 +886,9 @@ class Engine:
         m9 = {name: predictions[name].figures["margin9_mv"] for name in margin9.points
               if not predictions[name].error}
         sizes = sizes_of(choice)
-        self.log(f"size: step 8 nulling: M8 {sizes['M8'].w:g}/{choice.l8:g}, M10 "
-                 f"{sizes['M10'].w:g}/{choice.l8:g}, M11 {sizes['M11'].w:g}/{sizes['M11'].l:g}, "
+        self.log(f"size: step 8 nulling, the search's start: M8 {sizes['M8'].w:g}/{choice.l8:g}, "
+                 f"M10 {sizes['M10'].w:g}/{choice.l8:g}, "
+                 f"M11 {sizes['M11'].w:g}/{sizes['M11'].l:g}, "
                  f"M13 {sizes['M13'].w:g}/{choice.l13:g} um; Rz gm6 {_spread(rz)}; "
                  f"PM {_spread(pm)} deg; VDS9 margin {_spread(m9)} mV")
         return choice
@@ -923,10 +924,11 @@ class Engine:
         steps = self.balanced(after).w6 + offset
         return after.with_(w6=min(max(steps, BOUNDS["w6"][0]), BOUNDS["w6"][1]))
 
-    def search(self, choice, fields, passes=PASSES, quiet=False):
+    def search(self, choice, fields, passes=None, quiet=False):
         """Coordinate search: each step that raises the score is taken, and
         repeated in its direction while the score still rises; passes end
-        when none does."""
+        when none does, or after PASSES."""
+        passes = PASSES if passes is None else passes
         current = self.score(choice)
         for count in range(1, passes + 1):
             moved = False
@@ -991,6 +993,7 @@ class Engine:
                 _SHARED.clear()
 
     def _steps(self):
+        self.log("size: steps 1 to 8, the starting point of the joint search")
         side = self.step_cc()
         n5 = self.step_tail(side)
         gm1 = self.step_gm1(side)
@@ -1202,7 +1205,7 @@ def size(design, tables_folder, out, log=print, jobs=None):
         write(Path(out) / "forms", other, inputs, other_predictions,
               misses(engine.targets, other_predictions, form), engine.score(other), name=form)
     write_forms(Path(out) / "forms.csv", engine, inputs)
-    for line in summary(engine, predictions):
+    for line in report(read_record(path), predictions, [point.name for point in inputs.corners]):
         log(line)
     for target, name, value in found:
         kind = "crossing miss" if name in crossing else "predicted miss"
@@ -1210,6 +1213,8 @@ def size(design, tables_folder, out, log=print, jobs=None):
         error = predictions[name].error
         log(f"size: {kind}: {target.figure} at {name} is {shown}, target {target.side} "
             f"{target.bound:g}" + (f" ({error})" if error else ""))
+    if not found:
+        log("size: no predicted miss")
     log(f"size: {engine.designs} designs evaluated; wrote {path} and {table}")
     return choice, predictions, found
 
@@ -1236,20 +1241,73 @@ def write_forms(path, engine, inputs):
     return path
 
 
-def summary(engine, predictions):
-    """One line a point: the figures that the rows hold."""
-    lines = ["size: point       gain   UGF    PM     noise  IDD    slew   offset Rz.gm6 M13    "
-             "VDS9   window"]
-    for name, p in predictions.items():
-        f = p.figures
-        if p.error and not f:
-            lines.append(f"size: {name:<10}  {p.error}")
+def read_record(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizingError(f"{path}: cannot read the written design: {error}") from error
+
+
+# Columns of the printed point table: figure, heading, unit, format
+REPORTED = (
+    ("gain_db", "gain", "dB", ".1f"),
+    ("ugf_mhz", "UGF", "MHz", ".1f"),
+    ("pm_deg", "PM", "deg", ".1f"),
+    ("noise_nv", "noise", "nV/rtHz", ".1f"),
+    ("idd_ua", "IDD", "uA", ".1f"),
+    ("slew_vus", "slew", "V/us", ".1f"),
+    ("offset_mv", "offset", "mV", ".2f"),
+    ("cc_pf", "Cc", "pF", ".3f"),
+    ("rz_gm6", "Rz.gm6", "", ".2f"),
+    ("share13", "M13", "share", ".2f"),
+    ("margin9_mv", "VDS9", "mV", ".0f"),
+    ("window_low_mv", "win.lo", "mV", ".0f"),
+    ("window_high_mv", "win.hi", "mV", ".0f"),
+)
+SHORT_MODEL = "sky130_fd_pr__"
+
+
+def report(data, predictions, locked):
+    """The written design from its record, then the figures at every point,
+    locked corners first."""
+    lines = [f"size: written design, the search's result: form {data['nulling']['form']}, "
+             f"score {data['score']:g}",
+             f"size: {'device':<7} {'model':<15} {'W um':>8} {'L um':>7} {'fingers':>7} "
+             f"{'W/L':>8} {'ID tt uA':>9}"]
+    for name, device in data["devices"].items():
+        current = device.get("id_ua")
+        lines.append(f"size: {name:<7} {device['model'].removeprefix(SHORT_MODEL):<15} "
+                     f"{device['w']:8.3f} {device['l']:7.3f} {device['fingers']:7d} "
+                     f"{device['w'] / device['l']:8.2f} "
+                     f"{'-' if current is None else format(current, '.3f'):>9}")
+    cc = data["cc"]
+    lines.append(f"size: Cc      {cc['model'].removeprefix(SHORT_MODEL):<15} side {cc['w']:g} um, "
+                 f"{cc['c_pf']:.4f} pF with nominal passives")
+    currents = ", ".join(f"{name.replace('_', ' ')} "
+                         f"{'-' if value is None else format(value, '.3f')} uA"
+                         for name, value in data["currents_ua"].items())
+    lines.append(f"size: currents at {locked[0]}: {currents}")
+
+    # Point table
+    names = sorted(predictions, key=lambda name: name not in locked)
+    width = max([len("point")] + [len(name) for name in names])
+    heading = f"size: {'point':<{width}} {'kind':<8}" + "".join(
+        f" {title:>7}" for _, title, _, _ in REPORTED)
+    units = f"size: {'':<{width}} {'':<8}" + "".join(f" {unit:>7}" for _, _, unit, _ in REPORTED)
+    lines += [heading, units]
+    for name in names:
+        prediction = predictions[name]
+        kind = "locked" if name in locked else "crossing"
+        figures = prediction.figures
+        if prediction.error and not figures:
+            lines.append(f"size: {name:<{width}} {kind:<8} {prediction.error}")
             continue
-        lines.append(
-            f"size: {name:<10} {f['gain_db']:6.1f} {f['ugf_mhz']:6.1f} {f['pm_deg']:6.1f} "
-            f"{f['noise_nv']:6.1f} {f['idd_ua']:6.0f} {f['slew_vus']:6.1f} {f['offset_mv']:6.2f} "
-            f"{f['rz_gm6']:6.2f} {f['share13']:6.2f} {f['margin9_mv']:6.0f} "
-            f"{min(f['window_low_mv'], f['window_high_mv']):6.0f}")
+        cells = []
+        for figure, _, _, shown in REPORTED:
+            value = figures.get(figure)
+            cells.append(f" {'-' if value is None else format(value, shown):>7}")
+        lines.append(f"size: {name:<{width}} {kind:<8}" + "".join(cells)
+                     + (f"  ({prediction.error})" if prediction.error else ""))
     return lines
 
 

@@ -230,8 +230,9 @@ target is still written, with every predicted miss printed by name; the
 exit status is 0 unless `--strict` is given.
 
 The engine (launchsize/sizing.py) takes steps 1 to 8 of architecture
-section 3.4, and prints a line for each, with its check at every locked
-corner:
+section 3.4, which give the starting point of the joint search below. It
+prints them under a heading that says so, a line for each, with its check
+at every locked corner:
 
 | Step | Choice | Checked at every locked corner |
 | --- | --- | --- |
@@ -317,9 +318,13 @@ prints a line and goes on in one process, which predicts the same figures
 
 `make size` writes build/design/miller_opamp.json (sizes, fingers,
 currents at tt, the choice and the misses) and build/design/predicted.csv
-(one row a locked corner and crossing). `launchsize netlist` (`make
-netlist`) writes build/cells/miller_opamp.spice from the record through
-the Jinja2 template launchsize/templates/miller_opamp.spice.j2, with
+(one row a locked corner and crossing). After a line for each search pass
+and each form, the command reads the record back and prints the written
+design: every device with its model, W, L, fingers, W/L and current at
+tt, then Cc, the currents, a table of the predicted figures at every point
+(locked corners first) and each predicted miss by name. `launchsize
+netlist` (`make netlist`) writes build/cells/miller_opamp.spice from the
+record through the Jinja2 template launchsize/templates/miller_opamp.spice.j2, with
 drain and source areas for every finger and no m= on any instance; `make
 cells` copies it to cells/miller_opamp.spice, which is committed and which
 CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
@@ -356,6 +361,17 @@ compares Rz gm6 of each form from the tables with a 1 mV drain step in
 ngspice at a cold and a hot point, within 10%. The replica has an
 operating point at no hot point, so its hot case asserts the refusal
 instead.
+
+tests/test_sizing_run.py runs the size command end to end on a small grid
+(tests/cases/small_size.toml, two crossings, narrowed lengths and bounds)
+and compares the written record, the search's start and every predicted
+figure with tests/cases/small_size.json, which `python -m
+tests.test_sizing_run` writes. The run that wrote it evaluated 67 designs,
+and the whole file took 26 s on two cores of the development machine
+(taskset -c 2,3). It also checks the printed
+design against the record, gm, Cc, the VDS9 margin, the window and the nvt
+overdrive at tt against hand calculations from the tables, both writers,
+and the command without `--jobs`.
 
 ## 6. Benches
 
