@@ -308,23 +308,32 @@ def test_strict_exit_status(monkeypatch, capsys):
     assert sizing.run(Options) == 1
 
 
-def test_steps_one_to_seven_print_a_line_checked_at_the_corners(inputs, corner_tables):
-    lines = []
-    engine = sizing.Engine(inputs, corner_tables, log=lines.append)
+def steps_to_six(engine):
+    """Steps 1 to 6 chained as Engine._steps chains them, widths in um."""
     side = engine.step_cc()
     n5 = engine.step_tail(side)
     gm1 = engine.step_gm1(side)
     l1, w1 = engine.step_pair(n5, gm1)
     l3, w3 = engine.step_mirror(n5, l1, w1 * sizing.STEPS["w1"])
-    _, _, n7 = engine.step_second(side, n5, gm1, l1, w1 * sizing.STEPS["w1"], l3,
-                                  w3 * sizing.STEPS["w3"])
-    engine.step_mirrors(n5, n7)
+    l6, w6, n7 = engine.step_second(side, n5, gm1, l1, w1 * sizing.STEPS["w1"], l3,
+                                    w3 * sizing.STEPS["w3"])
+    return {"engine": engine, "side": side, "n5": n5, "gm1": gm1,
+            "l1": l1, "w1": w1 * sizing.STEPS["w1"], "l3": l3, "w3": w3 * sizing.STEPS["w3"],
+            "l6": l6, "w6": w6 * sizing.STEPS["w6"], "n7": n7}
+
+
+def test_steps_one_to_seven_print_a_line_checked_at_the_corners(inputs, corner_tables):
+    lines = []
+    engine = sizing.Engine(inputs, corner_tables, log=lines.append)
+    steps = steps_to_six(engine)
+    side, n5 = steps["side"], steps["n5"]
+    engine.step_mirrors(n5, steps["n7"])
     assert [line.split(":")[1].strip()[:6] for line in lines] == [f"step {i}" for i in range(1, 8)]
     # Cc at least 0.22 CL, ID5/Cc at its slew target at the highest Cc
     assert amplifier.mim_capacitance(side, "nom") >= 0.22 * inputs.cl
     high = max(amplifier.mim_capacitance(side, c.passives) for c in inputs.corners)
     assert n5 * inputs.ibias / high >= 20e6
-    assert set(gm1) == {c.name for c in inputs.corners}
+    assert set(steps["gm1"]) == {c.name for c in inputs.corners}
 
 
 @pytest.fixture(scope="module")
@@ -483,17 +492,7 @@ UGF_TARGET = 21e6           # the 20 MHz row times the 1.05 margin of designs/op
 
 @pytest.fixture(scope="module")
 def step6(inputs, corner_tables):
-    engine = sizing.Engine(inputs, corner_tables, log=lambda line: None)
-    side = engine.step_cc()
-    n5 = engine.step_tail(side)
-    gm1 = engine.step_gm1(side)
-    l1, w1 = engine.step_pair(n5, gm1)
-    l3, w3 = engine.step_mirror(n5, l1, w1 * sizing.STEPS["w1"])
-    l6, w6, n7 = engine.step_second(side, n5, gm1, l1, w1 * sizing.STEPS["w1"], l3,
-                                    w3 * sizing.STEPS["w3"])
-    return {"engine": engine, "side": side, "n5": n5, "gm1": gm1,
-            "l1": l1, "w1": w1 * sizing.STEPS["w1"], "l3": l3, "w3": w3 * sizing.STEPS["w3"],
-            "l6": l6, "w6": w6 * sizing.STEPS["w6"], "n7": n7}
+    return steps_to_six(sizing.Engine(inputs, corner_tables, log=lambda line: None))
 
 
 def _vgs_carrying(table, l, w, current, vds, vsb, diode=False):
