@@ -81,7 +81,11 @@ own schematic runs, and none of them was rerun for this table.
        signoff/pending with its figures (opamp:faults:m6_half_width). The
        same patch fails dc_gain/schematic at tt_hot (58.8 dB), planted as
        m6_half_width_gain. inverted_load_ratio_spec is not caught and stays
-       on signoff/pending (opamp:faults:inverted_load_ratio_spec). m6_half_width_tracking
+       on signoff/pending (opamp:faults:inverted_load_ratio_spec). The same
+       patch is planted as inverted_load_ratio_engine against the unit test
+       of the engine's step 6 in tests/test_sizing.py (the condition at
+       tt_hot against a hand calculation from the tables, within 1%), and
+       is caught in the faults check. m6_half_width_tracking
        plants the same patch and is caught by ``make tracking``, whose
        check reports VB - VA of 68 to 75 mV at tt, tt_hot and ss_hot
        (tests of the check in tests/test_tracking.py).

@@ -368,7 +368,7 @@ and compares the written record, the search's start and every predicted
 figure with tests/cases/small_size.json, which `python -m
 tests.test_sizing_run` writes. The run that wrote it evaluated 67 designs,
 and the whole file took 26 s on two cores of the development machine
-(taskset -c 2,3). It also checks the printed
+(taskset -c 2,3, on the tree of commit a2cbddd). It also checks the printed
 design against the record, gm, Cc, the VDS9 margin, the window and the nvt
 overdrive at tt against hand calculations from the tables, both writers,
 and the command without `--jobs`.
@@ -444,7 +444,9 @@ m6_half_width) dc_gain/schematic. second_stage_half and
 m6_half_width_gain are caught. m6_half_width raises the phase margin of
 the present design (69.1 to 83.2 deg), because Rz follows 1/gm6, and
 inverted_load_ratio_spec (Cc/CL in step 6 of the engine) writes the same
-netlist; both stay on signoff/pending with their figures.
+netlist; both stay on signoff/pending with their figures. The same patch,
+planted as inverted_load_ratio_engine, is caught by the unit test of step
+6 (section 5).
 
 Three crossings are held as rows of signoff/opamp.toml, each run at a
 locked corner with the crossing's temperature and supply:
