@@ -12,6 +12,8 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 from . import amplifier
 from .amplifier import AmplifierError, Condition, Sizes, Transistor
 from .limits import LimitsError, named_limits, passives
@@ -515,6 +517,21 @@ START = {"l8": 0.5, "w8": 8, "w10": 8, "l13": 0.35, "w13": 5}
 VDS_PAIR, VSB_PAIR = 0.3, 0.3        # first guess of the pair's bias before the mirror exists
 
 
+def pair_vgs(table, l1, w1, id1, vdd, vcm, vsg_load):
+    """VGS at which M1 carries id1 with its source at VCM - VGS and its drain
+    at VDD less the VSG of its load, so at the pair's own VDS and VSB."""
+    def error(vgs):
+        tail = vcm - vgs
+        return math.log(w1 * table.current(l1, vgs, vdd - vsg_load - tail, tail) / id1)
+
+    low = max(0.02, vcm + vsg_load - vdd + 0.01)
+    high = vcm - 0.01
+    if not low < high or error(low) > 0 or error(high) < 0:
+        raise ValueError(f"{id1 * 1e6:.4g} uA at L {l1:g}, W {w1:g} is outside the table "
+                         f"at VCM {vcm:g} V")
+    return brentq(error, low, high, xtol=1e-7)
+
+
 def _spread(values):
     """'least .. greatest (worst point)' of a {point: value} map, for the progress lines."""
     if not values:
@@ -531,7 +548,7 @@ _SHARED = {}
 def _figures(job):
     sizes, name = job
     engine = _SHARED["engine"]
-    prediction = predict(sizes, engine.tables[name], engine.points[name], engine.inputs)
+    prediction = predict(sizes, engine.tables_at(name), engine.points[name], engine.inputs)
     return name, prediction.figures, prediction.error
 
 
@@ -564,6 +581,18 @@ class Engine:
     def bound(self, figure):
         return next(target for target in self.targets if target.figure == figure)
 
+    def tables_at(self, name):
+        """The tables of one point, or a SizingError naming the point and the
+        missing table."""
+        tables = self.tables.get(name, {})
+        for kind, model in (("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt")):
+            if kind not in tables:
+                raise SizingError(f"no table of {model} at {name}")
+        return tables
+
+    def table(self, name, kind):
+        return self.tables_at(name)[kind]
+
     def evaluate(self, choice, names=None):
         names = names or self.searched
         key = (choice.key(), tuple(names))
@@ -589,7 +618,7 @@ class Engine:
                     self.pool.shutdown(wait=True, cancel_futures=True)
                     self.pool = None
             if found is None:
-                self.cache[key] = {name: predict(sizes, self.tables[name], self.points[name],
+                self.cache[key] = {name: predict(sizes, self.tables_at(name), self.points[name],
                                                  self.inputs) for name in names}
             else:
                 self.cache[key] = {name: Prediction(self.points[name], figures=figures, error=error)
@@ -620,7 +649,7 @@ class Engine:
     # -- step 1 ---------------------------------------------------------
     def step_cc(self):
         inputs = self.inputs
-        tt = self.tables[self.corners()[0].name]["n"]
+        tt = self.table(self.corners()[0].name, "n")
         point = tt.lookup(1.0, 15.0, VDS_PAIR, VSB_PAIR)
         four_kt_gamma = point.thermal_100k * point.gm
         noise = self.bound("noise_nv").bound * 1e-9
@@ -653,13 +682,15 @@ class Engine:
 
     # -- step 4 ---------------------------------------------------------
     def _pair_at(self, l1, w1, id1, name):
-        table = self.tables[name]["n"]
+        table = self.table(name, "n")
         vgs = amplifier._vgs_for(table, l1, id1 / w1, VDS_PAIR, VSB_PAIR)
         point = table.at_vgs(l1, vgs, VDS_PAIR, VSB_PAIR)
         return table, table.lookup(l1, point.gm / point.id, VDS_PAIR, VSB_PAIR)
 
     def step_pair(self, n5, gm1):
         inputs = self.inputs
+        for c in self.corners():
+            self.tables_at(c.name)
         id1 = n5 * inputs.ibias / 2
         noise = self.bound("noise_nv").bound * 1e-9
         sigma = self.bound("offset_mv").bound * 1e-3 * math.sqrt(OFFSET_PAIR_SHARE)
@@ -698,7 +729,7 @@ class Engine:
                 continue
             tail_vdsat = {}
             for c in self.corners():
-                n = self.tables[c.name]["n"]
+                n = self.table(c.name, "n")
                 vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0, diode=True)
                 tail_vdsat[c.name] = n.at_vgs(UNIT_L, vbias, VDS_PAIR, 0.0).vdsat
             low = {name: (inputs.vcm - p.vgs - tail_vdsat[name]) * 1e3
@@ -717,6 +748,8 @@ class Engine:
                               "window at every locked corner")
         _, _, l1, steps, points, density, low = best
         w1 = steps * STEPS["w1"]
+        # The window below VCM at each locked corner, in mV
+        self.step4 = dict(low)
         self.log(f"size: step 4 M1, M2: {w1:g}/{l1:g} um at {id1 * 1e6:.0f} uA; gm/ID "
                  f"{_spread({k: p.gm / p.id for k, p in points.items()})}; noise with the mirror "
                  f"guess {_spread({k: v * 1e9 for k, v in density.items()})} nV/rtHz; offset sigma "
@@ -727,6 +760,8 @@ class Engine:
     # -- step 5 ---------------------------------------------------------
     def step_mirror(self, n5, l1, w1):
         inputs = self.inputs
+        for c in self.corners():
+            self.tables_at(c.name)
         id1 = n5 * inputs.ibias / 2
         window = self.bound("window_high_mv").bound * 1e-3
         noise = self.bound("noise_nv").bound * 1e-9
@@ -734,7 +769,7 @@ class Engine:
         best = None
         for l3 in LENGTHS["l3"]:
             for gm_id in GM_ID_MIRROR:
-                p = self.tables[tt]["p"]
+                p = self.table(tt, "p")
                 try:
                     guess = p.lookup(l3, gm_id, 0.6, 0.0)
                     guess = p.lookup(l3, gm_id, guess.vgs, 0.0)
@@ -745,7 +780,7 @@ class Engine:
                 gains, highs, densities, poles = {}, {}, {}, {}
                 try:
                     for c in self.corners():
-                        n, p = self.tables[c.name]["n"], self.tables[c.name]["p"]
+                        n, p = self.table(c.name, "n"), self.table(c.name, "p")
                         vsg3 = amplifier._vgs_for(p, l3, id1 / w3, 0.0, 0.0, diode=True)
                         m3 = p.at_vgs(l3, vsg3, vsg3, 0.0)
                         vgs1 = amplifier._vgs_for(n, l1, id1 / w1, VDS_PAIR, VSB_PAIR)
@@ -773,6 +808,8 @@ class Engine:
             raise SizingError("step 5: no length and gm/ID of the grid bias M3 and M4 at every "
                               "locked corner")
         feasible, _, l3, steps, gains, highs, densities = best
+        # The window above VCM at each locked corner, in mV
+        self.step5 = dict(highs)
         self.log(f"size: step 5 M3, M4: {steps * STEPS['w3']:g}/{l3:g} um; first-stage gain "
                  f"{_spread(gains)} dB; window above VCM {_spread(highs)} mV; noise "
                  f"{_spread({k: v * 1e9 for k, v in densities.items()})} nV/rtHz"
@@ -780,11 +817,11 @@ class Engine:
         return l3, steps
 
     # -- step 6 ---------------------------------------------------------
-    def step_second(self, side, n5, gm1, l1, w1, l3, w3):
+    def step_second(self, side, n5, l1, w1, l3, w3):
         inputs = self.inputs
         id1 = n5 * inputs.ibias / 2
         tt = self.corners()[0]
-        p = self.tables[tt.name]["p"]
+        p = self.table(tt.name, "p")
         vsg3 = amplifier._vgs_for(p, l3, id1 / w3, 0.0, 0.0, diode=True)
         # The second stage takes what the supply row leaves, for the
         # highest second pole; the reference and the chain take IBIAS each
@@ -794,6 +831,20 @@ class Engine:
         gain_target = self.bound("gain_db").bound
         headroom = self.bound("headroom4_mv").bound * 1e-3
         hot = self.points[inputs.nulling["headroom4_point"]]
+        tables = {c.name: (self.table(c.name, "n"), self.table(c.name, "p"))
+                  for c in self.corners() + (hot,)}
+
+        # The pair at its own bias at each locked corner, below M4's diode
+        pair = {}
+        for c in self.corners():
+            n, pc = tables[c.name]
+            try:
+                vsg4 = amplifier._vgs_for(pc, l3, id1 / w3, 0.0, 0.0, diode=True)
+                vgs1 = pair_vgs(n, l1, w1, id1, c.vdd, inputs.vcm, vsg4)
+            except (TableError, ValueError) as error:
+                raise SizingError(f"step 6: no bias of M1 and M4 at {c.name}: {error}") from error
+            pair[c.name] = (vsg4, vgs1)
+
         best = None
         for l6 in LENGTHS["l6"]:
             # Balance: VSG6 = VSG4 at tt, so that VA sits at X
@@ -803,7 +854,7 @@ class Engine:
             gms, gains, rooms = {}, {}, {}
             try:
                 for c in self.corners() + (hot,):
-                    n, pc = self.tables[c.name]["n"], self.tables[c.name]["p"]
+                    n, pc = tables[c.name]
                     vsg6 = amplifier._vgs_for(pc, l6, id6 / w6, c.vdd - inputs.vcm, 0.0)
                     m6 = pc.at_vgs(l6, vsg6, c.vdd - inputs.vcm, 0.0)
                     vsg4 = amplifier._vgs_for(pc, l3, id1 / w3, 0.0, 0.0, diode=True)
@@ -814,10 +865,11 @@ class Engine:
                     vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0,
                                                diode=True)
                     m7 = n.at_vgs(UNIT_L, vbias, inputs.vcm, 0.0)
-                    vgs1 = amplifier._vgs_for(n, l1, id1 / w1, VDS_PAIR, VSB_PAIR)
-                    m1 = n.at_vgs(l1, vgs1, c.vdd - vsg4 - inputs.vcm + vgs1, inputs.vcm - vgs1)
-                    m2 = n.at_vgs(l1, vgs1, c.vdd - vsg6 - inputs.vcm + vgs1, inputs.vcm - vgs1)
-                    gms[c.name] = m6.gm * w6 / (SECOND_POLE * gm1[c.name] * inputs.cl
+                    vgs1 = pair[c.name][1]
+                    tail = inputs.vcm - vgs1
+                    m1 = n.at_vgs(l1, vgs1, c.vdd - vsg4 - tail, tail)
+                    m2 = n.at_vgs(l1, vgs1, c.vdd - vsg6 - tail, tail)
+                    gms[c.name] = m6.gm * w6 / (SECOND_POLE * m1.gm * w1 * inputs.cl
                                                 / self.cc(side, c))
                     gains[c.name] = (
                         20 * math.log10(m1.gm * w1 / (m2.gds * w1 + m4.gds * w3))
@@ -847,7 +899,7 @@ class Engine:
         inputs = self.inputs
         values = {}
         for c in self.corners():
-            n = self.tables[c.name]["n"]
+            n = self.table(c.name, "n")
             vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0, diode=True)
             id5 = n5 * UNIT_W * n.current(UNIT_L, vbias, VSB_PAIR)
             id7 = n7 * UNIT_W * n.current(UNIT_L, vbias, inputs.vcm)
@@ -867,7 +919,7 @@ class Engine:
                 trial = trial.with_(w10=w10)
                 sizes = sizes_of(trial)
                 try:
-                    ops = [amplifier.operating_point(sizes, self.tables[name], self.points[name],
+                    ops = [amplifier.operating_point(sizes, self.tables_at(name), self.points[name],
                                                      inputs.vcm, inputs.ibias)
                            for name in margin9.points]
                 except (AmplifierError, TableError):
@@ -898,7 +950,7 @@ class Engine:
         """The choice with M6 widened or narrowed to VSG6 = VSG4 at tt (step 6)."""
         inputs = self.inputs
         tt = self.corners()[0]
-        p = self.tables[tt.name]["p"]
+        p = self.table(tt.name, "p")
         w3 = choice.w3 * STEPS["w3"]
         try:
             vsg3 = amplifier._vgs_for(p, choice.l3, choice.n5 * inputs.ibias / 2 / w3, 0.0, 0.0,
@@ -993,13 +1045,17 @@ class Engine:
                 _SHARED.clear()
 
     def _steps(self):
+        # A point without tables is refused here by name, because the steps
+        # take a look-up error for an infeasible choice and go on
+        for name in self.points:
+            self.tables_at(name)
         self.log("size: steps 1 to 8, the starting point of the joint search")
         side = self.step_cc()
         n5 = self.step_tail(side)
         gm1 = self.step_gm1(side)
         l1, w1 = self.step_pair(n5, gm1)
         l3, w3 = self.step_mirror(n5, l1, w1 * STEPS["w1"])
-        l6, w6, n7 = self.step_second(side, n5, gm1, l1, w1 * STEPS["w1"], l3, w3 * STEPS["w3"])
+        l6, w6, n7 = self.step_second(side, n5, l1, w1 * STEPS["w1"], l3, w3 * STEPS["w3"])
         self.step_mirrors(n5, n7)
         choice = Choice(cc_side=side, n5=n5, n7=n7, l1=l1, w1=w1, l3=l3, w3=w3, l6=l6, w6=w6,
                         **START)
@@ -1174,6 +1230,14 @@ def write(out, choice, inputs, predictions, found, score, name=CELL):
     return path, table
 
 
+def miss_line(target, name, value, error, crossing):
+    """The printed line of one predicted miss, or of a miss at a crossing."""
+    kind = "crossing miss" if crossing else "predicted miss"
+    shown = "no figure" if value is None or not math.isfinite(value) else f"{value:.4g}"
+    return (f"size: {kind}: {target.figure} at {name} is {shown}, target {target.side} "
+            f"{target.bound:g}" + (f" ({error})" if error else ""))
+
+
 def size(design, tables_folder, out, log=print, jobs=None):
     """Steps 1 to 8 and the search; writes the record and the predictions."""
     inputs = load_inputs(design)
@@ -1208,11 +1272,7 @@ def size(design, tables_folder, out, log=print, jobs=None):
     for line in report(read_record(path), predictions, [point.name for point in inputs.corners]):
         log(line)
     for target, name, value in found:
-        kind = "crossing miss" if name in crossing else "predicted miss"
-        shown = "no figure" if value is None or not math.isfinite(value) else f"{value:.4g}"
-        error = predictions[name].error
-        log(f"size: {kind}: {target.figure} at {name} is {shown}, target {target.side} "
-            f"{target.bound:g}" + (f" ({error})" if error else ""))
+        log(miss_line(target, name, value, predictions[name].error, name in crossing))
     if not found:
         log("size: no predicted miss")
     log(f"size: {engine.designs} designs evaluated; wrote {path} and {table}")

@@ -308,18 +308,23 @@ def test_strict_exit_status(monkeypatch, capsys):
     assert sizing.run(Options) == 1
 
 
-def steps_to_six(engine):
-    """Steps 1 to 6 chained as Engine._steps chains them, widths in um."""
+def steps_to_five(engine):
+    """Steps 1 to 5 chained as Engine._steps chains them, widths in um."""
     side = engine.step_cc()
     n5 = engine.step_tail(side)
     gm1 = engine.step_gm1(side)
     l1, w1 = engine.step_pair(n5, gm1)
     l3, w3 = engine.step_mirror(n5, l1, w1 * sizing.STEPS["w1"])
-    l6, w6, n7 = engine.step_second(side, n5, gm1, l1, w1 * sizing.STEPS["w1"], l3,
-                                    w3 * sizing.STEPS["w3"])
     return {"engine": engine, "side": side, "n5": n5, "gm1": gm1,
-            "l1": l1, "w1": w1 * sizing.STEPS["w1"], "l3": l3, "w3": w3 * sizing.STEPS["w3"],
-            "l6": l6, "w6": w6 * sizing.STEPS["w6"], "n7": n7}
+            "l1": l1, "w1": w1 * sizing.STEPS["w1"], "l3": l3, "w3": w3 * sizing.STEPS["w3"]}
+
+
+def steps_to_six(engine):
+    """Steps 1 to 6, widths in um."""
+    found = steps_to_five(engine)
+    l6, w6, n7 = engine.step_second(found["side"], found["n5"], found["l1"], found["w1"],
+                                    found["l3"], found["w3"])
+    return found | {"l6": l6, "w6": w6 * sizing.STEPS["w6"], "n7": n7}
 
 
 def test_steps_one_to_seven_print_a_line_checked_at_the_corners(inputs, corner_tables):
@@ -513,8 +518,27 @@ def _vgs_carrying(table, l, w, current, vds, vsb, diode=False):
     return (low + high) / 2
 
 
+def _pair_vgs_carrying(table, l, w, current, vdd, vcm, vsg4):
+    """VGS at which M1 carries this current with its source at VCM - VGS and
+    its drain at VDD - VSG4, by bisection on the table's own current."""
+    def carried(vgs):
+        tail = vcm - vgs
+        return w * table.current(l, vgs, vdd - vsg4 - tail, tail)
+
+    low, high = vcm + vsg4 - vdd + 0.01, vcm - 0.01
+    if not carried(low) < current < carried(high):
+        raise ValueError(f"{current * 1e6:g} uA is outside the table at L {l:g}, W {w:g}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if carried(middle) < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def _hand_step6(step6, inputs, corner_tables, name):
-    """gm6, the step's gm1, the pair's gm1 at its bias and Cc at one locked corner."""
+    """gm6, the step's gm1, the pair's gm1 at its own bias and Cc at one locked corner."""
     if name not in corner_tables:
         raise KeyError(f"no tables at {name}")
     corner = next(c for c in inputs.corners if c.name == name)
@@ -527,12 +551,13 @@ def _hand_step6(step6, inputs, corner_tables, name):
     m6 = p.at_vgs(step6["l6"], vsg6, vsd6, 0.0)
     assert m6.id * step6["w6"] == pytest.approx(id6, rel=1e-4)
 
-    # The pair at the step's bias: VGS1 from the first guess, VDS1 below M4
+    # The pair at half the tail current, its drain below M4's diode
     id1 = step6["n5"] * inputs.ibias / 2
-    vgs1 = _vgs_carrying(n, step6["l1"], step6["w1"], id1, sizing.VDS_PAIR, sizing.VSB_PAIR)
     vsg4 = _vgs_carrying(p, step6["l3"], step6["w3"], id1, 0.0, 0.0, diode=True)
+    vgs1 = _pair_vgs_carrying(n, step6["l1"], step6["w1"], id1, corner.vdd, inputs.vcm, vsg4)
     tail = inputs.vcm - vgs1
     m1 = n.at_vgs(step6["l1"], vgs1, corner.vdd - vsg4 - tail, tail)
+    assert m1.id * step6["w1"] == pytest.approx(id1, rel=1e-4)
 
     cc = amplifier.mim_capacitance(step6["side"], corner.passives)
     return {"gm6": m6.gm * step6["w6"], "gm1": 2 * math.pi * UGF_TARGET * cc,
@@ -540,14 +565,13 @@ def _hand_step6(step6, inputs, corner_tables, name):
 
 
 def test_step6_condition_against_hand_calculation(step6, inputs, corner_tables):
-    # The engine takes gm1 of step 3 (2 pi UGF Cc), the gm that the pair
-    # must give, and not the pair's gm1 at its bias
+    # gm1 is the pair's own at its bias, not the 2 pi UGF Cc that step 3 wants
     engine = step6["engine"].step6
     assert set(engine) == {c.name for c in inputs.corners}
     hand = _hand_step6(step6, inputs, corner_tables, STEP6_CORNER)
     assert step6["gm1"][STEP6_CORNER] == pytest.approx(hand["gm1"], rel=1e-9)
     assert inputs.cl == pytest.approx(2e-12)
-    value = hand["gm6"] / (2.2 * hand["gm1"] * inputs.cl / hand["cc"])
+    value = hand["gm6"] / (2.2 * hand["gm1_pair"] * inputs.cl / hand["cc"])
     assert engine[STEP6_CORNER] == pytest.approx(value, rel=0.01), (
         f"step 6 gm6 over 2.2 gm1 CL/Cc at {STEP6_CORNER} is {engine[STEP6_CORNER]:.4f} "
         f"in the engine, {value:.4f} by hand")
@@ -556,19 +580,22 @@ def test_step6_condition_against_hand_calculation(step6, inputs, corner_tables):
 def test_step6_hand_calculation_with_cl_and_cc_swapped_fails(step6, inputs, corner_tables):
     engine = step6["engine"].step6[STEP6_CORNER]
     hand = _hand_step6(step6, inputs, corner_tables, STEP6_CORNER)
-    swapped = hand["gm6"] / (2.2 * hand["gm1"] * hand["cc"] / inputs.cl)
+    swapped = hand["gm6"] / (2.2 * hand["gm1_pair"] * hand["cc"] / inputs.cl)
     assert (inputs.cl / hand["cc"]) ** 2 > 1.2
     assert engine != pytest.approx(swapped, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="step 6 holds gm6 against the gm1 that step 3 wants, "
-                   "2 pi UGF Cc, where the pair of step 4 gives 1.8 times as much at its bias "
-                   "at tt_hot, so the figure overstates the second pole's room over the GBW")
 def test_step6_condition_with_the_pair_gm1_at_its_bias(step6, inputs, corner_tables):
-    engine = step6["engine"].step6[STEP6_CORNER]
-    hand = _hand_step6(step6, inputs, corner_tables, STEP6_CORNER)
-    value = hand["gm6"] / (2.2 * hand["gm1_pair"] * inputs.cl / hand["cc"])
-    assert engine == pytest.approx(value, rel=0.01)
+    # At every locked corner, and below the figure with the gm1 that step 3
+    # wants, since step 4 sizes the pair to give at least that
+    for corner in inputs.corners:
+        engine = step6["engine"].step6[corner.name]
+        hand = _hand_step6(step6, inputs, corner_tables, corner.name)
+        value = hand["gm6"] / (2.2 * hand["gm1_pair"] * inputs.cl / hand["cc"])
+        wanted = hand["gm6"] / (2.2 * hand["gm1"] * inputs.cl / hand["cc"])
+        assert engine == pytest.approx(value, rel=0.01), corner.name
+        assert hand["gm1_pair"] > hand["gm1"], corner.name
+        assert engine < wanted, corner.name
 
 
 def test_step6_corner_missing_from_the_tables_is_refused(step6, inputs, corner_tables, tmp_path):
@@ -580,3 +607,29 @@ def test_step6_corner_missing_from_the_tables_is_refused(step6, inputs, corner_t
             (tmp_path / source.name).symlink_to(source)
     with pytest.raises(SizingError, match=f"no table of .* at {STEP6_CORNER}"):
         sizing.load_corner_tables(tmp_path, inputs)
+
+
+def test_step6_with_a_corner_absent_from_the_tables_names_it(step6, inputs, corner_tables):
+    engine = step6["engine"]
+    saved = engine.tables
+    engine.tables = {name: tables for name, tables in saved.items() if name != STEP6_CORNER}
+    try:
+        with pytest.raises(SizingError, match=f"^no table of nfet_01v8_lvt at {STEP6_CORNER}$"):
+            engine.step_second(step6["side"], step6["n5"], step6["l1"], step6["w1"],
+                               step6["l3"], step6["w3"])
+        engine.tables = dict(saved)
+        engine.tables[STEP6_CORNER] = {"n": saved[STEP6_CORNER]["n"]}
+        with pytest.raises(SizingError, match=f"^no table of pfet_01v8_lvt at {STEP6_CORNER}$"):
+            engine.step_second(step6["side"], step6["n5"], step6["l1"], step6["w1"],
+                               step6["l3"], step6["w3"])
+    finally:
+        engine.tables = saved
+
+
+def test_engine_with_a_point_absent_from_the_tables_names_it(inputs, corner_tables):
+    lines = []
+    others = {name: tables for name, tables in corner_tables.items() if name != STEP6_CORNER}
+    engine = sizing.Engine(inputs, others, log=lines.append)
+    with pytest.raises(SizingError, match=f"^no table of nfet_01v8_lvt at {STEP6_CORNER}$"):
+        engine.run()
+    assert lines == []

@@ -559,6 +559,33 @@ def test_step_8_searches_the_nulling_devices_until_no_step_helps(small, monkeypa
     assert ridge(found) == 36
 
 
+def test_one_more_pass_after_step_8_moves_no_width_past_a_grid_step(small):
+    # Step 8 ends its search of M8, M13 and L13 after 8 passes; one more
+    # pass on the run's own grid and tables must find it settled
+    fields = ("w8", "w13", "l13")
+    with small_grid():
+        after = small.engine.search(small.start, fields, passes=1, quiet=True)
+    for name in ("w8", "w13"):
+        assert abs(getattr(after, name) - getattr(small.start, name)) <= 1, name
+    lengths = sizing.LENGTHS["l13"]
+    assert abs(lengths.index(after.l13) - lengths.index(small.start.l13)) <= 1
+    assert after.with_(**{name: getattr(small.start, name) for name in fields}) == small.start
+
+
+@pytest.mark.parametrize("form", ["vdd", "replica"])
+def test_record_of_each_form_is_read_by_the_netlist_writer(small, form):
+    from launchsize.schematic import FORMS, load_sizes
+
+    path = small.out / "forms" / f"{form}.json"
+    sizes = load_sizes(path)
+    assert sizes.form == form
+    assert set(sizes.devices) == set(FORMS[form])
+    expected = sizing.sizes_of(sizing.Choice(**sizing.read_record(path)["choice"]))
+    for name, device in sizes.devices.items():
+        assert (device.w, device.l, device.fingers) == (
+            expected[name].w, expected[name].l, expected[name].fingers), name
+
+
 # ----------------------------------------------------------------------
 # Fixture writer
 # ----------------------------------------------------------------------
