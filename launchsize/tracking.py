@@ -108,11 +108,12 @@ def run(options):
     try:
         settings = load_settings(options.design)
         items = check(load_points(options.points), load_predictions(options.predicted), settings)
+        worst_items = [(worst(items, figure), figure, unit) for figure, unit in
+                       (("|VB - VA|", " mV"), ("VDS9 - VDSAT9", " mV"), ("Rz gm6", ""))]
     except VerifyError as error:
         print(f"tracking: {error}", file=sys.stderr)
         return 2
-    for figure, unit in (("|VB - VA|", " mV"), ("VDS9 - VDSAT9", " mV"), ("Rz gm6", "")):
-        item = worst(items, figure)
+    for item, figure, unit in worst_items:
         print(f"tracking: worst {figure} {item.value:.3g}{unit} at {item.corner} ({item.bound})")
     failed = [item for item in items if not item.passed]
     for item in failed:

@@ -21,6 +21,7 @@ NETLIST    = "cells/miller_opamp.spice"
 PREDICTED  = "build/design/predicted.csv"
 OUT        = "build/design"
 RUNS       = "build/verify"
+BENCHES    = Path(__file__).resolve().parent.parent / "benches"
 
 DEVICES    = tuple(NETS)
 MODEL      = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
@@ -112,22 +113,37 @@ def load_design(path):
 
 
 def load_predictions(path):
-    """{point: {column: float or text}} from predicted.csv."""
+    """{point: {column: text}} from predicted.csv. A row is named by its first line in the file."""
     path = Path(path)
+    found, lines = {}, {}
     try:
         with path.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            reader = csv.reader(handle)
+            header = next(reader, [])
+            if "point" not in header:
+                raise VerifyError(f"{path}: garbled predictions: no header with a point column")
+            end = reader.line_num
+            for fields in reader:
+                line, end = end + 1, reader.line_num
+                if not fields:
+                    continue
+                if len(fields) != len(header):
+                    raise VerifyError(f"{path}: garbled predictions: line {line} has the wrong "
+                                      "count of fields")
+                row = dict(zip(header, fields))
+                point = row["point"]
+                if not point.strip():
+                    raise VerifyError(f"{path}: garbled predictions: line {line} names no point")
+                if point in found:
+                    raise VerifyError(f"{path}: garbled predictions: {point} on lines "
+                                      f"{lines[point]} and {line}")
+                found[point], lines[point] = row, line
     except OSError as error:
         raise VerifyError(f"{path}: cannot read the predictions: {error.strerror}") from error
     except (csv.Error, UnicodeDecodeError) as error:
         raise VerifyError(f"{path}: garbled predictions: {error}") from error
-    if not rows or "point" not in rows[0]:
-        raise VerifyError(f"{path}: garbled predictions: no header with a point column")
-    found = {}
-    for number, row in enumerate(rows, start=2):
-        if None in row or any(value is None for value in row.values()):
-            raise VerifyError(f"{path}: garbled predictions: line {number} has the wrong count of fields")
-        found[row["point"]] = row
+    if not found:
+        raise VerifyError(f"{path}: garbled predictions: no rows")
     return found
 
 
@@ -211,13 +227,21 @@ def offset_row(corner, samples, predictions, path=PREDICTED):
 # ----------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------
+def bench_text(name):
+    path = BENCHES / name
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise VerifyError(f"{path}: cannot read the bench: {error}") from error
+
+
 def simulate_corner(corner, values, netlist, folder, noise=True, devices=DEVICES):
     deck = operating_point_deck(values["vcm_v"], values["ibias_ua"] * 1e-6, values["cl_pf"] * 1e-12,
                                 devices)
     figures = simulate.run_deck(deck, netlist, corner, Path(folder) / "op")
     if not noise:
         return figures
-    noise = simulate.run_deck(Path("benches/noise.sp"), netlist, corner, Path(folder) / "noise")
+    noise = simulate.run_deck(bench_text("noise.sp"), netlist, corner, Path(folder) / "noise")
     if "vn_100k_nv" not in noise:
         raise VerifyError(f"{corner.name}: the noise bench printed no vn_100k_nv")
     figures["vn_100k_nv"] = noise["vn_100k_nv"]
@@ -228,7 +252,7 @@ def simulate_offset(corner, netlist, folder, samples=SAMPLES, first=FIRST_SEED, 
     """Offset of each mismatch sample in mV, one ngspice run a seed, with the
     kit's mismatch section of the corner."""
     mismatch = Condition(corner.name, f"{corner.process}_mm", corner.temp, corner.vdd, "nom")
-    title, _, body = Path("benches/offset.sp").read_text().partition("\n")
+    title, _, body = bench_text("offset.sp").partition("\n")
 
     def one(seed):
         text = f"{title}\n.option seed={seed}\n{body}"

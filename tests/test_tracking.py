@@ -359,3 +359,21 @@ def test_report_without_operating_points_exits_2(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert (status, out) == (2, "")
     assert err.startswith("tracking: ") and "cannot read the operating points" in err
+
+
+def test_report_of_an_empty_item_list_exits_2(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(tracking, "check", lambda *arguments: [])
+    points = {name: point() for name in LOCKED}
+    status, lines, err = report(tmp_path, capsys, points)
+    assert (status, lines) == (2, [])
+    assert err == "tracking: no item of |VB - VA|\n"
+
+
+def test_report_without_one_figure_exits_2(tmp_path, capsys, monkeypatch):
+    checked = tracking.check
+    monkeypatch.setattr(tracking, "check", lambda *arguments: [
+        item for item in checked(*arguments) if item.figure != "Rz gm6"])
+    points = {name: point() for name in LOCKED}
+    status, lines, err = report(tmp_path, capsys, points)
+    assert (status, lines) == (2, [])
+    assert err == "tracking: no item of Rz gm6\n"

@@ -15,7 +15,10 @@ from launchsize.verify import VerifyError
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/opamp.toml"
 NETLIST = ROOT / "cells/miller_opamp.spice"
+PREDICTED = ROOT / "build/design/predicted.csv"
 FIGURE = re.compile(r"^(\w+) = ([-+.0-9eE]+)$")
+OFFSET = re.compile(r"^vos_mv = ([-+.0-9eE]+)$", re.MULTILINE)
+SEED = 1001
 
 
 def logged(path):
@@ -26,6 +29,30 @@ def logged(path):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def typical():
+    """The first corner of the design file, tt, and the bench values."""
+    corners, values, _ = verify.load_design(DESIGN)
+    assert corners[0].name == "tt"
+    return corners[0], values
+
+
+def title(bench):
+    return (ROOT / "benches" / bench).read_text().partition("\n")[0]
+
+
+def fake_runs(monkeypatch, printed):
+    """simulate.run_deck replaced: each run's deck, point and folder kept, printed(deck) returned."""
+    runs = []
+
+    def run_deck(deck, netlist, condition, folder, **options):
+        text = deck.read_text() if isinstance(deck, Path) else deck
+        runs.append((text, condition, Path(folder)))
+        return printed(text)
+
+    monkeypatch.setattr(verify.simulate, "run_deck", run_deck)
+    return runs
 
 
 def typical_only(monkeypatch):
@@ -58,21 +85,46 @@ def test_a_garbled_row_is_named_by_its_line(tmp_path, line, bad):
         verify.load_predictions(path)
 
 
-@pytest.mark.xfail(strict=True, reason="csv.DictReader drops blank lines and load_predictions "
-                   "counts rows, so a garbled row after a blank line is reported one line early")
-def test_a_garbled_row_after_a_blank_line_is_named_by_its_line(tmp_path):
+@pytest.mark.parametrize("blank, line", [(1, 4), (2, 5)])
+def test_a_garbled_row_after_a_blank_line_is_named_by_its_line(tmp_path, blank, line):
     path = tmp_path / "predicted.csv"
-    path.write_text(HEADER + ROWS[0] + "\n" + "tt_hot,,211.9,5.8,7\n")
-    with pytest.raises(VerifyError, match=r"line 4 has"):
+    path.write_text(HEADER + ROWS[0] + "\n" * blank + "tt_hot,,211.9,5.8,7\n")
+    with pytest.raises(VerifyError, match=rf"line {line} has the wrong count of fields"):
         verify.load_predictions(path)
 
 
-@pytest.mark.xfail(strict=True, reason="a second row of one point replaces the first, "
-                   "and neither is refused")
-def test_two_rows_of_one_point_fail(tmp_path):
+def test_blank_lines_between_good_rows_are_passed_over(tmp_path):
     path = tmp_path / "predicted.csv"
-    path.write_text(HEADER + ROWS[0] + ROWS[1] + "tt,,260.0,5.7\n")
-    with pytest.raises(VerifyError, match="tt"):
+    path.write_text(HEADER + "\n" + ROWS[0] + ROWS[1] + "\n\n" + ROWS[2] + "\n")
+    rows = verify.load_predictions(path)
+    assert list(rows) == ["tt", "ss_hot", "ff_cold"]
+    assert rows["ss_hot"] == {"point": "ss_hot", "error": "", "gm_m1_us": "209.5", "rz_gm6": "6.1"}
+
+
+@pytest.mark.parametrize("text, point, first, second", [
+    (HEADER + ROWS[0] + "tt,,260.0,5.7\n", "tt", 2, 3),
+    (HEADER + ROWS[0] + ROWS[1] + "tt,,260.0,5.7\n", "tt", 2, 4),
+    (HEADER + ROWS[1] + "\n" + ROWS[2] + "ss_hot,,210.0,6.0\n", "ss_hot", 2, 5),
+], ids=["adjacent", "apart", "after_a_blank_line"])
+def test_two_rows_of_one_point_fail(tmp_path, text, point, first, second):
+    path = tmp_path / "predicted.csv"
+    path.write_text(text)
+    with pytest.raises(VerifyError, match=rf": {point} on lines {first} and {second}$"):
+        verify.load_predictions(path)
+
+
+@pytest.mark.parametrize("point", ["", "  "])
+def test_a_row_without_a_point_fails(tmp_path, point):
+    path = tmp_path / "predicted.csv"
+    path.write_text(HEADER + ROWS[0] + f"{point},,210.0,6.0\n")
+    with pytest.raises(VerifyError, match="line 3 names no point$"):
+        verify.load_predictions(path)
+
+
+def test_a_header_without_rows_fails(tmp_path):
+    path = tmp_path / "predicted.csv"
+    path.write_text(HEADER + "\n")
+    with pytest.raises(VerifyError, match="no rows"):
         verify.load_predictions(path)
 
 
@@ -93,6 +145,115 @@ def test_operating_point_run_writes_under_its_folder(tmp_path):
         for quantity in verify.QUANTITIES:
             assert math.isfinite(figures[f"{name.lower()}_{quantity}"])
     assert figures["m1_gm"] > 0 and figures["idd_ua"] > 0 and figures["gbw_mhz"] > 0
+
+
+# ----------------------------------------------------------------------
+# Noise and offset runs at tt in ngspice
+# ----------------------------------------------------------------------
+def test_noise_run_at_tt_against_its_log_and_the_prediction(tmp_path):
+    corner, values = typical()
+    figures = verify.simulate_corner(corner, values, NETLIST, tmp_path)
+
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["noise", "op"]
+    assert (tmp_path / "noise" / "run.sp").read_text().startswith(title("noise.sp") + "\n")
+    noise = logged(tmp_path / "noise" / "run.log")
+    assert list(noise) == ["vn_100k_nv"]
+    assert figures == logged(tmp_path / "op" / "run.log") | noise
+
+    with PREDICTED.open(newline="") as handle:
+        row = next(row for row in csv.DictReader(handle) if row["point"] == "tt")
+    ratio = float(row["noise_nv"]) / noise["vn_100k_nv"]
+    assert verify.RATIO_LOW <= ratio <= verify.RATIO_HIGH
+
+
+def test_offset_runs_at_tt_one_folder_a_seed(tmp_path):
+    corner, _ = typical()
+    offsets = verify.simulate_offset(corner, NETLIST, tmp_path, samples=2, first=SEED)
+
+    seeds = (SEED, SEED + 1)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"seed_{seed}" for seed in seeds]
+    assert len(offsets) == 2
+    for seed, offset in zip(seeds, offsets):
+        folder = tmp_path / f"seed_{seed}"
+        deck = (folder / "run.sp").read_text().splitlines()
+        assert deck[0] == title("offset.sp")
+        assert [line for line in deck if "seed=" in line] == [f".option seed={seed}"]
+        assert re.search(r"^\.lib \S+ tt_mm$", (folder / "corner.spice").read_text(), re.MULTILINE)
+        printed = OFFSET.findall((folder / "run.log").read_text())
+        assert len(printed) == 1
+        assert offset == float(printed[0])
+    assert offsets[0] != offsets[1]
+
+
+# ----------------------------------------------------------------------
+# Noise and offset runs on set figures, without ngspice
+# ----------------------------------------------------------------------
+def seed_of(deck):
+    return int(re.search(r"^\.option seed=(\d+)$", deck, re.MULTILINE).group(1))
+
+
+def test_offset_of_each_seed_is_kept_in_order(tmp_path, monkeypatch):
+    runs = fake_runs(monkeypatch, lambda deck: {"vos_mv": seed_of(deck) / 1000})
+    corner, _ = typical()
+    offsets = verify.simulate_offset(corner, NETLIST, tmp_path, samples=3, first=SEED)
+
+    assert offsets == [1.001, 1.002, 1.003]
+    assert [folder for _, _, folder in runs] == [tmp_path / f"seed_{seed}"
+                                                 for seed in (SEED, SEED + 1, SEED + 2)]
+    for _, condition, _ in runs:
+        assert (condition.process, condition.temp, condition.vdd) == ("tt_mm", corner.temp,
+                                                                      corner.vdd)
+
+
+@pytest.mark.parametrize("missing", [SEED, SEED + 1])
+def test_a_seed_that_prints_no_offset_fails(tmp_path, monkeypatch, missing):
+    fake_runs(monkeypatch, lambda deck: {"idd_ua": 230.0} if seed_of(deck) == missing
+              else {"vos_mv": 1.0})
+    corner, _ = typical()
+    with pytest.raises(VerifyError, match=rf"^tt: seed {missing} printed no vos_mv$"):
+        verify.simulate_offset(corner, NETLIST, tmp_path, samples=2, first=SEED)
+
+
+def test_noise_run_on_set_figures(tmp_path, monkeypatch):
+    noise = title("noise.sp")
+    runs = fake_runs(monkeypatch, lambda deck: {"vn_100k_nv": 14.0} if deck.startswith(noise)
+                     else {"m1_gm": 2e-4})
+    corner, values = typical()
+    figures = verify.simulate_corner(corner, values, NETLIST, tmp_path)
+
+    assert figures == {"m1_gm": 2e-4, "vn_100k_nv": 14.0}
+    assert [folder for _, _, folder in runs] == [tmp_path / "op", tmp_path / "noise"]
+
+
+def test_a_noise_run_that_prints_no_noise_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, lambda deck: {"m1_gm": 2e-4})
+    corner, values = typical()
+    with pytest.raises(VerifyError, match=r"^tt: the noise bench printed no vn_100k_nv$"):
+        verify.simulate_corner(corner, values, NETLIST, tmp_path)
+
+
+def test_benches_are_read_from_another_directory(tmp_path, monkeypatch):
+    runs = fake_runs(monkeypatch, lambda deck: {"vn_100k_nv": 14.0, "vos_mv": 1.0})
+    corner, values = typical()
+    monkeypatch.chdir(tmp_path)
+    verify.simulate_corner(corner, values, NETLIST, tmp_path / "corner")
+    verify.simulate_offset(corner, NETLIST, tmp_path / "offset", samples=2, first=SEED)
+
+    titles = [deck.partition("\n")[0] for deck, _, _ in runs]
+    assert titles[1:] == [title("noise.sp"), title("offset.sp"), title("offset.sp")]
+
+
+@pytest.mark.parametrize("bench", ["noise.sp", "offset.sp"])
+def test_a_missing_bench_fails(tmp_path, monkeypatch, bench):
+    for name in ("noise.sp", "offset.sp"):
+        if name != bench:
+            (tmp_path / name).write_text((verify.BENCHES / name).read_text())
+    monkeypatch.setattr(verify, "BENCHES", tmp_path)
+    fake_runs(monkeypatch, lambda deck: {"vn_100k_nv": 14.0, "vos_mv": 1.0})
+    corner, values = typical()
+    with pytest.raises(VerifyError, match=rf"{bench}: cannot read the bench"):
+        verify.simulate_corner(corner, values, NETLIST, tmp_path / "corner")
+        verify.simulate_offset(corner, NETLIST, tmp_path / "offset", samples=2, first=SEED)
 
 
 # ----------------------------------------------------------------------
