@@ -241,7 +241,7 @@ at every locked corner:
 | 3 | gm1 from the UGF target and each corner's Cc | gm1 wanted |
 | 4 | L and W of M1, M2: gm1, noise at 100 kHz with a first guess of the mirror, offset area, window below VCM | gm/ID, noise, window |
 | 5 | L and gm/ID of M3, M4: first-stage gain, window above VCM, noise with the mirror term, mirror pole | gain, window, noise |
-| 6 | M6 at the current the supply row leaves, balanced with M4 at tt, shortest L for the gain | gm6 over 2.2 gm1 CL/Cc, DC gain, VSG6 - VDSsat4 at ff, 125 C, 1.14 V |
+| 6 | M6 at the current the supply row leaves, balanced with M4 at tt, shortest L for the gain | gm6 over 2.2 gm1 CL/Cc with the pair's gm1 at its bias, DC gain, VSG6 - VDSsat4 at ff, 125 C, 1.14 V |
 | 7 | M5, M7, M9, M12 as whole units of the 8/2 mirror device | supply current |
 | 8 | M8 and M10 at one L, M10 for the VDS9 margin, M8 and M13 for the loop | Rz gm6, phase margin, VDS9 margin |
 
@@ -354,10 +354,17 @@ holds the pick between the two forms with unequal counts in both orders,
 the refusal of a replica whose gate would sit above VDD, of one whose M15
 leaves saturation and of one that leaves M16 no current, and crossings
 without tables. Its step 6 case computes gm6 over 2.2 gm1 CL/Cc at tt_hot
-by hand from the tables, with the gm1 that step 3 wants, and holds the
-engine's value to it within 1%, a comparison that fails under the fault
-inverted_load_ratio_engine (Cc/CL in step 6). tests/test_nulling_forms.py
-compares Rz gm6 of each form from the tables with a 1 mV drain step in
+by hand from the tables, with the pair's own gm1 at its bias (VGS1 solved
+by bisection so that M1 carries half the tail current with its source at
+VCM - VGS1 and its drain below the M4 diode), and holds the engine's value
+to it within 1%, a comparison that fails under the fault
+inverted_load_ratio_engine (Cc/CL in step 6, 2.19 against 1.42). The same
+hand figure is held at every locked corner, where it is 1.32 (ff_cold) to
+1.85 (ss_hot). The gm1 that step 3 wants (2 pi UGF Cc) would give 3.08 to
+4.27, because the pair of step 4 gives 1.71 (ss_hot) to 3.13 (ff_cold)
+times that gm1 at its bias. A corner named in the design but missing
+from the tables is refused by name before step 1, and by steps 4, 5 and 6
+when each is called alone. tests/test_nulling_forms.py compares Rz gm6 of each form from the tables with a 1 mV drain step in
 ngspice at a cold and a hot point, within 10%. The replica has an
 operating point at no hot point, so its hot case asserts the refusal
 instead.
@@ -371,7 +378,20 @@ and the whole file took 26 s on two cores of the development machine
 (taskset -c 2,3, on the tree of commit a2cbddd). It also checks the printed
 design against the record, gm, Cc, the VDS9 margin, the window and the nvt
 overdrive at tt against hand calculations from the tables, both writers,
-and the command without `--jobs`.
+and the command without `--jobs`. The same file reads both forms' records
+of its run with the netlist writer, and takes one more pass of the step 8
+search of M8, M13 and L13 on the run's grid, which must move neither W8
+nor W13 by more than one grid step.
+
+tests/test_sizing_checks.py holds the window of step 4 below VCM (at
+ss_room) and of step 5 above VCM (at tt_cold) to hand calculations from
+the tables within 2 mV, step 1's floor of 0.22 CL (0.44 pF for CL = 2 pF,
+also when a loose noise target leaves the floor to set Cc), the width of
+M15 one grid step inside and outside the replica bound at two sizes of M3
+and M5, the report of a point with both figures and an error, the line of
+a miss with and without a figure, a missing table named by steps 4 and 5,
+and exit status 2 of `launchsize size` on a design that step 4 refuses
+(VCM 0.70 V).
 
 ## 6. Benches
 
@@ -513,13 +533,19 @@ M12 predicted from the tables within 3% of a hand calculation (the slope
 of the table's own current at the diode's VGS).
 
 tests/test_verify.py refuses a garbled row of the predictions with its
-line in the file, runs the operating point of cells/miller_opamp.spice at
-tt in ngspice, and holds every ratio of the square-law comparison (gm in
-uS against S, GBW in MHz from gm1/(2 pi Cc)) to a hand calculation, on set
-numbers and on its own ngspice run of the square-law schematic at tt.
-tests/test_tracking.py also checks the printed report of tracking line by
-line, with a holding and a failing item of each figure, and refuses an
-empty, missing or non-list margin9_corners.
+line in the file (blank lines counted), two rows of one point with both
+lines named, a row without a point and a file without rows. It runs the
+operating point of cells/miller_opamp.spice at tt in ngspice, the noise
+bench at tt, whose figure must equal its own log and lie within 0.5 to 2
+of the engine's prediction, and two offset seeds at tt, each held to its
+own log, and it refuses a seed or a noise run that prints no figure and a
+bench file that cannot be read. It holds every ratio of the square-law
+comparison (gm in uS against S, GBW in MHz from gm1/(2 pi Cc)) to a hand
+calculation, on set numbers and on its own ngspice run of the square-law
+schematic at tt. tests/test_tracking.py also checks the printed report of
+tracking line by line, with a holding and a failing item of each figure,
+refuses an empty, missing or non-list margin9_corners, and exits 2 on an
+item list that lacks a figure.
 
 ## 8. Layout
 
