@@ -6,7 +6,7 @@ export PDK_ROOT
 
 # The Python packages go into a virtual environment, because a system
 # Python can be externally managed (PEP 668). Python 3.11 is taken where
-# it is on PATH, since pyproject.toml pins the packages for it.
+# it is on PATH, and python3 otherwise (pyproject.toml allows 3.11 to 3.13).
 VENV        := .venv
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 PYTHON      := $(VENV)/bin/python

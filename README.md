@@ -44,7 +44,7 @@ PDK_ROOT (default /opt/pdk):
 | KLayout | the pictures of the layouts (`klayout -zz`) |
 | ngspice | the gm/ID tables and the direct checks of their look-ups; also used by `signoff` |
 | Netgen | used by `signoff` |
-| Python 3.11 | the package, with the pinned dependencies of pyproject.toml (numpy and scipy for the tables, klayout for the guard-ring rule check) |
+| Python 3.11, 3.12 or 3.13 | the package, with the pinned dependencies of pyproject.toml (numpy and scipy for the tables, klayout for the guard-ring rule check) |
 
 `make` installs the Python packages into a virtual environment at .venv,
 because the system Python of a Debian machine is externally managed (PEP
@@ -52,7 +52,26 @@ because the system Python of a Debian machine is externally managed (PEP
 where it is on PATH, and from `python3` otherwise (BASE_PYTHON names
 another), and every later step runs `.venv/bin/python`, so nothing has to
 be activated. The klayout module of the guard-ring rule check is one of
-the pinned packages and is installed there too.
+the pinned packages and is installed there too. On Debian 13, where
+`python3` is 3.13, `python3 -m venv` needs the package python3-venv,
+which holds ensurepip; .ci/run installs it where python3.11 is missing
+and ensurepip cannot be imported.
+
+pyproject.toml allows Python 3.11 to 3.13. The pinned packages, with the
+test extra, install from wheels on 3.12 and 3.13, and `make test` was run
+on each, in a clean clone of commit 40c282f with the widened
+pyproject.toml, under `env -i` with only PATH, an empty HOME and PDK_ROOT
+set, on two cores (`taskset -c 6,7`). The runs are listed below, with the
+time of the whole `make test` (install, tables, sizing, layouts and
+pytest) and of pytest alone.
+
+| Python | BASE_PYTHON | pytest result | Whole run | pytest |
+| --- | --- | --- | --- | --- |
+| 3.13.5 (Debian) | python3.13 | 548 passed, 4 xfailed | 385 s | 153 s |
+| 3.12.1 (pyenv) | pyenv's python3.12 | 548 passed, 4 xfailed | 442 s | 184 s |
+
+The two runs wrote the same sizing record, tables that differ only in the
+recorded sweep time, and layouts with the same geometry.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/opamp.toml`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the
