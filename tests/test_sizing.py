@@ -500,15 +500,10 @@ def step6(inputs, corner_tables):
     return steps_to_six(sizing.Engine(inputs, corner_tables, log=lambda line: None))
 
 
-def _vgs_carrying(table, l, w, current, vds, vsb, diode=False):
-    """VGS at which a device of width w carries this current, by bisection
-    on the table's own current."""
-    def carried(vgs):
-        return w * table.current(l, vgs, vgs if diode else vds, vsb)
-
-    low, high = 0.02, float(table.vgs[-1])
+def _bisect(carried, low, high, current, where):
+    """VGS between low and high at which carried(VGS) is this current."""
     if not carried(low) < current < carried(high):
-        raise ValueError(f"{current * 1e6:g} uA is outside the table at L {l:g}, W {w:g}")
+        raise ValueError(f"{current * 1e6:g} uA is outside the table at {where}")
     for _ in range(60):
         middle = (low + high) / 2
         if carried(middle) < current:
@@ -516,6 +511,15 @@ def _vgs_carrying(table, l, w, current, vds, vsb, diode=False):
         else:
             high = middle
     return (low + high) / 2
+
+
+def _vgs_carrying(table, l, w, current, vds, vsb, diode=False):
+    """VGS at which a device of width w carries this current, by bisection
+    on the table's own current."""
+    def carried(vgs):
+        return w * table.current(l, vgs, vgs if diode else vds, vsb)
+
+    return _bisect(carried, 0.02, float(table.vgs[-1]), current, f"L {l:g}, W {w:g}")
 
 
 def _pair_vgs_carrying(table, l, w, current, vdd, vcm, vsg4):
@@ -525,16 +529,7 @@ def _pair_vgs_carrying(table, l, w, current, vdd, vcm, vsg4):
         tail = vcm - vgs
         return w * table.current(l, vgs, vdd - vsg4 - tail, tail)
 
-    low, high = vcm + vsg4 - vdd + 0.01, vcm - 0.01
-    if not carried(low) < current < carried(high):
-        raise ValueError(f"{current * 1e6:g} uA is outside the table at L {l:g}, W {w:g}")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if carried(middle) < current:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return _bisect(carried, vcm + vsg4 - vdd + 0.01, vcm - 0.01, current, f"L {l:g}, W {w:g}")
 
 
 def _hand_step6(step6, inputs, corner_tables, name):

@@ -91,33 +91,21 @@ def window_above(steps, inputs, corner_tables, name):
     return (vds1 - vdsat1) * 1e3
 
 
-def test_window_below_vcm_against_hand_calculation(steps, inputs, corner_tables):
-    engine = steps["engine"].step4
+@pytest.mark.parametrize("step, side, corner, hand", [
+    ("step4", "below", BELOW_CORNER, window_below),
+    ("step5", "above", ABOVE_CORNER, window_above),
+])
+def test_window_against_hand_calculation(steps, inputs, corner_tables, step, side, corner, hand):
+    engine = getattr(steps["engine"], step)
     assert set(engine) == {c.name for c in inputs.corners}
-    hand = window_below(steps, inputs, corner_tables, BELOW_CORNER)
-    assert engine[BELOW_CORNER] == pytest.approx(hand, abs=WINDOW_TOLERANCE_MV), (
-        f"step 4 window below VCM at {BELOW_CORNER} is {engine[BELOW_CORNER]:.1f} mV in the "
-        f"engine, {hand:.1f} mV by hand")
+    value = hand(steps, inputs, corner_tables, corner)
+    assert engine[corner] == pytest.approx(value, abs=WINDOW_TOLERANCE_MV), (
+        f"{step} window {side} VCM at {corner} is {engine[corner]:.1f} mV in the engine, "
+        f"{value:.1f} mV by hand")
 
     # The printed least is the kept one
-    line = _line(steps["lines"], "size: step 4 ")
-    match = re.search(r"window below VCM (\S+) \((\w+)\) to (\S+) \((\w+)\) mV", line)
-    assert match, line
-    least = min(engine, key=engine.get)
-    assert match[2] == least
-    assert float(match[1]) == pytest.approx(engine[least], abs=0.5)
-
-
-def test_window_above_vcm_against_hand_calculation(steps, inputs, corner_tables):
-    engine = steps["engine"].step5
-    assert set(engine) == {c.name for c in inputs.corners}
-    hand = window_above(steps, inputs, corner_tables, ABOVE_CORNER)
-    assert engine[ABOVE_CORNER] == pytest.approx(hand, abs=WINDOW_TOLERANCE_MV), (
-        f"step 5 window above VCM at {ABOVE_CORNER} is {engine[ABOVE_CORNER]:.1f} mV in the "
-        f"engine, {hand:.1f} mV by hand")
-
-    line = _line(steps["lines"], "size: step 5 ")
-    match = re.search(r"window above VCM (\S+) \((\w+)\) to (\S+) \((\w+)\) mV", line)
+    line = _line(steps["lines"], f"size: step {step[-1]} ")
+    match = re.search(rf"window {side} VCM (\S+) \((\w+)\) to (\S+) \((\w+)\) mV", line)
     assert match, line
     least = min(engine, key=engine.get)
     assert match[2] == least
