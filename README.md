@@ -59,19 +59,21 @@ and ensurepip cannot be imported.
 
 pyproject.toml allows Python 3.11 to 3.13. The pinned packages, with the
 test extra, install from wheels on 3.12 and 3.13, and `make test` was run
-on each, in a clean clone of commit 40c282f with the widened
-pyproject.toml, under `env -i` with only PATH, an empty HOME and PDK_ROOT
-set, on two cores (`taskset -c 6,7`). The runs are listed below, with the
-time of the whole `make test` (install, tables, sizing, layouts and
-pytest) and of pytest alone.
+on each in a clean clone of commit 40ba2f2, under `env -i` with only PATH,
+an empty HOME and PDK_ROOT set, on two cores each while the two runs and a
+CI run shared the machine. The runs are listed below, with the time of the
+whole `make test` (install, tables, sizing, layouts and pytest) and of
+pytest alone.
 
 | Python | BASE_PYTHON | pytest result | Whole run | pytest |
 | --- | --- | --- | --- | --- |
-| 3.13.5 (Debian) | python3.13 | 548 passed, 4 xfailed | 385 s | 153 s |
-| 3.12.1 (pyenv) | pyenv's python3.12 | 548 passed, 4 xfailed | 442 s | 184 s |
+| 3.13.5 (Debian) | python3.13 | 593 passed, 1 xfailed | 475 s | 224 s |
+| 3.12.1 (pyenv) | pyenv's python3.12 | 593 passed, 1 xfailed | 509 s | 226 s |
 
-The two runs wrote the same sizing record, tables that differ only in the
-recorded sweep time, and layouts with the same geometry.
+On commit 40c282f with the widened pyproject.toml the same two runs gave
+548 passed and 4 xfailed each,
+and wrote the same sizing record, tables that differ only in the recorded
+sweep time, and layouts with the same geometry.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/opamp.toml`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the
