@@ -843,7 +843,7 @@ class Engine:
                 vgs1 = pair_vgs(n, l1, w1, id1, c.vdd, inputs.vcm, vsg4)
             except (TableError, ValueError) as error:
                 raise SizingError(f"step 6: no bias of M1 and M4 at {c.name}: {error}") from error
-            pair[c.name] = (vsg4, vgs1)
+            pair[c.name] = vgs1
 
         best = None
         for l6 in LENGTHS["l6"]:
@@ -865,7 +865,7 @@ class Engine:
                     vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0,
                                                diode=True)
                     m7 = n.at_vgs(UNIT_L, vbias, inputs.vcm, 0.0)
-                    vgs1 = pair[c.name][1]
+                    vgs1 = pair[c.name]
                     tail = inputs.vcm - vgs1
                     m1 = n.at_vgs(l1, vgs1, c.vdd - vsg4 - tail, tail)
                     m2 = n.at_vgs(l1, vgs1, c.vdd - vsg6 - tail, tail)

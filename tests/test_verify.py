@@ -252,8 +252,10 @@ def test_a_missing_bench_fails(tmp_path, monkeypatch, bench):
     fake_runs(monkeypatch, lambda deck: {"vn_100k_nv": 14.0, "vos_mv": 1.0})
     corner, values = typical()
     with pytest.raises(VerifyError, match=rf"{bench}: cannot read the bench"):
-        verify.simulate_corner(corner, values, NETLIST, tmp_path / "corner")
-        verify.simulate_offset(corner, NETLIST, tmp_path / "offset", samples=2, first=SEED)
+        if bench == "noise.sp":
+            verify.simulate_corner(corner, values, NETLIST, tmp_path / "corner")
+        else:
+            verify.simulate_offset(corner, NETLIST, tmp_path / "offset", samples=2, first=SEED)
 
 
 # ----------------------------------------------------------------------
