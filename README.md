@@ -379,14 +379,18 @@ by hand from the tables, with the pair's own gm1 at its bias (VGS1 solved
 by bisection so that M1 carries half the tail current with its source at
 VCM - VGS1 and its drain below the M4 diode), and holds the engine's value
 to it within 1%, a comparison that fails under the fault
-inverted_load_ratio_engine (Cc/CL in step 6, 2.19 against 1.42). The same
-hand figure is held at every locked corner, where it is 1.32 (ff_cold) to
-1.85 (ss_hot). The gm1 that step 3 wants (2 pi UGF Cc) would give 3.08 to
-4.27, because the pair of step 4 gives 1.71 (ss_hot) to 3.13 (ff_cold)
-times that gm1 at its bias. A corner named in the design but missing
-from the tables is refused by name before step 1, and by steps 4, 5 and 6
-when each is called alone. tests/test_nulling_forms.py compares Rz gm6 of each form from the tables with a 1 mV drain step in
-ngspice at a cold and a hot point, within 10%. The replica has an
+inverted_load_ratio_engine (Cc/CL in step 6: 2.19 in the engine against
+1.42 by hand in the fault's run of the CI runs on commit db3f78b). The
+same hand figure is held at every locked corner. Step 6 printed 1.32
+(ff_cold) to 1.85 (ss_hot) in those CI runs. With the gm1 that step 3
+wants (2 pi UGF Cc) it would be 3.08 to 4.27, because the pair of step 4
+gives 1.71 (ss_hot) to 3.13 (ff_cold) times that gm1 at its bias (a
+calculation from the tables of a local `make tables` on the tree of
+commit d6f0d43). A corner named in the design but missing from the
+tables is refused by name before step 1, and by steps 4, 5 and 6 when
+each is called alone. tests/test_nulling_forms.py compares Rz gm6 of each
+form from the tables with a 1 mV drain step in ngspice at a cold and a
+hot point, within 10%. The replica has an
 operating point at no hot point, so its hot case asserts the refusal
 instead.
 
