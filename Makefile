@@ -100,12 +100,13 @@ build/cells/miller_opamp.spice: $(SIZES) launchsize/schematic.py launchsize/temp
 cells: build/cells/miller_opamp.spice
 	cp build/cells/miller_opamp.spice cells/miller_opamp.spice
 
-# Benches go to build/benches; `launchsize benches --out benches` writes
-# the committed copies, which [[rebuilt]] compares with these
+# Benches go to build/benches at the VCM of the sizing record; `launchsize
+# benches --out benches` writes the committed copies, which [[rebuilt]]
+# compares with these
 benches: $(BENCHES)
 
-$(BENCHES): launchsize/benches.py $(wildcard launchsize/templates/benches/*.j2) designs/opamp.toml | $(INSTALLED)
-	$(PYTHON) -m launchsize benches designs/opamp.toml --out build/benches
+$(BENCHES): launchsize/benches.py $(wildcard launchsize/templates/benches/*.j2) designs/opamp.toml $(SIZES) | $(INSTALLED)
+	$(PYTHON) -m launchsize benches designs/opamp.toml --record $(SIZES) --out build/benches
 	touch $@
 
 rules: layout

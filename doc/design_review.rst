@@ -150,6 +150,8 @@ on the second prototype, entered by hand in doc/crossings, and both hold.
 The runs also showed the further cases 2.3 to 2.5. Every figure below comes
 from ``RUN_ROOT=<folder> doc/crossings/run.sh all`` (doc/crossings/README.rst,
 section 4), with the phase margin from double injection in the follower.
+run.sh then held VCM at 0.85 V; it now takes the input common mode from
+``VCM``, which must be 0.85 to repeat these runs.
 
 .. list-table:: Cases of the second review and of its runs
    :header-rows: 1

@@ -83,6 +83,7 @@ class Sizes:
     devices: dict
     cc_side: float          # MIM square, um
     form: str = "vdd"       # gate of M13: on VDD, or set by the replica M14 to M17
+    vcm: float = None       # input common mode of the design, V (the engine's choice)
 
     def __getitem__(self, name):
         return self.devices[name]

@@ -2,6 +2,8 @@
 # benches.py    testbenches of the amplifier from Jinja2 templates
 # ----------------------------------------------------------------------
 import argparse
+import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -12,6 +14,7 @@ CELL      = "miller_opamp"
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
 BENCHES   = ("loop", "noise", "supply", "offset", "cmrr", "psrr", "slew")
 DESIGN    = "designs/opamp.toml"
+RECORD    = "build/design/miller_opamp.json"
 OUT       = "build/benches"
 
 # AC points a decade of the loop bench, and the input step of the slew bench
@@ -23,19 +26,37 @@ class BenchError(ValueError):
     pass
 
 
-def load_inputs(path):
-    """CL, VCM and IBIAS of the design file, as the benches print them."""
+def _positive(value):
+    return (not isinstance(value, bool) and isinstance(value, (int, float))
+            and math.isfinite(value) and value > 0)
+
+
+def load_inputs(path, record=RECORD):
+    """CL and IBIAS of the design file, and the VCM that the engine chose,
+    from its sizing record, as the benches print them."""
     path = Path(path)
     try:
         section = tomllib.loads(path.read_text()).get("inputs", {})
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from error
     values = {}
-    for key in ("cl_pf", "vcm_v", "ibias_ua"):
+    for key in ("cl_pf", "ibias_ua"):
         value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if not _positive(value):
             raise BenchError(f"{path}: [inputs] {key} is missing or not a positive number")
         values[key] = float(value)
+    record = Path(record)
+    try:
+        data = json.loads(record.read_text())
+    except OSError as error:
+        raise BenchError(f"{record}: cannot read the sizing record: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{record}: garbled sizing record: {error}") from error
+    value = data.get("vcm_v") if isinstance(data, dict) else None
+    if not _positive(value):
+        raise BenchError(f"{record}: the sizing record's vcm_v is missing or not a positive number")
+    values["vcm_v"] = float(value)
+    values["record"] = str(record)
     return values
 
 
@@ -53,13 +74,13 @@ def double_injection(points=POINTS):
 
 def render(name, inputs, source):
     return environment().get_template(f"{name}.sp.j2").render(
-        name=name, cell=CELL, source=str(source),
+        name=name, cell=CELL, source=str(source), record=inputs["record"],
         vcm=f"{inputs['vcm_v']:g}", vcm_v=inputs["vcm_v"], iref=f"{inputs['ibias_ua']:g}u",
         cload=f"{inputs['cl_pf']:g}p", points=POINTS, step=STEP_V)
 
 
-def write(design, out, names=BENCHES):
-    inputs = load_inputs(design)
+def write(design, out, names=BENCHES, record=RECORD):
+    inputs = load_inputs(design, record)
     out = Path(out)
     written = []
     try:
@@ -79,13 +100,14 @@ def write(design, out, names=BENCHES):
 # Command line
 # ----------------------------------------------------------------------
 def _arguments(parser):
-    parser.add_argument("design", nargs="?", default=DESIGN, help="design file (CL, VCM, IBIAS)")
+    parser.add_argument("design", nargs="?", default=DESIGN, help="design file (CL, IBIAS)")
+    parser.add_argument("--record", default=RECORD, help="sizing record (the chosen VCM)")
     parser.add_argument("--out", default=OUT, help="folder of the benches")
 
 
 def run(options):
     try:
-        paths = write(options.design, options.out)
+        paths = write(options.design, options.out, record=options.record)
     except BenchError as error:
         print(f"benches: {error}", file=sys.stderr)
         return 2

@@ -393,6 +393,16 @@ def study(design, records, out, runs, jobs, progress=print):
             raise StudyError(f"{records}/{form}.json is not a record of the {form} form")
         netlists[form] = write_netlist(record, forms_out / f"{form}.spice",
                                        f"{records}/{form}.json")
+        # Every form runs at the VCM that the engine's search chose
+        vcm = record.get("vcm_v")
+        if (isinstance(vcm, bool) or not isinstance(vcm, (int, float)) or not math.isfinite(vcm)
+                or vcm <= 0):
+            raise StudyError(f"{records}/{form}.json: vcm_v is missing or not a positive number")
+        if form == "vdd":
+            values["vcm_v"] = float(vcm)
+        elif vcm != values["vcm_v"]:
+            raise StudyError(f"{records}/{form}.json: VCM {vcm:g} V, not the vdd form's "
+                             f"{values['vcm_v']:g} V")
     netlists["m8"] = write_netlist(derive_record(vdd_record, "m8"), forms_out / "m8.spice")
 
     # Resistor of the vdd form's Rz at tt

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 import argparse
 import datetime
+import math
+import re
 import shlex
 import shutil
 import subprocess
@@ -40,14 +42,15 @@ UGF_TOLERANCE = 0.01
 PM_TOLERANCE  = 0.5
 DC_PHASE_DEG  = 10.0
 
-# Circuits of benches/loop.sp and benches/noise.sp; the control blocks
+# Circuits of benches/loop.sp and benches/noise.sp, with @VCM@ set to the
+# loop bench's VCM (the design's, chosen by the engine); the control blocks
 # write whole curves with the frequency as first column. The loop deck
 # takes its probe lines from the loop bench's template
 LOOP_DECK = """\
 loop gain of miller_opamp in the unity follower, whole curve
 * plots.py    follower loop gain by double injection, T to loop.data
 
-.param vcm   = 0.85
+.param vcm   = @VCM@
 .param iref  = 10u
 .param cload = 2p
 
@@ -76,7 +79,7 @@ NOISE_DECK = """\
 input noise of miller_opamp in the unity follower, whole curve
 * plots.py    input-referred noise density, spectrum to noise.data
 
-.param vcm   = 0.85
+.param vcm   = @VCM@
 .param iref  = 10u
 .param cload = 2p
 
@@ -200,9 +203,30 @@ def run(deck, name, netlist, condition, folder):
     return figures, folder / f"{name}.data"
 
 
-def run_corner(condition, netlist, folder):
+def bench_vcm(bench=None):
+    """The VCM of the committed loop bench, which holds the design's, in V."""
+    bench = Path(bench or ROOT / "benches" / "loop.sp")
+    try:
+        text = bench.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"{bench}: cannot read the loop bench: {error}") from error
+    match = re.search(r"^\.param vcm\s*=\s*(\S+)\s*$", text, re.M)
+    try:
+        value = float(match.group(1)) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise PlotError(f"{bench}: no .param vcm with a positive voltage")
+    return value
+
+
+def deck(text, vcm):
+    return text.replace("@VCM@", f"{vcm:g}")
+
+
+def run_corner(condition, netlist, folder, vcm):
     """Loop curve, its margins and noise curve of one corner, one ngspice at a time."""
-    figures, data = run(LOOP_DECK, "loop", netlist, condition, folder)
+    figures, data = run(deck(LOOP_DECK, vcm), "loop", netlist, condition, folder)
     frequency, t = read_loop(data)
     ugf_hz, pm_deg = margins(frequency, t)
 
@@ -213,7 +237,7 @@ def run_corner(condition, netlist, folder):
         raise PlotError(f"{condition.name}: read-out UGF {ugf_hz:g} Hz, PM {pm_deg:.2f} deg "
                         f"disagrees with ngspice meas {meas_ugf} Hz, {meas_pm} deg in {data.parent}")
 
-    _, data = run(NOISE_DECK, "noise", netlist, condition, folder)
+    _, data = run(deck(NOISE_DECK, vcm), "noise", netlist, condition, folder)
     noise_frequency, density = read_noise(data)
     return {
         "frequency": frequency, "t": t, "ugf_hz": ugf_hz, "pm_deg": pm_deg,
@@ -221,9 +245,9 @@ def run_corner(condition, netlist, folder):
     }
 
 
-def run_corners(netlist, folder):
+def run_corners(netlist, folder, vcm):
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        futures = {condition.name: pool.submit(run_corner, condition, netlist, folder)
+        futures = {condition.name: pool.submit(run_corner, condition, netlist, folder, vcm)
                    for condition in CORNERS}
         return {name: future.result() for name, future in futures.items()}
 
@@ -345,7 +369,7 @@ def main(argv=None):
     if not netlist.is_file():
         sys.exit(f"plots: no netlist {netlist}")
     try:
-        results = run_corners(netlist, arguments.runs)
+        results = run_corners(netlist, arguments.runs, bench_vcm())
     except (PlotError, SimulationError) as error:
         sys.exit(f"plots: {error}")
 

@@ -45,6 +45,7 @@ class Inputs:
     margins: dict
     bias: dict
     nulling: dict
+    gain_points: tuple = ()     # crossings where the search holds the gain as well
 
 
 MARGINS = ("ugf", "gain_db", "pm_deg", "noise_nv", "offset_mv", "slew", "window_mv",
@@ -132,14 +133,30 @@ def load_inputs(design_path):
     if (not isinstance(searched, list) or not searched
             or not all(isinstance(name, str) and name in crossing_names for name in searched)):
         raise SizingError(f"{design_path}: [nulling] search_points must name crossings")
+    gain_points = design.get("search", {}).get("gain_points", [])
+    if (not isinstance(gain_points, list)
+            or not all(isinstance(name, str) and name in crossing_names for name in gain_points)
+            or len(set(gain_points)) != len(gain_points)):
+        raise SizingError(f"{design_path}: [search] gain_points must name crossings, each once")
+
+    # VCM is where steps 1 to 8 size the amplifier; the joint search then
+    # moves it on the grid of VCM_STEP_MV, so it starts on that grid
+    vcm = read(section, "vcm_v", "[inputs]")
+    if abs(vcm * 1e3 / VCM_STEP_MV - round(vcm * 1e3 / VCM_STEP_MV)) > 1e-6:
+        raise SizingError(f"{design_path}: [inputs] vcm_v {vcm:g} is not on the engine's grid of "
+                          f"{VCM_STEP_MV} mV")
+    low, high = BOUNDS["vcm_mv"]
+    if not low <= round(vcm * 1e3) <= high:
+        raise SizingError(f"{design_path}: [inputs] vcm_v {vcm:g} is outside the engine's range of "
+                          f"{low / 1e3:g} to {high / 1e3:g} V")
 
     return Inputs(
         path=design_path, kit=limits.kit, limits=limits, corners=corners, crossings=crossings,
         table_points=table_points,
         cl=read(section, "cl_pf", "[inputs]") * 1e-12,
-        vcm=read(section, "vcm_v", "[inputs]"),
+        vcm=vcm,
         ibias=read(section, "ibias_ua", "[inputs]") * 1e-6,
-        margins=margins, bias=bias, nulling=nulling)
+        margins=margins, bias=bias, nulling=nulling, gain_points=tuple(gain_points))
 
 
 def load_corner_tables(folder, inputs):
@@ -217,8 +234,11 @@ def nvt_candidate(op, tables, width, length):
 def predict(sizes, tables, point, inputs, nvt=None):
     """Every figure of predicted.csv at one point, or the reason there is none."""
     prediction = Prediction(point)
+    if sizes.vcm is None:
+        prediction.error = "the sizes carry no VCM"
+        return prediction
     try:
-        op = amplifier.operating_point(sizes, tables, point, inputs.vcm, inputs.ibias)
+        op = amplifier.operating_point(sizes, tables, point, sizes.vcm, inputs.ibias)
         cc = amplifier.mim_capacitance(sizes.cc_side, point.passives)
         loop = amplifier.loop_gain(op, cc, inputs.cl)
     except (AmplifierError, TableError) as error:
@@ -302,9 +322,13 @@ FINGER = {"M6": 24.0, "M8": 20.0, "M10": 20.0, "M13": 20.0}
 REPLICA_SINK = 0.5      # M17's width over the mirror unit's, so its current over IBIAS
 REPLICA_LEAST = 0.2     # least share of M17's current left to M16
 
-# Bounds of each choice, in steps (or units, or um for the MIM side)
+# The input common mode moves on a grid of 10 mV (architecture 2.3)
+VCM_STEP_MV = 10
+
+# Bounds of each choice, in steps (or units, or um for the MIM side, or mV
+# for VCM, whose true range is where step 4's window holds: Engine.refusal)
 BOUNDS = {
-    "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24),
+    "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24), "vcm_mv": (500, 1100),
     "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 80),
     "w14": (1, 120), "w15": (1, 40),
 }
@@ -342,6 +366,7 @@ class Choice:
     w10: int
     l13: float
     w13: int
+    vcm_mv: int             # input common mode, mV, on the grid of VCM_STEP_MV
     form: str = "vdd"       # gate of M13 on VDD, or on the replica M14 to M17
     w14: int = 0
     w15: int = 0
@@ -402,7 +427,7 @@ def sizes_of(choice):
             "M16": fet("M16", w16, choice.l6, 1),
             "M17": fet("M17", REPLICA_SINK * UNIT_W, UNIT_L, 1),
         })
-    return Sizes(devices, float(choice.cc_side), choice.form)
+    return Sizes(devices, float(choice.cc_side), choice.form, vcm=choice.vcm_mv / 1e3)
 
 
 # ----------------------------------------------------------------------
@@ -431,7 +456,8 @@ def targets(inputs):
 
     slew = bound("slew_rate", "min")
     return (
-        Target("gain_db", bound("dc_gain", "min") + margins["gain_db"], "min", locked, "dc_gain"),
+        Target("gain_db", bound("dc_gain", "min") + margins["gain_db"], "min",
+               locked + inputs.gain_points, "dc_gain"),
         Target("ugf_mhz", bound("unity_gain_frequency", "min") * margins["ugf"], "min", locked,
                "unity_gain_frequency"),
         Target("pm_deg", bound("phase_margin", "min") + margins["pm_deg"] + margins["pm_model_deg"],
@@ -510,7 +536,7 @@ OFFSET_PAIR_SHARE = 0.6     # share of the offset variance left to the pair in s
 NOISE_SHARE_THERMAL = 0.8   # share of the noise budget left to thermal noise in step 1
 GM_ID_MIRROR = tuple(range(5, 15))   # gm/ID of M3 and M4 tried in step 5, 1/V
 MIRROR_POLE = 0.5           # pole of the mirror at X over the UGF, at least (step 5)
-BALANCED = ("n5", "n7", "l3", "w3", "l6")   # fields that move M6's balance with M4
+BALANCED = ("n5", "n7", "l3", "w3", "l6", "vcm_mv")   # fields that move M6's balance with M4
 GAIN_SPLIT = 3.0            # dB over half the gain target that the first stage takes (step 4)
 SUPPLY_SHARE = 0.9          # share of the supply row that step 6 may spend
 START = {"l8": 0.5, "w8": 8, "w10": 8, "l13": 0.35, "w13": 5}
@@ -530,6 +556,23 @@ def pair_vgs(table, l1, w1, id1, vdd, vcm, vsg_load):
         raise ValueError(f"{id1 * 1e6:.4g} uA at L {l1:g}, W {w1:g} is outside the table "
                          f"at VCM {vcm:g} V")
     return brentq(error, low, high, xtol=1e-7)
+
+
+def window_below(table, l1, w1, id1, vcm, ibias):
+    """Step 4's window below VCM, in V: how far the inputs may fall before M5
+    leaves saturation, VCM - VGS1 - VDSsat5. M1 carries id1 with its source at
+    VCM - VGS1, so with its own body effect, and its drain VDS_PAIR above the
+    source; M5 is a multiple of the mirror unit with its drain at the tail."""
+    def error(vgs):
+        return math.log(w1 * table.current(l1, vgs, VDS_PAIR, vcm - vgs) / id1)
+
+    low, high = 0.02, vcm - 0.01
+    if not low < high or error(low) > 0 or error(high) < 0:
+        raise ValueError(f"{id1 * 1e6:.4g} uA at L {l1:g}, W {w1:g} is outside the table "
+                         f"at VCM {vcm:g} V")
+    tail = vcm - brentq(error, low, high, xtol=1e-7)
+    vbias = amplifier._vgs_for(table, UNIT_L, ibias / UNIT_W, 0.0, 0.0, diode=True)
+    return tail - table.at_vgs(UNIT_L, vbias, tail, 0.0).vdsat
 
 
 def _spread(values):
@@ -560,8 +603,8 @@ class Engine:
         self.jobs, self.pool = jobs, None
         self.targets = targets(inputs)
         self.points = {point.name: point for point in inputs.corners + inputs.crossings}
-        self.searched = tuple(point.name for point in inputs.corners) + (
-            inputs.nulling["headroom4_point"],)
+        self.searched = tuple(point.name for point in inputs.corners) + tuple(
+            dict.fromkeys((inputs.nulling["headroom4_point"],) + inputs.gain_points))
         self.crossing_targets = crossing_targets(inputs, inputs.nulling["search_points"])
         # Every point where a form of M13's gate is counted: the loop rows at
         # every crossing, beside every target at the locked corners
@@ -569,6 +612,7 @@ class Engine:
             inputs, [point.name for point in inputs.crossings])
         self.forms = {}
         self.cache = {}
+        self.windows = {}
         self.designs = 0
 
     # -- helpers --------------------------------------------------------
@@ -599,6 +643,9 @@ class Engine:
         if key not in self.cache:
             try:
                 sizes = sizes_of(choice)
+                refused = self.refusal(choice)
+                if refused:
+                    raise SizingError(refused)
             except SizingError as error:
                 self.cache[key] = {name: Prediction(self.points[name], error=str(error))
                                    for name in names}
@@ -625,6 +672,47 @@ class Engine:
                                    for name, figures, error in found}
             self.designs += 1
         return self.cache[key]
+
+    def windows_below(self, l1, w1, n5, vcm):
+        """Step 4's window below VCM at every locked corner and crossing, in mV;
+        a point where the pair has no bias gets None."""
+        key = (l1, w1, n5, round(vcm * 1e3))
+        if key not in self.windows:
+            found = {}
+            for name in self.points:
+                # A missing table is refused by name, not taken for no bias
+                table = self.table(name, "n")
+                try:
+                    found[name] = window_below(table, l1, w1, n5 * self.inputs.ibias / 2, vcm,
+                                               self.inputs.ibias) * 1e3
+                except (TableError, ValueError):
+                    found[name] = None
+            self.windows[key] = found
+        return self.windows[key]
+
+    def window_short(self, low):
+        """The point where a map of windows below VCM falls furthest under the
+        window, with its figure, or None when it holds everywhere."""
+        window = self.bound("window_low_mv").bound
+        short = [(-math.inf if value is None else value, name) for name, value in low.items()
+                 if value is None or value < window]
+        return min(short) if short else None
+
+    def refusal(self, choice):
+        """Why a choice is refused before it is predicted: its VCM leaves less
+        than step 4's window below it at a locked corner or crossing (the
+        range of VCM that the search may choose); None when it is kept."""
+        vcm = choice.vcm_mv / 1e3
+        short = self.window_short(self.windows_below(choice.l1, choice.w1 * STEPS["w1"],
+                                                     choice.n5, vcm))
+        if short is None:
+            return None
+        value, name = short
+        window = self.bound("window_low_mv").bound
+        if not math.isfinite(value):
+            return f"VCM {vcm:g} V: the input pair has no bias at {name}"
+        return (f"VCM {vcm:g} V leaves {value:.1f} mV below it at {name}, under the input "
+                f"window of {window:g} mV")
 
     def score(self, choice):
         """Higher is better: the sum of the misses first, so that a step may
@@ -697,7 +785,7 @@ class Engine:
         area = 2 * (amplifier.mismatch_constant("n") / sigma) ** 2
         window = self.bound("window_low_mv").bound * 1e-3
         gain = self.bound("gain_db").bound
-        best = None
+        best = short = None
         for l1 in LENGTHS["l1"]:
             # Narrowest width whose gm/ID gives gm1 at every corner
             steps = max(1, math.ceil(area / l1 / STEPS["w1"]))
@@ -727,14 +815,12 @@ class Engine:
                 steps += 1
             else:
                 continue
-            tail_vdsat = {}
-            for c in self.corners():
-                n = self.table(c.name, "n")
-                vbias = amplifier._vgs_for(n, UNIT_L, inputs.ibias / UNIT_W, 0.0, 0.0, diode=True)
-                tail_vdsat[c.name] = n.at_vgs(UNIT_L, vbias, VDS_PAIR, 0.0).vdsat
-            low = {name: (inputs.vcm - p.vgs - tail_vdsat[name]) * 1e3
-                   for name, p in points.items()}
-            if min(low.values()) < window * 1e3:
+            # The window below VCM at every locked corner and crossing
+            low = self.windows_below(l1, w1, n5, inputs.vcm)
+            missed = self.window_short(low)
+            if missed is not None:
+                if short is None or missed[0] > short[0]:
+                    short = missed + (w1, l1)
                 continue
             # The pair's own gm/gds against twice the first stage's share of
             # the gain, the mirror taken as equal to it
@@ -743,12 +829,20 @@ class Engine:
             candidate = (enough, -w1 * l1, l1, steps, points, density, low)
             if best is None or candidate[:2] > best[:2]:
                 best = candidate
+        if best is None and short is not None:
+            value, name, w1, l1 = short
+            raise SizingError(
+                f"step 4: VCM {inputs.vcm:g} V leaves "
+                + (f"{value:.1f} mV" if math.isfinite(value) else "no bias of the pair")
+                + f" below it at {name} with M1, M2 at {w1:g}/{l1:g} um, the best of the grid, "
+                f"under the input window of {window * 1e3:.0f} mV; no length of the grid gives "
+                "gm1, the noise and the window at every locked corner and crossing")
         if best is None:
             raise SizingError("step 4: no length of the grid gives gm1, the noise and the input "
-                              "window at every locked corner")
+                              "window at every locked corner and crossing")
         _, _, l1, steps, points, density, low = best
         w1 = steps * STEPS["w1"]
-        # The window below VCM at each locked corner, in mV
+        # The window below VCM at each locked corner and crossing, in mV
         self.step4 = dict(low)
         self.log(f"size: step 4 M1, M2: {w1:g}/{l1:g} um at {id1 * 1e6:.0f} uA; gm/ID "
                  f"{_spread({k: p.gm / p.id for k, p in points.items()})}; noise with the mirror "
@@ -920,7 +1014,7 @@ class Engine:
                 sizes = sizes_of(trial)
                 try:
                     ops = [amplifier.operating_point(sizes, self.tables_at(name), self.points[name],
-                                                     inputs.vcm, inputs.ibias)
+                                                     sizes.vcm, inputs.ibias)
                            for name in margin9.points]
                 except (AmplifierError, TableError):
                     continue
@@ -955,7 +1049,7 @@ class Engine:
         try:
             vsg3 = amplifier._vgs_for(p, choice.l3, choice.n5 * inputs.ibias / 2 / w3, 0.0, 0.0,
                                       diode=True)
-            per_um = p.current(choice.l6, vsg3, tt.vdd - inputs.vcm, 0.0)
+            per_um = p.current(choice.l6, vsg3, tt.vdd - choice.vcm_mv / 1e3, 0.0)
         except (TableError, ValueError):
             return choice
         steps = round(choice.n7 * inputs.ibias / per_um / STEPS["w6"])
@@ -1005,7 +1099,8 @@ class Engine:
             if not quiet:
                 least, figure, name = worst(self.targets, self.evaluate(choice), choice.form)
                 self.log(f"size: search pass {count}: least margin {least:+.2f} "
-                         f"({figure} at {name}), {self.designs} designs so far")
+                         f"({figure} at {name}), VCM {choice.vcm_mv / 1e3:g} V, "
+                         f"{self.designs} designs so far")
             if not moved:
                 break
         return choice
@@ -1022,7 +1117,8 @@ class Engine:
             index = grid.index(value) + direction
             return choice.with_(**{name: grid[index]}) if 0 <= index < len(grid) else None
         low, high = BOUNDS[name]
-        return choice.with_(**{name: value + direction}) if low <= value + direction <= high else None
+        value += direction * (VCM_STEP_MV if name == "vcm_mv" else 1)
+        return choice.with_(**{name: value}) if low <= value <= high else None
 
     def run(self):
         if self.jobs <= 1:
@@ -1058,10 +1154,17 @@ class Engine:
         l6, w6, n7 = self.step_second(side, n5, l1, w1 * STEPS["w1"], l3, w3 * STEPS["w3"])
         self.step_mirrors(n5, n7)
         choice = Choice(cc_side=side, n5=n5, n7=n7, l1=l1, w1=w1, l3=l3, w3=w3, l6=l6, w6=w6,
-                        **START)
+                        vcm_mv=round(self.inputs.vcm * 1e3), **START)
         choice = self.step_nulling(choice)
-        self.log("size: joint search over every choice, from the steps' design")
+        # The joint search runs at the design's VCM first, then once more with
+        # VCM among the choices; the second only takes a step that raises the
+        # score, so it ends no worse than the first
         fields = tuple(name for name in Choice.__dataclass_fields__ if name not in REPLICA_FIELDS)
+        self.log(f"size: joint search over every choice at VCM {self.inputs.vcm:g} V, from the "
+                 "steps' design")
+        choice = self.search(choice, tuple(name for name in fields if name != "vcm_mv"))
+        self.log("size: joint search over every choice and VCM, on its grid of "
+                 f"{VCM_STEP_MV} mV, from there")
         choice = self.search(choice, fields)
         return self.step_forms(choice)
 
@@ -1187,6 +1290,8 @@ def record(choice, inputs, predictions, found, score):
         "generated": "launchsize size (launchsize/sizing.py); do not edit",
         "kit": inputs.kit,
         "inputs": str(inputs.path),
+        # The input common mode that the benches hold, chosen by the search
+        "vcm_v": sizes.vcm,
         "devices": devices,
         "cc": {"model": amplifier.MIM, "w": side, "l": side,
                "c_pf": round(amplifier.mim_capacitance(side, "nom") * 1e12, 4)},
@@ -1347,6 +1452,8 @@ def report(data, predictions, locked):
                          f"{'-' if value is None else format(value, '.3f')} uA"
                          for name, value in data["currents_ua"].items())
     lines.append(f"size: currents at {locked[0]}: {currents}")
+    lines.append(f"size: VCM {data['vcm_v']:g} V, chosen by the search on its grid of "
+                 f"{VCM_STEP_MV} mV")
 
     # Point table
     names = sorted(predictions, key=lambda name: name not in locked)

@@ -80,9 +80,11 @@ REFERENCE = {"iref_ua": ("iref", "uA")}
 DESIGN = {
     "cl_pf":    ("cl", "pF"),
     "cc_pf":    ("cc", "pF"),
-    "vcm_v":    ("vcm", "V"),
     "ibias_ua": ("iref", "uA"),
 }
+# The baseline's own input common mode, in [squarelaw.bias]: the engine
+# chooses its VCM by its search, from [inputs] vcm_v
+BASELINE_VCM = {"vcm_v": ("vcm", "V")}
 MARGINS = {
     "ugf":       ("ugf", ""),
     "gain_db":   ("gain", "dB"),
@@ -116,14 +118,16 @@ def load_inputs(path):
         raise SquareLawError(f"{path}: neither a [targets] nor a [squarelaw] table")
 
     values = {**_table(path, section, "constants", CONSTANTS), **targets,
-              **_table(path, section, "bias", bias)}
+              **_table(path, section, "bias", bias,
+                       extra=BASELINE_VCM if "squarelaw" in data else ())}
     inputs = Inputs(name=path.stem, kit=kit, **values)
     _sane(path, inputs)
     return inputs
 
 
 def _design_targets(path, data):
-    inputs = _table(path, data, "inputs", DESIGN, extra={"limits", "corner"})
+    inputs = _table(path, data, "inputs", DESIGN, extra={"limits", "corner", "vcm_v"})
+    inputs.update(_table(path, data["squarelaw"], "bias", BASELINE_VCM, extra=BIAS))
     # The gm/ID engine's own margins share the table; the square law reads its four
     margins = _table(path, data, "margins", MARGINS,
                      extra={"pm_deg", "pm_model_deg", "noise_nv", "offset_mv", "headroom4_mv",

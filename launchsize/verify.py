@@ -19,6 +19,7 @@ from .tables import workers
 DESIGN     = "designs/opamp.toml"
 NETLIST    = "cells/miller_opamp.spice"
 PREDICTED  = "build/design/predicted.csv"
+RECORD     = "build/design/miller_opamp.json"
 OUT        = "build/design"
 RUNS       = "build/verify"
 BENCHES    = Path(__file__).resolve().parent.parent / "benches"
@@ -104,12 +105,28 @@ def load_design(path):
     except LimitsError as error:
         raise VerifyError(str(error)) from error
     values = {}
-    for key in ("cl_pf", "vcm_v", "ibias_ua"):
+    for key in ("cl_pf", "ibias_ua"):
         value = inputs.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise VerifyError(f"{path}: [inputs] {key} is missing or not a positive number")
         values[key] = float(value)
     return corners, values, design
+
+
+def record_vcm(path):
+    """The VCM that the engine chose, from its sizing record, in V."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise VerifyError(f"{path}: cannot read the sizing record: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise VerifyError(f"{path}: garbled sizing record: {error}") from error
+    value = data.get("vcm_v") if isinstance(data, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or value <= 0):
+        raise VerifyError(f"{path}: the sizing record's vcm_v is missing or not a positive number")
+    return float(value)
 
 
 def load_predictions(path):
@@ -282,8 +299,12 @@ def write_rows(rows, out):
     return path
 
 
-def verify(design, netlist, predictions_path, out, runs, only_points=False, jobs=None):
+def verify(design, netlist, predictions_path, out, runs, only_points=False, jobs=None,
+           record=RECORD):
     corners, values, _ = load_design(design)
+    # The engine's design runs at the VCM that its search chose; the design
+    # file's vcm_v is where its steps start (and the square-law baseline's)
+    values["vcm_v"] = record_vcm(record)
     jobs = jobs or workers()
     if not Path(netlist).is_file():
         raise VerifyError(f"{netlist}: no netlist")
@@ -352,7 +373,13 @@ def squarelaw_netlist(figures):
 
 def squarelaw_comparison(design, record, out, runs, jobs=None):
     """Rows of the square-law predictions against its simulated schematic; misses are data."""
-    corners, values, _ = load_design(design)
+    corners, values, data = load_design(design)
+    # The baseline runs at its own VCM, that of [squarelaw.bias]
+    vcm = data.get("squarelaw", {}).get("bias", {}).get("vcm_v")
+    if (isinstance(vcm, bool) or not isinstance(vcm, (int, float)) or not math.isfinite(vcm)
+            or vcm <= 0):
+        raise VerifyError(f"{design}: [squarelaw.bias] vcm_v is missing or not a positive number")
+    values["vcm_v"] = float(vcm)
     figures = squarelaw_figures(record)
     netlist = Path(runs) / "squarelaw.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -406,7 +433,7 @@ def run(options):
         return 0
     try:
         written, rows = verify(options.design, options.netlist, options.predicted, options.out,
-                               options.runs, options.points_only, options.jobs)
+                               options.runs, options.points_only, options.jobs, options.record)
     except (VerifyError, simulate.SimulationError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 2
@@ -425,6 +452,7 @@ def _arguments(parser):
     parser.add_argument("design", nargs="?", default=DESIGN, help="design file")
     parser.add_argument("--netlist", default=NETLIST, help="amplifier schematic")
     parser.add_argument("--predicted", default=PREDICTED, help="the engine's predictions")
+    parser.add_argument("--record", default=RECORD, help="the engine's sizing record (its VCM)")
     parser.add_argument("--out", default=OUT, help="folder of verified.csv")
     parser.add_argument("--runs", default=RUNS, help="folder of the ngspice runs")
     parser.add_argument("--points-only", action="store_true",

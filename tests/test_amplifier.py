@@ -210,8 +210,9 @@ def bench(folder, name, netlist_path):
     corner, vdd = CORNERS[name]
     text = BENCH.read_text()
     names = re.search(r"^figures=\((.*?)\)", text, re.M | re.S).group(1).split()
+    vcm, _, _ = inputs()
     environment = dict(os.environ, NETLIST=str(netlist_path), RUN_ROOT=str(folder),
-                       PDK_ROOT=str(tables.pdk_root()), OMP_NUM_THREADS="1")
+                       PDK_ROOT=str(tables.pdk_root()), OMP_NUM_THREADS="1", VCM=f"{vcm:g}")
     result = subprocess.run(["bash", str(BENCH), corner.process, f"{corner.temp:g}", f"{vdd:g}", "nom"],
                             capture_output=True, text=True, env=environment, timeout=NGSPICE_TIMEOUT)
     assert result.returncode == 0, f"loop bench failed at {name}: {result.stderr}"

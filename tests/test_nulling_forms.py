@@ -72,7 +72,7 @@ def operating_points(engine, sizes, names):
     for name in names:
         try:
             found[name] = amplifier.operating_point(sizes, engine.tables[name], engine.points[name],
-                                                    engine.inputs.vcm, engine.inputs.ibias)
+                                                    sizes.vcm, engine.inputs.ibias)
         except amplifier.AmplifierError:
             continue
     return found
@@ -207,7 +207,7 @@ def refused_at_every_hot_point(engine, scanned):
     for name, point in engine.points.items():
         if point.temp >= HOT:
             with pytest.raises(amplifier.ReplicaError, match=rf"{name}: {REFUSED}"):
-                amplifier.operating_point(sizes, engine.tables[name], point, engine.inputs.vcm,
+                amplifier.operating_point(sizes, engine.tables[name], point, sizes.vcm,
                                           engine.inputs.ibias)
 
 
@@ -244,7 +244,7 @@ def test_the_scanned_replica_is_refused_at_tt_hot(engine, replica):
     sizes, _, _ = replica
     with pytest.raises(amplifier.ReplicaError, match=rf"tt_hot: {REFUSED}"):
         amplifier.operating_point(sizes, engine.tables["tt_hot"], engine.points["tt_hot"],
-                                  engine.inputs.vcm, engine.inputs.ibias)
+                                  sizes.vcm, engine.inputs.ibias)
 
 
 def test_a_tables_folder_without_the_files_is_refused(tmp_path):

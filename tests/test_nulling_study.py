@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_nulling_study.py    nulling study's parser, search, tables and Rz
 # ----------------------------------------------------------------------
+import json
 import re
 from pathlib import Path
 
@@ -191,10 +192,11 @@ def test_measured_rz_against_conductance(tmp_path):
     netlist = tmp_path / "vdd.spice"
     schematic.write(schematic.load_sizes(RECORD), RECORD, netlist)
     typical = Condition("tt", "tt", 27.0, 1.2, "nom")
-    values = {"vcm_v": 0.85, "ibias_ua": 10.0, "cl_pf": 2.0}
+    vcm = json.loads(RECORD.read_text())["vcm_v"]
+    values = {"vcm_v": vcm, "ibias_ua": 10.0, "cl_pf": 2.0}
 
     measured = nulling_study.run_point(netlist, typical, tmp_path / "bench", values)
-    deck = verify.operating_point_deck(0.85, 10e-6, 2e-12, devices=("M6", "M8", "M13"))
+    deck = verify.operating_point_deck(vcm, 10e-6, 2e-12, devices=("M6", "M8", "M13"))
     op = simulate.run_deck(deck, netlist, typical, tmp_path / "op")
     conductance_kohm = 1e-3 / (op["m8_gds"] + op["m13_gds"])
     assert measured["rz_kohm"] == pytest.approx(conductance_kohm, rel=0.05)

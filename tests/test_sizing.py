@@ -94,7 +94,8 @@ def test_headroom_and_margin9_points_follow_the_design_file(inputs):
     points = {t.figure: t.points for t in sizing.targets(inputs)}
     assert points["headroom4_mv"] == ("ff_hot_114_low",)
     assert set(points["margin9_mv"]) == {"tt", "tt_hot", "ss_hot"}
-    assert len(points["gain_db"]) == 6
+    # The gain at the locked corners and at [search] gain_points
+    assert points["gain_db"] == tuple(c.name for c in inputs.corners) + ("ff_hot_114_low",)
 
 
 # ----------------------------------------------------------------------
@@ -249,7 +250,7 @@ def test_noise_against_hand_calculation(corner_tables):
 # ----------------------------------------------------------------------
 def test_steps_stay_on_the_grid_and_within_bounds():
     choice = sizing.Choice(cc_side=16, n5=2, n7=24, l1=0.5, w1=1, l3=4.0, w3=1, l6=1.0, w6=15,
-                           l8=0.35, w8=16, w10=16, l13=0.35, w13=10)
+                           l8=0.35, w8=16, w10=16, l13=0.35, w13=10, vcm_mv=850)
     assert sizing.Engine._step(choice, "cc_side", -1) is None
     assert sizing.Engine._step(choice, "n7", 1) is None
     assert sizing.Engine._step(choice, "l1", -1) is None
@@ -260,7 +261,7 @@ def test_steps_stay_on_the_grid_and_within_bounds():
 
 def test_sizes_of_a_choice():
     choice = sizing.Choice(cc_side=31, n5=5, n7=15, l1=1.5, w1=12, l3=3.0, w3=19, l6=1.0, w6=15,
-                           l8=0.5, w8=16, w10=16, l13=0.35, w13=10)
+                           l8=0.5, w8=16, w10=16, l13=0.35, w13=10, vcm_mv=850)
     sizes = sizing.sizes_of(choice)
     assert (sizes["M1"].w, sizes["M1"].l, sizes["M1"].fingers) == (48.0, 1.5, 4)
     assert (sizes["M5"].w, sizes["M5"].fingers) == (40.0, 5)

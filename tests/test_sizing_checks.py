@@ -12,7 +12,7 @@ from launchsize import amplifier, sizing
 from launchsize.__main__ import main
 from launchsize.schematic import FORMS, load_sizes
 from launchsize.sizing import Prediction, SizingError, Target
-from tests.test_sizing import _vgs_carrying, steps_to_five
+from tests.test_sizing import _bisect, _vgs_carrying, steps_to_five
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/opamp.toml"
@@ -23,13 +23,15 @@ TABLES = ROOT / "build/tables"
 # in the engine's own shows
 UNIT = (8.0, 2.0)
 
-# Each window is compared at the locked corner where step 4 or step 5
-# finds it least, so where its check binds
-BELOW_CORNER = "ss_room"
+# Each window is compared at the point where step 4 (locked corners and
+# crossings) or step 5 (locked corners) finds it least, so where its check
+# binds
+BELOW_CORNER = "ss_cold_114"
 ABOVE_CORNER = "tt_cold"
 
-# The engine's VGS1 comes from a gm/ID look-up and the hand figure from
-# the table's current, which differ by about 1 mV
+# Step 5's VGS1 comes from a gm/ID look-up and the hand figure from the
+# table's current, which differ by about 1 mV; step 4 and the hand figure
+# both solve the table's current
 WINDOW_TOLERANCE_MV = 2.0
 
 
@@ -66,15 +68,27 @@ def _pair_vgs(steps, inputs, table):
     return _vgs_carrying(table, steps["l1"], steps["w1"], id1, sizing.VDS_PAIR, sizing.VSB_PAIR)
 
 
-def window_below(steps, inputs, corner_tables, name):
-    """VCM - VGS1 - VDSsat5 in mV, with M5 a unit biased by IBIAS through M12."""
+def _pair_vgs_at_its_source(table, l1, w1, id1, vcm):
+    """VGS1 at which M1 carries id1 with its source at VCM - VGS1 (VSB) and its
+    drain VDS_PAIR above, by bisection on the table's own current."""
+    def carried(vgs):
+        return w1 * table.current(l1, vgs, sizing.VDS_PAIR, vcm - vgs)
+
+    return _bisect(carried, 0.02, vcm - 0.01, id1, f"L {l1:g}, W {w1:g} at VCM {vcm:g} V")
+
+
+def window_below(steps, inputs, corner_tables, name, vcm=None, pair=None):
+    """VCM - VGS1 - VDSsat5 in mV, with M5 a multiple of the unit biased by
+    IBIAS through M12, its drain at the tail; pair is (l1, w1 in um, n5)."""
+    vcm = inputs.vcm if vcm is None else vcm
+    l1, w1, n5 = pair or (steps["l1"], steps["w1"], steps["n5"])
     n = corner_tables[name]["n"]
-    vgs1 = _pair_vgs(steps, inputs, n)
+    vgs1 = _pair_vgs_at_its_source(n, l1, w1, n5 * inputs.ibias / 2, vcm)
     width, length = UNIT
     vbias = _vgs_carrying(n, length, width, inputs.ibias, 0.0, 0.0, diode=True)
-    vdsat5 = n.at_vgs(length, vbias, sizing.VDS_PAIR, 0.0).vdsat
+    vdsat5 = n.at_vgs(length, vbias, vcm - vgs1, 0.0).vdsat
     assert 0.05 < vdsat5 < 0.3
-    return (inputs.vcm - vgs1 - vdsat5) * 1e3
+    return (vcm - vgs1 - vdsat5) * 1e3
 
 
 def window_above(steps, inputs, corner_tables, name):
@@ -97,7 +111,8 @@ def window_above(steps, inputs, corner_tables, name):
 ])
 def test_window_against_hand_calculation(steps, inputs, corner_tables, step, side, corner, hand):
     engine = getattr(steps["engine"], step)
-    assert set(engine) == {c.name for c in inputs.corners}
+    points = inputs.corners + (inputs.crossings if step == "step4" else ())
+    assert set(engine) == {c.name for c in points}
     value = hand(steps, inputs, corner_tables, corner)
     assert engine[corner] == pytest.approx(value, abs=WINDOW_TOLERANCE_MV), (
         f"{step} window {side} VCM at {corner} is {engine[corner]:.1f} mV in the engine, "
@@ -118,7 +133,7 @@ def test_window_hand_calculations_tell_a_swapped_term(steps, inputs, corner_tabl
     n = corner_tables[BELOW_CORNER]["n"]
     width, length = UNIT
     vbias = _vgs_carrying(n, length, width, inputs.ibias, 0.0, 0.0, diode=True)
-    vdsat5 = n.at_vgs(length, vbias, sizing.VDS_PAIR, 0.0).vdsat * 1e3
+    vdsat5 = n.at_vgs(length, vbias, 0.3, 0.0).vdsat * 1e3
     assert vdsat5 > 10 * WINDOW_TOLERANCE_MV
     below = window_below(steps, inputs, corner_tables, BELOW_CORNER)
     above = window_above(steps, inputs, corner_tables, ABOVE_CORNER)
@@ -126,11 +141,10 @@ def test_window_hand_calculations_tell_a_swapped_term(steps, inputs, corner_tabl
 
 
 def test_window_at_a_corner_without_tables_fails(steps, inputs, corner_tables):
-    others = {name: tables for name, tables in corner_tables.items() if name != BELOW_CORNER}
-    with pytest.raises(KeyError):
-        window_below(steps, inputs, others, BELOW_CORNER)
-    with pytest.raises(KeyError):
-        window_above(steps, inputs, others, BELOW_CORNER)
+    for name, hand in ((BELOW_CORNER, window_below), (ABOVE_CORNER, window_above)):
+        others = {point: tables for point, tables in corner_tables.items() if point != name}
+        with pytest.raises(KeyError):
+            hand(steps, inputs, others, name)
 
 
 def test_step4_names_a_missing_table(inputs, corner_tables):
@@ -187,7 +201,8 @@ LEAST = 0.2
 
 def _replica_choice(n5, w3, w15):
     return sizing.Choice(cc_side=30, n5=n5, n7=15, l1=0.5, w1=18, l3=2.0, w3=w3, l6=1.0, w6=15,
-                         l8=0.5, w8=8, w10=8, l13=0.35, w13=5, form="replica", w14=8, w15=w15)
+                         l8=0.5, w8=8, w10=8, l13=0.35, w13=5, vcm_mv=850, form="replica", w14=8,
+                         w15=w15)
 
 
 @pytest.mark.parametrize("n5, w3", [(5, 5), (4, 3)])
@@ -236,6 +251,7 @@ RECORD = {
                        "fingers": 4, "id_ua": 25.0}},
     "cc": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": 30.0, "l": 30.0, "c_pf": 1.7625},
     "currents_ua": {"reference": 10.0, "tail": 50.0, "second_stage": 150.0, "chain": 10.0},
+    "vcm_v": 0.83,
 }
 FIGURES = dict(gain_db=62.5, ugf_mhz=23.5, pm_deg=65.5, noise_nv=15.5, idd_ua=235.5,
                slew_vus=18.5, offset_mv=1.25, cc_pf=1.875, rz_gm6=3.25, share13=0.75,
@@ -271,6 +287,7 @@ def test_report_prints_figures_and_the_error_of_one_point():
 
     # A point without figures shows its reason alone
     assert _row(lines, "ss_hot").split(None, 3)[3] == "the input pair has no operating point"
+    assert "size: VCM 0.83 V, chosen by the search on its grid of 10 mV" in lines
 
 
 PM = Target("pm_deg", 64.0, "min", ("tt",), "phase_margin")
@@ -295,7 +312,8 @@ def test_miss_line_with_and_without_a_figure(value, error, crossing, expected):
 def _design_copy(folder, **changes):
     text = re.sub(r"^limits\s*=.*$", f'limits   = "{LIMITS}"', DESIGN.read_text(), flags=re.M)
     for key, value in changes.items():
-        text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, flags=re.M)
+        # The first is that of [inputs]; vcm_v is also in [squarelaw.bias]
+        text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, count=1, flags=re.M)
         assert count == 1, key
     path = folder / "opamp.toml"
     path.write_text(text)
@@ -310,6 +328,8 @@ def test_size_exits_2_when_step4_refuses(tmp_path, capsys):
                    "--jobs", "1"])
     error = capsys.readouterr().err
     assert status == 2
-    assert error.strip() == ("size: step 4: no length of the grid gives gm1, the noise and the "
-                             "input window at every locked corner")
+    assert error.strip() == ("size: step 4: VCM 0.7 V leaves 22.2 mV below it at ss_cold_114 "
+                             "with M1, M2 at 72/0.5 um, the best of the grid, under the input "
+                             "window of 100 mV; no length of the grid gives gm1, the noise and "
+                             "the window at every locked corner and crossing")
     assert not (out / "miller_opamp.json").exists()

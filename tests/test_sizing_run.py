@@ -180,6 +180,8 @@ def compare_printed(lines, record):
     assert cc["side"] == record["cc"]["w"] == record["cc"]["l"]
     assert cc["c_pf"] == record["cc"]["c_pf"]
     assert currents == record["currents_ua"]
+    vcm = [line for line in lines if line.startswith("size: VCM ")]
+    assert vcm == [f"size: VCM {record['vcm_v']:g} V, chosen by the search on its grid of 10 mV"]
 
 
 def test_printed_design_equals_the_written_record(small, written):
@@ -238,6 +240,7 @@ UNEQUAL = {
     },
     "cc": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": 27.0, "l": 27.0, "c_pf": 1.4625},
     "currents_ua": {"reference": 10.0, "tail": 42.5, "second_stage": 150.125, "chain": 9.75},
+    "vcm_v": 0.79,
 }
 FIGURES_A = dict(gain_db=61.1, ugf_mhz=22.2, pm_deg=63.3, noise_nv=14.4, idd_ua=255.5,
                  slew_vus=16.6, offset_mv=1.77, cc_pf=0.888, rz_gm6=8.88, share13=0.99,
@@ -263,6 +266,7 @@ def test_report_shows_each_value_in_its_own_column(order):
     assert lines[0].startswith("size: written design, the search's result: form replica")
     assert "size: currents at tt: reference 10.000 uA, tail 42.500 uA, second stage 150.125 uA, " \
            "chain 9.750 uA" in lines
+    assert "size: VCM 0.79 V, chosen by the search on its grid of 10 mV" in lines
     rows, refused, table = point_table(lines)
     assert list(rows) == ["tt", "ss_cold_114_low_long"]
     assert rows["tt"][0] == "locked" and rows["ss_cold_114_low_long"][0] == "crossing"
@@ -380,7 +384,7 @@ def test_margin9_in_millivolts(tt, written):
 def test_window_in_millivolts_at_both_edges(tt, written, small):
     prediction, tables = tt
     op = prediction.op
-    vcm = small.engine.inputs.vcm
+    vcm = written["vcm_v"]
     tail, x = op.nodes["TAIL"], op.nodes["X"]
     m5, m1 = written["devices"]["M5"], written["devices"]["M1"]
     low = tail - tables["n"].at_vgs(m5["l"], op.nodes["IBIAS"], tail, 0.0).vdsat

@@ -32,9 +32,11 @@ def logged(path):
 
 
 def typical():
-    """The first corner of the design file, tt, and the bench values."""
+    """The first corner of the design file, tt, and the bench values at the
+    VCM of the engine's record."""
     corners, values, _ = verify.load_design(DESIGN)
     assert corners[0].name == "tt"
+    values["vcm_v"] = verify.record_vcm(ROOT / verify.RECORD)
     return corners[0], values
 
 
@@ -132,10 +134,8 @@ def test_a_header_without_rows_fails(tmp_path):
 # Operating point of the engine's schematic at tt in ngspice
 # ----------------------------------------------------------------------
 def test_operating_point_run_writes_under_its_folder(tmp_path):
-    corners, values, _ = verify.load_design(DESIGN)
-    typical = corners[0]
-    assert typical.name == "tt"
-    figures = verify.simulate_corner(typical, values, NETLIST, tmp_path, noise=False)
+    typical_corner, values = typical()
+    figures = verify.simulate_corner(typical_corner, values, NETLIST, tmp_path, noise=False)
 
     assert [path.name for path in tmp_path.iterdir()] == ["op"]
     log = tmp_path / "op" / "run.log"

@@ -6,7 +6,8 @@ loop gain of miller_opamp in the unity follower
 * corner.spice is written by run.sh into the run folder and holds the model
 * library, .temp and .param vdd of the point.
 .include corner.spice
-* amplifier.spice is the amplifier under test, copied in by run.sh
+* amplifier.spice is the amplifier under test, copied in by run.sh, which also
+* sets vcm below to the VCM of the run
 .include amplifier.spice
 
 .param vcm   = 0.85

@@ -7,6 +7,9 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 run_root=${RUN_ROOT:-${TMPDIR:-/tmp}/crossings}
 netlist=${NETLIST:-$here/prototype2.spice}
+# the input common mode, V: 0.85 for the second prototype, and for the
+# engine's design the VCM of its record (the .param vcm of benches/loop.sp)
+vcm=${VCM:-}
 kit_lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 figures=(gain_db ugf_mhz pm_deg crossings ugf_vinj_mhz pm_vinj_deg idd_ua
          vout_v va_v vb_v vc_v vsg6_v vsg8_v vth8_v rz_kohm rz_gm6
@@ -39,6 +42,7 @@ locked=(
 usage() {
   echo "usage: run.sh CORNER TEMP VDD [nom|low|high]   or   run.sh all|locked" >&2
   echo "       NETLIST=FILE picks the amplifier (default prototype2.spice)" >&2
+  echo "       VCM=V sets the input common mode, and must be given" >&2
   exit 2
 }
 
@@ -84,7 +88,11 @@ run_point() {
   local folder=$run_root/$name
   mkdir -p "$folder"
   [[ -f $netlist ]] || { echo "run.sh: $netlist missing" >&2; return 1; }
-  cp "$here/loop_follower.sp" "$folder/"
+  [[ -n $vcm ]] || { echo "run.sh: VCM is not set (the input common mode, V)" >&2; return 1; }
+  [[ $vcm =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "run.sh: VCM '$vcm' is not a voltage" >&2; return 1; }
+  sed "s/^\.param vcm *=.*/.param vcm   = $vcm/" "$here/loop_follower.sp" > "$folder/loop_follower.sp"
+  grep -q "^\.param vcm   = $vcm\$" "$folder/loop_follower.sp" ||
+    { echo "run.sh: cannot set VCM in loop_follower.sp" >&2; return 1; }
   cp "$netlist" "$folder/amplifier.spice"
   # M13 counts in Rz only where the amplifier has it
   if grep -qi '^xm13 ' "$folder/amplifier.spice"; then
