@@ -283,9 +283,10 @@ below, with ``RUN_ROOT`` set to a folder outside the work tree.
 
 .. code-block:: sh
 
-   RUN_ROOT=<scratch folder> doc/crossings/run.sh all
+   VCM=0.85 RUN_ROOT=<scratch folder> doc/crossings/run.sh all
 
-``run.sh all`` writes ``results.txt`` in ``RUN_ROOT`` and prints it as a
+``VCM`` is the input common mode in volts, 0.85 for this prototype; run.sh
+refuses to run without it. ``run.sh all`` writes ``results.txt`` in ``RUN_ROOT`` and prints it as a
 table. One point is run by naming its process, temperature, supply and
 passives, for example ``doc/crossings/run.sh ss 125 1.2 low``. Each point
 runs ngspice 45 in a folder of its own (``RUN_ROOT/ss_low_125C_1.2V``) with a
@@ -300,7 +301,8 @@ fails or a figure is missing from its log.
 The runs of the engine's design are kept apart from this prototype's.
 ``engine_design.rst`` describes them. ``grid_points.txt`` lists the 55
 points of its operating-range run and ``engine_grid.txt`` holds the lines
-that run.sh printed for them. ``gain_attempts.py`` writes the netlists of
-the three attempts on the fast-hot gain, whose runs are in
-``attempt_*.txt``. ``engine_design.txt`` and ``engine_crossings.txt`` are
-the runs of the engine's first design, with M13 at 15/0.35.
+that run.sh printed for them, at the design's VCM. ``gain_attempts.py``
+writes the netlists of the four attempts on the fast-hot gain, whose runs
+are in ``attempt_*.txt``. ``engine_design.txt`` and
+``engine_crossings.txt`` are the runs of the engine's first design, with
+M13 at 15/0.35, at VCM 0.85 V.

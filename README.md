@@ -92,9 +92,11 @@ FILE is either a table of constants and targets, such as the paper's Table I
 in tests/cases/paper_table1.toml, or a design file. For designs/opamp.toml
 the targets are taken from signoff/opamp.limits.toml with the margins of
 the design file: GBW 5% above the UGF row, gain 1 dB above its row, ID5/Cc
-at twice the slew row, and the input window 100 mV each side of VCM. The
-paper's K', VT and lambda are kept, so this record is the square-law
-baseline of the gm/ID study and is not the design.
+at twice the slew row, and the input window 100 mV each side of the
+baseline's own VCM, 0.85 V (`[squarelaw.bias] vcm_v`; the engine chooses
+its VCM itself, section 5). The paper's K', VT and lambda are kept, so
+this record is the square-law baseline of the gm/ID study and is not the
+design.
 
 A table of targets can place the rails on either side of 0 V (vss_v is
 required, and designs/opamp.toml is taken at VSS = 0 V). Each voltage is
@@ -244,11 +246,25 @@ is not drawn in CI.
 
 `launchsize size designs/opamp.toml` (`make size`) sizes the whole
 amplifier, M13 included, from the tables. The corners and limits are read
-from signoff/opamp.limits.toml, named by `[inputs] limits`; CL, VCM, IBIAS,
-the margins beyond each limit, the corners where M9 must stay saturated
-and the crossings are read from designs/opamp.toml. A design that misses a
-target is still written, with every predicted miss printed by name; the
-exit status is 0 unless `--strict` is given.
+from signoff/opamp.limits.toml, named by `[inputs] limits`; CL, IBIAS, the
+VCM at which the steps start, the margins beyond each limit, the corners
+where M9 must stay saturated and the crossings are read from
+designs/opamp.toml. A design that misses a target is still written, with
+every predicted miss printed by name; the exit status is 0 unless
+`--strict` is given.
+
+The input common mode is a choice of the engine (architecture section
+2.3). Steps 1 to 8 size the amplifier at `[inputs] vcm_v` (0.82 V), which
+must lie on the engine's grid of 10 mV. The joint search then runs at that
+VCM and once more with VCM among its choices, on the same grid. A VCM that
+leaves less than 100 mV below it at a locked corner or crossing is refused
+(step 4's window: VCM - VGS1 - VDSsat5, with M1 carrying half the tail
+current at its own source voltage and VDS 0.3 V), by step 4 for the start
+and by the search for every design it tries. The design's VCM is 0.83 V:
+the record (build/design/miller_opamp.json, `vcm_v`), every bench and the
+follower runs of doc/crossings take it from there; the design file's
+vcm_v is only the start. Section 5 of doc/crossings/engine_design.rst
+gives the attempts that chose the start.
 
 The engine (launchsize/sizing.py) takes steps 1 to 8 of architecture
 section 3.4, which give the starting point of the joint search below. It
@@ -302,7 +318,9 @@ ID10 error, VSG6 - VDSsat4 and the window each side of VCM. nfet_03v3_nvt
 is offered as a nulling device in place of M13 (its overdrive and Rz gm6
 are reported); the design does not use it.
 
-The targets at every locked corner are UGF 5% over its limit, gain 61 dB,
+The targets at every locked corner are UGF 5% over its limit, gain 61 dB
+(also at the crossings of `[search] gain_points`, ff, 125 C, 1.14 V with
+low R and C, where the project keeps the gain as a row),
 phase margin 63 deg plus 1 deg for the loop model's error, noise
 22 nV/rtHz, offset sigma 1.7 mV, supply current 250 uA, ID5/Cc twice the
 slew row and a window of 100 mV each side of VCM; VDS9 at least 50 mV over
@@ -310,16 +328,24 @@ its saturation voltage at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at
 least 50 mV at ff, 125 C, 1.14 V. The thirteen crossings of `[[crossing]]`
 in designs/opamp.toml (architecture section 6.5, and ss at 27 C and
 1.14 V) are predicted and their misses printed as crossing misses. The
-joint search does not hold them; the search of the nulling devices holds
-the loop rows at three of them.
+joint search holds none of them but the gain at `gain_points` and the
+window below VCM; the search of the nulling devices holds the loop rows
+at three of them.
 
-In the CI run on commit fd48963 (two cores) the joint search took nine
-passes and 569 designs, its points predicted in parallel, and ended with
-a least margin of +0.37 scale units at the locked corners (slew at
-ss_hot), so every target held in the engine's model. The searches of the
-two forms brought the count to 631 designs, and the size step (square
-law, sizing, netlist, benches, verify and tracking, sections 6 and 7)
-took 173 s against the 240 s that .ci/run allows it.
+In the CI run on commit b7c427a (clean clone, two cores) the joint search
+took two passes at VCM 0.82 V and three with VCM among its choices, 387
+designs, its points predicted in parallel, and ended at VCM 0.83 V with a
+least margin of -1.99 scale units at the locked corners (slew at ss_hot,
+16.0 V/us against the target of 20 V/us, twice the slew row), so the
+engine prints its own targets as missed where section 5 of
+doc/crossings/engine_design.rst lists them. The searches of the two forms
+brought the count to 447 designs, and the size step (square law, sizing,
+netlist, benches, verify and tracking, sections 6 and 7) took 221 s
+against the 240 s that .ci/run allows it. On the design at VCM 0.85 V
+(CI run on commit fd48963) the search had ended with every target held
+(+0.37) after 631 designs, and the step took 173 s. `launchsize size`
+alone took 68 s with `--jobs 2` on two cores of the development machine
+for commit b7c427a, against 95 s for commit a0d520b.
 
 The points of one design are predicted in forked worker processes, one
 per usable core and no more than there are points (19). The look-up arrays
@@ -350,15 +376,20 @@ drain and source areas for every finger and no m= on any instance; `make
 cells` copies it to cells/miller_opamp.spice, which is committed and which
 CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
 
-In the present design M13 is 11/0.5, and the vdd form holds 15 of the
-19 points against none for the replica, which is refused at every warm
-point. The follower loop of doc/crossings on its netlist, at 55 points of
-the operating range (doc/crossings/engine_design.rst, run on commit
-7f85eb0), keeps at least 62.4 deg of phase margin everywhere, the slow and
-cold crossing included. It misses the gain only on fast silicon at 125 C
-and 1.14 V (58.2 dB). That point was shown out of reach within the supply
-row by three recorded attempts, and stays printed as the unmet row
-dc_gain_fast_hot.
+In the present design (VCM 0.83 V) M1 and M2 are 40/1.5, M3 and M4 128/2,
+M6 504/1.5 at 164 uA, M13 9/0.5 and Cc 40 x 40 um. The vdd form holds 8 of
+the 19 points with every target and its margin met, against none for the
+replica, which has no operating point at tt_hot, the four fast and hot
+crossings and ff_room_high. The follower loop of doc/crossings on its
+netlist, at 55 points of the operating range
+(doc/crossings/engine_design.rst, sections 1 to 3, run on the netlist of
+commit b7c427a), meets every limit at every point: phase margin at least
+61.0 deg (ff_cold), UGF at least 20.1 MHz and gain at least 61.5 dB (both
+on fast silicon at 125 C and 1.14 V), and at most 242 uA. The gain there
+was out of reach in three attempts at VCM 0.85 V (58.2 dB on the design of
+commit 7f85eb0) and is met by the fourth, in which the engine searches
+VCM; the margins of phase and UGF are thinner than before
+(engine_design.rst, section 5).
 
 tests/test_sizing.py holds each bound just past its limit on both sides
 (window 99 and 101 mV, VSG6 - VDSsat4 and the VDS9 margin 49 and 51 mV,
@@ -398,9 +429,10 @@ tests/test_sizing_run.py runs the size command end to end on a small grid
 (tests/cases/small_size.toml, two crossings, narrowed lengths and bounds)
 and compares the written record, the search's start and every predicted
 figure with tests/cases/small_size.json, which `python -m
-tests.test_sizing_run` writes. The run that wrote it evaluated 67 designs,
-and the whole file took 26 s on two cores of the development machine
-(taskset -c 2,3, on the tree of commit a2cbddd). It also checks the printed
+tests.test_sizing_run` writes. The run that wrote it evaluated 82 designs
+and moved VCM from the file's 0.85 V to 0.84 V, and the whole file took
+39 s on two cores of the development machine (taskset -c 2,3, on the tree
+of commit b7c427a). It also checks the printed
 design against the record, gm, Cc, the VDS9 margin, the window and the nvt
 overdrive at tt against hand calculations from the tables, both writers,
 and the command without `--jobs`. The same file reads both forms' records
@@ -409,21 +441,42 @@ search of M8, M13 and L13 on the run's grid, which must move neither W8
 nor W13 by more than one grid step.
 
 tests/test_sizing_checks.py holds the window of step 4 below VCM (at
-ss_room) and of step 5 above VCM (at tt_cold) to hand calculations from
+ss_cold_114, where it is least over the locked corners and crossings,
+with VGS1 solved by bisection on the table's current at its own source
+voltage) and of step 5 above VCM (at tt_cold) to hand calculations from
 the tables within 2 mV, step 1's floor of 0.22 CL (0.44 pF for CL = 2 pF,
 also when a loose noise target leaves the floor to set Cc), the width of
 M15 one grid step inside and outside the replica bound at two sizes of M3
 and M5, the report of a point with both figures and an error, the line of
 a miss with and without a figure, a missing table named by steps 4 and 5,
 and exit status 2 of `launchsize size` on a design that step 4 refuses
-(VCM 0.70 V).
+(VCM 0.70 V), with its message naming the window and the point.
+
+tests/test_vcm.py holds the choice of VCM. It finds the least start on the
+10 mV grid that step 4 accepts, from the design's own down, and checks
+that 10 mV below it is refused with a message that names the window of
+100 mV and the point where it is short, while the least is kept with the
+window held at every locked corner and crossing. It does the same for the
+search with the written design's pair, where the refused design is not
+predicted and scores lowest. It holds the window below the chosen VCM at
+ss_cold_114 to a hand calculation within 0.5 mV, and to the prediction's
+own window from the full operating point within 5 mV. It picks the point
+furthest under the window with unequal values in both orders, moves VCM
+by 10 mV within its bounds, and refuses a design file without vcm_v or
+with one that is garbled, negative, off the grid or out of range, a
+garbled or repeated `[search] gain_points`, a square-law section without
+its own VCM, and a sizing record or loop bench without a usable VCM
+(benches, verify and the pictures); doc/crossings/run.sh must refuse to
+run without VCM or with a garbled one.
 
 ## 6. Benches
 
 `launchsize benches designs/opamp.toml` (`make benches`) writes one
 ngspice deck for each row of the specification into build/benches from the
-Jinja2 templates in launchsize/templates/benches, with CL, VCM and IBIAS
-from the design file. The committed copies in benches/ are compared with
+Jinja2 templates in launchsize/templates/benches, with CL and IBIAS from
+the design file and VCM from the sizing record (`--record`, default
+build/design/miller_opamp.json), whose VCM each bench's header states. The
+committed copies in benches/ are compared with
 them by CI and by the sign-off's [[rebuilt]] entry. Each deck holds the
 amplifier in the unity follower with CL = 2 pF and 10 uA fed from VDD into
 IBIAS, and prints its figures as `name = number` in the row's unit.
@@ -443,22 +496,26 @@ schematic is cells/miller_opamp.spice and which has no layout yet. Every
 binding row is therefore open as ROW (no layout) and held as
 ROW/schematic. `signoff sim signoff/opamp.toml BENCH --schematic` runs one
 bench at the six locked corners. The figures of the CI run on commit
-7f85eb0 (clean clone, two cores) are below. The offset is the sigma of
-40 mismatch samples at tt.
+b7c427a (clean clone, two cores), at the design's VCM of 0.83 V, are
+below. The offset is the sigma of 40 mismatch samples at tt.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 66.5 | 34.7 | 73.4 | 13.9 | 231 | 18.3 | 64.1 | 80.7 |
-| ss_hot | 65.5 | 23.8 | 77.5 | 18.1 | 232 | 14.8 | 64.4 | 85.2 |
-| ff_cold | 67.1 | 51.4 | 63.3 | 11.0 | 230 | 21.3 | 64.8 | 78.8 |
-| tt_cold | 64.4 | 52.8 | 68.3 | 11.1 | 225 | 20.1 | 54.2 | 56.7 |
-| tt_hot | 61.6 | 25.7 | 65.7 | 18.0 | 232 | 17.4 | 64.2 | 70.0 |
-| ss_room | 66.1 | 39.7 | 72.2 | 14.0 | 229 | 18.8 | 60.1 | 67.2 |
+| tt | 68.6 | 30.3 | 69.4 | 13.1 | 241 | 14.3 | 73.9 | 70.9 |
+| ss_hot | 67.8 | 22.6 | 77.3 | 17.1 | 242 | 11.7 | 72.4 | 69.3 |
+| ff_cold | 69.0 | 39.0 | 61.0 | 10.4 | 240 | 16.4 | 74.1 | 72.3 |
+| tt_cold | 65.9 | 30.6 | 74.3 | 10.5 | 234 | 14.4 | 84.4 | 64.3 |
+| tt_hot | 63.8 | 23.5 | 64.9 | 16.9 | 242 | 13.7 | 73.0 | 64.9 |
+| ss_room | 68.2 | 30.7 | 71.8 | 13.2 | 238 | 14.2 | 74.5 | 68.5 |
 
-The offset sigma is 1.32 mV over seeds 1 to 40 at tt. Every binding row
-is met on the schematic at every locked corner. The stretch row cmrr is
-missed at every corner (54.2 to 64.8 dB against 70 dB); signoff prints it
-as a note, and it gates nothing.
+The offset sigma is 1.19 mV over seeds 1 to 40 at tt. Every binding row
+is met on the schematic at every locked corner, with 1.0 deg of phase
+margin to spare at ff_cold. The stretch rows cmrr (72.4 to 84.4 dB against
+70 dB) and slew_rate (11.7 to 16.4 V/us against 10 V/us) are met; signoff
+prints them as notes, and they gate nothing. On the design at VCM 0.85 V
+(CI run on commit 7f85eb0) the gain was 61.6 to 67.1 dB, the phase margin
+63.3 to 77.5 deg, the slew 14.8 to 21.3 V/us and the CMRR 54.2 to 64.8 dB,
+under its stretch row at every corner.
 
 ![Loop gain at three corners](doc/loop_bode.png)
 ![Input noise density](doc/noise_density.png)
@@ -485,11 +542,13 @@ keeps VA from settling, so the edge lies between the two limits above.
 The planted faults m6_half_width (M6 at half width in the sizing record)
 and second_stage_half (M6 and M7 at half width) must fail
 phase_margin/schematic, and m6_half_width_gain (the same patch as
-m6_half_width) dc_gain/schematic. second_stage_half and
-m6_half_width_gain are caught. m6_half_width raises the phase margin of
-the present design (69.1 to 83.2 deg), because Rz follows 1/gm6, and
-inverted_load_ratio_spec (Cc/CL in step 6 of the engine) writes the same
-netlist; both stay on signoff/pending with their figures. The same patch,
+m6_half_width) dc_gain/schematic. All three are caught in the CI run on
+commit b7c427a: second_stage_half at 53.2 deg, m6_half_width at 55.0 deg
+and m6_half_width_gain at 58.6 dB, each at tt_hot. m6_half_width had not
+been caught on the design at VCM 0.85 V, whose phase margin it raised
+(69.1 to 83.2 deg), because Rz follows 1/gm6; on the design at VCM 0.83 V
+it lowers the margin at tt_hot. inverted_load_ratio_spec (Cc/CL in step 6 of the engine) writes the same
+netlist and stays on signoff/pending with its figures. The same patch,
 planted as inverted_load_ratio_engine, is caught by the unit test of step
 6 (section 5).
 
@@ -497,8 +556,9 @@ Three crossings are held as rows of signoff/opamp.toml, each run at a
 locked corner with the crossing's temperature and supply:
 phase_margin_slow_cold (ss_room at -40 C, 1.14 to 1.26 V),
 phase_margin_fast_hot (ff_cold at 125 C, 1.14 and 1.26 V) and
-dc_gain_fast_hot (ff_cold at 125 C and 1.14 V). The last is out of reach
-and carries its three attempts as out_of_reach records.
+dc_gain_fast_hot (ff_cold at 125 C and 1.14 V). The last was out of reach
+in three attempts at VCM 0.85 V and is met since the engine searches VCM
+(doc/crossings/engine_design.rst, section 5).
 
 ## 7. Predicted against simulated
 
@@ -515,17 +575,17 @@ to 40). A figure outside its bound fails the step with the device, figure
 and corner named. Every comparison goes to build/design/verified.csv and
 the operating points to build/design/operating_points.json.
 
-The figures of the run on commit 7f85eb0 (CI, clean clone) are below, as
+The figures of the run on commit b7c427a (CI, clean clone) are below, as
 the ratio of prediction to simulation over the six locked corners.
 
 | Figure | Least ratio | Greatest ratio |
 | --- | --- | --- |
-| gm, eleven devices | 0.850 (M9, tt_cold) | 1.047 (M10, tt_hot) |
-| conductance of M8 and M13 | 0.980 (M8, ss_room) | 1.112 (M8, ff_cold) |
-| noise at 100 kHz | 0.997 (ff_cold) | 1.006 (tt_hot) |
-| GBW | 1.069 (ss_room) | 1.109 (tt_hot) |
-| Rz gm6 | 0.916 (ff_cold) | 0.997 (ss_room) |
-| offset sigma at tt | 0.968 (1.31 mV against 1.36 mV) | |
+| gm, eleven devices | 0.923 (M9, tt_cold) | 1.007 (M10, tt_hot) |
+| conductance of M8 and M13 | 0.932 (M8, ss_room) | 1.027 (M13, ss_hot) |
+| noise at 100 kHz | 0.995 (ff_cold) | 1.004 (tt_hot) |
+| GBW | 1.058 (ss_room) | 1.098 (tt_hot) |
+| Rz gm6 | 0.993 (tt_hot) | 1.011 (ss_room) |
+| offset sigma at tt | 0.976 (1.20 mV against 1.23 mV) | |
 
 `make verify` also runs `launchsize verify --squarelaw
 build/squarelaw/opamp.json`, which draws the square-law sizing as a
@@ -533,7 +593,7 @@ netlist (its W/L ratios at L = 1 um, no M13) and compares its predicted
 gm1, gm4, gm6, supply current and GBW with that netlist at the same
 corners. Its misses are kept as data for the study of the two methods
 (build/design/verified_squarelaw.csv) and never fail the step. In the
-same run its gm predictions lay within 0.97 to 1.51 of simulation, its
+same run, at the baseline's own VCM of 0.85 V, its gm predictions lay within 0.97 to 1.51 of simulation, its
 GBW missed the 0.5 to 2 band at tt_cold and ss_room (0.34), and its
 supply current was 434 to 439 uA against the 250 uA row.
 
@@ -542,8 +602,9 @@ simulated operating points: |VB - VA| at most 50 mV and VDS9 at least
 50 mV over its saturation voltage at the corners that designs/opamp.toml
 names in [bias] margin9_corners (tt, tt_hot and ss_hot), and Rz gm6
 within 10% of the engine's figure at every locked corner. On the engine's
-design the worst items are |VB - VA| of 10.5 mV and a VDS9 margin of
-66.2 mV, both at tt, and Rz gm6 of 6.43 against 5.89 at ff_cold. The
+design (CI run on commit b7c427a) the worst items are |VB - VA| of
+10.8 mV and a VDS9 margin of 52.8 mV, both at tt, and Rz gm6 of 4.95
+against the engine's 5.00 at ss_room. The
 planted fault m6_half_width_tracking (the m6_half_width patch) must make
 it fail.
 
@@ -590,7 +651,7 @@ in more than one channel are joined by metal 3 columns at both ends. Fingers
 in the right half are connected as mirror images of those in the left half,
 so that each device has as many fingers with current flowing to the left as
 to the right. The n-tap stripe of the load mirror keeps the middle of its
-fingers (36 um wide at the engine's sizes) within the 15 um that the
+fingers (32 um wide at the engine's sizes) within the 15 um that the
 latch-up rule LU.3 allows between p-diffusion and an n-tap.
 
 ![input_pair](doc/input_pair.png)
@@ -626,4 +687,6 @@ doc/nulling_tracking.png the sweep, both from the run on commit 7f85eb0.
 There the fixed resistor (1.74 um long) kept at least 63.8 deg with Rz gm6
 from 4.17 to 6.44, M13 on VDD at least 62.4 deg with Rz gm6 from 3.17 to
 6.98, while M8 alone and the replica fell below 60 deg at 11 of the 19
-points. The study is not run in CI.
+points. That was the design at VCM 0.85 V; the study has not been run
+again on the design at VCM 0.83 V of commit b7c427a. The study is not run
+in CI.
