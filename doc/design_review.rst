@@ -98,11 +98,12 @@ own schematic runs, and none of them was rerun for this table.
        swept there, and takes the cold-side headroom from M10.
      - The engine holds VSG6 - VDSsat4 >= 50 mV at ff, 125 C, 1.14 V with
        low R and C (131 mV predicted for its design at VCM 0.85 V, 171 mV
-       at VCM 0.83 V); the bound is tested at 49 and 51 mV in
+       at VCM 0.83 V in the engine's run of commit b7c427a); the bound is tested at 49 and 51 mV in
        tests/test_sizing.py. At VCM 0.85 V the loop at that crossing held
        63.3 deg and missed the gain at 58.2 dB in three attempts; the
        fourth, with VCM searched by the engine, holds 61.5 dB and 63.3 deg
-       there (doc/crossings/engine_design.rst, section 5, and the row
+       there in the run of doc/crossings/engine_design.rst, section 1, on
+       the netlist of commit b7c427a (section 5 there, and the row
        dc_gain_fast_hot).
    * - 6
      - moderate
@@ -218,8 +219,9 @@ run.sh then held VCM at 0.85 V; it now takes the input common mode from
      - As finding 5 for the headroom of M4. On the engine's design at VCM
        0.85 V ss held 62.6 dB at 125 C, 1.14 V and ff 58.2 dB, which three
        attempts did not mend. At VCM 0.83 V (attempt 4) ss holds 64.5 dB
-       and ff 61.5 dB there, held by the row dc_gain_fast_hot
-       (doc/crossings/engine_design.rst, section 5).
+       and ff 61.5 dB there in the run of doc/crossings/engine_design.rst,
+       section 1, on the netlist of commit b7c427a; the row
+       dc_gain_fast_hot holds ff (section 5 there).
 
 The figures of the plan's three corners were rerun in the same way. With
 voltage injection alone they agree with the plan's within 0.8% in UGF and
@@ -309,9 +311,10 @@ tests/test_amplifier.py``.
      - Low MIM capacitance with hot silicon: third prototype at tt, 125 C,
        1.14 V gives 58.4 deg with low R and C.
      - tt_hot locked with low R and C; the netlist carries junction areas.
-     - On the design at VCM 0.83 V, tt_hot: 64.9 deg in ngspice and
-       64.8 deg predicted, with the junction areas in the netlist (65.7
-       and 65.6 deg at VCM 0.85 V). The fast-hot crossing with low R and C
+     - On the design at VCM 0.83 V (doc/crossings/engine_design.rst,
+       section 2, netlist of commit b7c427a), tt_hot: 64.9 deg in ngspice
+       and 64.8 deg predicted, with the junction areas in the netlist
+       (65.7 and 65.6 deg at VCM 0.85 V, run on commit 7f85eb0). The fast-hot crossing with low R and C
        holds 63.3 deg at 1.14 V and 62.3 deg at 1.26 V, held in CI by the
        row phase_margin_fast_hot. Its gain at 1.14 V was 58.2 dB at VCM
        0.85 V and is 61.5 dB at VCM 0.83 V (row dc_gain_fast_hot,

@@ -2,13 +2,14 @@
 # benches.py    testbenches of the amplifier from Jinja2 templates
 # ----------------------------------------------------------------------
 import argparse
-import json
 import math
 import sys
 import tomllib
 from pathlib import Path
 
 import jinja2
+
+from . import sizing
 
 CELL      = "miller_opamp"
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
@@ -45,17 +46,10 @@ def load_inputs(path, record=RECORD):
         if not _positive(value):
             raise BenchError(f"{path}: [inputs] {key} is missing or not a positive number")
         values[key] = float(value)
-    record = Path(record)
     try:
-        data = json.loads(record.read_text())
-    except OSError as error:
-        raise BenchError(f"{record}: cannot read the sizing record: {error.strerror}") from error
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{record}: garbled sizing record: {error}") from error
-    value = data.get("vcm_v") if isinstance(data, dict) else None
-    if not _positive(value):
-        raise BenchError(f"{record}: the sizing record's vcm_v is missing or not a positive number")
-    values["vcm_v"] = float(value)
+        values["vcm_v"] = sizing.record_vcm(record)
+    except sizing.SizingError as error:
+        raise BenchError(str(error)) from error
     values["record"] = str(record)
     return values
 

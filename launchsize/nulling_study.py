@@ -394,12 +394,12 @@ def study(design, records, out, runs, jobs, progress=print):
         netlists[form] = write_netlist(record, forms_out / f"{form}.spice",
                                        f"{records}/{form}.json")
         # Every form runs at the VCM that the engine's search chose
-        vcm = record.get("vcm_v")
-        if (isinstance(vcm, bool) or not isinstance(vcm, (int, float)) or not math.isfinite(vcm)
-                or vcm <= 0):
-            raise StudyError(f"{records}/{form}.json: vcm_v is missing or not a positive number")
+        try:
+            vcm = sizing.vcm_of(record, f"{records}/{form}.json")
+        except sizing.SizingError as error:
+            raise StudyError(str(error)) from error
         if form == "vdd":
-            values["vcm_v"] = float(vcm)
+            values["vcm_v"] = vcm
         elif vcm != values["vcm_v"]:
             raise StudyError(f"{records}/{form}.json: VCM {vcm:g} V, not the vdd form's "
                              f"{values['vcm_v']:g} V")

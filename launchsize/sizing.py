@@ -543,14 +543,14 @@ START = {"l8": 0.5, "w8": 8, "w10": 8, "l13": 0.35, "w13": 5}
 VDS_PAIR, VSB_PAIR = 0.3, 0.3        # first guess of the pair's bias before the mirror exists
 
 
-def pair_vgs(table, l1, w1, id1, vdd, vcm, vsg_load):
-    """VGS at which M1 carries id1 with its source at VCM - VGS and its drain
-    at VDD less the VSG of its load, so at the pair's own VDS and VSB."""
+def _vgs_at_own_source(table, l1, w1, id1, vcm, vds, low):
+    """VGS at which M1 carries id1 with its source at VCM - VGS, so with its
+    own body effect; vds(tail) is its drain-source voltage, and the VGS is
+    sought between low and VCM - 10 mV."""
     def error(vgs):
         tail = vcm - vgs
-        return math.log(w1 * table.current(l1, vgs, vdd - vsg_load - tail, tail) / id1)
+        return math.log(w1 * table.current(l1, vgs, vds(tail), tail) / id1)
 
-    low = max(0.02, vcm + vsg_load - vdd + 0.01)
     high = vcm - 0.01
     if not low < high or error(low) > 0 or error(high) < 0:
         raise ValueError(f"{id1 * 1e6:.4g} uA at L {l1:g}, W {w1:g} is outside the table "
@@ -558,19 +558,19 @@ def pair_vgs(table, l1, w1, id1, vdd, vcm, vsg_load):
     return brentq(error, low, high, xtol=1e-7)
 
 
+def pair_vgs(table, l1, w1, id1, vdd, vcm, vsg_load):
+    """VGS at which M1 carries id1 with its source at VCM - VGS and its drain
+    at VDD less the VSG of its load, so at the pair's own VDS and VSB."""
+    return _vgs_at_own_source(table, l1, w1, id1, vcm, lambda tail: vdd - vsg_load - tail,
+                              max(0.02, vcm + vsg_load - vdd + 0.01))
+
+
 def window_below(table, l1, w1, id1, vcm, ibias):
     """Step 4's window below VCM, in V: how far the inputs may fall before M5
     leaves saturation, VCM - VGS1 - VDSsat5. M1 carries id1 with its source at
     VCM - VGS1, so with its own body effect, and its drain VDS_PAIR above the
     source; M5 is a multiple of the mirror unit with its drain at the tail."""
-    def error(vgs):
-        return math.log(w1 * table.current(l1, vgs, VDS_PAIR, vcm - vgs) / id1)
-
-    low, high = 0.02, vcm - 0.01
-    if not low < high or error(low) > 0 or error(high) < 0:
-        raise ValueError(f"{id1 * 1e6:.4g} uA at L {l1:g}, W {w1:g} is outside the table "
-                         f"at VCM {vcm:g} V")
-    tail = vcm - brentq(error, low, high, xtol=1e-7)
+    tail = vcm - _vgs_at_own_source(table, l1, w1, id1, vcm, lambda tail: VDS_PAIR, 0.02)
     vbias = amplifier._vgs_for(table, UNIT_L, ibias / UNIT_W, 0.0, 0.0, diode=True)
     return tail - table.at_vgs(UNIT_L, vbias, tail, 0.0).vdsat
 
@@ -1411,6 +1411,27 @@ def read_record(path):
         return json.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise SizingError(f"{path}: cannot read the written design: {error}") from error
+
+
+def vcm_of(data, where):
+    """The VCM that the engine chose, from the data of a sizing record, in V."""
+    value = data.get("vcm_v") if isinstance(data, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or value <= 0):
+        raise SizingError(f"{where}: the sizing record's vcm_v is missing or not a positive number")
+    return float(value)
+
+
+def record_vcm(path):
+    """The VCM that the engine chose, from its sizing record file, in V."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizing record: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizingError(f"{path}: garbled sizing record: {error}") from error
+    return vcm_of(data, path)
 
 
 # Columns of the printed point table: figure, heading, unit, format

@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import simulate
+from . import simulate, sizing
 from .amplifier import Condition, NETS, POLARITY
 from .limits import LimitsError, named_limits, passives
 from .tables import workers
@@ -115,18 +115,10 @@ def load_design(path):
 
 def record_vcm(path):
     """The VCM that the engine chose, from its sizing record, in V."""
-    path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise VerifyError(f"{path}: cannot read the sizing record: {error.strerror}") from error
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise VerifyError(f"{path}: garbled sizing record: {error}") from error
-    value = data.get("vcm_v") if isinstance(data, dict) else None
-    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-            or value <= 0):
-        raise VerifyError(f"{path}: the sizing record's vcm_v is missing or not a positive number")
-    return float(value)
+        return sizing.record_vcm(path)
+    except sizing.SizingError as error:
+        raise VerifyError(str(error)) from error
 
 
 def load_predictions(path):

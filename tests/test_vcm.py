@@ -10,12 +10,12 @@ from pathlib import Path
 import pytest
 
 from launchsize import benches, plots, sizing, verify
-from tests.test_sizing_checks import BELOW_CORNER, window_below
+# inputs and corner_tables are the fixtures of test_sizing_checks, shared by name
+from tests.test_sizing_checks import BELOW_CORNER, corner_tables, inputs, window_below
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/opamp.toml"
 LIMITS = ROOT / "signoff/opamp.limits.toml"
-TABLES = ROOT / "build/tables"
 RECORD = ROOT / "build/design/miller_opamp.json"
 PREDICTED = ROOT / "build/design/predicted.csv"
 
@@ -28,16 +28,6 @@ HAND_TOLERANCE_MV = 0.5
 # The prediction's window comes from the full operating point, where M1's
 # drain sits at X instead of VDS_PAIR above its source
 PREDICTION_TOLERANCE_MV = 5.0
-
-
-@pytest.fixture(scope="module")
-def inputs():
-    return sizing.load_inputs(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def corner_tables(inputs):
-    return sizing.load_corner_tables(TABLES, inputs)
 
 
 @pytest.fixture(scope="module")
