@@ -23,7 +23,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-square-law rules signoff pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -81,7 +81,14 @@ $(POINTS): $(SIZES) $(BENCHES) cells/miller_opamp.spice launchsize/verify.py
 STUDY_RUNS ?= /tmp/nulling_study
 
 study-nulling: $(SIZES)
-	$(PYTHON) -m launchsize.nulling_study designs/opamp.toml --runs $(STUDY_RUNS) $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m launchsize.studies.nulling designs/opamp.toml --runs $(STUDY_RUNS) $(if $(JOBS),--jobs $(JOBS))
+
+# Study 1: the paper's square law with three K' sets against the tables,
+# at the six locked corners. Its sign-off runs go to build/signoff/square_law_*.
+SQUARE_LAW_RUNS ?= /tmp/square_law_study
+
+study-square-law: $(SIZES) $(TABLES)
+	$(PYTHON) -m launchsize.studies.square_law designs/opamp.toml --runs $(SQUARE_LAW_RUNS) $(if $(JOBS),--jobs $(JOBS))
 
 # ----------------------------------------------------------------------
 # Views

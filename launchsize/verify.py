@@ -51,7 +51,7 @@ def _device(name, quantity):
     return f"@m.xdut.x{name.lower()}.{MODEL[polarity]}[{quantity}]"
 
 
-def operating_point_deck(vcm, iref, cload, devices=DEVICES):
+def operating_point_deck(vcm, iref, cload, devices=DEVICES, quantities=QUANTITIES):
     """Follower at VCM: every device's bias, the nodes, and T at 1 MHz."""
     lines = [
         "operating point and mid-band loop gain of miller_opamp",
@@ -66,7 +66,7 @@ def operating_point_deck(vcm, iref, cload, devices=DEVICES):
         ".control", "set noaskquit", "op",
     ]
     for name in devices:
-        for quantity in QUANTITIES:
+        for quantity in quantities:
             label = f"{name.lower()}_{quantity}"
             lines += [f"let {label} = {_device(name, quantity)}", f'echo "{label} = $&{label}"']
     for node in ("va", "vb", "vc", "vz", "x", "tail", "out"):

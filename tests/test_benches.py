@@ -132,13 +132,14 @@ def test_committed_benches_are_current(tmp_path):
 
 def test_every_loop_deck_measures_with_the_loop_bench_lines():
     # The loop bench, the pictures and the nulling study take one probe block
-    from launchsize import nulling_study, plots
+    from launchsize import plots
+    from launchsize.studies import nulling
     block = benches.double_injection()
     assert block.startswith("ac dec 100 1 10g\n") and "meas ac pm_deg" in block
     assert block in (BENCHES / "loop.sp").read_text()
     assert block in plots.LOOP_DECK
     values = {"vcm_v": 0.85, "ibias_ua": 10.0, "cl_pf": 2.0}
-    assert block in nulling_study.bench(ROOT / "cells/miller_opamp.spice", values)
+    assert block in nulling.bench(ROOT / "cells/miller_opamp.spice", values)
 
 
 def test_benches_refuse_a_garbled_design(tmp_path):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_nulling_study.py    nulling study's parser, search, tables and Rz
+# test_studies_nulling.py    nulling study's parser, search, tables and Rz
 # ----------------------------------------------------------------------
 import json
 import re
@@ -8,9 +8,10 @@ from pathlib import Path
 import docutils.core
 import pytest
 
-from launchsize import nulling_study, schematic, simulate, verify
+from launchsize import schematic, simulate, verify
+from launchsize.studies import nulling
 from launchsize.amplifier import Condition
-from launchsize.nulling_study import StudyError
+from launchsize.studies.nulling import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build/design/forms/vdd.json"
@@ -42,10 +43,10 @@ XCC VZ OUT sky130_fd_pr__cap_mim_m3_1 W=34 L=34
 # Result lines
 # ----------------------------------------------------------------------
 def test_result_lines_give_every_figure():
-    figures = nulling_study.parse_results(LOG)
+    figures = nulling.parse_results(LOG)
     assert figures["pm_deg"] == 73.3549
     assert figures["rz_gm6"] == 5.49203
-    assert set(figures) == set(nulling_study.FIGURES)
+    assert set(figures) == set(nulling.FIGURES)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -59,7 +60,7 @@ def test_result_lines_give_every_figure():
 ])
 def test_garbled_or_missing_figure_fails(old, new, words):
     with pytest.raises(StudyError, match=words):
-        nulling_study.parse_results(LOG.replace(old, new))
+        nulling.parse_results(LOG.replace(old, new))
 
 
 def test_failed_run_fails_the_study(monkeypatch):
@@ -68,14 +69,14 @@ def test_failed_run_fails_the_study(monkeypatch):
             raise StudyError("ngspice failed in ss_cold")
         return {"pm_deg": 70.0}
 
-    monkeypatch.setattr(nulling_study, "run_point", run_point)
+    monkeypatch.setattr(nulling, "run_point", run_point)
     work = [("amplifier.spice", name, "folder", {}) for name in ("tt", "ss_cold", "ff_hot")]
     with pytest.raises(StudyError, match="ss_cold"):
-        nulling_study.run_all(work, 2)
+        nulling.run_all(work, 2)
 
 
 def test_copy_holds_the_elements_between_va_and_vz():
-    lines = nulling_study.nulling_copy(NETLIST).splitlines()
+    lines = nulling.nulling_copy(NETLIST).splitlines()
     assert "XNULL_M8 null_va null_vc null_vz null_vz sky130_fd_pr__pfet_01v8_lvt W=25 L=0.35 " \
            "nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16" in lines
     assert "XNULL_M13 null_va vdd null_vz 0 sky130_fd_pr__nfet_01v8_lvt W=11 L=0.5 nf=1" in lines
@@ -87,18 +88,18 @@ def test_copy_holds_the_elements_between_va_and_vz():
 # Resistor length search
 # ----------------------------------------------------------------------
 def test_tolerance_just_past_each_side():
-    assert nulling_study.within(1.0099, 1.0)
-    assert nulling_study.within(0.9901, 1.0)
-    assert not nulling_study.within(1.0101, 1.0)
-    assert not nulling_study.within(0.9899, 1.0)
+    assert nulling.within(1.0099, 1.0)
+    assert nulling.within(0.9901, 1.0)
+    assert not nulling.within(1.0101, 1.0)
+    assert not nulling.within(0.9899, 1.0)
 
 
 def test_end_just_past_tolerance_is_not_taken():
-    length, value, tries = nulling_study.search_length(lambda length: length, 1.0, 0.9899, 5.0)
+    length, value, tries = nulling.search_length(lambda length: length, 1.0, 0.9899, 5.0)
     assert len(tries) == 3
     assert length == pytest.approx(1.0)
 
-    length, value, tries = nulling_study.search_length(lambda length: length, 1.0, 0.9901, 5.0)
+    length, value, tries = nulling.search_length(lambda length: length, 1.0, 0.9901, 5.0)
     assert (length, len(tries)) == (0.9901, 1)
 
 
@@ -106,7 +107,7 @@ def test_search_on_a_bent_resistance():
     def measure(length):
         return 0.7 + 0.9 * length ** 1.3
 
-    length, value, tries = nulling_study.search_length(measure, 2.692, grid=0.005)
+    length, value, tries = nulling.search_length(measure, 2.692, grid=0.005)
     assert abs(value / 2.692 - 1) <= 0.01
     assert value == measure(length)
     assert round(length / 0.005, 6).is_integer()
@@ -115,9 +116,9 @@ def test_search_on_a_bent_resistance():
 
 def test_search_refuses_a_target_outside_the_bracket_or_out_of_reach():
     with pytest.raises(StudyError, match="does not bracket"):
-        nulling_study.search_length(lambda length: length, 50.0, 0.5, 20.0)
+        nulling.search_length(lambda length: length, 50.0, 0.5, 20.0)
     with pytest.raises(StudyError, match="no length within 1%"):
-        nulling_study.search_length(lambda length: 1.0 if length < 2 else 3.0, 2.0, 0.5, 20.0)
+        nulling.search_length(lambda length: 1.0 if length < 2 else 3.0, 2.0, 0.5, 20.0)
 
 
 # ----------------------------------------------------------------------
@@ -129,18 +130,18 @@ def outcome():
                ("tt", "vdd"): (5.49, 73.4), ("tt", "replica"): (5.93, 68.4),
                ("ss_cold", "resistor"): (6.42, 77.4), ("ss_cold", "m8"): (1788.0, -22.3),
                ("ss_cold", "vdd"): (3.17, 59.9), ("ss_cold", "replica"): (93.1, -16.2)}
-    results = [nulling_study.Result(form, point, {"rz_gm6": figures[(point.name, form)][0],
-                                                  "pm_deg": figures[(point.name, form)][1],
-                                                  "rz_kohm": 2.7, "gain_db": 66.0,
-                                                  "ugf_mhz": 34.0, "crossings": 1.0})
-               for point in points for form in nulling_study.FORMS]
+    results = [nulling.Result(form, point, {"rz_gm6": figures[(point.name, form)][0],
+                                            "pm_deg": figures[(point.name, form)][1],
+                                            "rz_kohm": 2.7, "gain_db": 66.0,
+                                            "ugf_mhz": 34.0, "crossings": 1.0})
+               for point in points for form in nulling.FORMS]
     return {"table": results, "sweep": [], "length_um": 1.74, "resistance_kohm": 2.695,
             "target_kohm": 2.692, "typical": "tt", "locked": 1}
 
 
 def test_table_rows_and_columns_line_up():
-    block = nulling_study.report_block(outcome(), ("python3 -m launchsize.nulling_study",
-                                                   "2026-12-25", "commit 0b63f00"))
+    block = nulling.report_block(outcome(), ("python3 -m launchsize.studies.nulling",
+                                             "2026-12-25", "commit 0b63f00"))
     lines = block.splitlines()
     rules = [number for number, line in enumerate(lines) if line.startswith("====")]
     assert len(rules) == 3 and len(set(lines[number] for number in rules)) == 1
@@ -155,8 +156,8 @@ def test_table_rows_and_columns_line_up():
 
 
 def test_table_reads_as_restructuredtext():
-    block = nulling_study.report_block(outcome(), ("python3 -m launchsize.nulling_study",
-                                                   "2026-12-25", "commit 0b63f00"))
+    block = nulling.report_block(outcome(), ("python3 -m launchsize.studies.nulling",
+                                             "2026-12-25", "commit 0b63f00"))
     settings = {"halt_level": 2, "report_level": 5}
     html = docutils.core.publish_string(block, writer_name="html",
                                         settings_overrides=settings).decode()
@@ -166,19 +167,19 @@ def test_table_reads_as_restructuredtext():
 
 def test_report_keeps_its_written_text(tmp_path):
     path = tmp_path / "report.rst"
-    path.write_text(f"Title\n=====\n\nWritten.\n\n{nulling_study.BEGIN}\nold\n"
-                    f"{nulling_study.END}\n\nAfter.\n")
-    nulling_study.write_report(f"{nulling_study.BEGIN}\nnew\n{nulling_study.END}", path)
-    assert path.read_text() == (f"Title\n=====\n\nWritten.\n\n{nulling_study.BEGIN}\nnew\n"
-                                f"{nulling_study.END}\n\nAfter.\n")
+    path.write_text(f"Title\n=====\n\nWritten.\n\n{nulling.BEGIN}\nold\n"
+                    f"{nulling.END}\n\nAfter.\n")
+    nulling.write_report(f"{nulling.BEGIN}\nnew\n{nulling.END}", path)
+    assert path.read_text() == (f"Title\n=====\n\nWritten.\n\n{nulling.BEGIN}\nnew\n"
+                                f"{nulling.END}\n\nAfter.\n")
 
     path.write_text("Title\n=====\n\nNo generated section.\n")
     with pytest.raises(StudyError, match="no single generated section"):
-        nulling_study.write_report("block", path)
+        nulling.write_report("block", path)
 
 
 def test_csv_columns(tmp_path):
-    path = nulling_study.write_csv(outcome()["table"], tmp_path / "nulling.csv")
+    path = nulling.write_csv(outcome()["table"], tmp_path / "nulling.csv")
     lines = path.read_text().splitlines()
     assert lines[0] == ("form,point,process,temp,vdd,passives,rz_kohm,rz_gm6,pm_deg,gain_db,"
                         "ugf_mhz")
@@ -195,7 +196,7 @@ def test_measured_rz_against_conductance(tmp_path):
     vcm = json.loads(RECORD.read_text())["vcm_v"]
     values = {"vcm_v": vcm, "ibias_ua": 10.0, "cl_pf": 2.0}
 
-    measured = nulling_study.run_point(netlist, typical, tmp_path / "bench", values)
+    measured = nulling.run_point(netlist, typical, tmp_path / "bench", values)
     deck = verify.operating_point_deck(vcm, 10e-6, 2e-12, devices=("M6", "M8", "M13"))
     op = simulate.run_deck(deck, netlist, typical, tmp_path / "op")
     conductance_kohm = 1e-3 / (op["m8_gds"] + op["m13_gds"])

@@ -677,7 +677,7 @@ the replica form.
 
 ## 11. Nulling network study
 
-`make study-nulling` (launchsize/nulling_study.py) draws the nulling
+`make study-nulling` (launchsize/studies/nulling.py) draws the nulling
 network in four forms on the engine's core: a fixed res_high_po_0p35 of
 the vdd form's Rz at tt, M8 alone, M8 with M13 on VDD, and M8 with M13 on
 the replica. It runs the follower loop and a 1 mV drain step of the
