@@ -363,3 +363,40 @@ tests/test_amplifier.py``.
      - The engine's design adds up to 1593 um2 of W L, with 1156 um2 of
        MIM for Cc (build/design/miller_opamp.json). The area row is
        measured after layout (unbuilt:opamp:layout).
+
+5. Review of study 1
+====================
+
+Finding 14 is that of "Design review of the launchsize plan", section 6,
+worked by hand and on the project's tables with nothing simulated. The
+last column gives the run of the study (Square law against the gm/ID
+tables, section 3).
+
+.. list-table:: Finding of the review of study 1
+   :header-rows: 1
+   :widths: 4 9 26 26 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 14
+     - serious
+     - A study that counts the rows missed by the paper-K' design credits
+       the claim for misses that K' does not cause: its gm of M1, M4 and
+       M6 is within 0.97 to 1.51 of simulation, it misses the supply row
+       because equation 11 asks gm6 = 10 gm1, and its GBW is 2.9 times off
+       only where it has no M13 and M8 is off.
+     - Study 1 judges each model by its prediction error at the simulated
+       bias of the same netlist, for the paper's K', K' fitted at 1 um and
+       at 0.35 um, and the tables. M13 is in every design, M8 and M13 are
+       judged by their triode conductance, and the misses that the
+       procedure predicts are listed apart.
+     - ``make study-square-law`` (doc/square_law_study.rst, section 3).
+       With M13 in every design, the paper's K' gives gm of M1, M4 and M6
+       0.925 to 1.94 times the simulated value, never past the factor of 2,
+       and the claim rests on the triode conductance of M8 and M13 (33
+       points, section 4 there). The supply-current misses are listed as
+       predicted by the procedure. The rule, the worst-ratio pick and the
+       report reader are tested in tests/test_square_law_study.py.

@@ -7,6 +7,7 @@ import dataclasses
 import datetime
 import json
 import math
+import re
 import shlex
 import shutil
 import subprocess
@@ -34,6 +35,7 @@ RUNS     = str(Path(tempfile.gettempdir()) / "square_law_study")
 PICTURE  = "doc/square_law_study.png"
 REPORT   = "doc/square_law_study.rst"
 TABLE    = "square_law.csv"
+POINTS   = "operating_points.json"
 ROWS     = "square_law_rows.csv"
 FIGURES  = "square_law_figures.csv"
 
@@ -86,6 +88,7 @@ TIMEOUT   = 3600
 WRAP      = 78
 SIZE      = (10.0, 6.5)
 DPI       = 90
+TICKS     = (0.5, 0.7, 1.0, 1.4, 2.0)
 MARKERS   = {"paper": ("o", "tab:red"), "fit_1um": ("s", "tab:orange"),
              "fit_035um": ("^", "tab:purple"), "tables": ("x", "tab:blue")}
 
@@ -234,6 +237,39 @@ def bias(op, name, where):
     return values
 
 
+def write_points(points, path):
+    """Operating points by design and corner, as the ngspice runs printed them."""
+    path = Path(path)
+    data = {}
+    for (design, corner), figures in points.items():
+        data.setdefault(design, {})[corner] = figures
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def load_points(path):
+    """{(design, corner): {name: value}} from an operating-point file."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the operating points: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path}: garbled operating points: {error}") from error
+    if not isinstance(data, dict) or not data:
+        raise StudyError(f"{path}: garbled operating points: no designs")
+    points = {}
+    for design, corners in data.items():
+        if not isinstance(corners, dict) or not corners:
+            raise StudyError(f"{path}: garbled operating points: {design} has no corners")
+        for corner, figures in corners.items():
+            if not isinstance(figures, dict):
+                raise StudyError(f"{path}: garbled operating points: {design} at {corner}")
+            points[(design, corner)] = figures
+    return points
+
+
 @dataclass(frozen=True)
 class Row:
     design: str
@@ -281,7 +317,7 @@ def predict_point(design, corner, op, devices, constants, tables):
                        for model in constants}
             guesses["tables"] = {"gtriode": table_triode(tables[polarity], device, values["vgs"],
                                                          values["vbs"])}
-        for model in MODELS:
+        for model in [model.name for model in constants] + ["tables"]:
             for quantity, value in simulated.items():
                 rows.append(Row(design, corner, name, quantity, model, guesses[model][quantity],
                                 value, gm_id))
@@ -293,22 +329,30 @@ def predict_point(design, corner, op, devices, constants, tables):
 # ----------------------------------------------------------------------
 def beyond_factor(ratio, factor=FACTOR):
     """A prediction off by more than a factor either way."""
+    distance(ratio)
     return not (1 / factor <= ratio <= factor)
 
 
 def within(ratio, tolerance=TOLERANCE):
+    distance(ratio)
     return abs(ratio - 1) <= tolerance
 
 
-def worst_ratio(ratios):
-    """The ratio farthest from 1 on a log scale, over- or under-prediction alike."""
-    ratios = list(ratios)
-    if not ratios:
+def distance(ratio):
+    """How far a ratio lies from 1 on a log scale; none and infinite are farthest."""
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or math.isnan(ratio) \
+            or ratio < 0:
+        raise StudyError(f"{ratio!r} is not a ratio")
+    return math.inf if ratio == 0 or math.isinf(ratio) else abs(math.log(ratio))
+
+
+def worst(items, ratio=lambda item: item):
+    """The item whose ratio lies farthest from 1, over- or under-prediction alike;
+    the first of equals."""
+    items = list(items)
+    if not items:
         raise StudyError("no ratio to pick a worst from")
-    for ratio in ratios:
-        if not (isinstance(ratio, (int, float)) and ratio > 0 and math.isfinite(ratio)):
-            return ratio
-    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
+    return max(items, key=lambda item: distance(ratio(item)))
 
 
 def share_beyond(ratios, spread=SPREAD):
@@ -342,10 +386,8 @@ def summary(rows):
         errors = [row.error_mv for row in chosen if row.quantity == "vgs"]
         if not judged or not errors:
             raise StudyError(f"no rows of the model {model}")
-        worst = max(judged, key=lambda row: abs(math.log(row.ratio)) if 0 < row.ratio < math.inf
-                    else math.inf)
         result[model] = {
-            "worst": worst,
+            "worst": worst(judged, lambda row: row.ratio),
             "share": share_beyond(row.ratio for row in judged),
             "count": len(judged),
             "vgs_mv": max(errors, key=abs),
@@ -555,9 +597,14 @@ def read_report(folder, where):
         if note is None:
             raise StudyError(f"{where}: sign-off report {path} has no note of the stretch row {row}")
         text = note.split(",", 1)[1].strip()
-        status = ("met" if text.startswith("met") else "missed" if text.startswith("missed")
-                  else "measured")
+        status = next((word for word in ("met", "missed", "not measured", "measured")
+                       if text.startswith(word)), None)
+        if status is None:
+            raise StudyError(f"{where}: sign-off report {path} has an unread note: {note}")
         rows[row] = {"status": status, "text": text}
+        if status == "not measured":
+            count = re.search(r"(\d+) of (\d+) runs gave no value", text)
+            rows[row]["unmeasured"] = f"{count[1]} of {count[2]}" if count else "all"
     for row, entry in rows.items():
         value = figures.get(f"spec.{row}.schematic", {})
         value = value.get("value") if isinstance(value, dict) else None
@@ -667,8 +714,10 @@ def study(design_file, tables_folder, engine_record, out, runs, jobs, progress=p
         futures = {(design.name, corner.name): pool.submit(operating_point, design, corner, values,
                                                            runs)
                    for design in designs for corner in corners}
-        points = {key: future.result() for key, future in futures.items()}
-    progress(f"square_law: {len(points)} operating points simulated")
+        simulated = {key: future.result() for key, future in futures.items()}
+    path = write_points(simulated, folder / POINTS)
+    points = load_points(path)
+    progress(f"square_law: {len(points)} operating points simulated, written to {path}")
 
     reports = {}
     for design in designs:
@@ -783,6 +832,8 @@ def draw(rows, corners, png, caption):
         for level in (1 / FACTOR, FACTOR):
             axis.axhline(level, color="0.4", linestyle="--", linewidth=0.8)
         axis.set_yscale("log")
+        axis.set_yticks(TICKS, [f"{tick:g}" for tick in TICKS])
+        axis.minorticks_off()
         axis.set_title(f"{corner.name}: {corner.process}, {corner.temp:g} C, {corner.vdd:g} V",
                        fontsize=9)
         axis.grid(True, which="both", linewidth=0.3)
@@ -865,17 +916,34 @@ def report_block(outcome, provenance):
     lines += [simple_table(("Model", "Worst ratio", "Where", "Share", "Worst VGS error (mV)"),
                            table), ""]
 
+    lines += [textwrap.fill("Least and greatest ratio of each model over the four designs and "
+                            "six corners, by device and quantity (VGS as an error in mV):", WRAP), ""]
+    table = []
+    for device, quantity in [(name, quantity) for name in SATURATED
+                             for quantity in ("gm", "vdsat", "vgs")] + [(name, "gtriode")
+                                                                         for name in TRIODE]:
+        cells = [f"{quantity} {device}"]
+        for model in MODELS:
+            chosen = [row for row in rows if row.model == model and row.device == device
+                      and row.quantity == quantity]
+            values = [row.error_mv if quantity == "vgs" else row.ratio for row in chosen]
+            form = "{:+.0f}" if quantity == "vgs" else "{:.3g}"
+            cells.append(f"{form.format(min(values))} to {form.format(max(values))}")
+        table.append(tuple(cells))
+    lines += [simple_table(("Figure",) + tuple(MODELS), table), ""]
+
     found = supporting(rows)
     if found:
         devices = sorted({(paper.device, paper.quantity) for paper, _ in found})
-        worst = max(found, key=lambda pair: abs(math.log(pair[0].ratio)) if pair[0].ratio > 0
-                    else math.inf)
+        worst = max(found, key=lambda pair: distance(pair[0].ratio))
+        paper, other = worst
+        said = ("puts the device below its threshold, with no conductance" if paper.ratio == 0
+                else f"gives {ratio_text(paper.ratio)} of the simulated value")
         text = (f"Verdict: the claim is supported at {len(found)} points ("
                 + ", ".join(f"{quantity} of {device}" for device, quantity in devices)
-                + f"). The largest is {worst[0].quantity} of {worst[0].device} in the "
-                f"{worst[0].design} design at {worst[0].corner}, where the paper's K' gives "
-                f"{ratio_text(worst[0].ratio)} of the simulated value and the tables "
-                f"{ratio_text(worst[1].ratio)}.")
+                + f"). The largest error is in {paper.quantity} of {paper.device} in the "
+                f"{paper.design} design at {paper.corner}, where the paper's K' {said}, and the "
+                f"tables give {ratio_text(other.ratio)} of the simulated value.")
     else:
         worst = figures["paper"]["worst"]
         text = (f"Verdict: the claim is not supported. Nowhere is the paper's K' off by more "
@@ -894,7 +962,10 @@ def report_block(outcome, provenance):
         cells = [row + ("" if row in BINDING else " (stretch)")]
         for design in designs:
             entry = outcome["reports"][design.name][row]
-            cells.append(f"{entry['worst']:.4g} {entry['status']}")
+            if entry["status"] == "not measured":
+                cells.append(f"{entry['unmeasured']} not measured")
+            else:
+                cells.append(f"{entry['worst']:.4g} {entry['status']}")
         table.append(tuple(cells))
     lines += [simple_table(header, table), ""]
     misses = []

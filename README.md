@@ -28,7 +28,8 @@ the simulated schematic (section 7), `make layout` writes build/layout/CELL.tcl 
 build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
 doc/ (with the loop and noise runs of launchsize/plots.py). `make
-study-nulling` runs the nulling network study (section 11). These two
+study-nulling` runs the nulling network study (section 11) and `make
+study-square-law` the study of the square law (section 12). These three
 steps need matplotlib, from the `doc` extra of pyproject.toml, and CI runs
 neither.
 
