@@ -691,3 +691,22 @@ from 4.17 to 6.44, M13 on VDD at least 62.4 deg with Rz gm6 from 3.17 to
 points. That was the design at VCM 0.85 V; the study has not been run
 again on the design at VCM 0.83 V of commit b7c427a. The study is not run
 in CI.
+
+## 12. Square-law study
+
+`make study-square-law` (launchsize/studies/square_law.py), run after
+`make size`, sizes three more amplifiers for the same limits and CL 2 pF by
+the square-law procedure of section 3: with the paper's K' and with K'
+fitted to the kit's tables at L = 1 um and at L = 0.35 um. Each is
+netlisted with M13 at the engine's size and run at the six locked corners
+beside the engine's design. At each device's simulated bias it predicts
+gm, VGS and the saturation voltage of M1, M4 and M6, and the triode
+conductance of M8 and M13, by square law and by the tables, and judges the
+claim by the rule written in doc/square_law_study.rst before the first run.
+In the run on commit a23e4af the claim was supported at 33 points, all of
+them the triode conductance of M8 or M13; no saturated point of the
+square law was off by more than a factor of 2, and the fitted K' did no
+better than the paper's. Each square-law design missed 5 of the 6 binding
+rows, the engine's design none. doc/square_law_study.rst and
+doc/square_law_study.png come from that run. The study is not run in CI;
+its tests (tests/test_square_law_study.py) are.
