@@ -23,7 +23,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-square-law rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-square-law study-loop-gain rules signoff pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -89,6 +89,13 @@ SQUARE_LAW_RUNS ?= /tmp/square_law_study
 
 study-square-law: $(SIZES) $(TABLES)
 	$(PYTHON) -m launchsize.studies.square_law designs/opamp.toml --runs $(SQUARE_LAW_RUNS) $(if $(JOBS),--jobs $(JOBS))
+
+# Study 3: the probe in the real loop against the broken loop, in the
+# follower and a gain of 4, at the six locked corners and two crossings
+LOOP_GAIN_RUNS ?= /tmp/loop_gain_study
+
+study-loop-gain: $(SIZES) cells/miller_opamp.spice
+	$(PYTHON) -m launchsize.studies.loop_gain designs/opamp.toml --runs $(LOOP_GAIN_RUNS) $(if $(JOBS),--jobs $(JOBS))
 
 # ----------------------------------------------------------------------
 # Views

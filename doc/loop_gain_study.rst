@@ -14,8 +14,9 @@ Configuration  Feedback
 follower       OUT drives INN directly, as in the loop bench of the sign-off
                (benches/loop.sp)
 gain4          a non-inverting gain of 4. OUT drives INN through a divider of
-               four equal res_high_po_0p35 devices (0.35 um by 8.46 um, about
-               10 kOhm each), three from OUT to the tap and one from the tap
+               four equal res_high_po_0p35 devices (0.35 um by 9.08 um,
+               10.0 kOhm each at tt and 27 C), three from OUT to the tap and
+               one from the tap
                to a reference at VCM. INP is held at VCM, so OUT sits at VCM
                and the divider carries no DC current.
 =============  =============================================================
@@ -95,6 +96,8 @@ For a loop of two poles the closed loop has the damping ratio zeta, with
 
 A closed loop without peaking gives only a bound, a phase margin above
 65.5 deg, and a step without overshoot a phase margin above 76.3 deg.
+Peaking below 1e-4 and overshoot below 0.01% are counted as none, which
+lowers those bounds to 65.3 deg and 74.9 deg.
 
 2.3 Checks of the method
 ~~~~~~~~~~~~~~~~~~~~~~~~
