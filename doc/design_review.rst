@@ -400,3 +400,39 @@ tables, section 3).
        points, section 4 there). The supply-current misses are listed as
        predicted by the procedure. The rule, the worst-ratio pick and the
        report reader are tested in tests/test_square_law_study.py.
+
+6. Review of study 3
+====================
+
+Finding 18 is that of "Design review of the launchsize plan", section 6,
+estimated by hand with nothing simulated. The last column gives the run of
+the study (Loop gain by probe against the broken loop, section 3).
+
+.. list-table:: Finding of the review of study 3
+   :header-rows: 1
+   :widths: 4 9 26 26 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 18
+     - moderate
+     - In the unity follower the feedback network is a wire, so a loaded
+       open loop equals the broken loop by construction, and a 1 deg gate
+       between them passes or fails trivially. The follower's broken loop
+       leaves out only the input capacitance of M1 on OUT (about 0.13 pF to
+       0.15 pF, about 7% of the load, estimated).
+     - The loaded open loop is run and held to 1 deg of the probe in the
+       gain-of-4 configuration only. In the follower the broken loop's
+       error is reported with the input capacitance that it leaves off
+       OUT, measured from the broken loop's admittance and checked against
+       the operating point of M1.
+     - ``make study-loop-gain`` (doc/loop_gain_study.rst, sections 3 and
+       4). In gain4 at tt the loaded open loop agrees with the probe within
+       0.02 deg. In the follower the input capacitance is 193 fF to 252 fF
+       (9.6% to 12.6% of CL), more than estimated, and the broken loop
+       reads 1.39 deg to 2.32 deg too much phase margin. The reader, the
+       rule, the pick of the largest error and the capacitance formula are
+       tested in tests/test_loop_gain_study.py.

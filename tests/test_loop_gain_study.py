@@ -287,6 +287,11 @@ def test_the_divider_has_three_units_over_one():
     assert loop_gain.BETA["gain4"] == 0.25
 
 
+def test_the_tap_resistance_by_hand():
+    # 30 kOhm over 10 kOhm: 7.5 kOhm
+    assert loop_gain.tap_resistance(40e3) == pytest.approx(7.5e3)
+
+
 def test_garbled_results_fail():
     with pytest.raises(StudyError, match="unparsed line"):
         loop_gain.parse_results("RESULT pm_deg = 61.2 deg\n")
@@ -340,7 +345,7 @@ def outcome(errors):
                 figures = {"gain_db": 60.0, "ugf_mhz": 20.0, "pm_deg": 65.0 + error,
                            "crossings": 1, "pm_error_deg": error, "beta_dc": 0.25}
                 if config == "follower" and method == "broken":
-                    figures.update(cin_ff=200.0, cin_op_ff=201.0)
+                    figures.update(cin_ff=200.0, cin_op_ff=201.0, tail_gain=0.4, x_gain=-0.4)
                 run = loop_gain.Run(config, method, point, Path("."), "")
                 rows.append((run, figures))
     closed = {config: {"gain": 1.0, "peaking": 1.0, "overshoot": 0.0, "pm_peaking": None,

@@ -519,8 +519,9 @@ def analyse(work, values):
                 at = probe_ugf * 1e6
                 capacitance = np.imag(y) / (2 * np.pi * frequency)
                 figures["cin_ff"] = interpolate_log(frequency, capacitance, at) * 1e15
-                operating = input_capacitance(run.figures, interpolate_log(frequency, np.real(tail), at),
-                                              interpolate_log(frequency, np.real(drain), at))
+                figures["tail_gain"] = interpolate_log(frequency, np.real(tail), at)
+                figures["x_gain"] = interpolate_log(frequency, np.real(drain), at)
+                operating = input_capacitance(run.figures, figures["tail_gain"], figures["x_gain"])
                 figures["cin_op_ff"] = operating * 1e15
                 if abs(figures["cin_op_ff"] / figures["cin_ff"] - 1) > CIN_TOLERANCE:
                     raise StudyError(f"{where}: Cin of {figures['cin_ff']:.1f} fF from the admittance "
@@ -602,6 +603,12 @@ def simple_table(header, rows):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
 
 
+def tap_resistance(total):
+    """Source resistance of the divider's tap, its two parts in parallel."""
+    unit = total / (TOP + BOTTOM)
+    return (TOP * unit) * (BOTTOM * unit) / total
+
+
 def condition_text(point):
     return f"{point.process}, {point.temp:g} C, {point.vdd:g} V, {point.passives}"
 
@@ -676,8 +683,8 @@ def report_block(outcome, provenance):
     lines += [textwrap.fill(
         f"The closed loop at {TYPICAL} gives the second look below. The phase margin from "
         "peaking or overshoot is that of a second-order loop with the same figure. Peaking "
-        f"below {PEAKING:g} and overshoot below {OVERSHOOT:.0e} count as none, and then give only "
-        "the least phase margin of such a loop.", WRAP), ""]
+        f"below {PEAKING:.0e} and overshoot below {OVERSHOOT:.0e} count as none, and then give "
+        "only the least phase margin of such a loop.", WRAP), ""]
     table = []
     least_peaking, least_overshoot = bounds()
     for config in CONFIGS:
@@ -699,7 +706,27 @@ def report_block(outcome, provenance):
         "the operating point of M1, whose gate capacitances to source, drain and body (overlap "
         "included) are weighted by one less the AC gain from the gate to the tail and to X at "
         f"the same frequency. At {TYPICAL} the two give {follower['cin_ff']:.1f} fF and "
-        f"{follower['cin_op_ff']:.1f} fF.", WRAP), ""]
+        f"{follower['cin_op_ff']:.1f} fF, with gains of {follower['tail_gain']:.3f} to the tail "
+        f"and {follower['x_gain']:.3f} to X.", WRAP), ""]
+    # The tap's pole by hand
+    lines += [textwrap.fill(
+        "In gain4 the broken loop leaves out the pole of the divider's source resistance "
+        f"({TOP}/{(TOP + BOTTOM) ** 2} of its total, {TOP} units over {BOTTOM}) with Cin at the tap. "
+        "The table sets the phase lag of that pole at the probe's crossing, taken with the "
+        "follower's Cin, beside the broken loop's error.", WRAP), ""]
+    table = []
+    for point in points:
+        source = tap_resistance(outcome["dividers"][point.name]["rtotal"])
+        cin = figures[("follower", "broken", point.name)]["cin_ff"] * 1e-15
+        pole = 1 / (2 * math.pi * source * cin)
+        probe = figures[("gain4", "probe", point.name)]
+        lag = math.degrees(math.atan(probe["ugf_mhz"] * 1e6 / pole))
+        table.append([point.name, f"{source / 1e3:.2f}", f"{cin * 1e15:.0f}",
+                      f"{pole / 1e6:.1f}", f"{lag:.2f}",
+                      f"{figures[('gain4', 'broken', point.name)]['pm_error_deg']:+.2f}"])
+    lines += [simple_table(("Point", "Source R (kOhm)", "Cin (fF)", "Tap pole (MHz)",
+                            "Lag at UGF (deg)", "Error (deg)"), table), ""]
+
     betas = [entry["beta"] for entry in outcome["dividers"].values()]
     totals = [entry["rtotal"] / 1e3 for entry in outcome["dividers"].values()]
     lines += [textwrap.fill(

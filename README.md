@@ -28,10 +28,11 @@ the simulated schematic (section 7), `make layout` writes build/layout/CELL.tcl 
 build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
 doc/ (with the loop and noise runs of launchsize/plots.py). `make
-study-nulling` runs the nulling network study (section 11) and `make
-study-square-law` the study of the square law (section 12). These three
-steps need matplotlib, from the `doc` extra of pyproject.toml, and CI runs
-neither.
+study-nulling` runs the nulling network study (section 11), `make
+study-square-law` the study of the square law (section 12) and `make
+study-loop-gain` the loop-gain study (section 13). These four steps need
+matplotlib, from the `doc` extra of pyproject.toml, and CI runs none of
+them.
 
 ## 2. Tools
 
@@ -710,3 +711,21 @@ better than the paper's. Each square-law design missed 5 of the 6 binding
 rows, the engine's design none. doc/square_law_study.rst and
 doc/square_law_study.png come from that run. The study is not run in CI;
 its tests (tests/test_square_law_study.py) are.
+
+## 13. Loop-gain study
+
+`make study-loop-gain` (launchsize/studies/loop_gain.py) reads the phase
+margin of the engine's design in its real feedback, with the sign-off's
+loop probe, against a broken loop (the amplifier open, held at its bias
+by a DC servo of 1 GH and 1 F, nothing of the feedback network on OUT).
+It runs the unity follower and a non-inverting gain of 4 with a divider
+of four equal res_high_po_0p35 units, at the six locked corners and the
+crossings ss_cold_114 and ff_hot_126_low. At tt it adds the open loop
+with the divider's loading on both sides and the closed-loop peaking and
+overshoot. doc/loop_gain_study.rst and doc/loop_gain_study.png come from
+the run on commit COMMIT. There the broken loop always read more phase
+margin than the probe, by 1.39 to 2.32 deg in the follower and 2.21 to
+3.76 deg in the gain of 4, so the claim was supported at 4 of the 16
+points, all in the gain of 4. The loaded open loop agreed with the probe
+within 0.02 deg. The study is not run in CI; its tests
+(tests/test_loop_gain_study.py) are.
