@@ -723,7 +723,7 @@ of four equal res_high_po_0p35 units, at the six locked corners and the
 crossings ss_cold_114 and ff_hot_126_low. At tt it adds the open loop
 with the divider's loading on both sides and the closed-loop peaking and
 overshoot. doc/loop_gain_study.rst and doc/loop_gain_study.png come from
-the run on commit COMMIT. There the broken loop always read more phase
+the run on commit 435b667. There the broken loop always read more phase
 margin than the probe, by 1.39 to 2.32 deg in the follower and 2.21 to
 3.76 deg in the gain of 4, so the claim was supported at 4 of the 16
 points, all in the gain of 4. The loaded open loop agreed with the probe
