@@ -16,9 +16,8 @@ follower       OUT drives INN directly, as in the loop bench of the sign-off
 gain4          a non-inverting gain of 4. OUT drives INN through a divider of
                four equal res_high_po_0p35 devices (0.35 um by 9.08 um,
                10.0 kOhm each at tt and 27 C), three from OUT to the tap and
-               one from the tap
-               to a reference at VCM. INP is held at VCM, so OUT sits at VCM
-               and the divider carries no DC current.
+               one from the tap to a reference at VCM. INP is held at VCM,
+               so OUT sits at VCM and the divider carries no DC current.
 =============  =============================================================
 
 The divider is the form that the variable-gain stage will use. Its units
@@ -76,9 +75,11 @@ loaded
 In the follower the broken loop leaves out what INN loads OUT with, which
 is the input capacitance of the pair. It is measured at each point from
 the broken loop's own AC run, as the imaginary part of the admittance into
-INN over 2 pi f at the probe's unity crossing. At tt it is compared with
-the operating point of M1, whose gate sees the full Cgd and Cgb and half of
-Cgs in the follower, because the tail moves with half of the input.
+INN over 2 pi f at the probe's unity crossing. It is compared at every
+point with a figure from the operating point of M1. Each of its gate
+capacitances to source, drain and body (overlap included) is weighted by
+one less the AC gain from the gate to that node at the same frequency,
+since the tail follows the gate by about half and X moves against it.
 
 2.2 Closed loop
 ~~~~~~~~~~~~~~~
@@ -104,7 +105,9 @@ lowers those bounds to 65.3 deg and 74.9 deg.
 
 The probe's runs also print the phase margin that ngspice's own measure
 finds on the same vectors, as the sign-off's loop bench does, and the
-study stops if the two differ by more than 0.05 deg. The ratio of the
+study stops if the two differ by more than 0.05 deg. It stops as well
+if the two figures of the input capacitance differ by more than 5%. The
+ratio of the
 divider is taken at each point from a DC sweep of the divider alone. In
 gain4 at tt the loaded open loop must agree with the probe within 1 deg.
 That agreement is required of the gain4 configuration only, because in
