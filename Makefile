@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=cells/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
 
 TABLES   := build/tables/.done
-SWEEP    := launchsize/tables.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
+SWEEP    := launchsize/tables.py launchsize/resistors.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
 SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import benches, schematic, sizing, squarelaw, tables, tracking, verify
+from . import benches, resistors, schematic, sizing, squarelaw, tables, tracking, verify
 
 
 def run_squarelaw(options):
@@ -31,7 +31,14 @@ def run_tables(options):
         print(f"tables: {len(corners)} corners, {len(options.device or tables.DEVICES)} devices, "
               f"{jobs} ngspice runs at once")
         total, times = tables.build(kit, corners, options.out, options.device, jobs)
-    except tables.TableError as error:
+        # The poly resistor at every process and R file of the design's points
+        if not options.device and not options.corner:
+            inputs = sizing.load_inputs(options.file)
+            pairs = {(point.process, point.passives)
+                     for point in inputs.corners + inputs.crossings + inputs.table_points}
+            written = resistors.build(kit, pairs, options.out, jobs)
+            print(f"tables: {resistors.NAME} at {len(pairs)} processes and R files in {written}")
+    except (tables.TableError, sizing.SizingError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 2
     times = sorted(times)

@@ -36,7 +36,7 @@ REPLICA_NETS = {
     "M16": ("VR",    "VR",    "VDD",   "VDD"),
     "M17": ("VR",    "IBIAS", "VSS",   "VSS"),
 }
-FORMS = ("vdd", "replica")
+FORMS = ("vdd", "replica", "series")
 POLARITY = {"M3": "p", "M4": "p", "M6": "p", "M8": "p", "M10": "p", "M11": "p",
             "M15": "p", "M16": "p"}
 TABLE_DEVICE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
@@ -84,6 +84,7 @@ class Sizes:
     cc_side: float          # MIM square, um
     form: str = "vdd"       # gate of M13: on VDD, or set by the replica M14 to M17
     vcm: float = None       # input common mode of the design, V (the engine's choice)
+    poly: float = None      # series form: drawn length of the res_high_po_0p35 under M13, um
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -215,7 +216,9 @@ class OperatingPoint:
     devices: dict = field(default_factory=dict)
     nodes: dict = field(default_factory=dict)
     g8: float = 0.0
-    g13: float = 0.0
+    g13: float = 0.0        # M13's branch, with the poly in the series form
+    g13_channel: float = 0.0
+    poly_ohms: float = 0.0
     chain_current: float = 0.0
     replica_current: float = 0.0
     systematic_offset: float = 0.0
@@ -324,6 +327,22 @@ def operating_point(sizes, tables, condition, vcm, ibias):
         op.g13 = d["M13"].w * n.triode(d["M13"].l, max(gate13 - va, 0.0), va)
     except (TableError, AmplifierError) as error:
         raise AmplifierError(f"M13: {error}") from error
+    op.g13_channel = op.g13
+
+    # Series form: the poly under M13 carries no DC current, so M13 keeps its
+    # bias and the branch conductance is that of the two in series. The
+    # loop takes M13's capacitances on VZ, since the poly's few kOhm are
+    # small beside them up to the UGF
+    if sizes.form == "series":
+        if "poly" not in tables:
+            raise AmplifierError(f"{condition.name}: no table of the poly resistor")
+        if not sizes.poly or sizes.poly <= 0:
+            raise AmplifierError("the series form has no length of poly")
+        try:
+            op.poly_ohms = tables["poly"].resistance(sizes.poly, condition)
+        except TableError as error:
+            raise AmplifierError(f"poly: {error}") from error
+        op.g13 = 1 / (1 / op.g13 + op.poly_ohms) if op.g13 > 0 else 0.0
     return op
 
 

@@ -34,14 +34,16 @@ DEVICES = {
 }
 
 # Devices of each form of the nulling network. vdd and replica are the
-# engine's two forms of M13's gate; m8 (M8 alone) and resistor (a fixed
-# res_high_po in place of M8 and M13, without their bias) are drawn for
-# the nulling study only.
+# engine's two forms of M13's gate, and series is M13 on VDD with a
+# res_high_po in series; m8 (M8 alone) and resistor (a fixed res_high_po
+# in place of M8 and M13, without their bias) are drawn for the nulling
+# study only.
 CORE  = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12")
 CHAIN = ("M8", "M9", "M10", "M11")
 FORMS = {
     "vdd":      CORE + CHAIN + ("M13",),
     "replica":  CORE + CHAIN + ("M13", "M14", "M15", "M16", "M17"),
+    "series":   CORE + CHAIN + ("M13",),
     "m8":       CORE + CHAIN,
     "resistor": CORE,
 }
@@ -122,9 +124,9 @@ def load_sizes(path):
         raise SchematicError(f"{path}: missing device cc")
     capacitor = _capacitor(path, data["cc"])
     resistor = None
-    if form == "resistor":
+    if form in ("resistor", "series"):
         if "rz" not in nulling:
-            raise SchematicError(f"{path}: the resistor form lacks its resistor rz")
+            raise SchematicError(f"{path}: the {form} form lacks its resistor rz")
         resistor = _resistor(path, nulling["rz"])
     return Sizes(path, data["kit"], devices, capacitor, form, resistor)
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import amplifier
+from . import amplifier, resistors
 from .amplifier import AmplifierError, Condition, Sizes, Transistor
 from .limits import LimitsError, named_limits, passives
 from .tables import DEVICES, TableCorner, TableError, load_table, workers
@@ -129,6 +129,9 @@ def load_inputs(design_path):
     headroom = nulling.get("headroom4_point")
     if not isinstance(headroom, str) or headroom not in crossing_names:
         raise SizingError(f"{design_path}: [nulling] headroom4_point names no crossing")
+    if nulling.get("form", "vdd") not in amplifier.FORMS:
+        raise SizingError(f"{design_path}: [nulling] form {nulling.get('form')!r} is not one of "
+                          f"{', '.join(amplifier.FORMS)}")
     searched = nulling.get("search_points")
     if (not isinstance(searched, list) or not searched
             or not all(isinstance(name, str) and name in crossing_names for name in searched)):
@@ -182,6 +185,16 @@ def load_corner_tables(folder, inputs):
             except TableError as error:
                 raise SizingError(str(error)) from error
         loaded[point.name] = known[key]
+
+    # The poly resistor of the series form, shared by every point
+    try:
+        poly = resistors.load(folder, inputs.kit)
+    except TableError as error:
+        if inputs.nulling.get("form") == "series":
+            raise SizingError(str(error)) from error
+        poly = None
+    if poly is not None:
+        loaded = {name: dict(found, poly=poly) for name, found in loaded.items()}
     return loaded
 
 
@@ -270,7 +283,8 @@ def predict(sizes, tables, point, inputs, nvt=None):
         rz_gm6=d["M6"].gm / (op.g8 + op.g13),
         share13=op.g13 / (op.g8 + op.g13),
         gds_m8_us=op.g8 * 1e6,
-        gds_m13_us=op.g13 * 1e6,
+        gds_m13_us=op.g13_channel * 1e6,
+        rpoly_kohm=op.poly_ohms * 1e-3,
         vb_va_mv=(op.nodes["VB"] - op.nodes["VA"]) * 1e3,
         margin9_mv=d["M9"].margin * 1e3,
         id10_error=op.chain_current / (d["M9"].device.w / d["M12"].device.w * inputs.ibias) - 1,
@@ -316,7 +330,7 @@ LENGTHS = {
 # Width steps in um; the matched devices keep four fingers for the
 # common-centroid cells, the others grow by whole fingers
 STEPS = {"w1": 4.0, "w3": 8.0, "w6": 24.0, "w8": 5.0, "w10": 2.0, "w13": 1.0, "w14": 0.5,
-         "w15": 1.0}
+         "w15": 1.0, "lp": 0.05}
 PAIR_FINGERS = 4
 FINGER = {"M6": 24.0, "M8": 20.0, "M10": 20.0, "M13": 20.0}
 REPLICA_SINK = 0.5      # M17's width over the mirror unit's, so its current over IBIAS
@@ -330,7 +344,7 @@ VCM_STEP_MV = 10
 BOUNDS = {
     "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24), "vcm_mv": (500, 1100),
     "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 80),
-    "w14": (1, 120), "w15": (1, 40),
+    "w14": (1, 120), "w15": (1, 40), "lp": (10, 80),
 }
 
 # Scale of each margin in the score: one unit of score is one scale
@@ -343,9 +357,14 @@ SCALES = {
 # Passes of the joint search, a count and not a time
 PASSES = 40
 NULLING_PASSES = 12
-REPLICA_FIELDS = ("form", "w14", "w15")
+REPLICA_FIELDS = ("form", "w14", "w15", "lp")
 REPLICA_GRID = {"w14": (2, 8, 32, 120), "w15": (1, 3, 10, 30)}
-NULLING_FIELDS = {"vdd": ("w8", "w13", "l13"), "replica": ("w8", "w13", "l13", "w14", "w15")}
+NULLING_FIELDS = {"vdd": ("w8", "w13", "l13"), "replica": ("w8", "w13", "l13", "w14", "w15"),
+                  "series": ("w13", "lp", "l13", "w8")}
+# Series form: the starts of its search (M13 width in steps, poly length in
+# steps) and the spread of Rz gm6 that it aims under (architecture 2.2.1)
+SERIES_STARTS = ((20, 10), (30, 10), (40, 15))
+SPREAD_TARGET = 1.3
 NOISE_MIRROR = 1.5      # first guess of the mirror's share of the pair's thermal noise
 BOLTZMANN = 1.380649e-23
 
@@ -370,6 +389,7 @@ class Choice:
     form: str = "vdd"       # gate of M13 on VDD, or on the replica M14 to M17
     w14: int = 0
     w15: int = 0
+    lp: int = 0             # series form: length of the poly under M13, in steps
 
     def key(self):
         return tuple(getattr(self, name) for name in self.__dataclass_fields__)
@@ -427,7 +447,8 @@ def sizes_of(choice):
             "M16": fet("M16", w16, choice.l6, 1),
             "M17": fet("M17", REPLICA_SINK * UNIT_W, UNIT_L, 1),
         })
-    return Sizes(devices, float(choice.cc_side), choice.form, vcm=choice.vcm_mv / 1e3)
+    poly = choice.lp * STEPS["lp"] if choice.form == "series" else None
+    return Sizes(devices, float(choice.cc_side), choice.form, vcm=choice.vcm_mv / 1e3, poly=poly)
 
 
 # ----------------------------------------------------------------------
@@ -573,6 +594,18 @@ def window_below(table, l1, w1, id1, vcm, ibias):
     tail = vcm - _vgs_at_own_source(table, l1, w1, id1, vcm, lambda tail: VDS_PAIR, 0.02)
     vbias = amplifier._vgs_for(table, UNIT_L, ibias / UNIT_W, 0.0, 0.0, diode=True)
     return tail - table.at_vgs(UNIT_L, vbias, tail, 0.0).vdsat
+
+
+def spread(values):
+    """Greatest over least of positive figures."""
+    values = list(values)
+    if not values or min(values) <= 0 or not all(math.isfinite(value) for value in values):
+        raise SizingError(f"no spread of {values}")
+    return max(values) / min(values)
+
+
+def meets_spread(value, target=SPREAD_TARGET):
+    return value <= target
 
 
 def _spread(values):
@@ -1171,12 +1204,20 @@ class Engine:
     # -- the gate of M13 (architecture 2.2) -----------------------------
     def step_forms(self, choice):
         """M13 on VDD and M13 on the replica, each with its nulling devices
-        searched at the locked corners and the search crossings, then both
-        predicted at every locked corner and crossing; the form that holds
-        more points with margin is kept."""
+        searched at the locked corners and the search crossings, and M13 on
+        VDD with poly in series, searched for the least spread of Rz gm6;
+        each is then predicted at every locked corner and crossing. The form
+        that the design file names is kept, or else the form that holds
+        more points with margin."""
         every = tuple(self.points)
-        for form, start in (("vdd", choice), ("replica", self.replica_start(choice))):
-            found = self.nulling_search(start)
+        starts = [("vdd", choice), ("replica", self.replica_start(choice))]
+        if "poly" in self.tables_at(every[0]):
+            starts.append(("series", None))
+        for form, start in starts:
+            if form == "series":
+                found = self.series_search(self.forms["vdd"][0])
+            else:
+                found = self.nulling_search(start)
             predictions = self.evaluate(found, every)
             held = held_points(self.form_targets, predictions, form)
             self.forms[form] = (found, predictions, held)
@@ -1187,13 +1228,60 @@ class Engine:
             devices = ", ".join(f"{name} {sizes[name].w:g}/{sizes[name].l:g}"
                                 for name in ("M8", "M13", "M14", "M15", "M16", "M17")
                                 if name in sizes.devices)
-            self.log(f"size: form {form}: {devices} um; Rz gm6 {_spread(rz)}; PM {_spread(pm)} "
-                     f"deg; holds {len(held)} of {len(every)} points"
+            if sizes.poly:
+                devices += f", poly 0.35/{sizes.poly:g}"
+            ratio = f", spread {spread(rz.values()):.3f}" if rz else ""
+            self.log(f"size: form {form}: {devices} um; Rz gm6 {_spread(rz)}{ratio}; PM "
+                     f"{_spread(pm)} deg; holds {len(held)} of {len(every)} points"
                      + (f"; no operating point at {', '.join(refused)}" if refused else ""))
+        named = self.inputs.nulling.get("form")
+        if named:
+            if named not in self.forms:
+                raise SizingError(f"the design names the {named} form, which has no table to "
+                                  "be sized from")
+            self.log(f"size: the design names the {named} form, which is kept")
+            return self.forms[named][0]
         form = pick({form: len(held) for form, (_, _, held) in self.forms.items()})
-        self.log(f"size: M13 on {'the replica' if form == 'replica' else 'VDD'} holds the most "
-                 f"points with margin, and is kept")
+        self.log(f"size: the {form} form holds the most points with margin, and is kept")
         return self.forms[form][0]
+
+    def series_key(self, choice, allowed):
+        """Order of series choices: the fewest misses of the form targets
+        beyond those in allowed (the misses of the vdd form it starts from),
+        then the least spread of Rz gm6 over every point (the figure of merit
+        of architecture 2.2.1), then the least phase margin."""
+        every = tuple(self.points)
+        predictions = self.evaluate(choice, every)
+        if any(p.error for p in predictions.values()):
+            return (-math.inf, -math.inf, -math.inf)
+        found = {(target.figure, name)
+                 for target, name, _ in misses(self.form_targets, predictions, choice.form)}
+        values = [p.figures["rz_gm6"] for p in predictions.values()]
+        margins = [p.figures["pm_deg"] for p in predictions.values()]
+        return (-len(found - allowed), -spread(values), min(margins))
+
+    def series_search(self, choice):
+        """M13 and the poly under it, from the vdd form's choice: the best of a
+        few starts, then a coordinate search on series_key."""
+        every = tuple(self.points)
+        allowed = {(target.figure, name) for target, name, _ in
+                   misses(self.form_targets, self.evaluate(choice, every), choice.form)}
+        keyed = []
+        for l13 in LENGTHS["l13"]:
+            for w13, lp in SERIES_STARTS:
+                trial = choice.with_(form="series", w13=w13, lp=lp, l13=l13)
+                keyed.append((self.series_key(trial, allowed), trial))
+        current, choice = max(keyed, key=lambda item: item[0])
+        for _ in range(NULLING_PASSES):
+            moved = False
+            for trial in self.neighbours(choice, NULLING_FIELDS["series"]):
+                value = self.series_key(trial, allowed)
+                if value > current:
+                    current, choice, moved = value, trial, True
+            if not moved:
+                break
+        return choice
+
 
     def replica_start(self, choice):
         """The replica form of a choice: of a coarse grid of M14 and M15, the
@@ -1264,7 +1352,7 @@ COLUMNS = (
     "point", "locked", "process", "temp", "vdd", "passives", "error",
     "gain_db", "ugf_mhz", "gbw_mhz", "pm_deg", "noise_nv", "idd_ua", "slew_vus", "offset_mv",
     "systematic_mv", "cc_pf", "rz_kohm", "rz_gm6", "share13", "gds_m8_us", "gds_m13_us",
-    "vb_va_mv", "margin9_mv",
+    "rpoly_kohm", "vb_va_mv", "margin9_mv",
     "id10_error", "headroom4_mv", "window_low_mv", "window_high_mv",
     "vgs13_mv", "margin15_mv", "vr_va_mv", "replica_ua",
     "nvt_overdrive_mv", "nvt_rz_gm6",
@@ -1301,7 +1389,9 @@ def record(choice, inputs, predictions, found, score):
                         "chain": round(tt.op.chain_current * 1e6, 3) if tt.op else None},
         "nvt_candidate": {"model": "sky130_fd_pr__" + NVT, "w": sizes["M13"].w, "l": NVT_LENGTH,
                           "used": False},
-        "nulling": {"form": choice.form},
+        "nulling": ({"form": choice.form} if choice.form != "series" else
+                    {"form": choice.form, "rz": {"model": resistors.MODEL,
+                                                 "l": round(sizes.poly, 3)}}),
         "choice": {name: getattr(choice, name) for name in Choice.__dataclass_fields__},
         "score": round(score, 4),
         "misses": [f"{target.figure} at {name}" for target, name, _ in found],

@@ -7,8 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .verify import (DESIGN, PREDICTED, VerifyError, load_design, load_predictions, predicted,
-                     simulated_rz_gm6, simulated_value)
+from .verify import (DESIGN, NETLIST, PREDICTED, VerifyError, has_poly, load_design,
+                     load_predictions, predicted, simulated_rz_gm6, simulated_value)
 
 POINTS = "build/design/operating_points.json"
 
@@ -69,8 +69,9 @@ def load_points(path):
     return points
 
 
-def check(points, predictions, settings):
-    """Every item of the check, passed or not."""
+def check(points, predictions, settings, poly=False):
+    """Every item of the check, passed or not; poly puts the series form's
+    poly into Rz."""
     items = []
     for corner in settings.corners:
         if corner not in points:
@@ -85,7 +86,7 @@ def check(points, predictions, settings):
     for corner in settings.locked:
         if corner not in points:
             raise VerifyError(f"no simulated operating point at {corner}")
-        value = simulated_rz_gm6(points[corner], corner)
+        value = simulated_rz_gm6(points[corner], corner, poly)
         target = predicted(predictions, corner, "rz_gm6")
         items.append(Item(corner, "Rz gm6", value,
                           f"{target:.3g} within {settings.rz_tolerance:.0%}",
@@ -107,7 +108,8 @@ def worst(items, figure):
 def run(options):
     try:
         settings = load_settings(options.design)
-        items = check(load_points(options.points), load_predictions(options.predicted), settings)
+        items = check(load_points(options.points), load_predictions(options.predicted), settings,
+                      has_poly(options.netlist))
         worst_items = [(worst(items, figure), figure, unit) for figure, unit in
                        (("|VB - VA|", " mV"), ("VDS9 - VDSAT9", " mV"), ("Rz gm6", ""))]
     except VerifyError as error:
@@ -127,6 +129,8 @@ def _arguments(parser):
     parser.add_argument("design", nargs="?", default=DESIGN, help="design file")
     parser.add_argument("--points", default=POINTS, help="simulated operating points (JSON)")
     parser.add_argument("--predicted", default=PREDICTED, help="the engine's predictions")
+    parser.add_argument("--netlist", default=NETLIST,
+                        help="amplifier schematic, for the form of its nulling branch")
 
 
 def add_command(subparsers):

@@ -27,6 +27,10 @@ BENCHES    = Path(__file__).resolve().parent.parent / "benches"
 DEVICES    = tuple(NETS)
 MODEL      = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
 QUANTITIES = ("gm", "gds", "id", "vds", "vdsat")
+POLY       = "XRP"      # poly resistor of the series form, under M13
+
+# The kit's poly is a subcircuit whose x0 holds its head and body as two R elements
+POLY_PARTS = ("rhead", "rbody")
 
 # M8 and M13 sit at VDS = 0, where gm vanishes: their conductance is compared
 CONDUCTANCE = ("M8", "M13")
@@ -51,8 +55,22 @@ def _device(name, quantity):
     return f"@m.xdut.x{name.lower()}.{MODEL[polarity]}[{quantity}]"
 
 
-def operating_point_deck(vcm, iref, cload, devices=DEVICES, quantities=QUANTITIES):
-    """Follower at VCM: every device's bias, the nodes, and T at 1 MHz."""
+def poly_lines(instance=f"xdut.{POLY.lower()}"):
+    """Deck lines that print rpoly_ohm, the poly's resistance at the run's temperature."""
+    # Apply the model's tc1 and tc2 here: ngspice reports [resistance] at the
+    # model's tnom, which puts the body 3 % high at -40 C and 6 % low at 125 C
+    lines = ["let rpoly_ohm = 0"]
+    for part in POLY_PARTS:
+        element, model = f"@r.{instance}.x0.{part}", f"@{instance}.x0:{part}_model"
+        lines += [f"let rpoly_dt = {element}[temp] + {element}[dtemp] - {model}[tnom]",
+                  f"let rpoly_ohm = rpoly_ohm + {element}[resistance]"
+                  f"*(1 + {model}[tc1]*rpoly_dt + {model}[tc2]*rpoly_dt^2)"]
+    return lines + ['echo "rpoly_ohm = $&rpoly_ohm"']
+
+
+def operating_point_deck(vcm, iref, cload, devices=DEVICES, quantities=QUANTITIES, poly=False):
+    """Follower at VCM: every device's bias, the poly's resistance if asked,
+    the nodes, and T at 1 MHz."""
     lines = [
         "operating point and mid-band loop gain of miller_opamp",
         f".param vcm = {vcm:g}", f".param iref = {iref:g}", f".param cload = {cload:g}",
@@ -69,6 +87,8 @@ def operating_point_deck(vcm, iref, cload, devices=DEVICES, quantities=QUANTITIE
         for quantity in quantities:
             label = f"{name.lower()}_{quantity}"
             lines += [f"let {label} = {_device(name, quantity)}", f'echo "{label} = $&{label}"']
+    if poly:
+        lines += poly_lines()
     for node in ("va", "vb", "vc", "vz", "x", "tail", "out"):
         lines += [f"let node_{node} = v(xdut.{node})" if node != "out" else "let node_out = v(out)",
                   f'echo "node_{node} = $&node_{node}"']
@@ -111,6 +131,16 @@ def load_design(path):
             raise VerifyError(f"{path}: [inputs] {key} is missing or not a positive number")
         values[key] = float(value)
     return corners, values, design
+
+
+def has_poly(netlist):
+    """Whether the schematic holds the poly resistor of the series form."""
+    path = Path(netlist)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise VerifyError(f"{path}: cannot read the netlist: {error}") from error
+    return any(line.split()[:1] == [POLY] for line in text.upper().splitlines())
 
 
 def record_vcm(path):
@@ -190,15 +220,26 @@ def simulated_value(op, key, corner):
     return float(value)
 
 
-def simulated_rz_gm6(op, corner):
-    conductance = simulated_value(op, "m8_gds", corner) + simulated_value(op, "m13_gds", corner)
+def simulated_rz_gm6(op, corner, poly=False):
+    """gm6 Rz, with Rz that of M8 beside M13, or beside M13 and the poly in series."""
+    branch = simulated_value(op, "m13_gds", corner)
+    if poly:
+        if "rpoly_ohm" not in op:
+            raise VerifyError(f"{corner}: the schematic has the poly {POLY}, but the operating "
+                              "point lacks its resistance rpoly_ohm")
+        resistance = simulated_value(op, "rpoly_ohm", corner)
+        if resistance <= 0:
+            raise VerifyError(f"{corner}: the operating point has rpoly_ohm = {resistance:g}")
+        branch = 1 / (1 / branch + resistance) if branch > 0 else 0.0
+    conductance = simulated_value(op, "m8_gds", corner) + branch
     if conductance <= 0:
         raise VerifyError(f"{corner}: the nulling pair conducts nothing")
     return simulated_value(op, "m6_gm", corner) / conductance
 
 
-def compare_corner(corner, op, predictions, path=PREDICTED):
-    """Rows of verified.csv at one corner: (corner, figure, predicted, simulated, ratio, verdict)."""
+def compare_corner(corner, op, predictions, path=PREDICTED, poly=False):
+    """Rows of verified.csv at one corner: (corner, figure, predicted, simulated, ratio, verdict).
+    With poly, Rz holds the series form's poly, which has a row of its own."""
     rows = []
     for name in DEVICES:
         if name in CONDUCTANCE:
@@ -215,11 +256,17 @@ def compare_corner(corner, op, predictions, path=PREDICTED):
         guess = predicted(predictions, corner, column, path)
         ratio = guess / value if value > 0 else math.inf
         rows.append((corner, figure, guess, value, ratio, ratio_verdict(ratio)))
-    value = simulated_rz_gm6(op, corner)
+    value = simulated_rz_gm6(op, corner, poly)
     guess = predicted(predictions, corner, "rz_gm6", path)
     ratio = guess / value
     rows.append((corner, "Rz gm6", guess, value, ratio,
                  "pass" if abs(ratio - 1) <= RZ_TOLERANCE else "fail"))
+    if poly:
+        value = simulated_value(op, "rpoly_ohm", corner) / 1e3
+        guess = predicted(predictions, corner, "rpoly_kohm", path)
+        ratio = guess / value
+        rows.append((corner, "R poly", guess, value, ratio,
+                     "pass" if abs(ratio - 1) <= RZ_TOLERANCE else "fail"))
     return rows
 
 
@@ -246,7 +293,7 @@ def bench_text(name):
 
 def simulate_corner(corner, values, netlist, folder, noise=True, devices=DEVICES):
     deck = operating_point_deck(values["vcm_v"], values["ibias_ua"] * 1e-6, values["cl_pf"] * 1e-12,
-                                devices)
+                                devices, poly=has_poly(netlist))
     figures = simulate.run_deck(deck, netlist, corner, Path(folder) / "op")
     if not noise:
         return figures
@@ -300,6 +347,7 @@ def verify(design, netlist, predictions_path, out, runs, only_points=False, jobs
     jobs = jobs or workers()
     if not Path(netlist).is_file():
         raise VerifyError(f"{netlist}: no netlist")
+    poly = has_poly(netlist)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner.name: pool.submit(simulate_corner, corner, values, netlist,
                                             Path(runs) / corner.name, not only_points)
@@ -311,7 +359,8 @@ def verify(design, netlist, predictions_path, out, runs, only_points=False, jobs
     predictions = load_predictions(predictions_path)
     rows = []
     for corner in corners:
-        rows += compare_corner(corner.name, points[corner.name], predictions, predictions_path)
+        rows += compare_corner(corner.name, points[corner.name], predictions, predictions_path,
+                               poly)
     typical = corners[0]
     samples = simulate_offset(typical, netlist, Path(runs) / "offset", jobs=jobs)
     rows.append(offset_row(typical.name, samples, predictions, predictions_path))

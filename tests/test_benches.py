@@ -158,9 +158,6 @@ def test_benches_refuse_a_garbled_design(tmp_path):
 # ----------------------------------------------------------------------
 # Loop: double injection against the broken loop
 # ----------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="listed miss: on the design at VCM 0.83 V the probe reads "
-                   "69.4 deg and the broken loop 71.6 deg at tt, 2.2 deg apart against 2 deg (UGF "
-                   "30.3 and 30.6 MHz); study 3 compares the two methods")
 def test_loop_against_broken_loop(runs):
     loop, broken = runs["loop"], runs["broken"]
     assert abs(loop["pm_deg"] - broken["pm_deg"]) <= 2.0, (loop, broken)

@@ -27,7 +27,8 @@ PAIR      = ("M8", "M13")
 
 # Points of the vdd form: M13 carries nearly all of Rz cold, M8 hot
 VDD_POINTS = {"cold": "ss_cold_114", "hot": "tt_hot"}
-CASES      = [(form, side) for form in amplifier.FORMS for side in ("cold", "hot")]
+# The series form's poly is checked against ngspice in tests/test_verify.py
+CASES      = [(form, side) for form in ("vdd", "replica") for side in ("cold", "hot")]
 
 # Scan of the replica on the engine's core, in grid steps
 HOT         = 75.0
@@ -123,7 +124,7 @@ def case(engine, form, sizes, name):
 
 @pytest.fixture(scope="module")
 def cases(engine, scanned):
-    vdd = sizing.sizes_of(chosen())
+    vdd = sizing.sizes_of(chosen().with_(form="vdd"))
     found = {("vdd", side): case(engine, "vdd", vdd, name) for side, name in VDD_POINTS.items()}
     if scanned:
         sizes, cold_name, hot_name = scanned

@@ -129,7 +129,8 @@ def outcome():
     figures = {("tt", "resistor"): (5.5, 74.6), ("tt", "m8"): (6.14, 70.7),
                ("tt", "vdd"): (5.49, 73.4), ("tt", "replica"): (5.93, 68.4),
                ("ss_cold", "resistor"): (6.42, 77.4), ("ss_cold", "m8"): (1788.0, -22.3),
-               ("ss_cold", "vdd"): (3.17, 59.9), ("ss_cold", "replica"): (93.1, -16.2)}
+               ("ss_cold", "vdd"): (3.17, 59.9), ("ss_cold", "replica"): (93.1, -16.2),
+               ("tt", "series"): (4.2, 71.3), ("ss_cold", "series"): (4.38, 76.8)}
     results = [nulling.Result(form, point, {"rz_gm6": figures[(point.name, form)][0],
                                             "pm_deg": figures[(point.name, form)][1],
                                             "rz_kohm": 2.7, "gain_db": 66.0,
@@ -149,10 +150,11 @@ def test_table_rows_and_columns_line_up():
     for line in lines[rules[1] + 1:rules[2]]:
         assert all(line[gap:gap + 2] == "  " for gap in gaps), line
     assert lines[rules[1] + 1].split() == ["tt", "tt,", "27", "C,", "1.2", "V,", "nom", "5.50",
-                                           "6.14", "5.49", "5.93", "74.6", "70.7", "73.4", "68.4",
-                                           "none"]
-    assert lines[rules[1] + 2].split()[7:] == ["6.42", "1788", "3.17", "93.1", "77.4", "-22.3",
-                                               "59.9", "-16.2", "m8,", "vdd,", "replica"]
+                                           "6.14", "5.49", "5.93", "4.20", "74.6", "70.7", "73.4",
+                                           "68.4", "71.3", "none"]
+    assert lines[rules[1] + 2].split()[7:] == ["6.42", "1788", "3.17", "93.1", "4.38", "77.4",
+                                               "-22.3", "59.9", "-16.2", "76.8", "m8,", "vdd,",
+                                               "replica"]
 
 
 def test_table_reads_as_restructuredtext():
@@ -162,7 +164,7 @@ def test_table_reads_as_restructuredtext():
     html = docutils.core.publish_string(block, writer_name="html",
                                         settings_overrides=settings).decode()
     assert html.count("<tr") == 4
-    assert '<th class="head" colspan="4">Rz gm6</th>' in html
+    assert '<th class="head" colspan="5">Rz gm6</th>' in html
 
 
 def test_report_keeps_its_written_text(tmp_path):
@@ -183,7 +185,7 @@ def test_csv_columns(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == ("form,point,process,temp,vdd,passives,rz_kohm,rz_gm6,pm_deg,gain_db,"
                         "ugf_mhz")
-    assert lines[6] == "m8,ss_cold,ss,-40,1.14,nom,2.7,1788,-22.3,66,34"
+    assert lines[7] == "m8,ss_cold,ss,-40,1.14,nom,2.7,1788,-22.3,66,34"
 
 
 # ----------------------------------------------------------------------
@@ -202,3 +204,29 @@ def test_measured_rz_against_conductance(tmp_path):
     conductance_kohm = 1e-3 / (op["m8_gds"] + op["m13_gds"])
     assert measured["rz_kohm"] == pytest.approx(conductance_kohm, rel=0.05)
     assert measured["rz_gm6"] == pytest.approx(op["m6_gm"] * conductance_kohm * 1e3, rel=0.05)
+
+
+SERIES = """\
+.subckt miller_opamp VDD VSS INP INN OUT IBIAS
+XM8 VA VC VZ VZ sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 nf=2
+XM13 VA VDD VP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1
+XRP VP VZ VSS sky130_fd_pr__res_high_po_0p35 l=0.55
+XCC VZ OUT sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+.ends
+"""
+
+
+def test_copy_of_the_series_form_keeps_its_inner_node():
+    lines = nulling.nulling_copy(SERIES).splitlines()
+    assert "XNULL_M13 null_va vdd null_vp 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1" in lines
+    assert "XNULL_RP null_vp null_vz 0 sky130_fd_pr__res_high_po_0p35 l=0.55" in lines
+    # The node between M13 and its poly belongs to the copy, not to the amplifier
+    assert not any(line.startswith("ENULL_VP") for line in lines)
+    assert "ENULL_VZ null_vz 0 xamp.vz 0 1" in lines
+    assert not any("CC" in line for line in lines)
+
+
+def test_copy_without_a_path_from_va_to_vz_fails():
+    broken = SERIES.replace("XRP VP VZ VSS", "XRP VP VQ VSS").replace("XM8 VA VC VZ VZ", "XM8 VA VC VQ VQ")
+    with pytest.raises(StudyError, match="no element joins VA and VZ"):
+        nulling.nulling_copy(broken)

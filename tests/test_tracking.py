@@ -15,17 +15,23 @@ from launchsize.verify import VerifyError
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/opamp.toml"
+NETLIST = ROOT / "cells/miller_opamp.spice"
 PREDICTED = ROOT / "build/design/predicted.csv"
 LOCKED = ("tt", "ss_hot", "ff_cold", "tt_cold", "tt_hot", "ss_room")
 HELD = ("tt", "tt_hot", "ss_hot")
 
 
-def point(vb_va_mv=10.0, margin9_mv=100.0, rz_gm6=5.0):
-    """Simulated operating point with the figures the check reads."""
+def point(vb_va_mv=10.0, margin9_mv=100.0, rz_gm6=5.0, rpoly_ohm=None):
+    """Simulated operating point with the figures the check reads. With
+    rpoly_ohm, M13's channel is raised so that Rz holds the poly in series."""
     gm6 = 2e-3
-    return {"node_va": 0.65, "node_vb": 0.65 + vb_va_mv * 1e-3, "m9_vds": 0.2,
-            "m9_vdsat": 0.2 - margin9_mv * 1e-3, "m6_gm": gm6,
-            "m8_gds": 0.7 * gm6 / rz_gm6, "m13_gds": 0.3 * gm6 / rz_gm6}
+    branch = 0.3 * gm6 / rz_gm6
+    op = {"node_va": 0.65, "node_vb": 0.65 + vb_va_mv * 1e-3, "m9_vds": 0.2,
+          "m9_vdsat": 0.2 - margin9_mv * 1e-3, "m6_gm": gm6,
+          "m8_gds": 0.7 * gm6 / rz_gm6, "m13_gds": branch}
+    if rpoly_ohm is not None:
+        op.update(m13_gds=1 / (1 / branch - rpoly_ohm), rpoly_ohm=rpoly_ohm)
+    return op
 
 
 def predictions(rz_gm6=5.0):
@@ -61,13 +67,22 @@ def test_limit_just_past_each_side(settings, figure, keyword, holding, failing):
         assert all(i.passed for i in items if i is not item)
 
 
+@pytest.mark.parametrize("rpoly_ohm", [None, 1500.0], ids=["vdd", "series"])
 @pytest.mark.parametrize("ratio, passes", [(1.09, True), (1.11, False), (0.91, True), (0.89, False)])
-def test_rz_gm6_against_its_target(settings, ratio, passes):
-    points = {name: point() for name in LOCKED}
-    points["tt_cold"] = point(rz_gm6=5.0 * ratio)
-    items = tracking.check(points, predictions(5.0), settings)
+def test_rz_gm6_against_its_target(settings, ratio, passes, rpoly_ohm):
+    points = {name: point(rpoly_ohm=rpoly_ohm) for name in LOCKED}
+    points["tt_cold"] = point(rz_gm6=5.0 * ratio, rpoly_ohm=rpoly_ohm)
+    items = tracking.check(points, predictions(5.0), settings, poly=rpoly_ohm is not None)
     item = next(i for i in items if i.figure == "Rz gm6" and i.corner == "tt_cold")
+    assert item.value == pytest.approx(5.0 * ratio)
     assert item.passed is passes
+
+
+def test_series_points_without_the_poly_fail(settings):
+    points = {name: point() for name in LOCKED}
+    with pytest.raises(VerifyError, match=r"^tt: the schematic has the poly XRP, but the "
+                                          r"operating point lacks its resistance rpoly_ohm$"):
+        tracking.check(points, predictions(), settings, poly=True)
 
 
 def test_cold_corners_are_not_held_to_the_bias_limits(settings):
@@ -178,6 +193,31 @@ def test_ratio_gate(ratio, verdict):
     assert row[4] == pytest.approx(ratio)
     assert row[5] == verdict
     assert all(other[5] == "pass" for other in rows if other is not row)
+
+
+# Branch 1/(100 kOhm + 1.5 kOhm) = 9.852 uS, Rz = 1/(10 + 9.852) uS,
+# Rz gm6 = 100/19.852 = 5.037
+SERIES_RZ_GM6 = 5.0373
+
+
+@pytest.mark.parametrize("ratio, verdict", [(1.09, "pass"), (1.11, "fail"), (0.91, "pass"),
+                                            (0.89, "fail")])
+def test_series_form_compares_the_poly(ratio, verdict):
+    rows = predicted_row()
+    rows["tt"]["rpoly_kohm"] = f"{1.5 * ratio}"
+    compared = verify.compare_corner("tt", simulated_op() | {"rpoly_ohm": 1500.0}, rows, poly=True)
+    found = {row[1]: row for row in compared}
+    assert found["Rz gm6"][3] == pytest.approx(SERIES_RZ_GM6, rel=1e-4)
+    assert found["R poly"][2:] == (pytest.approx(1.5 * ratio), pytest.approx(1.5),
+                                   pytest.approx(ratio), verdict)
+    assert all(row[5] == "pass" for row in compared if row[1] != "R poly")
+
+
+def test_vdd_form_has_no_row_of_the_poly():
+    rows = verify.compare_corner("tt", simulated_op() | {"rpoly_ohm": 1500.0}, predicted_row())
+    found = {row[1]: row for row in rows}
+    assert "R poly" not in found
+    assert found["Rz gm6"][3] == pytest.approx(5.0)
 
 
 def test_conductance_of_the_nulling_pair_is_compared():
@@ -309,14 +349,25 @@ def test_margin9_corners_of_numbers_fail(tmp_path):
         tracking.load_settings(design_file(tmp_path, "margin9_corners = [1]"))
 
 
-def report(tmp_path, capsys, points):
-    """Exit status and printed lines of tracking.main on files in tmp_path."""
+def vdd_netlist(tmp_path):
+    """The schematic in the vdd form: M13's source on VZ and no poly."""
+    lines = [line.replace(" VP ", " VZ ") if line.startswith("XM13 ") else line
+             for line in NETLIST.read_text().splitlines() if not line.startswith("XRP ")]
+    path = tmp_path / "miller_opamp.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def report(tmp_path, capsys, points, netlist=None):
+    """Exit status and printed lines of tracking.main on files in tmp_path,
+    by default on the schematic in the vdd form."""
     points_path = tmp_path / "operating_points.json"
     points_path.write_text(json.dumps(points))
     predicted_path = tmp_path / "predicted.csv"
     predicted_path.write_text("point,error,rz_gm6\n" + "".join(f"{name},,5.5\n" for name in LOCKED))
     status = tracking.main([str(design_file(tmp_path)), "--points", str(points_path),
-                            "--predicted", str(predicted_path)])
+                            "--predicted", str(predicted_path),
+                            "--netlist", str(netlist or vdd_netlist(tmp_path))])
     out, err = capsys.readouterr()
     return status, out.splitlines(), err
 
@@ -351,6 +402,25 @@ def test_report_of_a_holding_design(tmp_path, capsys):
         "tracking: 12 of 12 items hold",
     ]
     assert (status, err) == (0, "")
+
+
+def test_report_of_a_holding_series_design(tmp_path, capsys):
+    points = {name: point(rz_gm6=5.5, rpoly_ohm=1500.0) for name in LOCKED}
+    points["tt_hot"] = point(vb_va_mv=31.5, margin9_mv=57.5, rz_gm6=5.9, rpoly_ohm=1600.0)
+    status, lines, err = report(tmp_path, capsys, points, NETLIST)
+    assert lines[2:] == [
+        "tracking: worst Rz gm6 5.9 at tt_hot (5.5 within 10%)",
+        "tracking: 12 of 12 items hold",
+    ]
+    assert (status, err) == (0, "")
+
+
+def test_report_of_series_points_without_the_poly_exits_2(tmp_path, capsys):
+    points = {name: point() for name in LOCKED}
+    status, lines, err = report(tmp_path, capsys, points, NETLIST)
+    assert (status, lines) == (2, [])
+    assert err == ("tracking: tt: the schematic has the poly XRP, but the operating point "
+                   "lacks its resistance rpoly_ohm\n")
 
 
 def test_report_without_operating_points_exits_2(tmp_path, capsys):

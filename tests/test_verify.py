@@ -146,6 +146,70 @@ def test_operating_point_run_writes_under_its_folder(tmp_path):
             assert math.isfinite(figures[f"{name.lower()}_{quantity}"])
     assert figures["m1_gm"] > 0 and figures["idd_ua"] > 0 and figures["gbw_mhz"] > 0
 
+    with PREDICTED.open(newline="") as handle:
+        row = next(row for row in csv.DictReader(handle) if row["point"] == "tt")
+    ratio = float(row["rpoly_kohm"]) / (figures["rpoly_ohm"] / 1e3)
+    assert abs(ratio - 1) <= verify.RZ_TOLERANCE
+
+
+# ----------------------------------------------------------------------
+# Rz gm6 with and without the poly, on set figures
+# ----------------------------------------------------------------------
+SERIES_OP = {"m6_gm": 2000e-6, "m8_gds": 100e-6, "m13_gds": 400e-6, "rpoly_ohm": 1500.0}
+
+
+def vdd_netlist(tmp_path):
+    """The schematic in the vdd form: M13's source on VZ and no poly."""
+    lines = [line.replace(" VP ", " VZ ") if line.startswith("XM13 ") else line
+             for line in NETLIST.read_text().splitlines() if not line.startswith("XRP ")]
+    path = tmp_path / "miller_opamp.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_series_rz_gm6_against_a_hand_calculation():
+    # Branch 1/(2500 + 1500) ohm = 250 uS, Rz = 1/(100 + 250) uS = 2857 ohm,
+    # Rz gm6 = 2000 uS * 2857 ohm = 5.714
+    assert verify.simulated_rz_gm6(SERIES_OP, "tt", poly=True) == pytest.approx(5.714, rel=1e-4)
+
+
+def test_vdd_rz_gm6_leaves_the_poly_out():
+    # 2000/(100 + 400) = 4.0
+    assert verify.simulated_rz_gm6(SERIES_OP, "tt") == pytest.approx(4.0)
+
+
+def test_a_series_point_without_the_poly_fails():
+    op = {key: value for key, value in SERIES_OP.items() if key != "rpoly_ohm"}
+    with pytest.raises(VerifyError, match=r"^tt: the schematic has the poly XRP, but the "
+                                          r"operating point lacks its resistance rpoly_ohm$"):
+        verify.simulated_rz_gm6(op, "tt", poly=True)
+
+
+def test_the_op_deck_reads_the_poly_only_when_the_netlist_has_it(tmp_path, monkeypatch):
+    runs = fake_runs(monkeypatch, lambda deck: {"m1_gm": 2e-4})
+    corner, values = typical()
+    verify.simulate_corner(corner, values, NETLIST, tmp_path / "series", noise=False)
+    verify.simulate_corner(corner, values, vdd_netlist(tmp_path), tmp_path / "vdd", noise=False)
+
+    series, vdd = (deck.splitlines() for deck, _, _ in runs)
+    assert [line for line in series if "rpoly" in line] == verify.poly_lines()
+    for part in ("rhead", "rbody"):
+        assert any(f"@r.xdut.xrp.x0.{part}[resistance]" in line for line in series)
+    assert not [line for line in vdd if "rpoly" in line]
+
+
+def test_poly_lines_against_the_current_of_a_driven_poly(tmp_path):
+    """At -40 C, far from the model's tnom, the printed resistance is the one
+    that the poly's DC current gives."""
+    netlist = tmp_path / "poly.spice"
+    netlist.write_text(".subckt poly A B\nXRP A B 0 sky130_fd_pr__res_high_po_0p35 l=0.55\n.ends\n")
+    deck = "\n".join(["poly against its DC current", "V1 a 0 0.1", "XDUT a 0 poly", ".control",
+                      "op", *verify.poly_lines(), "let rdc = -0.1/i(v1)", 'echo "rdc = $&rdc"',
+                      ".endc", ".end", ""])
+    cold = verify.simulate.condition("tt_cold", "tt", -40, 1.14)
+    figures = verify.simulate.run_deck(deck, netlist, cold, tmp_path / "run")
+    assert figures["rpoly_ohm"] == pytest.approx(figures["rdc"], rel=1e-5)
+
 
 # ----------------------------------------------------------------------
 # Noise and offset runs at tt in ngspice

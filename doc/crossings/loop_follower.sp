@@ -47,6 +47,14 @@ let vth8_v     = abs(@m.xamp.xm8.msky130_fd_pr__pfet_01v8_lvt[vth])
 let gds8       = @m.xamp.xm8.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gds13      = 0
 *m13 let gds13      = @m.xamp.xm13.msky130_fd_pr__nfet_01v8_lvt[gds]
+* the series form's poly under M13: its two parts, each taken to the run's
+* temperature by its model's tc1 and tc2, since ngspice gives them at tnom
+*rp let rpoly      = 0
+*rp let rpoly_dt   = @r.xamp.xrp.x0.rhead[temp] + @r.xamp.xrp.x0.rhead[dtemp] - @xamp.xrp.x0:rhead_model[tnom]
+*rp let rpoly      = rpoly + @r.xamp.xrp.x0.rhead[resistance]*(1 + @xamp.xrp.x0:rhead_model[tc1]*rpoly_dt + @xamp.xrp.x0:rhead_model[tc2]*rpoly_dt^2)
+*rp let rpoly_dt   = @r.xamp.xrp.x0.rbody[temp] + @r.xamp.xrp.x0.rbody[dtemp] - @xamp.xrp.x0:rbody_model[tnom]
+*rp let rpoly      = rpoly + @r.xamp.xrp.x0.rbody[resistance]*(1 + @xamp.xrp.x0:rbody_model[tc1]*rpoly_dt + @xamp.xrp.x0:rbody_model[tc2]*rpoly_dt^2)
+*rp let gds13      = 1/(1/gds13 + rpoly)
 let gm6        = @m.xamp.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
 let rz_kohm    = 1e-3/(gds8 + gds13)
 let rz_gm6     = gm6/(gds8 + gds13)

@@ -98,6 +98,10 @@ run_point() {
   if grep -qi '^xm13 ' "$folder/amplifier.spice"; then
     sed -i 's/^\*m13 //' "$folder/loop_follower.sp"
   fi
+  # and the poly under M13 where the amplifier has the series form
+  if grep -qi '^xrp ' "$folder/amplifier.spice"; then
+    sed -i 's/^\*rp //' "$folder/loop_follower.sp"
+  fi
   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
   write_corner "$corner" "$temp" "$vdd" "$passives" "$folder/corner.spice"
 

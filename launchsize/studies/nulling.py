@@ -19,7 +19,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import benches, schematic, simulate, sizing
+from .. import amplifier, benches, schematic, simulate, sizing
 from ..amplifier import Condition
 from ..tables import workers
 
@@ -32,7 +32,7 @@ PICTURE  = "doc/nulling_tracking.png"
 REPORT   = "doc/nulling_tracking.rst"
 TABLE    = "nulling.csv"
 
-FORMS    = ("resistor", "m8", "vdd", "replica")
+FORMS    = ("resistor", "m8", "vdd", "replica", "series")
 FIGURES  = ("gain_db", "ugf_mhz", "pm_deg", "crossings", "rz_kohm", "rz_gm6")
 COLUMNS  = ("form", "point", "process", "temp", "vdd", "passives",
             "rz_kohm", "rz_gm6", "pm_deg", "gain_db", "ugf_mhz")
@@ -56,7 +56,8 @@ SIZE          = (8.0, 5.0)
 TICKS         = (3, 4, 5, 6, 8, 10, 20, 50, 100, 200, 500, 1000, 2000)
 DPI           = 100
 
-COLORS  = {"resistor": "black", "m8": "tab:orange", "vdd": "tab:blue", "replica": "tab:green"}
+COLORS  = {"resistor": "black", "m8": "tab:orange", "vdd": "tab:blue", "replica": "tab:green",
+           "series": "tab:red"}
 STYLES  = {"tt": ("-", "o"), "ss": ("--", "s"), "ff": (":", "^")}
 
 WRAP    = 76
@@ -239,18 +240,32 @@ def call(line):
     return words[0].upper(), [word.upper() for word in plain[:-1]], plain[-1], parameters
 
 
+def channel(element):
+    """The two nodes that an element's current flows between."""
+    _, nodes, model, _ = element
+    two_terminal = "__res_" in model or "__cap_" in model
+    return (nodes[0], nodes[1]) if two_terminal else (nodes[0], nodes[2])
+
+
 def nulling_copy(text):
-    """Lines of a copy of every element joining VA and VZ, driven from the amplifier."""
+    """Lines of a copy of every element between VA and VZ, driven from the amplifier.
+    A node of the network that is not one of the amplifier's own (the node
+    between M13 and its poly in the series form) stays inside the copy."""
     ports, lines = subcircuit(text)
     bench = dict(zip(ports, ("vdd", "0", "inp", "inn", "out", "ibias")))
-    network = [element for element in map(call, lines) if {"VA", "VZ"} <= set(element[1])]
-    if not network:
+    elements = list(map(call, lines))
+    known = set(bench) | {net for nets in (*amplifier.NETS.values(), *amplifier.REPLICA_NETS.values())
+                          for net in nets}
+    internal = {node for element in elements for node in channel(element) if node not in known}
+    inside = {"VA", "VZ"} | internal
+    network = [element for element in elements if set(channel(element)) <= inside]
+    if not {"VA", "VZ"} <= {node for element in network for node in channel(element)}:
         raise StudyError("no element joins VA and VZ in the netlist")
 
     copied, driven = [], set()
     for name, nodes, model, parameters in network:
         nets = [bench.get(node, f"null_{node.lower()}") for node in nodes]
-        driven.update(node for node in nodes if node not in bench)
+        driven.update(node for node in nodes if node not in bench and node not in internal)
         copied.append(" ".join([f"XNULL_{name[1:]}", *nets, model, *parameters]))
 
     sources = []
@@ -387,7 +402,7 @@ def study(design, records, out, runs, jobs, progress=print):
     # Netlists of the engine's forms and of M8 alone
     vdd_record = read_record(Path(records) / "vdd.json")
     netlists = {}
-    for form in ("vdd", "replica"):
+    for form in ("vdd", "replica", "series"):
         record = read_record(Path(records) / f"{form}.json")
         if record.get("nulling", {}).get("form") != form:
             raise StudyError(f"{records}/{form}.json is not a record of the {form} form")
@@ -606,7 +621,7 @@ def draw(sweep, png, provenance):
     axis.grid(True, which="major", linewidth=0.3)
     axis.grid(True, which="minor", linewidth=0.15)
     axis.tick_params(labelsize=8)
-    axis.set_title(f"Rz gm6 of the four nulling forms, VDD = {SWEEP_VDD:g} V, nominal R and C",
+    axis.set_title(f"Rz gm6 of the {NUMBERS[len(FORMS)]} nulling forms, VDD = {SWEEP_VDD:g} V, nominal R and C",
                    fontsize=10)
     figure.text(0.01, 0.012, textwrap.fill(provenance, 150), fontsize=6.5, color="0.3",
                 ha="left", va="bottom")
@@ -641,7 +656,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m launchsize.studies.nulling")
     parser.add_argument("design", nargs="?", default=DESIGN, help="design file")
-    parser.add_argument("--records", default=RECORDS, help="folder of vdd.json and replica.json")
+    parser.add_argument("--records", default=RECORDS,
+                        help="folder of vdd.json, replica.json and series.json")
     parser.add_argument("--out", default=OUT, help=f"folder of {TABLE} and the netlists")
     parser.add_argument("--runs", default=RUNS, help="folder of the ngspice runs")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
