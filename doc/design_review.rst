@@ -436,3 +436,55 @@ the study (Loop gain by probe against the broken loop, section 3).
        reads 1.39 deg to 2.32 deg too much phase margin. The reader, the
        rule, the pick of the largest error and the capacitance formula are
        tested in tests/test_loop_gain_study.py.
+
+7. Review of the tracking form
+==============================
+
+Findings 15 to 17 are those of "Design review of the launchsize plan",
+section 6, read from the project's tables with nothing simulated. The last
+column gives the runs of the attempts (Nulling network tracking, section
+5), made by ``python3 -m launchsize.studies.nulling_attempts``.
+
+.. list-table:: Findings of the review of the tracking form
+   :header-rows: 1
+   :widths: 4 9 26 26 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 15
+     - moderate
+     - M13 in an isolated p-well with its body on VZ reaches a spread of
+       Rz gm6 of 1.49 at best, read from the tables at the 19 points,
+       against 1.54 for the resistor. The deep n-well costs 3 um of width
+       and 4.5 um of spacing to the VZ and VB wells.
+     - Recorded as the first attempt, judged on the tables and simulated
+       because the tables showed a gain over the vdd form.
+     - Attempt 1: on the tables 1.468 at best (M13 6/0.75 on VZ) with
+       61.8 deg, in ngspice 1.431 with 61.9 deg. Dropped, since it stays
+       above 1.3 and needs a deep n-well.
+   * - 16
+     - moderate
+     - Keeping M9 saturated on cold silicon needs M10 about 300 um wide and
+       M8 about 1300 um, about 1.07 pF of gate on VA against 1.59 pF of M6.
+     - Recorded as the second attempt with the margin goal at 1.2 V,
+       judged with M8's capacitance in the engine's loop model.
+     - Attempt 2: M10 200 um wide keeps 50 mV over M9's saturation voltage
+       at tt, -40 C, 1.2 V. The tables do not reach M10 at the five hot
+       points, and over the other 14 the spread is 1.645 at best, with the
+       phase margin down to 54.8 deg. Dropped without simulation.
+   * - 17
+     - moderate
+     - The poly's tc1 of +0.514e-3/K makes it a floor for Rz, not an
+       offset of the channel. A wider M13 with about 1.46 kOhm of poly in
+       series reads 1.24 on the tables, with a narrow optimum.
+     - The series form: M13 on VDD with a res_high_po_0p35 in series,
+       searched by the engine (launchsize/sizing.py, series_search) over
+       the R corners with the poly's resistance from its own swept table.
+     - Attempt 3: M8 30/0.35, M13 20/0.35 and 0.35 um by 0.55 um of poly
+       (1.51 kOhm at tt) give 1.254 on the tables and 1.248 in ngspice
+       (3.91 at ss_cold_114_low to 4.88 at tt_cold) with at least 62.2 deg.
+       Kept. Its tests are tests/test_series_form.py and
+       tests/test_resistors.py.

@@ -158,6 +158,13 @@ printed as each one ends, with its time.
 | nfet_01v8_lvt, pfet_01v8_lvt | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.2 |
 | nfet_03v3_nvt (candidate nulling device) | 0.5, 0.6, 0.75, 0.9 | -0.4 to 1.2 |
 
+The same command sweeps the poly resistor res_high_po_0p35 of the series
+nulling form (launchsize/resistors.py) at 0.5 um and 5 um of drawn length
+from -40 C to 125 C, once for each process and R file of the design's
+locked corners and crossings, and writes build/tables/res_high_po_0p35.json.
+The engine reads a length's resistance from it, linear in length and in
+temperature.
+
 The corners are the six of signoff/opamp.limits.toml (tt 27 C, ss 125 C,
 ff -40 C, tt -40 C, tt 125 C, ss 27 C), read from that file and never
 repeated, and the crossings of designs/opamp.toml (ss -40 C, ff 125 C, and
