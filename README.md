@@ -687,18 +687,20 @@ the replica form.
 ## 11. Nulling network study
 
 `make study-nulling` (launchsize/studies/nulling.py) draws the nulling
-network in four forms on the engine's core: a fixed res_high_po_0p35 of
-the vdd form's Rz at tt, M8 alone, M8 with M13 on VDD, and M8 with M13 on
-the replica. It runs the follower loop and a 1 mV drain step of the
-network at every locked corner and crossing, and sweeps temperature at
-1.2 V for tt, ss and ff. doc/nulling_tracking.rst gives the table and
-doc/nulling_tracking.png the sweep, both from the run on commit 7f85eb0.
-There the fixed resistor (1.74 um long) kept at least 63.8 deg with Rz gm6
-from 4.17 to 6.44, M13 on VDD at least 62.4 deg with Rz gm6 from 3.17 to
-6.98, while M8 alone and the replica fell below 60 deg at 11 of the 19
-points. That was the design at VCM 0.85 V; the study has not been run
-again on the design at VCM 0.83 V of commit b7c427a. The study is not run
-in CI.
+network in five forms on the engine's core: a fixed res_high_po_0p35 of
+the vdd form's Rz at tt, M8 alone, M8 with M13 on VDD, M8 with M13 on the
+replica, and the series form (M8 with M13 on VDD and a res_high_po_0p35
+under it). It runs the follower loop and a 1 mV drain step of the network
+at every locked corner and crossing, and sweeps temperature at 1.2 V for
+tt, ss and ff. doc/nulling_tracking.rst gives the table and
+doc/nulling_tracking.png the sweep, both from the run on commit 981fb4b.
+There the series form kept at least 62.2 deg with Rz gm6 from 3.91 to 4.88
+(spread 1.25), the fixed resistor (1.58 um long) at least 62.2 deg with
+3.68 to 5.74 (1.56) and M13 on VDD at least 61.0 deg with 2.55 to 5.34
+(2.09), while M8 alone and the replica fell below 60 deg at 12 of the 19
+points. `python3 -m launchsize.studies.nulling_attempts` records the three
+attempts at the tracking form in section 5 of the report, and the design
+takes the series form. Neither is run in CI.
 
 ## 12. Square-law study
 
