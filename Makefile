@@ -23,7 +23,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-square-law study-loop-gain rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -82,6 +82,12 @@ STUDY_RUNS ?= /tmp/nulling_study
 
 study-nulling: $(SIZES)
 	$(PYTHON) -m launchsize.studies.nulling designs/opamp.toml --runs $(STUDY_RUNS) $(if $(JOBS),--jobs $(JOBS))
+
+# The attempts at the tracking form, on the tables and in ngspice
+ATTEMPT_RUNS ?= /tmp/nulling_attempts
+
+study-nulling-attempts: $(SIZES) $(TABLES)
+	$(PYTHON) -m launchsize.studies.nulling_attempts designs/opamp.toml --runs $(ATTEMPT_RUNS) $(if $(JOBS),--jobs $(JOBS))
 
 # Study 1: the paper's square law with three K' sets against the tables,
 # at the six locked corners. Its sign-off runs go to build/signoff/square_law_*.

@@ -330,7 +330,7 @@ LENGTHS = {
 # Width steps in um; the matched devices keep four fingers for the
 # common-centroid cells, the others grow by whole fingers
 STEPS = {"w1": 4.0, "w3": 8.0, "w6": 24.0, "w8": 5.0, "w10": 2.0, "w13": 1.0, "w14": 0.5,
-         "w15": 1.0, "lp": 0.05}
+         "w15": 1.0, "lp": 0.05, "t8": 1.0}
 PAIR_FINGERS = 4
 FINGER = {"M6": 24.0, "M8": 20.0, "M10": 20.0, "M13": 20.0}
 REPLICA_SINK = 0.5      # M17's width over the mirror unit's, so its current over IBIAS
@@ -344,7 +344,7 @@ VCM_STEP_MV = 10
 BOUNDS = {
     "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24), "vcm_mv": (500, 1100),
     "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 80),
-    "w14": (1, 120), "w15": (1, 40), "lp": (10, 80),
+    "w14": (1, 120), "w15": (1, 40), "lp": (10, 80), "t8": (-4, 4),
 }
 
 # Scale of each margin in the score: one unit of score is one scale
@@ -357,10 +357,10 @@ SCALES = {
 # Passes of the joint search, a count and not a time
 PASSES = 40
 NULLING_PASSES = 12
-REPLICA_FIELDS = ("form", "w14", "w15", "lp")
+REPLICA_FIELDS = ("form", "w14", "w15", "lp", "t8")
 REPLICA_GRID = {"w14": (2, 8, 32, 120), "w15": (1, 3, 10, 30)}
 NULLING_FIELDS = {"vdd": ("w8", "w13", "l13"), "replica": ("w8", "w13", "l13", "w14", "w15"),
-                  "series": ("w13", "lp", "l13", "w8")}
+                  "series": ("w13", "lp", "l13", "w8", "t8")}
 # Series form: the starts of its search (M13 width in steps, poly length in
 # steps) and the spread of Rz gm6 that it aims under (architecture 2.2.1)
 SERIES_STARTS = ((20, 10), (30, 10), (40, 15))
@@ -390,6 +390,7 @@ class Choice:
     w14: int = 0
     w15: int = 0
     lp: int = 0             # series form: length of the poly under M13, in steps
+    t8: int = 0             # series form: trim of M8 on a finer grid than w8's
 
     def key(self):
         return tuple(getattr(self, name) for name in self.__dataclass_fields__)
@@ -411,7 +412,10 @@ def sizes_of(choice):
 
     w1, w3 = choice.w1 * STEPS["w1"], choice.w3 * STEPS["w3"]
     w6 = choice.w6 * STEPS["w6"]
-    w8, w10 = choice.w8 * STEPS["w8"], choice.w10 * STEPS["w10"]
+    # The series form's spread turns on a few um of M8 on hot silicon, finer
+    # than the grid of w8, hence its trim
+    w8 = choice.w8 * STEPS["w8"] + choice.t8 * STEPS["t8"]
+    w10 = choice.w10 * STEPS["w10"]
     devices = {
         "M1": fet("M1", w1, choice.l1, PAIR_FINGERS),
         "M2": fet("M2", w1, choice.l1, PAIR_FINGERS),
