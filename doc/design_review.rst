@@ -483,8 +483,8 @@ column gives the runs of the attempts (Nulling network tracking, section
      - The series form: M13 on VDD with a res_high_po_0p35 in series,
        searched by the engine (launchsize/sizing.py, series_search) over
        the R corners with the poly's resistance from its own swept table.
-     - Attempt 3: M8 30/0.35, M13 20/0.35 and 0.35 um by 0.55 um of poly
-       (1.51 kOhm at tt) give 1.254 on the tables and 1.248 in ngspice
-       (3.91 at ss_cold_114_low to 4.88 at tt_cold) with at least 62.2 deg.
+     - Attempt 3: M8 29/0.35, M13 24/0.5 and 0.35 um by 0.6 um of poly
+       (1.56 kOhm at tt) give 1.226 on the tables and 1.233 in ngspice
+       (3.96 at ss_room_low to 4.89 at tt_cold) with at least 62.2 deg.
        Kept. Its tests are tests/test_series_form.py and
        tests/test_resistors.py.

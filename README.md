@@ -693,9 +693,9 @@ replica, and the series form (M8 with M13 on VDD and a res_high_po_0p35
 under it). It runs the follower loop and a 1 mV drain step of the network
 at every locked corner and crossing, and sweeps temperature at 1.2 V for
 tt, ss and ff. doc/nulling_tracking.rst gives the table and
-doc/nulling_tracking.png the sweep, both from the run on commit 981fb4b.
-There the series form kept at least 62.2 deg with Rz gm6 from 3.91 to 4.88
-(spread 1.25), the fixed resistor (1.58 um long) at least 62.2 deg with
+doc/nulling_tracking.png the sweep, both from the run on commit eb25dad.
+There the series form kept at least 62.2 deg with Rz gm6 from 3.96 to 4.89
+(spread 1.23), the fixed resistor (1.58 um long) at least 62.2 deg with
 3.68 to 5.74 (1.56) and M13 on VDD at least 61.0 deg with 2.55 to 5.34
 (2.09), while M8 alone and the replica fell below 60 deg at 12 of the 19
 points. `python3 -m launchsize.studies.nulling_attempts` records the three
