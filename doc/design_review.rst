@@ -431,9 +431,9 @@ the study (Loop gain by probe against the broken loop, section 3).
        the operating point of M1.
      - ``make study-loop-gain`` (doc/loop_gain_study.rst, sections 3 and
        4). In gain4 at tt the loaded open loop agrees with the probe within
-       0.02 deg. In the follower the input capacitance is 193 fF to 252 fF
-       (9.6% to 12.6% of CL), more than estimated, and the broken loop
-       reads 1.39 deg to 2.32 deg too much phase margin. The reader, the
+       0.02 deg. In the follower the input capacitance is 193 fF to 249 fF
+       (9.6% to 12.4% of CL), more than estimated, and the broken loop
+       reads 1.67 deg to 2.30 deg too much phase margin. The reader, the
        rule, the pick of the largest error and the capacitance formula are
        tested in tests/test_loop_gain_study.py.
 

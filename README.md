@@ -732,9 +732,9 @@ of four equal res_high_po_0p35 units, at the six locked corners and the
 crossings ss_cold_114 and ff_hot_126_low. At tt it adds the open loop
 with the divider's loading on both sides and the closed-loop peaking and
 overshoot. doc/loop_gain_study.rst and doc/loop_gain_study.png come from
-the run on commit 435b667. There the broken loop always read more phase
-margin than the probe, by 1.39 to 2.32 deg in the follower and 2.21 to
-3.76 deg in the gain of 4, so the claim was supported at 4 of the 16
-points, all in the gain of 4. The loaded open loop agreed with the probe
+the run on commit d7e10bc, on the design with the series nulling form.
+There the broken loop always read more phase margin than the probe, by
+1.67 to 2.30 deg in the follower and 2.20 to 3.96 deg in the gain of 4, so
+the claim was supported at 3 of the 16 points, all in the gain of 4. The loaded open loop agreed with the probe
 within 0.02 deg. The study is not run in CI; its tests
 (tests/test_loop_gain_study.py) are.
