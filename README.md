@@ -713,7 +713,7 @@ beside the engine's design. At each device's simulated bias it predicts
 gm, VGS and the saturation voltage of M1, M4 and M6, and the triode
 conductance of M8 and M13, by square law and by the tables, and judges the
 claim by the rule written in doc/square_law_study.rst before the first run.
-In the run on commit a23e4af the claim was supported at 33 points, all of
+In the run on commit 19297e7 the claim was supported at 33 points, all of
 them the triode conductance of M8 or M13; no saturated point of the
 square law was off by more than a factor of 2, and the fitted K' did no
 better than the paper's. Each square-law design missed 5 of the 6 binding
