@@ -4,6 +4,12 @@ Follower loop runs of the engine's design
 1. Design and run
 -----------------
 
+This record is of the design with M13 alone on VDD (the vdd form), the
+design until the nulling form was chosen by measurement. The design now
+has the series form, with a res_high_po_0p35 under M13 and the same core.
+Its 55 points are in ``engine_grid_series.txt`` and are discussed in
+Nulling network tracking, section 5.
+
 The amplifier is ``cells/miller_opamp.spice`` as committed in b7c427a,
 written by ``make size netlist cells`` from the sizing record of
 ``launchsize size designs/opamp.toml``. Steps 1 to 8 size it at the
