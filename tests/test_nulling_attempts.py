@@ -46,3 +46,19 @@ def test_a_report_without_the_attempts_section_fails(tmp_path):
     path.write_text("Title\n=====\n\nNo generated section.\n")
     with pytest.raises(AttemptError, match="no single generated section"):
         nulling_attempts.write_report("block", path)
+
+
+def test_a_garbled_or_missing_record_of_a_form_fails(tmp_path):
+    garbled = tmp_path / "series.json"
+    garbled.write_text('{"choice": ')
+    with pytest.raises(nulling_attempts.nulling.StudyError, match="garbled sizing record"):
+        nulling_attempts.nulling.read_record(garbled)
+    with pytest.raises(nulling_attempts.nulling.StudyError, match="cannot read the sizing record"):
+        nulling_attempts.nulling.read_record(tmp_path / "absent.json")
+
+
+def test_a_study_without_the_series_record_fails(tmp_path):
+    (tmp_path / "vdd.json").write_text(RECORD.read_text())
+    with pytest.raises(nulling_attempts.nulling.StudyError, match="series.json"):
+        nulling_attempts.study(ROOT / "designs/opamp.toml", ROOT / "build/tables", tmp_path,
+                               tmp_path / "runs", 1, progress=lambda *_: None)

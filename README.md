@@ -299,7 +299,8 @@ units of each target's scale, then the least margin. It ends when a pass
 finds no such step, or after 40 passes. A step that moves VSG4 or the
 current of M6 moves W6 with it, keeping M6 as far from balance as before.
 
-The gate of M13 then takes one of two forms (architecture section 2.2).
+The nulling network then takes one of three forms (architecture section
+2.2).
 In the vdd form it is on VDD. In the replica form M15 (gate on X) mirrors
 M3 into the diode M14, whose source VR is held at a copy of VA by the
 diode M16 (M6 scaled to its current) and the sink M17 (half a mirror
@@ -308,11 +309,16 @@ above VDD, or whose M15 leaves saturation, has no operating point at that
 point and is refused there with the reason printed. For each form the
 engine searches M8, M13 and, for the replica, M14 and M15 once more, with
 gain, UGF and phase margin held at the crossings named in `[nulling]
-search_points` as well. It then predicts both forms at every locked corner
-and crossing and keeps the one that holds more points with every target
-met (M13 on VDD on a tie, since it adds no devices). Both records go to
-build/design/forms, and build/design/forms.csv gives Rz gm6, the loop and
-the verdict of each form at each point.
+search_points` as well. In the series form M13 has its gate on VDD and a
+res_high_po_0p35 in series, and the engine searches M13, the poly's length
+and M8 (trimmed on a 1 um grid) for the least spread of Rz gm6 over every
+locked corner and crossing, taking no miss of a target that the vdd form
+holds. It then predicts every form at every locked corner and crossing and
+keeps the form that `[nulling] form` of the design file names (the series
+form, chosen by measurement, doc/nulling_tracking.rst, section 5), or
+else the one that holds more points with every target met. Every record
+goes to build/design/forms, and build/design/forms.csv gives Rz gm6, the
+loop and the verdict of each form at each point.
 
 At each point the engine solves the bias of all thirteen devices from the
 tables with the follower holding OUT at VCM (launchsize/amplifier.py), and
@@ -386,10 +392,15 @@ cells` copies it to cells/miller_opamp.spice, which is committed and which
 CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
 
 In the present design (VCM 0.83 V) M1 and M2 are 40/1.5, M3 and M4 128/2,
-M6 504/1.5 at 164 uA, M13 9/0.5 and Cc 40 x 40 um. The vdd form holds 8 of
-the 19 points with every target and its margin met, against none for the
-replica, which has no operating point at tt_hot, the four fast and hot
-crossings and ff_room_high. The follower loop of doc/crossings on its
+M6 504/1.5 at 164 uA, M8 29/0.35, M13 24/0.5 over 0.35 um by 0.6 um of
+poly, and Cc 40 x 40 um. Its series form holds 11 of the 19 points with
+every target and its margin met and spreads Rz gm6 by 1.226 on the
+tables; the vdd form (M13 9/0.5) holds 8 and the replica none, since it
+has no operating point at tt_hot, the four fast and hot crossings and
+ff_room_high. The 55 points of doc/crossings on the series form's netlist
+(doc/crossings/engine_grid_series.txt) give a phase margin of at least
+62.2 deg, a UGF of at least 20.4 MHz and a gain of at least 61.5 dB. The
+paragraph below is of the vdd form. The follower loop of doc/crossings on its
 netlist, at 55 points of the operating range
 (doc/crossings/engine_design.rst, sections 1 to 3, run on the netlist of
 commit b7c427a), meets every limit at every point: phase margin at least
