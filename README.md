@@ -399,9 +399,9 @@ tables; the vdd form (M13 9/0.5) holds 8 and the replica none, since it
 has no operating point at tt_hot, the four fast and hot crossings and
 ff_room_high. The 55 points of doc/crossings on the series form's netlist
 (doc/crossings/engine_grid_series.txt) give a phase margin of at least
-62.2 deg, a UGF of at least 20.4 MHz and a gain of at least 61.5 dB. The
-paragraph below is of the vdd form. The follower loop of doc/crossings on its
-netlist, at 55 points of the operating range
+62.2 deg, a UGF of at least 20.4 MHz and a gain of at least 61.5 dB. On
+the vdd form's netlist, the follower loop of doc/crossings at 55 points of
+the operating range
 (doc/crossings/engine_design.rst, sections 1 to 3, run on the netlist of
 commit b7c427a), meets every limit at every point: phase margin at least
 61.0 deg (ff_cold), UGF at least 20.1 MHz and gain at least 61.5 dB (both
