@@ -246,7 +246,7 @@ loop always reads more phase margin than the probe, because it leaves out
 a capacitance that the real loop carries. In gain4 that is the pole of the
 divider's source resistance (3/16 of its total, 6.4 kOhm to 8.7 kOhm over
 the R corners) with the pair's input capacitance at the tap. The phase lag
-of that pole at the probe's crossing, set by hand from the divider's DC
+of that pole at the probe's crossing, computed from the divider's DC
 sweep and the follower's Cin, lies within 0.35 deg of the broken loop's
 error at every point (table in section 3). The divider's load on OUT
 lowers the DC loop gain by 3.2 dB to 4.8 dB, and the broken loop's

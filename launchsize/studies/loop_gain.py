@@ -708,7 +708,7 @@ def report_block(outcome, provenance):
         f"the same frequency. At {TYPICAL} the two give {follower['cin_ff']:.1f} fF and "
         f"{follower['cin_op_ff']:.1f} fF, with gains of {follower['tail_gain']:.3f} to the tail "
         f"and {follower['x_gain']:.3f} to X.", WRAP), ""]
-    # The tap's pole by hand
+    # The tap's pole, from the divider and Cin
     lines += [textwrap.fill(
         "In gain4 the broken loop leaves out the pole of the divider's source resistance "
         f"({TOP}/{(TOP + BOTTOM) ** 2} of its total, {TOP} units over {BOTTOM}) with Cin at the tap. "

@@ -29,8 +29,9 @@ build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
 doc/ (with the loop and noise runs of launchsize/plots.py). `make
 study-nulling` runs the nulling network study (section 11), `make
-study-square-law` the study of the square law (section 12) and `make
-study-loop-gain` the loop-gain study (section 13). These four steps need
+study-nulling-attempts` the attempts at its tracking form (section 11),
+`make study-square-law` the study of the square law (section 12) and
+`make study-loop-gain` the loop-gain study (section 13). These steps need
 matplotlib, from the `doc` extra of pyproject.toml, and CI runs none of
 them.
 
@@ -709,9 +710,9 @@ There the series form kept at least 62.2 deg with Rz gm6 from 3.96 to 4.89
 (spread 1.23), the fixed resistor (1.58 um long) at least 62.2 deg with
 3.68 to 5.74 (1.56) and M13 on VDD at least 61.0 deg with 2.55 to 5.34
 (2.09), while M8 alone and the replica fell below 60 deg at 12 of the 19
-points. `python3 -m launchsize.studies.nulling_attempts` records the three
-attempts at the tracking form in section 5 of the report, and the design
-takes the series form. Neither is run in CI.
+points. `make study-nulling-attempts` (launchsize/studies/nulling_attempts.py)
+records the three attempts at the tracking form in section 5 of the
+report, and the design takes the series form. Neither is run in CI.
 
 ## 12. Square-law study
 
