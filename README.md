@@ -31,9 +31,9 @@ doc/ (with the loop and noise runs of launchsize/plots.py). `make
 study-nulling` runs the nulling network study (section 11), `make
 study-nulling-attempts` the attempts at its tracking form (section 11),
 `make study-square-law` the study of the square law (section 12) and
-`make study-loop-gain` the loop-gain study (section 13). These steps need
-matplotlib, from the `doc` extra of pyproject.toml, and CI runs none of
-them.
+`make study-loop-gain` the loop-gain study (section 13). Every one of
+them but the attempts draws a picture and needs matplotlib, from the `doc`
+extra of pyproject.toml, and CI runs none of them.
 
 ## 2. Tools
 
