@@ -471,7 +471,7 @@ column gives the runs of the attempts (Nulling network tracking, section
        M8 about 1300 um, about 1.07 pF of gate on VA against 1.59 pF of M6.
      - Recorded as the second attempt with the margin goal at 1.2 V,
        judged with M8's capacitance in the engine's loop model.
-     - Attempt 2: M10 200 um wide keeps 50 mV over M9's saturation voltage
+     - Attempt 2: M10 196 um wide keeps 50 mV over M9's saturation voltage
        at tt, -40 C, 1.2 V. The tables do not reach M10 at the five hot
        points, and over the other 14 the spread is 1.645 at best, with the
        phase margin down to 54.8 deg. Dropped without simulation.
