@@ -357,7 +357,8 @@ SCALES = {
 # Passes of the joint search, a count and not a time
 PASSES = 40
 NULLING_PASSES = 12
-REPLICA_FIELDS = ("form", "w14", "w15", "lp", "t8")
+# Fields of one form of the nulling network alone, kept out of the joint search
+FORM_FIELDS = ("form", "w14", "w15", "lp", "t8")
 REPLICA_GRID = {"w14": (2, 8, 32, 120), "w15": (1, 3, 10, 30)}
 NULLING_FIELDS = {"vdd": ("w8", "w13", "l13"), "replica": ("w8", "w13", "l13", "w14", "w15"),
                   "series": ("w13", "lp", "l13", "w8", "t8")}
@@ -1196,7 +1197,7 @@ class Engine:
         # The joint search runs at the design's VCM first, then once more with
         # VCM among the choices; the second only takes a step that raises the
         # score, so it ends no worse than the first
-        fields = tuple(name for name in Choice.__dataclass_fields__ if name not in REPLICA_FIELDS)
+        fields = tuple(name for name in Choice.__dataclass_fields__ if name not in FORM_FIELDS)
         self.log(f"size: joint search over every choice at VCM {self.inputs.vcm:g} V, from the "
                  "steps' design")
         choice = self.search(choice, tuple(name for name in fields if name != "vcm_mv"))
@@ -1217,6 +1218,8 @@ class Engine:
         starts = [("vdd", choice), ("replica", self.replica_start(choice))]
         if "poly" in self.tables_at(every[0]):
             starts.append(("series", None))
+        else:
+            self.log("size: form series not searched: no table of the poly resistor")
         for form, start in starts:
             if form == "series":
                 found = self.series_search(self.forms["vdd"][0])
@@ -1285,7 +1288,6 @@ class Engine:
             if not moved:
                 break
         return choice
-
 
     def replica_start(self, choice):
         """The replica form of a choice: of a coarse grid of M14 and M15, the
@@ -1510,10 +1512,11 @@ def read_record(path):
 def vcm_of(data, where):
     """The VCM that the engine chose, from the data of a sizing record, in V."""
     value = data.get("vcm_v") if isinstance(data, dict) else None
-    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-            or value <= 0):
-        raise SizingError(f"{where}: the sizing record's vcm_v is missing or not a positive number")
-    return float(value)
+    try:
+        return _number(value, "vcm_v")
+    except SizingError:
+        raise SizingError(f"{where}: the sizing record's vcm_v is missing or not a positive "
+                          "number") from None
 
 
 def record_vcm(path):

@@ -10,21 +10,11 @@ import pytest
 from launchsize import benches, simulate
 from launchsize.studies import loop_gain
 from launchsize.studies.loop_gain import Pair, StudyError
+from tests.test_tables import raw_plot
 
 ROOT    = Path(__file__).resolve().parents[1]
 VALUES  = {"vcm_v": 0.83, "ibias_ua": 10.0, "cl_pf": 2.0}
 NETLIST = ROOT / "cells/miller_opamp.spice"
-
-
-def raw_plot(name, names, values, complex_values=False):
-    flags = "complex" if complex_values else "real"
-    header = ["Title: test", f"Plotname: {name}", f"Flags: {flags}",
-              f"No. Variables: {len(names)}", f"No. Points: {len(values)}", "Variables:"]
-    header += [f"\t{index}\t{vector}\tvoltage" for index, vector in enumerate(names)]
-    data = np.array(values, dtype=complex if complex_values else float)
-    if complex_values:
-        data = np.stack([data.real, data.imag], axis=-1)
-    return ("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes()
 
 
 def two_pole(frequency, gain, first, second):

@@ -41,6 +41,18 @@ def test_the_spread_text_names_its_least_and_greatest_points():
         "1.300", "4.00 (p2)", "5.20 (p0)", "60.0 (p0)")
 
 
+@pytest.mark.parametrize("values, margin, verdict", [
+    ((4.0, 5.196), 61.0, "met"),          # spread 1.299
+    ((4.0, 5.204), 61.0, "missed"),       # spread 1.301
+    ((5.196, 4.0), 61.0, "met"),
+    ((5.204, 4.0), 61.0, "missed"),
+    ((4.0, 5.0), 59.9, "missed"),         # the phase margin under its limit
+])
+def test_the_target_at_its_edges(values, margin, verdict):
+    found = {f"p{index}": (rz, margin + index) for index, rz in enumerate(values)}
+    assert nulling_attempts.target_text(found) == verdict
+
+
 def test_a_report_without_the_attempts_section_fails(tmp_path):
     path = tmp_path / "report.rst"
     path.write_text("Title\n=====\n\nNo generated section.\n")

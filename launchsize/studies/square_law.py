@@ -4,11 +4,9 @@
 import argparse
 import csv
 import dataclasses
-import datetime
 import json
 import math
 import re
-import shlex
 import shutil
 import subprocess
 import sys
@@ -23,8 +21,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .. import amplifier, benches, schematic, simulate, sizing, squarelaw, verify
-from ..amplifier import MIM, MODEL, NETS, POLARITY, Transistor
+from ..amplifier import MIM, MODEL, POLARITY, Transistor
 from ..tables import VDS, VSB, TableError, workers
+from . import report
 
 ROOT     = Path(__file__).resolve().parents[2]
 DESIGN   = "designs/opamp.toml"
@@ -551,7 +550,7 @@ def run_signoff(design):
     """`signoff run --only spec` over one design; its verdict and figures of each row.
     A design that misses rows ends in SIGNOFF FAIL, which is data here."""
     name, config = signoff_config(design)
-    report = ROOT / "build" / "signoff" / name / "report.json"
+    folder = ROOT / "build" / "signoff" / name
     command = ["signoff", "run", _relative(config), "--only", "spec"]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
@@ -563,7 +562,7 @@ def run_signoff(design):
     last = (done.stdout.strip().splitlines() or [""])[-1]
     if done.returncode not in (0, 1) or "SIGNOFF ERROR" in last:
         raise StudyError(f"signoff on {design.name} ended with {done.returncode}: {last}")
-    return read_report(report.parent, design.name)
+    return read_report(folder, design.name)
 
 
 def read_report(folder, where):
@@ -810,16 +809,9 @@ def write_figures(figures, path):
     return path
 
 
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot
-    return matplotlib.pyplot
-
-
 def draw(rows, corners, png, caption):
     """gm predicted over simulated against the simulated gm/ID, one panel a corner."""
-    plt = pyplot()
+    plt = report.pyplot()
     figure, axes = plt.subplots(2, 3, figsize=SIZE, sharex=True, sharey=True)
     for axis, corner in zip(axes.flat, corners):
         chosen = [row for row in rows if row.corner == corner.name and row.quantity == "gm"]
@@ -851,15 +843,6 @@ def draw(rows, corners, png, caption):
     return png
 
 
-def simple_table(header, rows):
-    """An RST simple table."""
-    cells = [header] + rows
-    widths = [max(len(str(row[index])) for row in cells) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
-
-
 def ratio_text(ratio):
     return "inf" if not math.isfinite(ratio) else f"{ratio:.3g}"
 
@@ -874,7 +857,7 @@ def report_block(outcome, provenance):
 
     lines += [textwrap.fill("The square law was used with these constants. The fitted sets "
                             "come from the tables of the kit (section 2).", WRAP), ""]
-    lines += [simple_table(("Set", "K'n (uA/V2)", "K'p (uA/V2)", "VTn (V)", "VTp (V)",
+    lines += [report.simple_table(("Set", "K'n (uA/V2)", "K'p (uA/V2)", "VTn (V)", "VTp (V)",
                             "lambda n (1/V)", "lambda p (1/V)"),
                            [(model.name, f"{model.kn * 1e6:.1f}", f"{model.kp * 1e6:.1f}",
                              f"{model.vtn:.3f}", f"{model.vtp:.3f}", f"{model.lambda_n:.3f}",
@@ -894,7 +877,7 @@ def report_block(outcome, provenance):
             claim = "see predicted.csv"
         table.append((design.name, size("M1"), size("M4"), size("M6"), size("M7"), size("M8"),
                       f"{design.cc_side:g}", f"{design.vcm:g}", claim))
-    lines += [simple_table(("Design", "M1", "M4", "M6", "M7", "M8", "Cc side", "VCM (V)",
+    lines += [report.simple_table(("Design", "M1", "M4", "M6", "M7", "M8", "Cc side", "VCM (V)",
                             "Gain, IDD predicted"), table), ""]
     raised = [f"{design.name} ({', '.join(design.raised)})" for design in designs if design.raised]
     if raised:
@@ -913,7 +896,7 @@ def report_block(outcome, provenance):
         table.append((LABELS[model], ratio_text(worst.ratio),
                       f"{worst.quantity} {worst.device}, {worst.design} at {worst.corner}",
                       f"{entry['share']:.0%}", f"{entry['vgs_mv']:+.0f}"))
-    lines += [simple_table(("Model", "Worst ratio", "Where", "Share", "Worst VGS error (mV)"),
+    lines += [report.simple_table(("Model", "Worst ratio", "Where", "Share", "Worst VGS error (mV)"),
                            table), ""]
 
     lines += [textwrap.fill("Least and greatest ratio of each model over the four designs and "
@@ -930,7 +913,7 @@ def report_block(outcome, provenance):
             form = "{:+.0f}" if quantity == "vgs" else "{:.3g}"
             cells.append(f"{form.format(min(values))} to {form.format(max(values))}")
         table.append(tuple(cells))
-    lines += [simple_table(("Figure",) + tuple(MODELS), table), ""]
+    lines += [report.simple_table(("Figure",) + tuple(MODELS), table), ""]
 
     found = supporting(rows)
     if found:
@@ -967,7 +950,7 @@ def report_block(outcome, provenance):
             else:
                 cells.append(f"{entry['worst']:.4g} {entry['status']}")
         table.append(tuple(cells))
-    lines += [simple_table(header, table), ""]
+    lines += [report.simple_table(header, table), ""]
     misses = []
     for design in designs:
         if not design.procedure:
@@ -997,38 +980,18 @@ def report_block(outcome, provenance):
                           if math.isfinite(entry[source]) and entry["simulated"] > 0]
                 cells.append(f"{min(ratios):.2f} to {max(ratios):.2f}" if ratios else "none")
         table.append(tuple(cells))
-    lines += [simple_table(("Design", "GBW, procedure", "GBW, tables", "Noise, procedure",
+    lines += [report.simple_table(("Design", "GBW, procedure", "GBW, tables", "Noise, procedure",
                             "Noise, tables"), table), "", END]
     return "\n".join(lines)
 
 
 def write_report(block, path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the report: {error.strerror}") from error
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise StudyError(f"{path}: no single generated section to replace")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(head + block + tail)
-    return path
+    return report.replace_section(block, path, BEGIN, END, StudyError)
 
 
 def provenance(argv):
     """Command, date and commit of this run."""
-    command = shlex.join(["python3", "-m", "launchsize.studies.square_law", *argv])
-    try:
-        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, timeout=30, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain",
-                                  "--untracked-files=no"], capture_output=True, text=True,
-                                 timeout=30, check=True).stdout.strip()
-    except (OSError, subprocess.SubprocessError) as error:
-        raise StudyError(f"git cannot name the commit: {error}") from error
-    state = f"commit {commit}" + (" with uncommitted changes in the work tree" if changed else "")
-    return command, datetime.date.today().isoformat(), state
+    return report.provenance("launchsize.studies.square_law", argv, StudyError)
 
 
 # ----------------------------------------------------------------------
