@@ -394,7 +394,8 @@ CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
 
 In the present design (VCM 0.83 V) M1 and M2 are 40/1.5, M3 and M4 128/2,
 M6 504/1.5 at 164 uA, M8 29/0.35, M13 24/0.5 over 0.35 um by 0.6 um of
-poly, and Cc 40 x 40 um. Its series form holds 11 of the 19 points with
+poly, and Cc 40 x 40 um (launchsize size on commit eb25dad). Its series
+form holds 11 of the 19 points with
 every target and its margin met and spreads Rz gm6 by 1.226 on the
 tables; the vdd form (M13 9/0.5) holds 8 and the replica none, since it
 has no operating point at tt_hot, the four fast and hot crossings and
