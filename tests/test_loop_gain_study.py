@@ -10,6 +10,7 @@ import pytest
 from launchsize import benches, simulate
 from launchsize.studies import loop_gain
 from launchsize.studies.loop_gain import Pair, StudyError
+from tests.test_resistors import kit_ohms
 from tests.test_tables import raw_plot
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -291,23 +292,10 @@ def test_garbled_results_fail():
         loop_gain.parse_results("RESULT beta = quarter\n")
 
 
-def unit_resistance(length, temperature=27.0):
-    """One res_high_po_0p35 unit at tt by hand, from the kit's combined model
-    (continuous/models_resistors.spice): a head of 345.83 ohm/sq over
-    weff + 0.1558 um and a body of 325 ohm/sq over leff/weff, with weff =
-    0.35 - 0.001 - 0.0672 (0.69 - 0.35) um, leff = l + 0.247 um and the body's
-    tc1 0.514e-3 and tc2 0.122e-5 about 30 C."""
-    weff = 0.35 - 0.001 - 0.0672 * (0.69 - 0.35)
-    head = 345.8312 / (weff + 0.1558)
-    delta = temperature - 30
-    body = 325.0 * (length + 0.247) / weff * (1 + 0.514e-3 * delta + 0.122e-5 * delta ** 2)
-    return head + body
-
-
 def test_the_divider_ratio_against_a_hand_calculation(tmp_path):
     # Resistance of each unit from its length in the netlist lines
     lines = [line.split() for line in loop_gain.divider("top", "tap", "ref", "RD").splitlines()]
-    resistance = {line[0]: unit_resistance(float(line[5].split("=")[1])) for line in lines}
+    resistance = {line[0]: kit_ohms(float(line[5].split("=")[1])) for line in lines}
     bottom = sum(value for line, value in zip(lines, resistance.values()) if "ref" in line[1:3])
     total = sum(resistance.values())
 

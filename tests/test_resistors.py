@@ -17,7 +17,11 @@ TT     = simulate.condition("tt", "tt", 27, 1.2)
 
 
 def kit_ohms(length, temp=27.0):
-    """res_high_po_0p35 of the kit's combined model at tt, nominal R."""
+    """res_high_po_0p35 of the kit's combined model at tt, nominal R, by hand
+    (continuous/models_resistors.spice): a head of 345.83 ohm/sq over
+    weff + 0.1558 um and a body of 325 ohm/sq over leff/weff, with weff =
+    0.35 - 0.001 - 0.0672 (0.69 - 0.35) um, leff = l + 0.247 um and the body's
+    tc1 0.514e-3 and tc2 0.122e-5 about 30 C."""
     weff = 0.35 - 0.001 - 0.0672 * (0.69 - 0.35)
     heat = 1 + 0.514e-3 * (temp - 30) + 0.122e-5 * (temp - 30) ** 2
     return 345.8312 / (weff + 0.1558) + 325 * (length + 0.247) / weff * heat

@@ -11,7 +11,7 @@ import pytest
 from launchsize import amplifier, resistors, sizing
 from launchsize.amplifier import AmplifierError
 from launchsize.sizing import SizingError
-from test_resistors import kit_ohms
+from tests.test_resistors import kit_ohms
 
 ROOT   = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/opamp.toml"
