@@ -149,7 +149,7 @@ def load(out, kit):
             if model_checksum(kit, process) != checksum:
                 raise TableError(f"{path} was built from other kit models at {process}")
         return ResistorTable(content, path)
+    except TableError:
+        raise
     except (KeyError, TypeError, ValueError) as error:
-        if isinstance(error, TableError):
-            raise
         raise TableError(f"{path} is garbled: {error}") from error
