@@ -4,7 +4,7 @@
 from .devices import MODELS, Device
 from .schematic import SchematicError, load_sizes as load_record
 
-__all__ = ["MODELS", "SIZES", "DRAWN", "Device", "DesignError", "load_sizes"]
+__all__ = ["MODELS", "SIZES", "DRAWN", "Device", "DesignError", "load_sizes", "load_design"]
 
 SIZES   = "build/design/miller_opamp.json"
 DRAWN   = ("M1", "M2", "M3", "M4")
@@ -12,6 +12,14 @@ DRAWN   = ("M1", "M2", "M3", "M4")
 
 class DesignError(ValueError):
     pass
+
+
+def load_design(path=SIZES):
+    """The whole sizing record: devices, Cc, the nulling form and its resistor."""
+    try:
+        return load_record(path)
+    except SchematicError as error:
+        raise DesignError(str(error)) from error
 
 
 def load_sizes(path=SIZES, names=DRAWN):

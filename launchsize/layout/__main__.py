@@ -7,9 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from ..design import SIZES, DesignError, load_sizes
+from ..design import SIZES, DesignError, load_design
 from .cells import CELLS
-from .matched import draw
 from .magic import run_magic
 
 
@@ -27,7 +26,7 @@ def main(argv=None):
         print("layout: PDK_ROOT is not set", file=sys.stderr)
         return 2
     try:
-        devices = load_sizes(options.sizes)
+        record = load_design(options.sizes)
     except DesignError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
@@ -42,7 +41,7 @@ def main(argv=None):
             print(f"layout: no cell {cell}", file=sys.stderr)
             return 2
         try:
-            script = draw(CELLS[cell](devices))
+            script = CELLS[cell](record).script
         except ValueError as error:
             print(f"layout: {options.sizes}: {error}", file=sys.stderr)
             return 2

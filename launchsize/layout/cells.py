@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
-# cells.py    input pair and load mirror of the amplifier
+# cells.py    layout cells of the amplifier
 # ----------------------------------------------------------------------
-from .matched import MatchedArray, Role
+from .magic import Drawn
+from .matched import MatchedArray, Role, draw, instances
 
 
 def _finger(devices, *names):
@@ -12,6 +13,30 @@ def _finger(devices, *names):
     return shapes.pop()
 
 
+def interleave(counts):
+    """One row of unit letters, mirror-symmetric about its centre.
+
+    Each letter with an even count puts half its units in each half, spread
+    evenly. Letters with an odd count are paired, and each pair takes the
+    two places next to the centre; a single one left over takes the centre.
+    """
+    odd = sorted(letter for letter, count in counts.items() if count % 2)
+    if len(odd) % 2 and sum(counts.values()) % 2 == 0:
+        raise ValueError(f"letters {', '.join(odd)} cannot be placed symmetrically")
+    halves = {letter: count // 2 for letter, count in counts.items() if count >= 2}
+    slots = sum(halves.values())
+    ideal = sorted(((index + 0.5) * slots / count, letter)
+                   for letter, count in halves.items() for index in range(count))
+    half = "".join(letter for _, letter in ideal)
+    inner_left = "".join(odd[0::2][:len(odd) // 2])
+    inner_right = "".join(reversed(odd[1::2][:len(odd) // 2]))
+    centre = odd[-1] if len(odd) % 2 else ""
+    return half + inner_left + centre + inner_right + half[::-1]
+
+
+# ----------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------
 def input_pair(devices):
     width, length, polarity = _finger(devices, "M1", "M2")
     if polarity != "n" or devices["M1"].fingers != 4:
@@ -49,4 +74,77 @@ def load_mirror(devices):
         tap_columns=(5,))
 
 
-CELLS = {"input_pair": input_pair, "load_mirror": load_mirror}
+def bias_mirror(devices):
+    names = ("M12", "M5", "M7", "M9")
+    width, length, polarity = _finger(devices, *names)
+    if polarity != "n":
+        raise ValueError("bias_mirror draws nfet units")
+    # Every device is a count of one unit finger, so each mirror ratio is a
+    # ratio of counts. M12 and M9 take the two places at the centre.
+    letters = {"A": "M12", "B": "M5", "C": "M7", "E": "M9"}
+    pattern = "D" + interleave({letter: devices[name].fingers
+                                for letter, name in letters.items()}) + "D"
+    columns = len(pattern)
+    return MatchedArray(
+        cell="bias_mirror", polarity="n", width=width, length=length,
+        rows=[pattern],
+        roles={"A": Role("M12", gate="IBIAS", drain="IBIAS", source="VSS"),
+               "B": Role("M5", gate="IBIAS", drain="TAIL", source="VSS"),
+               "C": Role("M7", gate="IBIAS", drain="OUT", source="VSS"),
+               "E": Role("M9", gate="IBIAS", drain="VC", source="VSS")},
+        ring_net="VSS",
+        gate_buses=[["IBIAS"]],
+        channel_buses=[["IBIAS", "VC", "TAIL", "OUT", "VSS"]],
+        ports=["IBIAS", "OUT", "TAIL", "VC", "VSS"],
+        tap_columns=_stripes(columns, width))
+
+
+def output_stage(devices):
+    width, length, polarity = _finger(devices, "M6")
+    m11 = devices["M11"]
+    if polarity != "p" or m11.polarity != "p" or m11.l != length:
+        raise ValueError("output_stage draws M6 and M11 as pfet of one length")
+    if m11.fingers != 1:
+        raise ValueError("output_stage draws M11 as one finger")
+    # M11 sets VSG of the nulling chain to that of M6, so it sits at the
+    # centroid of M6 with the same orientation, in the same well
+    fingers = devices["M6"].fingers
+    pattern = "D" + "A" * (fingers // 2) + "B" + "A" * (fingers - fingers // 2) + "D"
+    return MatchedArray(
+        cell="output_stage", polarity="p", width=width, length=length,
+        rows=[pattern],
+        roles={"A": Role("M6", gate="VA", drain="OUT", source="VDD"),
+               "B": Role("M11", gate="VB", drain="VB", source="VDD", width=m11.w)},
+        ring_net="VDD",
+        gate_buses=[["VA", "VB"]],
+        channel_buses=[["OUT", "VB", "VDD"]],
+        ports=["OUT", "VA", "VB", "VDD"],
+        tap_columns=_stripes(len(pattern), max(width, m11.w)))
+
+
+def _stripes(columns, width):
+    # A tap stripe every six columns keeps fingers taller than 10 um within
+    # the latch-up distance of a tap
+    if width <= 10 or columns <= 8:
+        return ()
+    return tuple(range(6, columns - 2, 6))
+
+
+# ----------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------
+def _array_cell(build, title):
+    def make(record):
+        array = build(record.devices)
+        script = draw(array)
+        return Drawn(array.cell, title, array.ports, script,
+                     instances(array, record.devices))
+    return make
+
+
+CELLS = {
+    "input_pair":   _array_cell(input_pair, "NMOS input pair M1 and M2"),
+    "load_mirror":  _array_cell(load_mirror, "PMOS load mirror M3 and M4"),
+    "bias_mirror":  _array_cell(bias_mirror, "NMOS bias mirror M12, M5, M7 and M9"),
+    "output_stage": _array_cell(output_stage, "PMOS output stage M6 and its VSG copy M11"),
+}

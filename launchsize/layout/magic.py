@@ -4,6 +4,7 @@
 import os
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 # Magic's internal grid in the sky130A tech is 5 nm
@@ -25,6 +26,7 @@ class Script:
     def __init__(self, cell):
         self.cell = cell
         self.lines = []
+        self.made = set()     # cells already drawn by this script
 
     def emit(self, line=""):
         self.lines.append(line)
@@ -56,6 +58,16 @@ class Script:
 
     def text(self):
         return "\n".join(self.lines) + "\n"
+
+
+@dataclass
+class Drawn:
+    """A cell as the layout and netlist writers take it."""
+    cell: str
+    title: str
+    ports: list
+    script: Script
+    instances: list       # netlist lines, one for each device
 
 
 def magic_command(pdk_root, tcl):

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from .magic import Script, internal, snap
+from .magic import GRID_UM, Script, internal, snap
 
 # ----------------------------------------------------------------------
 # Finger geometry of the kit's generator
@@ -43,6 +43,7 @@ class Role:
     gate: str
     drain: str
     source: str
+    width: float = 0.0    # of one finger, when it differs from the array's
 
 
 @dataclass
@@ -58,8 +59,16 @@ class MatchedArray:
     channel_buses: list   # for each row, source and drain nets likewise
     ports: list
     tap_columns: tuple = ()   # columns with a tap stripe on their left
+    room: float = 0.0         # free width inside the ring, right of the buses
     placed: list = field(default_factory=list)
     distances: dict = field(default_factory=dict)
+    ring: tuple = ()          # centre line of the guard ring, once drawn
+    levels: dict = field(default_factory=dict)   # net -> bus heights
+
+    def finger_width(self, letter):
+        if letter == "D":
+            return self.width
+        return self.roles[letter].width or self.width
 
 
 def finger_name(polarity, width, length):
@@ -69,6 +78,34 @@ def finger_name(polarity, width, length):
 def draw(array):
     """Return the Magic script that draws the array as one cell."""
     script = Script(array.cell)
+    script.emit("drc off")
+    script.emit("snap internal")
+    draw_cell(script, array)
+    script.comment("Write")
+    script.emit(f"gds write {array.cell}")
+    script.emit("quit -noprompt")
+    return script
+
+
+def make_finger(script, polarity, width, length):
+    """Draw one finger cell with the kit's generator, once for each script."""
+    name = finger_name(polarity, width, length)
+    if name in script.made:
+        return name
+    script.made.add(name)
+    script.comment("Finger from the kit's generator")
+    script.emit(f"load {name} -force")
+    script.emit("box values 0 0 0 0")
+    script.emit(f"set parameters [dict merge [sky130::{GENERATOR[polarity]}_defaults] "
+                f"{{w {width:g} l {length:g} nf 1 m 1 guard 0 "
+                f"topc 1 botc 0 full_metal 1}}]")
+    script.emit(f"sky130::{GENERATOR[polarity]}_draw $parameters")
+    script.emit(f"save {name}")
+    return name
+
+
+def draw_cell(script, array):
+    """Draw the array into its own cell of a script and save that cell."""
     geometry = FINGER[array.polarity]
     half_length = array.length / 2
     pitch = snap(array.length + 2 * DIFF_BEYOND_GATE + FINGER_GAP)
@@ -81,25 +118,20 @@ def draw(array):
         raise ValueError(f"{array.cell}: bus lists do not match the rows")
     if any(not 0 < tap < columns for tap in array.tap_columns):
         raise ValueError(f"{array.cell}: a tap stripe lies outside the rows")
+    unknown = {letter for row in array.rows for letter in row} - set(array.roles) - {"D"}
+    if unknown:
+        raise ValueError(f"{array.cell}: no role for {', '.join(sorted(unknown))}")
 
     # Column positions and tap stripes
     finger_x = [column * pitch + TAP_GAP * sum(tap <= column for tap in array.tap_columns)
                 for column in range(columns)]
     stripes = [snap((finger_x[tap - 1] + finger_x[tap]) / 2) for tap in array.tap_columns]
 
-    finger = finger_name(array.polarity, array.width, array.length)
-    script.emit("drc off")
-    script.emit("snap internal")
-    script.comment("Finger from the kit's generator")
-    script.emit(f"load {finger} -force")
-    script.emit("box values 0 0 0 0")
-    script.emit(f"set parameters [dict merge [sky130::{GENERATOR[array.polarity]}_defaults] "
-                f"{{w {array.width:g} l {array.length:g} nf 1 m 1 guard 0 "
-                f"topc 1 botc 0 full_metal 1}}]")
-    script.emit(f"sky130::{GENERATOR[array.polarity]}_draw $parameters")
-    script.emit(f"save {finger}")
+    fingers = {letter: make_finger(script, array.polarity, array.finger_width(letter),
+                                   array.length)
+               for letter in sorted({letter for row in array.rows for letter in row})}
 
-    script.comment("Top cell")
+    script.comment(f"Array {array.cell}")
     script.emit(f"load {array.cell} -force")
     script.emit("snap internal")
 
@@ -113,14 +145,15 @@ def draw(array):
         sign = 1 if contacts_up else -1
         gate_nets = array.gate_buses[index]
         channel_nets = array.channel_buses[index]
+        width = max(array.finger_width(letter) for letter in pattern)
         if contacts_up:
             for k, net in enumerate(reversed(gate_nets)):
                 buses.append((net, cursor - k * BUS_PITCH, ("gate", index)))
             cursor -= (len(gate_nets) - 1) * BUS_PITCH + FIRST_BUS
             gate_strip = cursor
             contact_edge = gate_strip - geometry["gate_strip"]
-            centre = contact_edge - array.width / 2
-            far_edge = centre - array.width / 2
+            centre = contact_edge - width / 2
+            far_edge = centre - width / 2
             cursor = far_edge - FIRST_BUS
             for k, net in enumerate(channel_nets):
                 buses.append((net, cursor - k * BUS_PITCH, ("channel", index)))
@@ -134,16 +167,18 @@ def draw(array):
                 buses.append((net, cursor - k * BUS_PITCH, ("channel", index)))
             cursor -= (len(channel_nets) - 1) * BUS_PITCH + FIRST_BUS
             far_edge = cursor
-            centre = far_edge - array.width / 2
-            contact_edge = centre - array.width / 2
+            centre = far_edge - width / 2
+            contact_edge = centre - width / 2
             gate_strip = contact_edge - geometry["gate_strip"]
             cursor = gate_strip - FIRST_BUS
             for k, net in enumerate(gate_nets):
                 buses.append((net, cursor - k * BUS_PITCH, ("gate", index)))
             cursor -= (len(gate_nets) - 1) * BUS_PITCH
-        origin = centre - sign * geometry["diff_offset"]
+        # A narrower finger keeps its contacts on the gate bus side
+        centres = {letter: contact_edge - sign * array.finger_width(letter) / 2
+                   for letter in set(pattern)}
         rows.append({"pattern": pattern, "sign": sign, "centre": centre,
-                     "origin": origin, "gate_strip": gate_strip,
+                     "centres": centres, "gate_strip": gate_strip,
                      "far_edge": far_edge, "contact_edge": contact_edge})
 
     # Distance of every bus from the row it serves
@@ -173,7 +208,16 @@ def draw(array):
     top = max(y for _, y, _ in buses) + BUS_WIDTH / 2
     bottom = min(y for _, y, _ in buses) - BUS_WIDTH / 2
     ring = (snap(bus_left - RING_CLEARANCE), snap(bottom - RING_CLEARANCE),
-            snap(bus_right + RING_CLEARANCE), snap(top + RING_CLEARANCE))
+            snap(bus_right + array.room + RING_CLEARANCE), snap(top + RING_CLEARANCE))
+    # The kit's ring procedure is centred on a box, so each side of the
+    # ring spans an even number of grid steps
+    ring = (ring[0] - GRID_UM * (internal(ring[2] - ring[0]) % 2),
+            ring[1] - GRID_UM * (internal(ring[3] - ring[1]) % 2), ring[2], ring[3])
+    ring = tuple(snap(value) for value in ring)
+    array.ring = ring
+    array.span = (bus_left, bus_right)
+    for net, y, _ in buses:
+        array.levels.setdefault(net, []).append(y)
 
     # Fingers
     script.comment("Fingers")
@@ -183,8 +227,9 @@ def draw(array):
             x = finger_x[column]
             name = (f"dummy_{row_index}_{column}" if letter == "D"
                     else f"{array.roles[letter].device}_{row_index}_{column}")
-            script.emit(f"getcell {finger} {orientation} child 0 0 parent "
-                        f"{internal(x)} {internal(row['origin'])}")
+            origin = row["centres"][letter] - row["sign"] * geometry["diff_offset"]
+            script.emit(f"getcell {fingers[letter]} {orientation} child 0 0 parent "
+                        f"{internal(x)} {internal(origin)}")
             script.emit(f"identify {name}")
 
     # Strips, stubs and vias
@@ -195,9 +240,10 @@ def draw(array):
             x = finger_x[column]
             left = x - half_length - STRIP_OFFSET
             right = x + half_length + STRIP_OFFSET
+            centre = row["centres"][letter]
             if letter == "D":
-                _tie_dummy(script, array, row, x, half_length, ring)
-                array.placed.append({"device": None, "x": x, "y": row["centre"],
+                _tie_dummy(script, row, centre, x, half_length, ring)
+                array.placed.append({"device": None, "x": x, "y": centre,
                                      "drain": None})
                 continue
             role = array.roles[letter]
@@ -208,11 +254,11 @@ def draw(array):
             else:
                 nets = {left: role.source, right: role.drain}
                 drain = "right"
-            array.placed.append({"device": role.device, "x": x, "y": row["centre"],
+            array.placed.append({"device": role.device, "x": x, "y": centre,
                                  "drain": drain})
             for strip_x, net in nets.items():
                 y_bus = _bus_y(buses, net, ("channel", row_index), array)
-                script.paint("metal1", strip_x - STRIP_HALF, row["centre"],
+                script.paint("metal1", strip_x - STRIP_HALF, centre,
                              strip_x + STRIP_HALF, y_bus - sign * 0.13)
                 script.via("via1", strip_x, y_bus, 0.26)
             y_gate = _bus_y(buses, role.gate, ("gate", row_index), array)
@@ -243,13 +289,19 @@ def draw(array):
 
     _guard_ring(script, array, ring, tap_bar, stripes)
     _labels(script, array, buses, ring, bus_left)
-
-    script.comment("Write")
     script.emit("select top cell")
     script.emit(f"save {array.cell}")
-    script.emit(f"gds write {array.cell}")
-    script.emit("quit -noprompt")
-    return script
+
+
+def instances(array, devices):
+    """Netlist lines of the array's devices, the body on the ring's net."""
+    lines = []
+    for role in sorted(array.roles.values(), key=lambda role: int(role.device[1:])):
+        device = devices[role.device]
+        lines.append(f"X{role.device} {role.drain} {role.gate} {role.source} "
+                     f"{array.ring_net} {device.model} L={device.l:g} W={device.w:g} "
+                     f"nf={device.fingers}")
+    return lines
 
 
 def _bus_y(buses, net, channel, array):
@@ -259,7 +311,7 @@ def _bus_y(buses, net, channel, array):
     raise ValueError(f"{array.cell}: no bus for {net} in {channel[0]} {channel[1]}")
 
 
-def _tie_dummy(script, array, row, x, half_length, ring):
+def _tie_dummy(script, row, centre, x, half_length, ring):
     # Gate, source and drain of a dummy go to the ring on first metal
     sign = row["sign"]
     outer_gate = row["gate_strip"] + sign * 0.12
@@ -268,8 +320,8 @@ def _tie_dummy(script, array, row, x, half_length, ring):
     script.paint("metal1", x0, row["far_edge"], x1, outer_gate)
     side = ring[0] if x < 0.5 * (ring[0] + ring[2]) else ring[2]
     band = 0.5
-    script.paint("metal1", side, row["centre"] - band, x0 if side < x else x1,
-                 row["centre"] + band)
+    script.paint("metal1", side, centre - band, x0 if side < x else x1,
+                 centre + band)
 
 
 def _guard_ring(script, array, ring, tap_bar, stripes):
