@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import guard_ring_cases as cases  # noqa: E402
 
+from launchsize.layout.cells import CELLS  # noqa: E402
+
 OPEN_TEXT = "no closed guard ring"
 NET_TEXT = "guard ring on wrong net"
 
@@ -151,7 +153,7 @@ def test_unreadable_file_among_good_ones_exits_2(tmp_path):
 # Real cells from make layout
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["input_pair", "load_mirror"])
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_real_cell_passes(name):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     assert path.is_file(), f"{path.relative_to(ROOT)} is missing (run make layout)"

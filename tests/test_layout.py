@@ -8,9 +8,10 @@ import shutil
 import klayout.db as db
 import pytest
 
-from launchsize.design import load_sizes
+from launchsize.design import Device, load_sizes
 from launchsize.layout.__main__ import main
-from launchsize.layout.cells import input_pair, load_mirror
+from launchsize.layout.cells import (bias_mirror, input_pair, interleave, load_mirror,
+                                     output_stage)
 from launchsize.layout.magic import internal
 from launchsize.layout.matched import FINGER, TAP_GAP, draw, finger_name
 
@@ -18,9 +19,18 @@ PROTOTYPE = "tests/cases/third_prototype.json"
 PFET      = "sky130_fd_pr__pfet_01v8_lvt"
 
 
+ALL = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13")
+
+
 @pytest.fixture
 def devices(root):
-    return load_sizes(root / PROTOTYPE)
+    return load_sizes(root / PROTOTYPE, ALL)
+
+
+def resized(devices, name, w, fingers, l=None):
+    device = devices[name]
+    return dict(devices, **{name: Device(name, device.model, w,
+                                         device.l if l is None else l, fingers)})
 
 
 def changed(root, tmp_path, change):
@@ -105,6 +115,88 @@ def test_fingers_of_unequal_size_fail(devices):
     unequal["M2"] = unequal["M2"].__class__("M2", devices["M2"].model, 40.0, 2.0, 4)
     with pytest.raises(ValueError, match="differ"):
         input_pair(unequal)
+
+
+# ----------------------------------------------------------------------
+# Bias mirror
+# ----------------------------------------------------------------------
+def test_interleave_of_even_counts_is_a_palindrome():
+    row = interleave({"B": 6, "C": 16})
+    assert row == row[::-1]
+    assert row.count("B") == 6 and row.count("C") == 16
+    assert "BB" not in row
+
+
+def test_interleave_puts_single_units_beside_the_centre():
+    row = interleave({"A": 1, "B": 6, "C": 16, "E": 1})
+    assert row[11:13] == "AE"
+    assert row[:11] == row[13:][::-1]
+
+
+def test_interleave_single_odd_unit_takes_the_centre():
+    assert interleave({"A": 1, "B": 2}) == "BAB"
+
+
+def test_interleave_refuses_an_empty_letter():
+    with pytest.raises(ValueError, match="at least one"):
+        interleave({"A": 0, "B": 2})
+
+
+def test_bias_mirror_counts_and_centroids(devices):
+    devices = resized(devices, "M7", 128.0, 16)
+    array = bias_mirror(devices)
+    draw(array)
+    centre = (array.placed[0]["x"] + array.placed[-1]["x"]) / 2
+    for name in ("M5", "M7", "M9", "M12"):
+        assert sum(f["device"] == name for f in array.placed) == devices[name].fingers
+    for name in ("M5", "M7"):
+        assert centroid(array, name)[0] == pytest.approx(centre, abs=1e-9)
+    # M12 and M9 mirror each other about the centre
+    assert centroid(array, "M12")[0] + centroid(array, "M9")[0] == pytest.approx(2 * centre)
+
+
+def test_bias_mirror_unequal_unit_fails(devices):
+    with pytest.raises(ValueError, match="differ in finger size"):
+        bias_mirror(resized(devices, "M5", 60.0, 6))
+
+
+# ----------------------------------------------------------------------
+# Output stage
+# ----------------------------------------------------------------------
+def test_output_stage_m11_at_the_centroid_of_m6(devices):
+    array = output_stage(devices)
+    draw(array)
+    m11 = [f for f in array.placed if f["device"] == "M11"]
+    assert len(m11) == 1
+    pitch = array.placed[1]["x"] - array.placed[0]["x"]
+    assert abs(m11[0]["x"] - centroid(array, "M6")[0]) <= pitch / 2 + TAP_GAP
+
+
+def test_output_stage_fingers_share_the_gate_edge(devices):
+    array = output_stage(devices)
+    text = draw(array).text()
+    m6, m11 = devices["M6"].finger_w, devices["M11"].w
+    assert f"{{w {m11:g} l 1 nf 1 " in text and f"{{w {m6:g} l 1 nf 1 " in text
+    y = {f["device"]: f["y"] for f in array.placed}
+    assert y["M6"] - y["M11"] == pytest.approx((m11 - m6) / 2)
+    getcells = [line.split()[2] for line in text.splitlines() if line.startswith("getcell")]
+    assert set(getcells) == {"0"}
+
+
+def test_output_stage_stripes_every_six_columns(devices):
+    array = output_stage(devices)
+    assert array.tap_columns == (6, 12)
+    assert bias_mirror(resized(devices, "M7", 128.0, 16)).tap_columns == ()
+
+
+def test_output_stage_lengths_must_agree(devices):
+    with pytest.raises(ValueError, match="one length"):
+        output_stage(resized(devices, "M11", 24.0, 1, l=2.0))
+
+
+def test_output_stage_m11_of_two_fingers_fails(devices):
+    with pytest.raises(ValueError, match="one finger"):
+        output_stage(resized(devices, "M11", 24.0, 2))
 
 
 # ----------------------------------------------------------------------

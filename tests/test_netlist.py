@@ -7,12 +7,12 @@ import shutil
 import pytest
 
 from launchsize.design import SIZES
+from launchsize.layout.cells import CELLS
 from launchsize.netlist import main
 
 PROTOTYPE = "tests/cases/third_prototype.json"
 NFET      = "sky130_fd_pr__nfet_01v8_lvt"
 PFET      = "sky130_fd_pr__pfet_01v8_lvt"
-CELLS     = ("input_pair", "load_mirror")
 
 
 @pytest.fixture
@@ -48,6 +48,22 @@ def test_input_pair_devices(written):
     assert devices(written["input_pair"]) == [
         ["XM1", "D1", "INN", "TAIL", "VSS", NFET, "L=2", "W=48", "nf=4"],
         ["XM2", "D2", "INP", "TAIL", "VSS", NFET, "L=2", "W=48", "nf=4"],
+    ]
+
+
+def test_bias_mirror_devices(written):
+    assert devices(written["bias_mirror"]) == [
+        ["XM5", "TAIL", "IBIAS", "VSS", "VSS", NFET, "L=2", "W=48", "nf=6"],
+        ["XM7", "OUT", "IBIAS", "VSS", "VSS", NFET, "L=2", "W=120", "nf=15"],
+        ["XM9", "VC", "IBIAS", "VSS", "VSS", NFET, "L=2", "W=8", "nf=1"],
+        ["XM12", "IBIAS", "IBIAS", "VSS", "VSS", NFET, "L=2", "W=8", "nf=1"],
+    ]
+
+
+def test_output_stage_devices(written):
+    assert devices(written["output_stage"]) == [
+        ["XM6", "OUT", "VA", "VDD", "VDD", PFET, "L=1", "W=360", "nf=12"],
+        ["XM11", "VB", "VB", "VDD", "VDD", PFET, "L=1", "W=24", "nf=1"],
     ]
 
 

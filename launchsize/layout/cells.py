@@ -20,9 +20,9 @@ def interleave(counts):
     evenly. Letters with an odd count are paired, and each pair takes the
     two places next to the centre; a single one left over takes the centre.
     """
+    if any(count < 1 for count in counts.values()):
+        raise ValueError("every letter needs at least one unit")
     odd = sorted(letter for letter, count in counts.items() if count % 2)
-    if len(odd) % 2 and sum(counts.values()) % 2 == 0:
-        raise ValueError(f"letters {', '.join(odd)} cannot be placed symmetrically")
     halves = {letter: count // 2 for letter, count in counts.items() if count >= 2}
     slots = sum(halves.values())
     ideal = sorted(((index + 0.5) * slots / count, letter)

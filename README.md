@@ -665,19 +665,30 @@ writer places and routes the fingers itself.
 | --- | --- | --- | --- |
 | input_pair | two rows, ABBA over BAAB, a dummy at each row end, a tap bar between the rows | p-tap on VSS | D1 D2 INN INP TAIL VSS |
 | load_mirror | one row, ABBA ABBA, a dummy at each end, an n-tap stripe between the halves, in one n-well | n-tap on VDD | D1 D2 VDD |
+| bias_mirror | one row of 8/2 unit fingers, M5 and M7 interleaved about the centre with M12 and M9 beside it, a dummy at each end | p-tap on VSS | IBIAS OUT TAIL VC VSS |
+| output_stage | one row, the 21 fingers of M6 with the one finger of M11 at their centroid, a dummy at each end, an n-tap stripe every six columns, in one n-well | n-tap on VDD | OUT VA VB VDD |
 
-A is M1 or M3 and B is M2 or M4. Dummies have gate, source and drain on
+In input_pair and load_mirror, A is M1 or M3 and B is M2 or M4. Every
+device of the bias mirror is a count of one unit finger, so each mirror
+ratio is set by counts (M12, M5, M7 and M9 have 1, 6, 16 and 1 units at the
+engine's sizes). M11 has the length and orientation of M6 and sits in its
+well, so that its VSG follows that of M6; its finger (31.5 um) is wider than
+those of M6 (24 um), and both keep their gate contacts on the same line.
+Dummies have gate, source and drain on
 the ring's net. Sources and drains are joined on metal 2 buses in the channel
 beside each row, gates on buses on the other side, and nets that have buses
 in more than one channel are joined by metal 3 columns at both ends. Fingers
 in the right half are connected as mirror images of those in the left half,
 so that each device has as many fingers with current flowing to the left as
-to the right. The n-tap stripe of the load mirror keeps the middle of its
-fingers (32 um wide at the engine's sizes) within the 15 um that the
-latch-up rule LU.3 allows between p-diffusion and an n-tap.
+to the right. The n-tap stripes of the load mirror and the output stage
+keep the middle of their fingers (32 um and up to 31.5 um wide at the
+engine's sizes) within the 15 um that the latch-up rule LU.3 allows between
+p-diffusion and an n-tap.
 
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
+![bias_mirror](doc/bias_mirror.png)
+![output_stage](doc/output_stage.png)
 
 ## 9. Guard-ring rule
 
