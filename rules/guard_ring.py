@@ -283,6 +283,9 @@ class GuardRingCheck:
                               f"{net_text(well_net)}")
         if not label_names(ring_net):
             return ring_net, "ring and well net have no label"
+        # Wells of two nets that touch would still share one ring net
+        if len(label_names(ring_net)) > 1:
+            return ring_net, f"ring and well net joins {net_text(ring_net)}"
         return ring_net, ""
 
     def judge(self, device, rings, taps):

@@ -96,6 +96,20 @@ def test_pmos_unlabelled_ring_fails(tmp_path):
     assert NET_TEXT in line and "no label" in line
 
 
+def test_pmos_in_two_wells_on_two_nets_pass(tmp_path):
+    result = run(cases.pmos_two_wells(tmp_path / "wells.gds"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "net VB  ok" in result.stdout and "net VZ  ok" in result.stdout
+
+
+def test_pmos_wells_joined_across_two_nets_fail(tmp_path):
+    result = run(cases.pmos_two_wells(tmp_path / "joined.gds", joined=True))
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = fault_lines(result)
+    assert len(lines) == 2
+    assert all(NET_TEXT in line and "VB,VZ" in line for line in lines)
+
+
 # --------------------------------------------------------------------------
 # Two devices, one without a ring
 # --------------------------------------------------------------------------

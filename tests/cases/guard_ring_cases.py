@@ -207,6 +207,21 @@ def pmos_ring_other_well(path):
     return path
 
 
+def pmos_two_wells(path, joined=False):
+    """Two PMOS, each in its own well and ring (VB and VZ), 10 um apart."""
+    layout, top = new_layout("pmos_two_wells")
+    well = RING_INNER + RING_WIDTH + WELL_OVER
+    for index, (net, x) in enumerate((("VB", 0.0), ("VZ", 10.0))):
+        place(top, mos_cell(layout, "PMOS", f"sky130_fd_pr__pfet_01v8_{net}"), x, 0)
+        place(top, ring_cell(layout, "n-tap", f"ntap_ring_{net}"), x, 0)
+        box(top, NWELL, x - well, -well, x + well, well)
+        ring_label(top, net, x, 0.0, pin=True)
+    if joined:
+        box(top, NWELL, well - 0.1, -0.5, 10.0 - well + 0.1, 0.5)
+    layout.write(str(path))
+    return path
+
+
 # --------------------------------------------------------------------------
 # Inputs that cannot be checked
 # --------------------------------------------------------------------------

@@ -695,6 +695,8 @@ p-diffusion and an n-tap.
 The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
 and every PMOS inside a closed ring of n-tap on the net of its own n-well.
+A well net that carries the labels of two ports (the wells of M8 and M10
+touching, for example) fails as well.
 The planted fault guard_ring_removed (tests/faults/) drops the ring of the
 input pair and must be caught by it.
 
