@@ -12,7 +12,7 @@ from launchsize.netlist import main
 PROTOTYPE = "tests/cases/third_prototype.json"
 NFET      = "sky130_fd_pr__nfet_01v8_lvt"
 PFET      = "sky130_fd_pr__pfet_01v8_lvt"
-CELLS     = ("input_pair", "load_mirror")
+CELLS     = ("input_pair", "load_mirror", "miller_cap")
 
 
 @pytest.fixture
