@@ -12,7 +12,7 @@ BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 PYTHON      := $(VENV)/bin/python
 INSTALLED   := $(VENV)/.installed
 
-CELLS    := input_pair load_mirror bias_mirror output_stage
+CELLS    := input_pair load_mirror bias_mirror output_stage miller_cap
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
@@ -129,8 +129,9 @@ $(BENCHES): launchsize/benches.py $(wildcard launchsize/templates/benches/*.j2) 
 	$(PYTHON) -m launchsize benches designs/opamp.toml --record $(SIZES) --out build/benches
 	touch $@
 
+# miller_cap holds no MOS, so it has no guard ring to check
 rules: layout
-	$(PYTHON) rules/guard_ring.py $(GDS)
+	$(PYTHON) rules/guard_ring.py $(filter-out build/gds/miller_cap.gds,$(GDS))
 
 pictures: layout $(TABLES)
 	for cell in $(CELLS); do \

@@ -667,6 +667,7 @@ writer places and routes the fingers itself.
 | load_mirror | one row, ABBA ABBA, a dummy at each end, an n-tap stripe between the halves, in one n-well | n-tap on VDD | D1 D2 VDD |
 | bias_mirror | one row of 8/2 unit fingers, M5 and M7 interleaved about the centre with M12 and M9 beside it, a dummy at each end | p-tap on VSS | IBIAS OUT TAIL VC VSS |
 | output_stage | one row, the 21 fingers of M6 with the one finger of M11 at their centroid, a dummy at each end, an n-tap stripe every six columns, in one n-well | n-tap on VDD | OUT VA VB VDD |
+| miller_cap | Cc as four 20 x 20 um units of cap_mim_m3_1 in two columns, bottom plates as one metal 3 sheet, top plates joined on metal 4 | none (no MOS) | VZ OUT |
 
 In input_pair and load_mirror, A is M1 or M3 and B is M2 or M4. Every
 device of the bias mirror is a count of one unit finger, so each mirror
@@ -674,6 +675,9 @@ ratio is set by counts (M12, M5, M7 and M9 have 1, 6, 16 and 1 units at the
 engine's sizes). M11 has the length and orientation of M6 and sits in its
 well, so that its VSG follows that of M6; its finger (31.5 um) is wider than
 those of M6 (24 um), and both keep their gate contacts on the same line.
+The kit's generator draws MIM plates of at most 30 um a side, so Cc is
+split into the fewest equal units of exactly its area (W x L of the sizing
+record). The top plate is VZ and the bottom plate OUT, as in the amplifier.
 Dummies have gate, source and drain on
 the ring's net. Sources and drains are joined on metal 2 buses in the channel
 beside each row, gates on buses on the other side, and nets that have buses
@@ -689,6 +693,7 @@ p-diffusion and an n-tap.
 ![load_mirror](doc/load_mirror.png)
 ![bias_mirror](doc/bias_mirror.png)
 ![output_stage](doc/output_stage.png)
+![miller_cap](doc/miller_cap.png)
 
 ## 9. Guard-ring rule
 
