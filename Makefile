@@ -12,7 +12,7 @@ BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 PYTHON      := $(VENV)/bin/python
 INSTALLED   := $(VENV)/.installed
 
-CELLS    := input_pair load_mirror bias_mirror output_stage
+CELLS    := input_pair load_mirror bias_mirror output_stage nulling
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from .magic import Drawn
 from .matched import MatchedArray, Role, draw, instances
+from .nulling import nulling
 
 
 def _finger(devices, *names):
@@ -147,4 +148,5 @@ CELLS = {
     "load_mirror":  _array_cell(load_mirror, "PMOS load mirror M3 and M4"),
     "bias_mirror":  _array_cell(bias_mirror, "NMOS bias mirror M12, M5, M7 and M9"),
     "output_stage": _array_cell(output_stage, "PMOS output stage M6 and its VSG copy M11"),
+    "nulling":      nulling,
 }
