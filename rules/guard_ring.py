@@ -19,6 +19,7 @@ NWELL = (64, 20)
 DIFF  = (65, 20)
 TAP   = (65, 44)
 POLY  = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 LI1   = (67, 20)
 MCON  = (67, 44)
@@ -178,6 +179,8 @@ class GuardRingCheck:
 
         # derived layers
         self.gate = self.poly & self.diff
+        # A poly resistor's body does not join its two heads
+        self.poly_wire = self.poly - self.flat(POLY_RES)
         self.sd   = self.diff - self.poly
         self.ptap = (self.tap & self.psdm) - self.nwell
         self.ntap = self.tap & self.nsdm & self.nwell
@@ -205,7 +208,7 @@ class GuardRingCheck:
 
         layers = {
             "nwell": self.nwell, "ntap": self.ntap, "ptap": self.ptap,
-            "sd": self.sd, "poly": self.poly,
+            "sd": self.sd, "poly": self.poly_wire,
         }
         for name, spec in (("licon", LICON), ("li1", LI1), ("mcon", MCON),
                            ("met1", MET1), ("via", VIA), ("met2", MET2),

@@ -110,6 +110,19 @@ def test_pmos_wells_joined_across_two_nets_fail(tmp_path):
     assert all(NET_TEXT in line and "VB,VZ" in line for line in lines)
 
 
+def test_poly_resistor_between_two_wells_keeps_them_apart(tmp_path):
+    result = run(cases.pmos_two_wells(tmp_path / "resistor.gds", poly="resistor"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "net VB  ok" in result.stdout and "net VZ  ok" in result.stdout
+
+
+def test_poly_wire_between_two_wells_joins_them(tmp_path):
+    result = run(cases.pmos_two_wells(tmp_path / "wire.gds", poly="wire"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = fault_lines(result)
+    assert len(lines) == 2 and all("VB,VZ" in line for line in lines)
+
+
 # --------------------------------------------------------------------------
 # Two devices, one without a ring
 # --------------------------------------------------------------------------

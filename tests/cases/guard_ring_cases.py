@@ -14,6 +14,7 @@ NWELL      = (64, 20)
 DIFF       = (65, 20)
 TAP        = (65, 44)
 POLY       = (66, 20)
+POLY_RES   = (66, 13)
 LICON      = (66, 44)
 LI1        = (67, 20)
 MCON       = (67, 44)
@@ -207,8 +208,12 @@ def pmos_ring_other_well(path):
     return path
 
 
-def pmos_two_wells(path, joined=False):
-    """Two PMOS, each in its own well and ring (VB and VZ), 10 um apart."""
+def pmos_two_wells(path, joined=False, poly=None):
+    """Two PMOS, each in its own well and ring (VB and VZ), 10 um apart.
+
+    poly "wire" joins the two rings by a poly strip, poly "resistor" does
+    the same with the resistor marker over the middle of the strip.
+    """
     layout, top = new_layout("pmos_two_wells")
     well = RING_INNER + RING_WIDTH + WELL_OVER
     for index, (net, x) in enumerate((("VB", 0.0), ("VZ", 10.0))):
@@ -218,6 +223,13 @@ def pmos_two_wells(path, joined=False):
         ring_label(top, net, x, 0.0, pin=True)
     if joined:
         box(top, NWELL, well - 0.1, -0.5, 10.0 - well + 0.1, 0.5)
+    if poly:
+        box(top, POLY, 2.0, -0.2, 8.0, 0.2)
+        for x, li_from, li_to in ((2.2, 1.0, 2.35), (7.8, 7.65, 9.0)):
+            square(top, LICON, x, 0.0, CONTACT)
+            box(top, LI1, li_from, -0.2, li_to, 0.2)
+        if poly == "resistor":
+            box(top, POLY_RES, 3.0, -0.2, 7.0, 0.2)
     layout.write(str(path))
     return path
 
