@@ -667,32 +667,69 @@ writer places and routes the fingers itself.
 | load_mirror | one row, ABBA ABBA, a dummy at each end, an n-tap stripe between the halves, in one n-well | n-tap on VDD | D1 D2 VDD |
 | bias_mirror | one row of 8/2 unit fingers, M5 and M7 interleaved about the centre with M12 and M9 beside it, a dummy at each end | p-tap on VSS | IBIAS OUT TAIL VC VSS |
 | output_stage | one row, the 21 fingers of M6 with the one finger of M11 at their centroid, a dummy at each end, an n-tap stripe every six columns, in one n-well | n-tap on VDD | OUT VA VB VDD |
+| nulling | M10 and M8 each in a row with a dummy at each end and in its own n-well, M13 likewise with the series res_high_po_0p35 beside its fingers, the three groups side by side with VA, VC and VZ on metal 2 trunks below them | n-tap on VB (M10), n-tap on VZ (M8), p-tap on VSS (M13 and the resistor) | VA VB VC VDD VSS VZ |
 | miller_cap | Cc as four 20 x 20 um units of cap_mim_m3_1 in two columns, bottom plates as one metal 3 sheet, top plates joined on metal 4 | none (no MOS) | VZ OUT |
 
-In input_pair and load_mirror, A is M1 or M3 and B is M2 or M4. Every
-device of the bias mirror is a count of one unit finger, so each mirror
-ratio is set by counts (M12, M5, M7 and M9 have 1, 6, 16 and 1 units at the
-engine's sizes). M11 has the length and orientation of M6 and sits in its
-well, so that its VSG follows that of M6; its finger (31.5 um) is wider than
-those of M6 (24 um), and both keep their gate contacts on the same line.
+In input_pair and load_mirror, A is M1 or M3 and B is M2 or M4. Dummies
+have gate, source and drain on the ring's net. Sources and drains are
+joined on metal 2 buses in the channel beside each row, gates on buses on
+the other side, and nets that have buses in more than one channel are
+joined by metal 3 columns at both ends. Fingers in the right half are
+connected as mirror images of those in the left half, so that each device
+has as many fingers with current flowing to the left as to the right. The
+n-tap stripes of the load mirror and the output stage keep the middle of
+their fingers (32 um and up to 31.5 um wide at the engine's sizes) within
+the 15 um that the latch-up rule LU.3 allows between p-diffusion and an
+n-tap.
+
+Every device of the bias mirror is a count of one unit finger, so each
+mirror ratio is set by counts (M12, M5, M7 and M9 have 1, 6, 16 and 1 units
+at the engine's sizes). M11 has the length and orientation of M6 and sits
+in its well, so that its VSG follows that of M6. Its finger (31.5 um) is
+wider than those of M6 (24 um), and both keep their gate contacts on the
+same line.
+
+The wells of M10 and M8 sit on their sources (VB and VZ), so each has its
+own ring, and the rings are 3 um apart between centre lines (2.2 um between
+the wells). The resistor is drawn by the kit's generator without a ring of
+its own. Its lower head joins M13's source bus (VP, inside the cell) and its
+upper head goes to the VZ trunk. Metal 3 stubs drop from each group's bus to
+the trunks between fingers. In the vdd form (the third prototype) the
+resistor is left out and M13's source is on VZ.
+
 The kit's generator draws MIM plates of at most 30 um a side, so Cc is
 split into the fewest equal units of exactly its area (W x L of the sizing
 record). The top plate is VZ and the bottom plate OUT, as in the amplifier.
-Dummies have gate, source and drain on
-the ring's net. Sources and drains are joined on metal 2 buses in the channel
-beside each row, gates on buses on the other side, and nets that have buses
-in more than one channel are joined by metal 3 columns at both ends. Fingers
-in the right half are connected as mirror images of those in the left half,
-so that each device has as many fingers with current flowing to the left as
-to the right. The n-tap stripes of the load mirror and the output stage
-keep the middle of their fingers (32 um and up to 31.5 um wide at the
-engine's sizes) within the 15 um that the latch-up rule LU.3 allows between
-p-diffusion and an n-tap.
+
+Every cell passes the kit's DRC decks in Magic and KLayout, matches its
+netlist in cells/ in LVS and is extracted for R and C by `signoff run
+signoff/opamp.toml`. The areas below are the bounding boxes of the GDS, as
+that command reports them (CELL.area_um2), with the wiring capacitance of
+the extraction (CELL.wiring_fF), from `signoff run signoff/opamp.toml --only
+faults,drc,lvs,pex` on commit c2bc21f.
+
+| Cell | Area (um2) | Wiring (fF) |
+| --- | ---: | ---: |
+| input_pair | 986.8 | 71.7 |
+| load_mirror | 1462.8 | 260.4 |
+| bias_mirror | 1412.5 | 125.7 |
+| output_stage | 2823.2 | 549.3 |
+| nulling | 945.9 | 85.3 |
+| miller_cap | 2156.2 | 191.3 |
+| total | 9787.4 | |
+
+The cells take 9787 um2 of the 20000 um2 area row before the whole
+amplifier is placed and routed. Of the wiring capacitance of miller_cap,
+four times 38 fF lies between VZ and OUT. It is metal 4 over metal 3
+inside each plate, which Magic's extraction counts on top of the MIM device
+(152 fF, 4.7% of Cc), so the extracted amplifier will carry it in parallel
+with Cc.
 
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 ![bias_mirror](doc/bias_mirror.png)
 ![output_stage](doc/output_stage.png)
+![nulling](doc/nulling.png)
 ![miller_cap](doc/miller_cap.png)
 
 ## 9. Guard-ring rule
@@ -701,9 +738,17 @@ The kit's DRC deck does not ask for guard rings, so rules/guard_ring.py
 checks them. Every NMOS must lie inside a closed ring of p-tap tied to VSS,
 and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 A well net that carries the labels of two ports (the wells of M8 and M10
-touching, for example) fails as well.
-The planted fault guard_ring_removed (tests/faults/) drops the ring of the
-input pair and must be caught by it.
+touching, for example) fails as well. The poly under a resistor's marker
+(66/13) is not taken as a wire, so that the series resistor does not join
+VP and VZ. miller_cap holds no MOS and is not checked.
+
+The planted faults (tests/faults/) that the check must catch are listed below.
+
+| Fault | Patch | Caught as |
+| --- | --- | --- |
+| guard_ring_removed | the input pair is drawn without its ring | no closed guard ring |
+| nulling_ring_removed | M8 is drawn without its ring and the n-well that the ring carries | no closed guard ring (missing) |
+| nulling_wells_joined | the groups of the nulling cell are placed 0.6 um apart, so the wells of M10 and M8 overlap | ring and well net joins VB,VZ |
 
 ## 10. Review and crossing runs
 
