@@ -9,6 +9,9 @@ from pathlib import Path
 
 from ..design import SIZES, DesignError, load_design
 from .cells import CELLS
+from .top import CELL as TOP, miller_opamp
+
+LAYOUTS = {**CELLS, TOP: miller_opamp}
 from .magic import run_magic
 
 
@@ -18,7 +21,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--script-only", action="store_true",
                         help="write the Tcl scripts and stop")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=sorted(LAYOUTS))
     options = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -37,11 +40,11 @@ def main(argv=None):
     gds_dir.mkdir(parents=True, exist_ok=True)
 
     for cell in options.cells:
-        if cell not in CELLS:
+        if cell not in LAYOUTS:
             print(f"layout: no cell {cell}", file=sys.stderr)
             return 2
         try:
-            script = CELLS[cell](record).script
+            script = LAYOUTS[cell](record).script
         except ValueError as error:
             print(f"layout: {options.sizes}: {error}", file=sys.stderr)
             return 2

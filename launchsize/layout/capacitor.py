@@ -24,6 +24,7 @@ LINK_WIDTH    = 2.0
 BUS_WIDTH     = 2.0
 BUS_GAP       = 1.2       # from a capm edge to the bus beyond it
 LARGEST       = 30.0
+ROW_UNITS     = 4         # units side by side, as wide as the output stage
 SMALLEST      = 2.0
 
 
@@ -65,11 +66,33 @@ def unit_name(width, length):
 # Cell
 # ----------------------------------------------------------------------
 def miller_cap(record):
-    capacitor = record.capacitor
+    script = Script("miller_cap")
+    script.emit("drc off")
+    script.emit("snap internal")
+    count, width, length, _ = draw_miller_cap(script, record.capacitor, ROW_UNITS)
+
+    script.comment("Write")
+    script.emit("gds write miller_cap")
+    script.emit("quit -noprompt")
+
+    instances = [f"XCC{number} VZ OUT {MODEL} W={width:g} L={length:g}"
+                 for number in range(1, count + 1)]
+    return Drawn("miller_cap", f"Miller capacitor Cc, {count} MIM units",
+                 ["VZ", "OUT"], script, instances)
+
+
+def draw_miller_cap(script, capacitor, columns=None):
+    """Draw the cell into a script and save it.
+
+    The units stand in a square array unless columns is given. Returns the
+    count and size of the units and the plan of the cell in its
+    own um: the outline and the OUT (metal 3) and VZ (metal 4) buses, each
+    as x0, y0, x1, y1.
+    """
     if capacitor.model != MODEL:
         raise ValueError(f"miller_cap draws {MODEL}, not {capacitor.model}")
     count, width, length = units(capacitor.w, capacitor.l)
-    columns = ceil(count ** 0.5)
+    columns = min(columns or ceil(count ** 0.5), count)
     rows = ceil(count / columns)
     pitch_x = width + BOTTOM_MARGIN + BOTTOM_TAB + COLUMN_GAP
     pitch_y = length + 2 * BOTTOM_MARGIN + ROW_GAP
@@ -81,10 +104,6 @@ def miller_cap(record):
     for index in range(count):
         row, column = divmod(index, columns)
         plates.append((column * pitch_x, (rows - 1 - row) * pitch_y))
-
-    script = Script("miller_cap")
-    script.emit("drc off")
-    script.emit("snap internal")
 
     unit = unit_name(width, length)
     script.comment("Unit from the kit's generator")
@@ -127,11 +146,7 @@ def miller_cap(record):
     script.emit("select top cell")
     script.emit("save miller_cap")
 
-    script.comment("Write")
-    script.emit("gds write miller_cap")
-    script.emit("quit -noprompt")
-
-    instances = [f"XCC{number} VZ OUT {MODEL} W={width:g} L={length:g}"
-                 for number in range(1, count + 1)]
-    return Drawn("miller_cap", f"Miller capacitor Cc, {count} MIM units",
-                 ["VZ", "OUT"], script, instances)
+    plan = {"outline": (west, out_bus[0], east, vz_bus[1]),
+            "OUT": (west, out_bus[0], east, out_bus[1]),
+            "VZ": (west, vz_bus[0], east, vz_bus[1])}
+    return count, width, length, plan

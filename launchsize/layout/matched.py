@@ -64,6 +64,7 @@ class MatchedArray:
     distances: dict = field(default_factory=dict)
     ring: tuple = ()          # centre line of the guard ring, once drawn
     levels: dict = field(default_factory=dict)   # net -> bus heights
+    columns: dict = field(default_factory=dict)  # net -> x of its metal 3 columns
 
     def finger_width(self, letter):
         if letter == "D":
@@ -201,6 +202,7 @@ def draw_cell(script, array):
     for k, net in enumerate(joined):
         offset = finger_half + 1.0 + k * COLUMN_PITCH
         column_x[net] = (snap(first_x - offset), snap(last_x + offset))
+    array.columns = dict(column_x)
     outer = finger_half + 1.0 + max(len(joined) - 1, 0) * COLUMN_PITCH
     bus_left = snap(first_x - outer - 0.4)
     bus_right = snap(last_x + outer + 0.4)

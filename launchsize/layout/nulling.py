@@ -96,6 +96,30 @@ def _stubs(record):
 # Cell
 # ----------------------------------------------------------------------
 def nulling(record):
+    script = Script(CELL)
+    script.emit("drc off")
+    script.emit("snap internal")
+    arrays, _ = draw_nulling(script, record)
+    script.comment("Write")
+    script.emit(f"gds write {CELL}")
+    script.emit("quit -noprompt")
+
+    lines = []
+    for name in ("M8", "M10", "M13"):
+        lines += instances(arrays[name], record.devices)
+    if record.form == "series":
+        lines.append(f"XRP VP VZ VSS {record.resistor.model} l={record.resistor.l:g}")
+    title = f"{TITLE} with its series resistor" if record.form == "series" else TITLE
+    return Drawn(CELL, title, PORTS, script, lines)
+
+
+def draw_nulling(script, record):
+    """Draw the cell into a script and save it; return its groups and plan.
+
+    The plan gives, in the cell's own um, the trunks (net -> y, from x to
+    x), the x of every metal 3 stub, the rings of the groups and the VDD
+    gate bus, so that a cell above can route to them.
+    """
     arrays = groups(record)
     stubs = _stubs(record)
 
@@ -107,9 +131,6 @@ def nulling(record):
                              f"fingers and needs at least {len(nets) - 1} fingers of {name}, "
                              f"not {record.devices[name].fingers}")
 
-    script = Script(CELL)
-    script.emit("drc off")
-    script.emit("snap internal")
     for array in arrays.values():
         draw_cell(script, array)
     if record.form == "series":
@@ -158,17 +179,19 @@ def nulling(record):
     _labels(script, arrays, offsets, trunk_y, left)
     script.emit("select top cell")
     script.emit(f"save {CELL}")
-    script.comment("Write")
-    script.emit(f"gds write {CELL}")
-    script.emit("quit -noprompt")
 
-    lines = []
-    for name in ("M8", "M10", "M13"):
-        lines += instances(arrays[name], record.devices)
-    if record.form == "series":
-        lines.append(f"XRP VP VZ VSS {record.resistor.model} l={record.resistor.l:g}")
-    title = f"{TITLE} with its series resistor" if record.form == "series" else TITLE
-    return Drawn(CELL, title, PORTS, script, lines)
+    rings = {name: (array.ring[0] + offsets[name][0], array.ring[1] + offsets[name][1],
+                    array.ring[2] + offsets[name][0], array.ring[3] + offsets[name][1])
+             for name, array in arrays.items()}
+    bus_left, bus_right = arrays["M13"].span
+    plan = {
+        "trunks": {net: (trunk_y[net], left, max(drops[net]) + 0.5) for net in TRUNKS},
+        "stubs": sorted(x for xs in drops.values() for x in xs),
+        "rings": rings,
+        "vdd": (max(arrays["M13"].levels["VDD"]) + offsets["M13"][1],
+                bus_left + offsets["M13"][0], bus_right + offsets["M13"][0]),
+    }
+    return arrays, plan
 
 
 def _stub(script, x, top, bottom):
