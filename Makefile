@@ -23,7 +23,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff wiring pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -146,6 +146,12 @@ pictures: layout $(TABLES)
 # ----------------------------------------------------------------------
 signoff: layout netlists netlist benches
 	signoff run signoff/opamp.toml
+
+# Wiring capacitance of VA, VZ and OUT in Magic's extraction of the whole
+# amplifier, beside the 20 to 40 fF that the sizing engine assumes
+wiring: | $(INSTALLED)
+	signoff extract signoff/opamp.toml miller_opamp
+	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice
 
 test: install layout $(TABLES) $(SIZES)
 	$(PYTHON) -m pytest -q -rx
