@@ -13,7 +13,8 @@ PYTHON      := $(VENV)/bin/python
 INSTALLED   := $(VENV)/.installed
 
 CELLS    := input_pair load_mirror bias_mirror output_stage nulling miller_cap
-GDS      := $(CELLS:%=build/gds/%.gds)
+TOP      := miller_opamp
+GDS      := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 NETLISTS := $(CELLS:%=cells/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
 
@@ -107,7 +108,7 @@ study-loop-gain: $(SIZES) cells/miller_opamp.spice
 # Views
 # ----------------------------------------------------------------------
 layout: $(SIZES)
-	$(PYTHON) -m launchsize.layout --sizes $(SIZES) $(CELLS)
+	$(PYTHON) -m launchsize.layout --sizes $(SIZES) $(CELLS) $(TOP)
 
 netlists: $(SIZES)
 	$(PYTHON) -m launchsize.netlist --sizes $(SIZES)
@@ -134,7 +135,7 @@ rules: layout
 	$(PYTHON) rules/guard_ring.py $(filter-out build/gds/miller_cap.gds,$(GDS))
 
 pictures: layout $(TABLES)
-	for cell in $(CELLS); do \
+	for cell in $(CELLS) $(TOP); do \
 		klayout -zz -r launchsize/layout/picture.py \
 			-rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done

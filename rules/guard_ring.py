@@ -30,6 +30,7 @@ VIA2  = (69, 44)
 MET3  = (70, 20)
 VIA3  = (70, 44)
 MET4  = (71, 20)
+CAPM  = (89, 44)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 
@@ -215,6 +216,8 @@ class GuardRingCheck:
                            ("via2", VIA2), ("met3", MET3), ("via3", VIA3),
                            ("met4", MET4)):
             layers[name] = self.flat(spec)
+        # A via 3 on a MIM's top plate does not reach the metal 3 below it
+        layers["via3"] -= self.flat(CAPM)
         for name, region in layers.items():
             l2n.register(region, name)
             l2n.connect(region)

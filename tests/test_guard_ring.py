@@ -123,6 +123,19 @@ def test_poly_wire_between_two_wells_joins_them(tmp_path):
     assert len(lines) == 2 and all("VB,VZ" in line for line in lines)
 
 
+def test_mim_contact_keeps_its_plates_apart(tmp_path):
+    result = run(cases.pmos_under_mim(tmp_path / "mim.gds"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "net VZ  ok" in result.stdout
+
+
+def test_via3_on_bare_metal3_joins_the_plates(tmp_path):
+    result = run(cases.pmos_under_mim(tmp_path / "bare.gds", contact_on_plate=False))
+    assert result.returncode == 1, result.stdout + result.stderr
+    [line] = fault_lines(result)
+    assert "OUT,VZ" in line
+
+
 # --------------------------------------------------------------------------
 # Two devices, one without a ring
 # --------------------------------------------------------------------------

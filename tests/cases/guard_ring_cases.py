@@ -21,6 +21,14 @@ MCON       = (67, 44)
 MET1       = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN   = (68, 16)
+VIA        = (68, 44)
+MET2       = (69, 20)
+VIA2       = (69, 44)
+MET3       = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3       = (70, 44)
+MET4       = (71, 20)
+CAPM       = (89, 44)
 NSDM       = (93, 44)
 PSDM       = (94, 20)
 
@@ -230,6 +238,38 @@ def pmos_two_wells(path, joined=False, poly=None):
             box(top, LI1, li_from, -0.2, li_to, 0.2)
         if poly == "resistor":
             box(top, POLY_RES, 3.0, -0.2, 7.0, 0.2)
+    layout.write(str(path))
+    return path
+
+
+def pmos_under_mim(path, contact_on_plate=True):
+    """PMOS whose ring (VZ) is the bottom plate of a MIM; the top plate is OUT.
+
+    With contact_on_plate, via 3 lands on the MIM's top plate as in the
+    kit's device; otherwise on bare metal 3, which joins the two nets.
+    """
+    layout, top = new_layout("pmos_under_mim")
+    place(top, mos_cell(layout, "PMOS", "sky130_fd_pr__pfet_01v8_A1"), 0, 0)
+    place(top, ring_cell(layout, "n-tap", "ntap_ring_A1"), 0, 0)
+    well = RING_INNER + RING_WIDTH + WELL_OVER
+    box(top, NWELL, -well, -well, well, well)
+    ring_label(top, "VZ", 0.0, 0.0, pin=True)
+
+    # ring -> metal 2 -> metal 3 plate to the right of the well
+    middle = RING_INNER + RING_WIDTH / 2
+    square(top, VIA, middle, 0.0, 0.15)
+    box(top, MET2, middle - 0.2, -0.2, 6.0, 0.2)
+    square(top, VIA2, 5.5, 0.0, 0.2)
+    box(top, MET3, 5.0, -3.0, 12.0, 3.0)
+    if contact_on_plate:
+        box(top, CAPM, 6.0, -2.0, 11.0, 2.0)
+    square(top, VIA3, 8.5, 0.0, 0.2)
+    box(top, MET4, 8.0, -0.5, 16.0, 0.5)
+
+    # top plate brought out to a labelled metal 3 pad
+    square(top, VIA3, 15.5, 0.0, 0.2)
+    box(top, MET3, 14.5, -1.0, 16.5, 1.0)
+    label(top, MET3_LABEL, "OUT", 15.5, 0.0)
     layout.write(str(path))
     return path
 
