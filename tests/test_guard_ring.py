@@ -193,7 +193,7 @@ def test_unreadable_file_among_good_ones_exits_2(tmp_path):
 # Real cells from make layout
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(set(CELLS) - {"miller_cap"}))
+@pytest.mark.parametrize("name", sorted(set(CELLS) - {"miller_cap"}) + ["miller_opamp"])
 def test_real_cell_passes(name):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     assert path.is_file(), f"{path.relative_to(ROOT)} is missing (run make layout)"

@@ -659,7 +659,14 @@ item list that lacks a figure.
 
 Each cell is written by Python as a Magic Tcl script and run with the kit's
 magicrc. Every finger is drawn by the kit's generator with nf = 1, and the
-writer places and routes the fingers itself.
+writer places and routes the fingers itself. The MIM units and the series
+resistor come from the kit's generators too. The whole amplifier,
+miller_opamp, is drawn from the same cells in one script
+(launchsize/layout/top.py), so a change of sizing redraws it.
+
+### 8.1 Cells
+
+The cells are listed below.
 
 | Cell | Pattern | Ring | Ports |
 | --- | --- | --- | --- |
@@ -668,7 +675,7 @@ writer places and routes the fingers itself.
 | bias_mirror | one row of 8/2 unit fingers, M5 and M7 interleaved about the centre with M12 and M9 beside it, a dummy at each end | p-tap on VSS | IBIAS OUT TAIL VC VSS |
 | output_stage | one row, the 21 fingers of M6 with the one finger of M11 at their centroid, a dummy at each end, an n-tap stripe every six columns, in one n-well | n-tap on VDD | OUT VA VB VDD |
 | nulling | M10 and M8 each in a row with a dummy at each end and in its own n-well, M13 likewise with the series res_high_po_0p35 beside its fingers, the three groups side by side with VA, VC and VZ on metal 2 trunks below them | n-tap on VB (M10), n-tap on VZ (M8), p-tap on VSS (M13 and the resistor) | VA VB VC VDD VSS VZ |
-| miller_cap | Cc as four 20 x 20 um units of cap_mim_m3_1 in two columns, bottom plates as one metal 3 sheet, top plates joined on metal 4 | none (no MOS) | VZ OUT |
+| miller_cap | Cc as four 20 x 20 um units of cap_mim_m3_1 in one row, bottom plates as one metal 3 sheet, top plates joined on metal 4 | none (no MOS) | VZ OUT |
 
 In input_pair and load_mirror, A is M1 or M3 and B is M2 or M4. Dummies
 have gate, source and drain on the ring's net. Sources and drains are
