@@ -17,6 +17,7 @@ the whole amplifier is written.
 | --- | --- |
 | `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, sizes the amplifier, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
 | `make test` | runs the tests (pytest), after drawing the layouts, sweeping the tables and writing the sizing record they read |
+| `make wiring` | extracts miller_opamp with `signoff extract` and prints the wiring capacitance of VA, VZ and OUT beside the engine's assumption |
 
 `make tables` writes build/tables/DEVICE_CORNER.npz (section 4), `make
 squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
@@ -514,12 +515,36 @@ IBIAS, and prints its figures as `name = number` in the row's unit.
 | slew | 0.3 V step about VCM, each edge from 10% to 90% | rise_vus, fall_vus, slew_vus (the lesser) |
 
 signoff/opamp.toml lists the benches and the cell miller_opamp, whose
-schematic is cells/miller_opamp.spice and which has no layout yet. Every
-binding row is therefore open as ROW (no layout) and held as
-ROW/schematic. `signoff sim signoff/opamp.toml BENCH --schematic` runs one
-bench at the six locked corners. The figures of the CI run on commit
-b7c427a (clean clone, two cores), at the design's VCM of 0.83 V, are
-below. The offset is the sigma of 40 mismatch samples at tt.
+schematic is cells/miller_opamp.spice and whose layout is drawn by
+`make layout` (section 8). `signoff run` simulates every bench on the
+netlist that it extracts from the layout with R and C, at the six locked
+corners. `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench
+on the schematic instead. The figures on the extracted netlist, from
+`signoff run signoff/opamp.toml` on two cores for commit ac25d77, are below.
+The offset is the sigma of 40 mismatch samples at tt.
+
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 68.0 | 23.3 | 66.52 | 13.2 | 241 | 13.1 | 75.3 | 68.8 |
+| ss_hot | 67.1 | 19.5 | 72.87 | 17.3 | 241 | 11.1 | 73.2 | 67.4 |
+| ff_cold | 68.4 | 29.0 | 59.96 | 10.5 | 241 | 14.9 | 75.3 | 70.4 |
+| tt_cold | 64.9 | 31.6 | 66.72 | 10.6 | 234 | 13.4 | 73.3 | 60.0 |
+| tt_hot | 62.8 | 21.7 | 60.09 | 17.1 | 242 | 12.7 | 74.2 | 63.1 |
+| ss_room | 67.5 | 23.6 | 68.58 | 13.3 | 237 | 13.2 | 80.3 | 65.6 |
+
+The offset sigma is 1.23 mV. The extracted amplifier misses the UGF at
+ss_hot (19.49 MHz against 20 MHz) and the phase margin at ff_cold (59.96
+deg against 60 deg), and of the crossing rows phase_margin_fast_hot (58.0
+to 59.5 deg); these three stay on signoff/pending with their figures, and
+closing them is the work of the next issue. At tt the same bench on the
+schematic reads 25.19 MHz and 71.08 deg against 23.26 MHz and 66.52 deg
+extracted (`signoff sim signoff/opamp.toml loop --corner tt`, with and
+without `--schematic`, on commit ac25d77). Section 8.3 gives the wiring that
+the extraction adds.
+
+The table below is the schematic at the design's VCM of 0.83 V in the vdd
+form, from the CI run on commit b7c427a (clean clone, two cores), before
+the series form and the layout.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -530,8 +555,8 @@ below. The offset is the sigma of 40 mismatch samples at tt.
 | tt_hot | 63.8 | 23.5 | 64.9 | 16.9 | 242 | 13.7 | 73.0 | 64.9 |
 | ss_room | 68.2 | 30.7 | 71.8 | 13.2 | 238 | 14.2 | 74.5 | 68.5 |
 
-The offset sigma is 1.19 mV over seeds 1 to 40 at tt. Every binding row
-is met on the schematic at every locked corner, with 1.0 deg of phase
+The offset sigma was 1.19 mV over seeds 1 to 40 at tt. Every binding row
+was met on the schematic at every locked corner, with 1.0 deg of phase
 margin to spare at ff_cold. The stretch rows cmrr (72.4 to 84.4 dB against
 70 dB) and slew_rate (11.7 to 16.4 V/us against 10 V/us) are met; signoff
 prints them as notes, and they gate nothing. On the design at VCM 0.85 V
@@ -562,17 +587,31 @@ miss (an expected failure that pytest prints); the gate capacitance of M6
 keeps VA from settling, so the edge lies between the two limits above.
 
 The planted faults m6_half_width (M6 at half width in the sizing record)
-and second_stage_half (M6 and M7 at half width) must fail
-phase_margin/schematic, and m6_half_width_gain (the same patch as
-m6_half_width) dc_gain/schematic. All three are caught in the CI run on
-commit b7c427a: second_stage_half at 53.2 deg, m6_half_width at 55.0 deg
-and m6_half_width_gain at 58.6 dB, each at tt_hot. m6_half_width had not
-been caught on the design at VCM 0.85 V, whose phase margin it raised
-(69.1 to 83.2 deg), because Rz follows 1/gm6; on the design at VCM 0.83 V
-it lowers the margin at tt_hot. inverted_load_ratio_spec (Cc/CL in step 6 of the engine) writes the same
-netlist and stays on signoff/pending with its figures. The same patch,
-planted as inverted_load_ratio_engine, is caught by the unit test of step
-6 (section 5).
+and second_stage_half (M6 and M7 at half width) must fail phase_margin, and
+m6_half_width_gain (the same patch as m6_half_width) dc_gain. Their builds
+rewrite the record, the schematic and the layout, so the row is simulated
+on the extracted netlist. In the CI run on commit b7c427a, on the
+schematic, second_stage_half was caught at 53.2 deg, m6_half_width at 55.0
+deg and m6_half_width_gain at 58.6 dB, each at tt_hot. Since the layout,
+phase_margin fails without a fault (59.96 deg at ff_cold), so no fault can
+turn it from pass to fail. m6_half_width, second_stage_half,
+inverted_load_ratio_spec and m8_shorted_phase_margin stay on
+signoff/pending for that reason until the row is met. m6_half_width_gain
+is caught on the extracted netlist (57.4 dB at tt_hot, run on commit
+ac25d77). inverted_load_ratio_spec (Cc/CL in step 6 of the engine)
+wrote the same netlist on the schematic as well. The same patch, planted
+as inverted_load_ratio_engine, is caught by the unit test of step 6
+(section 5).
+
+m8_shorted (tests/faults/m8_shorted.patch) joins the drain and source of
+one finger of M8 on first metal in the layout writer, so VA and VZ are
+shorted and the right-half-plane zero returns. It is planted three times:
+m8_shorted_lvs must fail LVS, m8_shorted_phase_margin phase_margin (open,
+as above), and m8_shorted_phase_margin_slow_cold the slow and cold
+crossing, which the extracted amplifier meets. On a patched copy of commit
+ac25d77 the extracted amplifier reads 32.1 deg (ff_cold) to 40.2 deg at
+the six corners and 39.6 to 40.6 deg at the slow and cold crossing
+(`signoff sim signoff/opamp.toml loop`).
 
 Three crossings are held as rows of signoff/opamp.toml, each run at a
 locked corner with the crossing's temperature and supply:
@@ -708,36 +747,87 @@ The kit's generator draws MIM plates of at most 30 um a side, so Cc is
 split into the fewest equal units of exactly its area (W x L of the sizing
 record). The top plate is VZ and the bottom plate OUT, as in the amplifier.
 
-Every cell passes the kit's DRC decks in Magic and KLayout, matches its
-netlist in cells/ in LVS and is extracted for R and C by `signoff run
-signoff/opamp.toml`. The areas below are the bounding boxes of the GDS, as
-that command reports them (CELL.area_um2), with the wiring capacitance of
-the extraction (CELL.wiring_fF), from `signoff run signoff/opamp.toml --only
-faults,drc,lvs,pex` on commit c2bc21f.
+The cells were signed off one by one (DRC in Magic and KLayout, LVS
+against their netlists in cells/, extraction with R and C) until the whole
+amplifier was drawn. Since then they are signed off inside miller_opamp,
+which signoff flattens, so every device of every cell is matched against
+cells/miller_opamp.spice.
 
-| Cell | Area (um2) | Wiring (fF) |
-| --- | ---: | ---: |
-| input_pair | 986.8 | 71.7 |
-| load_mirror | 1462.8 | 260.4 |
-| bias_mirror | 1412.5 | 125.7 |
-| output_stage | 2823.2 | 549.3 |
-| nulling | 945.9 | 85.3 |
-| miller_cap | 2156.2 | 191.3 |
-| total | 9787.4 | |
-
-The cells take 9787 um2 of the 20000 um2 area row before the whole
-amplifier is placed and routed. Of the wiring capacitance of miller_cap,
-four times 38 fF lies between VZ and OUT. It is metal 4 over metal 3
-inside each plate, which Magic's extraction counts on top of the MIM device
-(152 fF, 4.7% of Cc), so the extracted amplifier will carry it in parallel
-with Cc.
-
+![input_pair](doc/input_pair.png)
 ![input_pair](doc/input_pair.png)
 ![load_mirror](doc/load_mirror.png)
 ![bias_mirror](doc/bias_mirror.png)
 ![output_stage](doc/output_stage.png)
 ![nulling](doc/nulling.png)
 ![miller_cap](doc/miller_cap.png)
+
+### 8.2 Whole amplifier
+
+miller_opamp stands as a column of groups in signal order from the VSS
+rail at the bottom to the VDD rail at the top: the input pair with the
+load mirror beside it, the bias row, the output stage with the nulling
+cell beside it, and Cc. Every group keeps its own ring. The load mirror and
+the output stage are flipped about their x axis, so that their drain buses
+face the channel of the first stage and M6's gate bus (VA) faces the
+channel below it. Between two rows lies a channel of metal 2 tracks, one
+for each net that meets there, and the cells reach their tracks by metal 3
+stubs that drop from a bus between two fingers, where no via 1 lies. VA
+crosses the bias row on one metal 3 riser. VZ rises from its trunk in the
+nulling cell on one metal 3 line straight to the top plates of Cc, which
+is flipped to bring its VZ bus down. OUT, VDD and VSS join their tracks
+on a spine of metal 3 at the left side. The ports are labelled on metal 2
+in the top cell: VSS on the bottom rail, VDD and OUT at the top, and INP,
+INN and IBIAS in the first channel.
+
+| Port | Track |
+| --- | --- |
+| VSS | bottom rail, metal 2, 2 um |
+| VDD | top rail, metal 2, 2 um |
+| OUT | top channel, joined to Cc's bottom plates, the spine, M6 and M7 |
+| INP, INN | first channel, from the upper gate buses of the input pair |
+| IBIAS | first channel, from the bias row |
+
+The layout passes the kit's DRC decks in Magic and KLayout, matches
+cells/miller_opamp.spice in LVS with its ports and device sizes (15
+devices, the four MIM units merged into Cc), and is extracted with R and C.
+Its bounding box is 18305 um2, which meets the stretch row of 20000 um2
+(`signoff run signoff/opamp.toml` on commit ac25d77). The cells take the
+areas below in that run, drawn on their own.
+
+| Cell | Area (um2) |
+| --- | ---: |
+| input_pair | 986.8 |
+| load_mirror | 1462.8 |
+| bias_mirror | 1412.5 |
+| output_stage | 2823.2 |
+| nulling | 945.9 |
+| miller_cap | 2403.5 |
+| total | 10034.7 |
+
+![miller_opamp](doc/miller_opamp.png)
+
+### 8.3 Wiring capacitance
+
+The engine assumes 20 fF to 40 fF of wiring on VA, VZ and OUT. `make
+wiring` extracts the amplifier with `signoff extract` and prints, with
+launchsize/wiring.py, each node's extracted capacitance to AC ground (VSS,
+VDD and the substrate) and to every other net. CI runs it after the
+layout. The figures below are from commit ac25d77.
+
+| Net | To ground (fF) | Total (fF) | Assumed (fF) |
+| --- | ---: | ---: | --- |
+| VA | 89.5 | 179.0 | 20 to 40 |
+| VZ | 46.6 | 213.6 | 20 to 40 |
+| OUT | 187.9 | 402.3 | 20 to 40 |
+
+VA and OUT carry more than twice the assumption. VA runs from the first
+stage across the bias row to M6's gate bus, which spans the output stage
+(71 um), and to the nulling cell; how the figure splits along that path
+was not measured. OUT has 2 pF of load beside its wiring. Of the total of VZ, 152.5 fF lies between VZ and OUT: Magic counts
+metal 4 over metal 3 inside every MIM unit (38 fF each) on top of the MIM
+device, so the extracted Cc is 4.7% larger than drawn. A direct 33 fF lies
+between VA and OUT. These figures go into the engine's model in the next
+issue.
 
 ## 9. Guard-ring rule
 
@@ -747,7 +837,10 @@ and every PMOS inside a closed ring of n-tap on the net of its own n-well.
 A well net that carries the labels of two ports (the wells of M8 and M10
 touching, for example) fails as well. The poly under a resistor's marker
 (66/13) is not taken as a wire, so that the series resistor does not join
-VP and VZ. miller_cap holds no MOS and is not checked.
+VP and VZ, and a via 3 on a MIM's top plate (89/44) does not reach the
+metal 3 below it, so that Cc does not join VZ and OUT. `make rules` runs
+the check on every cell and on miller_opamp. miller_cap holds no MOS and is
+not checked on its own.
 
 The planted faults (tests/faults/) that the check must catch are listed below.
 
