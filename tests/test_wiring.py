@@ -154,9 +154,14 @@ def test_nulling_cell_extraction(root, tmp_path, monkeypatch, capsys):
     sizes = root / SIZES
     assert sizes.is_file(), f"no sizing record {sizes} (make size writes it)"
 
-    # The copy keeps the worktree's build folder as it is
+    # The copy keeps the worktree's build folder as it is. The cells are
+    # signed off inside miller_opamp, so the copy's configuration names the
+    # nulling cell for this extraction alone.
     shutil.copytree(root / "signoff", tmp_path / "signoff")
     shutil.copytree(root / "cells", tmp_path / "cells")
+    config = tmp_path / "signoff" / "opamp.toml"
+    config.write_text(config.read_text()
+                      + '\n[[cell]]\nname  = "nulling"\nports = "VA VB VC VDD VSS VZ"\n')
     assert layout(["--sizes", str(sizes), "--build", str(tmp_path / "build"), "nulling"]) == 0
     capsys.readouterr()
     done = subprocess.run(["signoff", "extract", "signoff/opamp.toml", "nulling"], cwd=tmp_path,
