@@ -152,7 +152,7 @@ signoff: layout netlists netlist benches
 # amplifier, beside the 20 to 40 fF that the sizing engine assumes
 wiring: | $(INSTALLED)
 	signoff extract signoff/opamp.toml miller_opamp
-	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice
+	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice --summary build/extracted/wiring.toml
 
 test: install layout $(TABLES) $(SIZES)
 	$(PYTHON) -m pytest -q -rx

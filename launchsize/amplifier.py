@@ -439,8 +439,12 @@ def _transconductance(matrix, nodes, out_a, out_b, in_a, in_b, value):
                 matrix[row, column] += sign_out * sign_in * value
 
 
-def loop_matrices(op, cc, cl):
-    """Conductance and capacitance of the follower with its probe."""
+def loop_matrices(op, cc, cl, wiring=None):
+    """Conductance and capacitance of the follower with its probe.
+
+    wiring maps pairs of loop nodes (or a node and "ground") to the
+    extracted capacitance between them, in farads.
+    """
     nodes = {name: index for index, name in enumerate(LOOP_NODES)}
     size = len(nodes) + 1
     g, c = np.zeros((size, size)), np.zeros((size, size))
@@ -466,6 +470,8 @@ def loop_matrices(op, cc, cl):
                     c[index_row, index_column] += matrix[row, column]
     _stamp(c, nodes, "VZ", "OUT", cc)
     _stamp(c, nodes, "OUT", "VSS", cl)
+    for (first, second), value in (wiring or {}).items():
+        _stamp(c, nodes, first, second, value)
 
     # Probe from INN to OUT
     probe = size - 1
@@ -485,9 +491,9 @@ class Loop:
     response: np.ndarray
 
 
-def loop_gain(op, cc, cl, frequencies=None):
+def loop_gain(op, cc, cl, frequencies=None, wiring=None):
     """Loop gain of the follower by double injection at the probe, and its figures."""
-    nodes, g, c = loop_matrices(op, cc, cl)
+    nodes, g, c = loop_matrices(op, cc, cl, wiring)
     if frequencies is None:
         frequencies = np.logspace(0, 10, 1001)
     probe = len(g) - 1

@@ -46,6 +46,7 @@ class Inputs:
     bias: dict
     nulling: dict
     gain_points: tuple = ()     # crossings where the search holds the gain as well
+    wiring: dict = None         # extracted capacitance between loop nodes, in farads
 
 
 MARGINS = ("ugf", "gain_db", "pm_deg", "noise_nv", "offset_mv", "slew", "window_mv",
@@ -153,13 +154,43 @@ def load_inputs(design_path):
         raise SizingError(f"{design_path}: [inputs] vcm_v {vcm:g} is outside the engine's range of "
                           f"{low / 1e3:g} to {high / 1e3:g} V")
 
+    # A relative name is taken from the project root, as for the limits
+    wiring = None
+    if "wiring" in section:
+        if not isinstance(section["wiring"], str):
+            raise SizingError(f"{design_path}: [inputs] wiring is not a file name")
+        wiring = load_wiring(design_path.resolve().parent.parent / section["wiring"])
+
     return Inputs(
         path=design_path, kit=limits.kit, limits=limits, corners=corners, crossings=crossings,
         table_points=table_points,
         cl=read(section, "cl_pf", "[inputs]") * 1e-12,
         vcm=vcm,
         ibias=read(section, "ibias_ua", "[inputs]") * 1e-6,
-        margins=margins, bias=bias, nulling=nulling, gain_points=tuple(gain_points))
+        margins=margins, bias=bias, nulling=nulling, gain_points=tuple(gain_points),
+        wiring=wiring)
+
+
+def load_wiring(path):
+    """Pair capacitances of the loop's nodes from a wiring summary, in farads."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    table = data.get("capacitance_ff")
+    if not isinstance(table, dict) or not table:
+        raise SizingError(f"{path}: no [capacitance_ff] table")
+    known = set(amplifier.LOOP_NODES) | {"ground"}
+    wiring = {}
+    for key, value in table.items():
+        names = key.split()
+        if len(names) != 2 or not set(names) <= known or names[0] == names[1]:
+            raise SizingError(f"{path}: {key!r} is not two nodes of the loop model "
+                              f"({', '.join(sorted(known))})")
+        farads = _number(value, f"{path}: {key}") * 1e-15
+        wiring[(names[0], "VSS" if names[1] == "ground" else names[1])] = farads
+    return wiring
 
 
 def load_corner_tables(folder, inputs):
@@ -253,7 +284,7 @@ def predict(sizes, tables, point, inputs, nvt=None):
     try:
         op = amplifier.operating_point(sizes, tables, point, sizes.vcm, inputs.ibias)
         cc = amplifier.mim_capacitance(sizes.cc_side, point.passives)
-        loop = amplifier.loop_gain(op, cc, inputs.cl)
+        loop = amplifier.loop_gain(op, cc, inputs.cl, wiring=inputs.wiring)
     except (AmplifierError, TableError) as error:
         prediction.error = str(error)
         return prediction

@@ -219,7 +219,7 @@ def miller_opamp(record):
         script.emit(f"identify {name}")
 
     script.comment("Zero node to Cc")
-    _, vz_trunk = cell_point(placed["nulling"], 0, vz_y)
+    _, vz_trunk = placed["nulling"].point(0, vz_y)
     _, bus_y0, _, bus_y1 = cap["VZ"]
     _, plate = cap_cell.point(0, (bus_y0 + bus_y1) / 2)
     router.vertical(vz_x, vz_trunk, plate)
@@ -235,10 +235,6 @@ def miller_opamp(record):
     script.emit(f"gds write {CELL}")
     script.emit("quit -noprompt")
     return Drawn(CELL, TITLE, PORTS, script, [])
-
-
-def cell_point(cell, x, y):
-    return cell.point(x, y)
 
 
 def _between_fingers(cell, array, prefer="left"):

@@ -587,7 +587,8 @@ miss (an expected failure that pytest prints); the gate capacitance of M6
 keeps VA from settling, so the edge lies between the two limits above.
 
 The planted faults m6_half_width (M6 at half width in the sizing record)
-and second_stage_half (M6 and M7 at half width) must fail phase_margin, and
+and second_stage_half (M6 at half width, M7 at half its unit fingers) must
+fail phase_margin, and
 m6_half_width_gain (the same patch as m6_half_width) dc_gain. Their builds
 rewrite the record, the schematic and the layout, so the row is simulated
 on the extracted netlist. In the CI run on commit b7c427a, on the
@@ -825,8 +826,20 @@ stage across the bias row to M6's gate bus, which spans the output stage
 (71 um), and to the nulling cell; how the figure splits along that path
 was not measured. OUT has 2 pF of load beside its wiring. Of the total of VZ, 152.5 fF lies between VZ and OUT: Magic counts
 metal 4 over metal 3 inside every MIM unit (38 fF each) on top of the MIM
-device, so the extracted Cc is 4.7% larger than drawn. A direct 33 fF lies
-between VA and OUT. These figures go into the engine's model in the next
+device, so the extracted Cc is 4.7% larger than drawn. The figure follows
+the metal 4 that the kit's generator puts over each plate: on a copy of
+commit 90f8be7 with the generator's contact coverage at 30% (ccov 30 in
+launchsize/layout/capacitor.py), `signoff extract` of miller_cap gave
+13.6 fF a unit. A direct 33 fF lies between VA and OUT.
+
+`make wiring` also writes build/extracted/wiring.toml, the extracted
+capacitance between each two nodes of the engine's loop model (X, TAIL, VA,
+VZ, OUT and INN) and from each to ground. The loop model stamps such a file
+beside the devices' own capacitances when `[inputs] wiring` of
+designs/opamp.toml names one, which it does not yet.
+tests/test_wiring_model.py holds the pair sums against a hand sum of
+tests/cases/extracted_excerpt.spice and a wiring capacitance across Cc
+against the same loop with a larger Cc. These figures go into the engine's model in the next
 issue.
 
 ## 9. Guard-ring rule
