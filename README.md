@@ -824,13 +824,15 @@ layout. The figures below are from commit ac25d77.
 VA and OUT carry more than twice the assumption. VA runs from the first
 stage across the bias row to M6's gate bus, which spans the output stage
 (71 um), and to the nulling cell; how the figure splits along that path
-was not measured. OUT has 2 pF of load beside its wiring. Of the total of VZ, 152.5 fF lies between VZ and OUT: Magic counts
-metal 4 over metal 3 inside every MIM unit (38 fF each) on top of the MIM
-device, so the extracted Cc is 4.7% larger than drawn. The figure follows
-the metal 4 that the kit's generator puts over each plate: on a copy of
-commit 90f8be7 with the generator's contact coverage at 30% (ccov 30 in
+was not measured. OUT has 2 pF of load beside its wiring. Of the total of
+VZ, 152.5 fF lies between VZ and OUT: Magic counts metal 4 over metal 3
+inside every MIM unit (38 fF each) on top of the MIM device, so the
+extracted Cc is 4.7% larger than drawn. The figure follows the metal 4
+that the kit's generator puts over each plate: on a copy of commit 90f8be7
+with the generator's contact coverage at 30% (ccov 30 in
 launchsize/layout/capacitor.py), `signoff extract` of miller_cap gave
-13.6 fF a unit. A direct 33 fF lies between VA and OUT.
+13.6 fF a unit. A direct 33 fF lies between VA and OUT. These figures go
+into the engine's model in the next issue.
 
 `make wiring` also writes build/extracted/wiring.toml, the extracted
 capacitance between each two nodes of the engine's loop model (X, TAIL, VA,
@@ -839,8 +841,7 @@ beside the devices' own capacitances when `[inputs] wiring` of
 designs/opamp.toml names one, which it does not yet.
 tests/test_wiring_model.py holds the pair sums against a hand sum of
 tests/cases/extracted_excerpt.spice and a wiring capacitance across Cc
-against the same loop with a larger Cc. These figures go into the engine's model in the next
-issue.
+against the same loop with a larger Cc.
 
 ## 9. Guard-ring rule
 
