@@ -821,18 +821,32 @@ layout. The figures below are from commit ac25d77.
 | VZ | 46.6 | 213.6 | 20 to 40 |
 | OUT | 187.9 | 402.3 | 20 to 40 |
 
-VA and OUT carry more than twice the assumption. VA runs from the first
-stage across the bias row to M6's gate bus, which spans the output stage
-(71 um), and to the nulling cell; how the figure splits along that path
-was not measured. OUT has 2 pF of load beside its wiring. Of the total of
+VA and OUT carry more than twice the assumption. Most of VA's figure lies
+inside the cells, as the extraction of each cell on its own shows (table
+below, `signoff extract` on a copy of commit 90f8be7 whose configuration
+names the cells, read by launchsize/wiring.py). The routing between the
+cells adds about 9.5 fF. OUT has 2 pF of load beside its wiring.
+
+| Cell | Bus on VA | To ground (fF) |
+| --- | --- | ---: |
+| output_stage | gate bus of M6, 71 um over its n-well | 46.3 |
+| load_mirror | drain bus D2 of M4 | 24.1 |
+| input_pair | drain buses D2 of M2 | 4.5 |
+| nulling | drain buses and trunk of M8 and M13 | 5.1 |
+| sum | | 80.0 |
+ Of the total of
 VZ, 152.5 fF lies between VZ and OUT: Magic counts metal 4 over metal 3
 inside every MIM unit (38 fF each) on top of the MIM device, so the
 extracted Cc is 4.7% larger than drawn. The figure follows the metal 4
 that the kit's generator puts over each plate: on a copy of commit 90f8be7
 with the generator's contact coverage at 30% (ccov 30 in
 launchsize/layout/capacitor.py), `signoff extract` of miller_cap gave
-13.6 fF a unit. A direct 33 fF lies between VA and OUT. These figures go
-into the engine's model in the next issue.
+13.6 fF a unit. On that copy the extracted amplifier read 19.75 MHz at
+ss_hot and 58.30 deg at ff_cold (`signoff run signoff/opamp.toml --only
+drc,lvs,pex,spec`), so less metal 4 gains 1.3% of UGF and loses 1.7 deg of
+phase margin, and the design keeps the generator's full coverage. A direct
+33 fF lies between VA and OUT. These figures go into the engine's model in
+the next issue.
 
 `make wiring` also writes build/extracted/wiring.toml, the extracted
 capacitance between each two nodes of the engine's loop model (X, TAIL, VA,
