@@ -150,7 +150,7 @@ signoff: layout netlists netlist benches
 
 # Wiring capacitance of VA, VZ and OUT in Magic's extraction of the whole
 # amplifier, beside the 20 to 40 fF that the sizing engine assumes
-wiring: | $(INSTALLED)
+wiring: layout
 	signoff extract signoff/opamp.toml miller_opamp
 	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice --summary build/extracted/wiring.toml
 

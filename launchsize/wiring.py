@@ -168,15 +168,19 @@ def read_extraction(path):
 # ----------------------------------------------------------------------
 # Sums for each net
 # ----------------------------------------------------------------------
+def _require(extraction, nets):
+    present = {net_of(node) for node in extraction.nodes}
+    missing = [net for net in nets if net.lower() not in present]
+    if missing:
+        raise WiringError(f"{extraction.path}: no net {', '.join(missing)} in {extraction.cell}")
+
+
 def wiring(path, nets=NETS):
     """C to ground and total C, in fF, of each of the nets in an extracted
     netlist, in the order asked. A net with no node in the file, or with no
     capacitor to another net, raises WiringError."""
     extraction = read_extraction(path)
-    present = {net_of(node) for node in extraction.nodes}
-    missing = [net for net in nets if net.lower() not in present]
-    if missing:
-        raise WiringError(f"{extraction.path}: no net {', '.join(missing)} in {extraction.cell}")
+    _require(extraction, nets)
 
     rows = []
     for net in nets:
@@ -207,10 +211,7 @@ def pairs(path, nets=LOOP):
     out, because the engine's loop model holds that node at AC ground.
     """
     extraction = read_extraction(path)
-    present = {net_of(node) for node in extraction.nodes}
-    missing = [net for net in nets if net.lower() not in present]
-    if missing:
-        raise WiringError(f"{extraction.path}: no net {', '.join(missing)} in {extraction.cell}")
+    _require(extraction, nets)
 
     order = {net.lower(): index for index, net in enumerate(nets)}
     names = {net.lower(): net for net in nets}

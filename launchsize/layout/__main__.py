@@ -9,10 +9,10 @@ from pathlib import Path
 
 from ..design import SIZES, DesignError, load_design
 from .cells import CELLS
+from .magic import run_magic
 from .top import CELL as TOP, miller_opamp
 
 LAYOUTS = {**CELLS, TOP: miller_opamp}
-from .magic import run_magic
 
 
 def main(argv=None):

@@ -63,6 +63,7 @@ class MatchedArray:
     placed: list = field(default_factory=list)
     distances: dict = field(default_factory=dict)
     ring: tuple = ()          # centre line of the guard ring, once drawn
+    span: tuple = ()          # left and right ends of the buses, once drawn
     levels: dict = field(default_factory=dict)   # net -> bus heights
     columns: dict = field(default_factory=dict)  # net -> x of its metal 3 columns
 
@@ -178,8 +179,7 @@ def draw_cell(script, array):
         # A narrower finger keeps its contacts on the gate bus side
         centres = {letter: contact_edge - sign * array.finger_width(letter) / 2
                    for letter in set(pattern)}
-        rows.append({"pattern": pattern, "sign": sign, "centre": centre,
-                     "centres": centres, "gate_strip": gate_strip,
+        rows.append({"pattern": pattern, "sign": sign, "centres": centres, "gate_strip": gate_strip,
                      "far_edge": far_edge, "contact_edge": contact_edge})
 
     # Distance of every bus from the row it serves

@@ -25,6 +25,7 @@ SPINE_PITCH  = 1.2
 VIA2_SIZE    = 0.28
 VIA1_SIZE    = 0.26
 VIA3_SIZE    = 0.32
+OUT_STUBS    = 4         # metal 3 stubs from the OUT track into Cc's bottom plates
 
 # Channels from the bottom rail to the top rail, each a list of tracks
 # from the bottom up
@@ -98,14 +99,21 @@ class Router:
         raise ValueError(f"no room for a metal 3 stub among {len(candidates)} places "
                          f"from x = {candidates[0]:g} um")
 
-    def stub(self, net, channel, x, y, via="via2"):
+    def stub(self, net, channel, x, y):
         """Metal 3 from a bus at (x, y) to the net's track in a channel."""
         track = self.tracks[(channel, net)]
         self.vertical(x, y, track)
-        if via:
-            self.script.via(via, x, y, VIA2_SIZE if via == "via2" else VIA3_SIZE)
+        self.script.via("via2", x, y, VIA2_SIZE)
         self.script.via("via2", x, track, VIA2_SIZE)
         self.reach.setdefault((channel, net), []).append(x)
+
+    def join(self, net, x, channels):
+        """Metal 3 at x across the net's tracks in the channels, with a via on each."""
+        levels = [self.tracks[(channel, net)] for channel in channels]
+        self.vertical(x, min(levels), max(levels))
+        for channel, y in zip(channels, levels):
+            self.script.via("via2", x, y, VIA2_SIZE)
+            self.reach.setdefault((channel, net), []).append(x)
 
     def vertical(self, x, y0, y1):
         low, high = sorted((y0, y1))
@@ -227,7 +235,7 @@ def miller_opamp(record):
     script.via("via3", vz_x, plate, VIA3_SIZE)
 
     _route_cells(router, placed, pair, mirror, bias, stage, null, cap)
-    _route_channels(router, placed, cap)
+    _route_channels(router, placed)
 
     script.emit("select top cell")
     script.emit(f"save {CELL}")
@@ -295,11 +303,7 @@ def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
     # VA rises from the first channel to the second across the bias row
     x = router.pick(_between_fingers(placed["bias_mirror"], bias),
                     router.tracks[(1, "VA")], router.tracks[(2, "VA")])
-    router.vertical(x, router.tracks[(1, "VA")], router.tracks[(2, "VA")])
-    script.via("via2", x, router.tracks[(1, "VA")], VIA2_SIZE)
-    script.via("via2", x, router.tracks[(2, "VA")], VIA2_SIZE)
-    router.reach.setdefault((1, "VA"), []).append(x)
-    router.reach.setdefault((2, "VA"), []).append(x)
+    router.join("VA", x, (1, 2))
 
     script.comment("Output stage")
     tap("output_stage", stage, "VA", 2, level=min(stage.levels["VA"]))
@@ -309,7 +313,6 @@ def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
 
     script.comment("Nulling network")
     cell = placed["nulling"]
-    _, null_y0, _, null_y1 = cell.world()
     for net in ("VA", "VC"):
         y, left, right = null["trunks"][net]
         _, world_y = cell.point(0, y)
@@ -335,14 +338,14 @@ def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
     _, out_y = cap_cell.point(0, (y0 + y1) / 2)
     track = router.tracks[(4, "OUT")]
     left, _ = cap_cell.point(x0, 0)
-    for k in range(4):
+    for k in range(OUT_STUBS):
         x = snap(left + 1.0 + k * 1.0)
         router.vertical(x, track, out_y)
         script.via("via2", x, track, VIA2_SIZE)
-    router.reach.setdefault((4, "OUT"), []).append(left + 4.0)
+    router.reach.setdefault((4, "OUT"), []).append(snap(left + OUT_STUBS))
 
 
-def _route_channels(router, placed, cap):
+def _route_channels(router, placed):
     script = router.script
     left_edge = min(cell.world()[0] for cell in placed.values())
     right_edge = max(cell.world()[2] for cell in placed.values())
@@ -350,12 +353,7 @@ def _route_channels(router, placed, cap):
 
     script.comment("Spine")
     for net, x in spine_x.items():
-        levels = [y for (channel, name), y in router.tracks.items() if name == net]
-        router.vertical(x, min(levels), max(levels))
-        for (channel, name), y in router.tracks.items():
-            if name == net:
-                script.via("via2", x, y, VIA2_SIZE)
-                router.reach.setdefault((channel, net), []).append(x)
+        router.join(net, x, [channel for channel, name in router.tracks if name == net])
 
     script.comment("Tracks")
     outer = min(spine_x.values()) - 1.0
