@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from .layout.capacitor import units
 from .tables import TableError, pdk_root
 
 # Roles of the amplifier's devices, drain gate source body
@@ -116,16 +117,33 @@ def _parameter(path, name):
     return value
 
 
-def mim_capacitance(side, passives):
-    """Capacitance in F of a square cap_mim_m3_1 of this side (um), at nom, low or high."""
+def _mim_constants(passives):
+    """Capacitance per um2 (F) and the growth of each side (um) of cap_mim_m3_1."""
     if passives not in ("nom", "low", "high"):
         raise AmplifierError(f"passives {passives!r} must be nom, low or high")
     path = pdk_root() / f"sky130A/libs.tech/combined/continuous/parameters_cap_{passives}.spice"
     if not path.is_file():
         raise AmplifierError(f"no kit file {path}")
-    area = _parameter(path, "sw_cap_mim_ca")
-    edge = _parameter(path, "sw_cap_mim_dw") * 1e6
-    return area * (side + edge) ** 2
+    return _parameter(path, "sw_cap_mim_ca"), _parameter(path, "sw_cap_mim_dw") * 1e6
+
+
+def plate_capacitance(width, length, passives):
+    """Capacitance in F of one cap_mim_m3_1 of W x L (um), at nom, low or high."""
+    area, edge = _mim_constants(passives)
+    return area * (width + edge) * (length + edge)
+
+
+def mim_capacitance(side, passives):
+    """Capacitance in F of a square cap_mim_m3_1 of this side (um)."""
+    return plate_capacitance(side, side, passives)
+
+
+def drawn_capacitance(side, passives):
+    """Capacitance in F of Cc of this side (um) as the layout draws it, in equal units.
+    Each plate grows by the kit's edge on every side, so four 20 um units hold
+    more than one 40 um square."""
+    count, width, length = units(side, side)
+    return count * plate_capacitance(width, length, passives)
 
 
 def mim_side(capacitance):

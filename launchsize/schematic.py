@@ -9,7 +9,8 @@ from pathlib import Path
 
 import jinja2
 
-from .devices import Device
+from .devices import Device, finger_junctions
+from .layout.capacitor import units
 from .limits import KITS
 
 FORMAT    = 1
@@ -50,7 +51,6 @@ FORMS = {
 
 MIN_LENGTH = 0.35
 MIN_FINGER = 0.42
-DIFFUSION  = 0.29
 
 # Finger widths come from a division, so 1.26 / 3 must still pass
 GRID_SLACK = 1e-9
@@ -194,14 +194,13 @@ def _capacitor(path, entry):
 # Netlist
 # ----------------------------------------------------------------------
 def junctions(device):
-    finger = device.w / device.fingers
-    drains = (device.fingers + 1) // 2
-    sources = (device.fingers + 2) // 2
+    # Every finger is drawn alone with its own drain and source, as in the layout
+    area, perimeter = finger_junctions(device.w / device.fingers)
     return {
-        "ad": drains * finger * DIFFUSION,
-        "as": sources * finger * DIFFUSION,
-        "pd": 2 * drains * (finger + DIFFUSION),
-        "ps": 2 * sources * (finger + DIFFUSION),
+        "ad": device.fingers * area,
+        "as": device.fingers * area,
+        "pd": device.fingers * perimeter,
+        "ps": device.fingers * perimeter,
     }
 
 
@@ -218,12 +217,13 @@ def render(sizes, source):
                                      trim_blocks=True, lstrip_blocks=True,
                                      keep_trailing_newline=True)
     capacitor = sizes.capacitor
+    count, width, length = units(capacitor.w, capacitor.l)
     return environment.get_template(TEMPLATE).render(
         cell=CELL,
         source=str(source),
         template=f"launchsize/templates/{TEMPLATE}",
         devices={name: _fields(device) for name, device in sizes.devices.items()},
-        cc={"model": capacitor.model, "w": f"{capacitor.w:g}", "l": f"{capacitor.l:g}"},
+        cc={"model": capacitor.model, "count": count, "w": f"{width:g}", "l": f"{length:g}"},
         form=sizes.form,
         rz=({"model": sizes.resistor.model, "l": f"{sizes.resistor.l:g}"}
             if sizes.resistor else None),

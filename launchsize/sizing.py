@@ -283,7 +283,7 @@ def predict(sizes, tables, point, inputs, nvt=None):
         return prediction
     try:
         op = amplifier.operating_point(sizes, tables, point, sizes.vcm, inputs.ibias)
-        cc = amplifier.mim_capacitance(sizes.cc_side, point.passives)
+        cc = amplifier.drawn_capacitance(sizes.cc_side, point.passives)
         loop = amplifier.loop_gain(op, cc, inputs.cl, wiring=inputs.wiring)
     except (AmplifierError, TableError) as error:
         prediction.error = str(error)
@@ -689,7 +689,7 @@ class Engine:
         return self.inputs.corners
 
     def cc(self, side, point):
-        return amplifier.mim_capacitance(side, point.passives)
+        return amplifier.drawn_capacitance(side, point.passives)
 
     def bound(self, figure):
         return next(target for target in self.targets if target.figure == figure)
@@ -1419,7 +1419,7 @@ def record(choice, inputs, predictions, found, score):
         "vcm_v": sizes.vcm,
         "devices": devices,
         "cc": {"model": amplifier.MIM, "w": side, "l": side,
-               "c_pf": round(amplifier.mim_capacitance(side, "nom") * 1e12, 4)},
+               "c_pf": round(amplifier.drawn_capacitance(side, "nom") * 1e12, 4)},
         "currents_ua": {"reference": inputs.ibias * 1e6,
                         "tail": round(tt.op.devices["M5"].id * 1e6, 3) if tt.op else None,
                         "second_stage": round(tt.op.devices["M7"].id * 1e6, 3) if tt.op else None,

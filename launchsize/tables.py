@@ -19,10 +19,11 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from .devices import finger_junctions
 from .limits import LimitsError, check_kit, named_limits
 from .rawfile import RawFileError, read_raw
 
-FORMAT = 2
+FORMAT = 3
 
 # Kit libraries, loaded once for each corner
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
@@ -79,7 +80,9 @@ DEVICES = {
     )
 }
 
-# One finger of 10 um lies in the widest bin (7 um and up) of every model
+# One finger of 10 um lies in the widest bin (7 um and up) of every model.
+# It has its own drain and source diffusion as the layout draws every
+# finger, so capbd and capbs carry the junctions.
 WIDTH = 10.0
 
 VGS_HIGH = 1.2
@@ -236,9 +239,11 @@ def deck(kind, corner, kit):
         "vd d 0 0",
         "vb b 0 0",
     ]
+    area, perimeter = finger_junctions(WIDTH)
     for index, length in enumerate(kind.lengths):
         lines += [f"vm{index} d d{index} 0",
-                  f"x{index} d{index} g 0 b {kind.model} w={WIDTH:g} l={length:g} nf=1"]
+                  f"x{index} d{index} g 0 b {kind.model} w={WIDTH:g} l={length:g} nf=1 "
+                  f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"]
 
     # Every drain current into one output, so that one noise run serves every length
     count = len(kind.lengths)

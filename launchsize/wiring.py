@@ -207,8 +207,8 @@ def pairs(path, nets=LOOP):
     """C in fF between each two of the nets, and from each to ground.
 
     Keys are pairs of names as asked, in the order of nets, with GROUND
-    last. Capacitance to a net that is neither asked nor ground is left
-    out, because the engine's loop model holds that node at AC ground.
+    last. Every net that is not asked counts as ground, as in the engine's
+    loop model, where the bias nodes, INP and the supplies are AC ground.
     """
     extraction = read_extraction(path)
     _require(extraction, nets)
@@ -217,21 +217,13 @@ def pairs(path, nets=LOOP):
     names = {net.lower(): net for net in nets}
     found = {}
     for capacitor in extraction.capacitors:
-        ends = []
-        for node in (capacitor.first, capacitor.second):
-            net = net_of(node)
-            if net in order:
-                ends.append(net)
-            elif is_ground(net):
-                ends.append(GROUND)
-            else:
-                break
-        else:
-            if ends[0] == ends[1]:
-                continue
-            ends.sort(key=lambda net: order.get(net, len(order)))
-            key = tuple(names.get(net, GROUND) for net in ends)
-            found[key] = found.get(key, 0.0) + capacitor.farads * FARAD_FF
+        ends = [net if net in order else GROUND
+                for net in (net_of(capacitor.first), net_of(capacitor.second))]
+        if ends[0] == ends[1]:
+            continue
+        ends.sort(key=lambda net: order.get(net, len(order)))
+        key = tuple(names.get(net, GROUND) for net in ends)
+        found[key] = found.get(key, 0.0) + capacitor.farads * FARAD_FF
     return found
 
 

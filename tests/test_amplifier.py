@@ -14,6 +14,7 @@ import pytest
 
 from launchsize import amplifier, tables
 from launchsize.amplifier import AmplifierError
+from launchsize.devices import finger_junctions
 from launchsize.rawfile import read_raw
 from launchsize.schematic import load_sizes, render
 from launchsize.tables import TableCorner, TableError
@@ -183,7 +184,9 @@ def pair_deck(netlist, voltages):
 
 
 def device_deck(corner):
-    """Each device alone at each bias, width other than the table's."""
+    """Each device alone at each bias, width other than the table's, with its
+    junctions as drawn."""
+    area, perimeter = finger_junctions(WIDTH)
     lines = [f"* direct biases at {corner.name}"] + header(corner)
     saves = []
     for index, (device, region) in enumerate(device_points()):
@@ -194,7 +197,8 @@ def device_deck(corner):
             f"vg{index} g{index} 0 {sign * bias['vgs']:g}",
             f"vd{index} d{index} 0 {sign * bias['vds']:g}",
             f"vb{index} b{index} 0 {-sign * bias['vsb']:g}",
-            f"x{index} d{index} g{index} 0 b{index} {kind.model} w={WIDTH:g} l={bias['l']:g} nf=1",
+            f"x{index} d{index} g{index} 0 b{index} {kind.model} w={WIDTH:g} l={bias['l']:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
         ]
         saves += [f"@m.x{index}.m{kind.model}[{name}]"
                   for name in ("id",) + INTRINSIC + tuple(TWO_TERMINAL)]

@@ -92,9 +92,10 @@ def halved_sink(text):
 
 def mim_capacitance(netlist):
     from launchsize import amplifier
-    match = re.search(r"^XCC .*W=(\S+) L=(\S+)", netlist.read_text(), re.M)
-    assert match and match.group(1) == match.group(2)
-    return amplifier.mim_capacitance(float(match.group(1)), "nom")
+    plates = re.findall(r"^XCC\d* .*W=(\S+) L=(\S+)", netlist.read_text(), re.M)
+    assert plates, "no Cc in the netlist"
+    return sum(amplifier.plate_capacitance(float(width), float(length), "nom")
+               for width, length in plates)
 
 
 @pytest.fixture(scope="module")

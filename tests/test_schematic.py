@@ -33,7 +33,8 @@ NETS = {
     "XM11": ["VB",    "VB",    "VDD",  "VDD", PFET],
     "XM12": ["IBIAS", "IBIAS", "VSS",  "VSS", NFET],
     "XM13": ["VA",    "VDD",   "VZ",   "VSS", NFET],
-    "XCC":  ["VZ",    "OUT",   MIM],
+    "XCC1": ["VZ",    "OUT",   MIM],
+    "XCC2": ["VZ",    "OUT",   MIM],
 }
 
 NGSPICE_TIMEOUT = 300
@@ -97,18 +98,19 @@ def test_sizes_as_in_the_record(root, netlist):
         assert float(values["W"]) == entry["w"], name
         assert float(values["L"]) == entry["l"], name
         assert int(values["nf"]) == entry["fingers"], name
-    values = parameters(devices["XCC"])
-    assert (float(values["W"]), float(values["L"])) == (data["cc"]["w"], data["cc"]["l"])
+    # Cc of 33 x 33 um is drawn as two equal plates of 24.2 x 22.5 um
+    plates = [parameters(words) for name, words in devices.items() if name.startswith("XCC")]
+    assert [(float(values["W"]), float(values["L"])) for values in plates] == [(24.2, 22.5)] * 2
+    area = sum(float(values["W"]) * float(values["L"]) for values in plates)
+    assert area == pytest.approx(data["cc"]["w"] * data["cc"]["l"])
 
 
 def test_junctions_of_m1(netlist):
-    # nf = 4, W = 48: fingers of 12 um, 2 drains and 3 sources
+    # nf = 4, W = 48: fingers of 12 um, each with its own drain and source
     values = parameters(instances(netlist)["XM1"])
-    assert float(values["ad"]) == pytest.approx(2 * 12 * 0.29)
-    assert float(values["as"]) == pytest.approx(3 * 12 * 0.29)
-    assert float(values["pd"]) == pytest.approx(2 * 2 * (12 + 0.29))
-    assert float(values["ps"]) == pytest.approx(2 * 3 * (12 + 0.29))
-    assert [values[key] for key in ("ad", "as", "pd", "ps")] == ["6.96", "10.44", "49.16", "73.74"]
+    assert float(values["ad"]) == pytest.approx(4 * 12 * 0.29)
+    assert float(values["pd"]) == pytest.approx(4 * 2 * (12 + 0.29))
+    assert [values[key] for key in ("ad", "as", "pd", "ps")] == ["13.92", "13.92", "98.32", "98.32"]
 
 
 def test_junctions_of_one_finger(netlist):

@@ -15,6 +15,7 @@ import pytest
 
 from launchsize import amplifier, sizing
 from launchsize.__main__ import main
+from launchsize.layout.capacitor import units
 from launchsize.amplifier import Condition
 from launchsize.sizing import Prediction, SizingError, Target
 
@@ -359,10 +360,13 @@ def test_gm_in_microsiemens(tt, written, name, polarity):
 
 
 def test_cc_in_picofarads(small, written):
+    # Cc is predicted as the equal plates that the layout draws
     side = written["cc"]["w"]
+    count, width, length = units(side, side)
+    assert count * width * length == pytest.approx(side**2)
     for name in ("tt", "ss_hot", "ff_cold"):
         point = small.engine.points[name]
-        hand = amplifier.mim_capacitance(side, point.passives) * 1e12
+        hand = count * amplifier.plate_capacitance(width, length, point.passives) * 1e12
         assert small.predictions[name].figures["cc_pf"] == pytest.approx(hand, rel=1e-9), name
     figures = {name: small.predictions[name].figures["cc_pf"] for name in ("tt", "ss_hot", "ff_cold")}
     # High passives give the most, low the least; about 2 fF/um2 at nom

@@ -22,6 +22,14 @@ def test_pairs_by_hand(root):
                                    ("OUT", "ground"): 20.0})
 
 
+def test_nets_not_asked_count_as_ground(root):
+    # OUT is left out, so its 6 fF to VZ is VZ's to ground, and its 20 fF
+    # to the supplies joins ground to ground
+    found = pairs(root / EXCERPT, ("VA", "VZ"))
+    assert found == pytest.approx({("VA", "ground"): 4.5, ("VA", "VZ"): 4.0,
+                                   ("VZ", "ground"): 9.0})
+
+
 def test_pairs_keep_the_asked_order(root):
     found = pairs(root / EXCERPT, ("OUT", "VZ", "VA"))
     assert ("OUT", "VZ") in found and ("VZ", "VA") in found

@@ -63,7 +63,7 @@ def figures(sizes, tables, points, inputs, body="vss"):
                 vgs = max(point.vdd - op.nodes["VA"], 0.0)
                 op.devices["M13"] = _bias(device, n, vgs, 0.0, 0.0)
                 op.g13 = device.w * n.triode(device.l, vgs, 0.0)
-            cc = amplifier.mim_capacitance(sizes.cc_side, point.passives)
+            cc = amplifier.drawn_capacitance(sizes.cc_side, point.passives)
             loop = amplifier.loop_gain(op, cc, inputs.cl)
         except (AmplifierError, TableError):
             missed.append(point.name)
