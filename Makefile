@@ -24,7 +24,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff wiring pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff extracted wiring pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -147,6 +147,14 @@ pictures: layout $(TABLES)
 # ----------------------------------------------------------------------
 signoff: layout netlists netlist benches
 	signoff run signoff/opamp.toml
+
+# Predictions against the figures that the last `signoff run` measured on
+# the extracted layout. Nothing is rebuilt first, so that the predictions
+# stay those of the design that was signed off.
+SIGNOFF_VALUES := build/signoff/opamp/spec/values.csv
+
+extracted: | $(INSTALLED)
+	$(PYTHON) -m launchsize verify designs/opamp.toml --extracted $(SIGNOFF_VALUES)
 
 # Wiring capacitance of VA, VZ and OUT in Magic's extraction of the whole
 # amplifier, beside the 20 to 40 fF that the sizing engine assumes

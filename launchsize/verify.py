@@ -19,6 +19,7 @@ from .tables import workers
 DESIGN     = "designs/opamp.toml"
 NETLIST    = "cells/miller_opamp.spice"
 PREDICTED  = "build/design/predicted.csv"
+CONFIG     = "signoff/opamp.toml"
 RECORD     = "build/design/miller_opamp.json"
 OUT        = "build/design"
 RUNS       = "build/verify"
@@ -461,6 +462,10 @@ def squarelaw_comparison(design, record, out, runs, jobs=None):
 # Command line
 # ----------------------------------------------------------------------
 def run(options):
+    if options.extracted:
+        # Imported here, because extracted reads its predictions through this module
+        from . import extracted
+        return extracted.run(options)
     if options.squarelaw:
         try:
             path, rows = squarelaw_comparison(options.design, options.squarelaw, options.out,
@@ -501,10 +506,16 @@ def _arguments(parser):
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
     parser.add_argument("--squarelaw", metavar="RECORD",
                         help="compare a square-law record with its own schematic instead (data only)")
+    parser.add_argument("--extracted", metavar="VALUES_CSV",
+                        help="compare the predictions with signoff's figures of the extracted "
+                             "netlist (spec/values.csv) instead")
+    parser.add_argument("--config", default=CONFIG,
+                        help="sign-off configuration whose rows name the figures of --extracted")
 
 
 def add_command(subparsers):
-    command = subparsers.add_parser("verify", help="predictions against the simulated schematic")
+    command = subparsers.add_parser("verify", help="predictions against the simulated schematic, "
+                                    "or against the extracted netlist's figures")
     _arguments(command)
     command.set_defaults(run=run)
     return command
