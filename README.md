@@ -25,7 +25,8 @@ writes the sizing record build/design/miller_opamp.json, `make netlist`
 writes build/cells/miller_opamp.spice from it and `make cells` copies that
 file to cells/, `make benches` writes the testbenches to build/benches
 (section 6), `make verify` and `make tracking` compare the predictions with
-the simulated schematic (section 7), `make layout` writes build/layout/CELL.tcl and
+the simulated schematic and `make extracted` with the
+figures of the last sign-off run (section 7), `make layout` writes build/layout/CELL.tcl and
 build/gds/CELL.gds, `make netlists` writes cells/CELL.spice, `make rules`
 runs the guard-ring rule check and `make pictures` redraws the PNG files in
 doc/ (with the loop and noise runs of launchsize/plots.py). `make
@@ -670,6 +671,46 @@ against the engine's 5.00 at ss_room. The
 planted fault m6_half_width_tracking (the m6_half_width patch) must make
 it fail.
 
+`launchsize verify designs/opamp.toml --extracted VALUES_CSV` (`make
+extracted`, run by CI after the sign-off) compares the same predictions
+with the figures that `signoff run signoff/opamp.toml` measured on the
+extracted layout, which it leaves in build/signoff/opamp/spec/values.csv.
+Each row of that file is mapped to the engine's figure through the figure
+that the limits file or signoff/opamp.toml gives the row (loop.gain_db,
+loop.ugf_mhz, loop.pm_deg and noise.vn_100k_nv), and only figures of the
+extracted netlist count, so a file written from the schematic is refused.
+The gain, UGF, phase margin and input noise at 100 kHz must lie within 0.5
+to 2 of the prediction at every locked corner. The gain is compared as a
+ratio of V/V, 10^((predicted - measured)/20) with both figures in dB,
+because a ratio of dB figures would hide a factor of 2. A crossing row is
+compared with the crossing of designs/opamp.toml at the same process,
+temperature, supply and R and C (phase_margin_fast_hot at ff_cold, 125 C
+and 1.26 V with ff_hot_126_low), and a place that the design does not
+predict is printed as not compared. Where the loop bench prints a figure
+twice (by meas and by echo, rounded apart), the value further from the
+prediction is compared. Every comparison goes to
+build/design/extracted.csv. A ratio outside its bounds exits 1 with the
+figure and place named, and a missing or garbled values file, a locked
+corner without a figure and a missing prediction exit 2.
+
+The ratios below are from `make size` and `signoff run signoff/opamp.toml
+--only pex,spec -j 3` on commit e1ade21, read by `make extracted` on
+commit 0e3af74, which changes nothing in the design. All 30 comparisons
+(six locked corners, and the six crossing points that signoff/opamp.toml
+holds as rows) lie within bounds, while the same run misses the UGF row at
+ss_hot and the phase margin row at ff_cold (section 6).
+
+| Figure | Points | Least ratio | Greatest ratio |
+| --- | --- | --- | --- |
+| gain (V/V) | 7 | 1.057 (ff_cold) | 1.102 (tt_hot) |
+| UGF | 6 | 1.078 (ss_hot) | 1.148 (tt_cold) |
+| phase margin | 11 | 1.062 (ff_cold at 125 C, 1.14 V) | 1.081 (ss_room at -40 C, 1.26 V) |
+| noise at 100 kHz | 6 | 0.985 (ff_cold) | 0.996 (tt_hot) |
+
+On the extracted netlist the engine predicts the phase margin 3.7 to
+5.7 deg high and the UGF 8 to 15% high. Its GBW read 1.058 to 1.098 of
+the schematic in the run on commit b7c427a above.
+
 tests/test_tracking.py sets each limit just past on both sides (|VB - VA|
 49 and 51 mV, the VDS9 margin 49 and 51 mV, Rz gm6 at 0.89, 0.91, 1.09
 and 1.11 of its target, the ratio gate at 0.49, 0.51, 1.99 and 2.01, the
@@ -694,6 +735,20 @@ schematic at tt. tests/test_tracking.py also checks the printed report of
 tracking line by line, with a holding and a failing item of each figure,
 refuses an empty, missing or non-list margin9_corners, and exits 2 on an
 item list that lacks a figure.
+
+tests/test_extracted.py reads a copy of the values file of that run
+(tests/fixtures/signoff_values.csv, with the cmrr, slew and psrr rows and
+most supply rows taken out) and four columns of its predictions
+(tests/cases/extracted_predicted.csv). It sets each figure, and one
+crossing, at 0.49, 0.51, 1.99 and 2.01 of its prediction, takes the
+further of two printed values in both orders, picks the least and
+greatest ratio with unequal values in both orders, and holds the gain
+ratio at tt (0.489 dB, 1.0579) and a gain of 68 dB against 62 dB (1.9953)
+to hand calculations. It refuses a values file that is missing, written
+from the schematic or garbled (a value that is not a number, a line
+without a row or a corner, a wrong unit or netlist, an unknown row), a
+locked corner without one of the four figures, a missing predicted row
+and a configuration that does not include the design's limits file.
 
 ## 8. Layout
 
