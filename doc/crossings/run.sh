@@ -40,10 +40,59 @@ locked=(
 )
 
 usage() {
-  echo "usage: run.sh CORNER TEMP VDD [nom|low|high]   or   run.sh all|locked" >&2
+  echo "usage: run.sh CORNER TEMP VDD [nom|low|high]   or   run.sh all|locked|grid" >&2
   echo "       NETLIST=FILE picks the amplifier (default prototype2.spice)" >&2
   echo "       VCM=V sets the input common mode, and must be given" >&2
+  echo "       JOBS=N runs the points of grid N at once (default 1)" >&2
   exit 2
+}
+
+#------------------------------------------------------------------------------
+# figures the amplifier cannot give
+#------------------------------------------------------------------------------
+# An extracted netlist keeps the labelled nodes but not the instance names,
+# so a figure read from @m.xamp.xm8 and the like cannot be had there. Each
+# let that reads an instance or node the amplifier lacks, or a vector already
+# dropped, is commented out, and its RESULT line prints na. The names of
+# those figures go to the file given as the third argument.
+drop_unavailable() {
+  local amplifier=$1 deck=$2 dropped=$3
+  awk -v dropped="$dropped" '
+    FNR == NR {
+      if ($0 ~ /^[*.]/) next
+      line = tolower($0)
+      sub(/^\+/, "", line)
+      count = split(line, words, /[ \t]+/)
+      if ($0 !~ /^\+/ && words[1] != "") instance[words[1]] = 1
+      for (i = 1; i <= count; i++) if (words[i] !~ /=/) node[words[i]] = 1
+      next
+    }
+    $1 == "let" {
+      text = tolower($0)
+      sub(/^let +[a-z0-9_]+ *= */, "", text)
+      missing = 0
+      rest = text
+      while (match(rest, /@(m|r)?\.?xamp\.[a-z0-9_]+/)) {
+        name = substr(rest, RSTART, RLENGTH); sub(/.*xamp\./, "", name)
+        if (!(name in instance)) missing = 1
+        rest = substr(rest, RSTART + RLENGTH)
+      }
+      rest = text
+      while (match(rest, /v\(xamp\.[a-z0-9_]+\)/)) {
+        name = substr(rest, RSTART + 7, RLENGTH - 8)
+        if (!(name in node)) missing = 1
+        rest = substr(rest, RSTART + RLENGTH)
+      }
+      count = split(text, words, /[^a-z0-9_.]+/)
+      for (i = 1; i <= count; i++) if (words[i] in gone) missing = 1
+      if (missing) { gone[$2] = 1; print "*na " $0; next }
+    }
+    /^echo "RESULT [a-z0-9_]+ = \$&op1\.[a-z0-9_]+"$/ {
+      vector = $5; sub(/^\$&op1\./, "", vector); sub(/"$/, "", vector)
+      if (vector in gone) { print "echo \"RESULT " $3 " = na\""; print $3 > dropped; next }
+    }
+    { print }
+  ' "$amplifier" "$deck"
 }
 
 #------------------------------------------------------------------------------
@@ -102,15 +151,26 @@ run_point() {
   if grep -qi '^xrp ' "$folder/amplifier.spice"; then
     sed -i 's/^\*rp //' "$folder/loop_follower.sp"
   fi
+  : > "$folder/unavailable.txt"
+  drop_unavailable "$folder/amplifier.spice" "$folder/loop_follower.sp" "$folder/unavailable.txt" \
+    > "$folder/loop_follower.tmp"
+  mv "$folder/loop_follower.tmp" "$folder/loop_follower.sp"
   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
   write_corner "$corner" "$temp" "$vdd" "$passives" "$folder/corner.spice"
 
   (cd "$folder" && timeout 300 ngspice -b loop_follower.sp > ngspice.log 2>&1) ||
     { echo "run.sh: ngspice failed in $folder" >&2; return 1; }
 
-  local row="$corner $passives $temp $vdd" figure value
+  local unavailable row="$corner $passives $temp $vdd" figure value
+  unavailable=" $(tr '\n' ' ' < "$folder/unavailable.txt")"
+  [[ $unavailable == " " ]] ||
+    echo "run.sh: not available from $netlist:$unavailable" >&2
   for figure in "${figures[@]}"; do
     value=$(awk -v f="$figure" '$1=="RESULT" && $2==f && $3=="=" {print $4}' "$folder/ngspice.log")
+    if [[ $value == na && $unavailable == *" $figure "* ]]; then
+      row+=" na"
+      continue
+    fi
     [[ $value =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] ||
       { echo "run.sh: $figure missing in $folder/ngspice.log" >&2; return 1; }
     row+=" $value"
@@ -121,7 +181,23 @@ run_point() {
 #------------------------------------------------------------------------------
 # main
 #------------------------------------------------------------------------------
-if [[ ${1:-} == all || ${1:-} == locked ]]; then
+if [[ ${1:-} == grid ]]; then
+  jobs=${JOBS:-1}
+  [[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: JOBS '$jobs' is not a count" >&2; exit 2; }
+  [[ -n $vcm ]] || { echo "run.sh: VCM is not set (the input common mode, V)" >&2; exit 1; }
+  mkdir -p "$run_root"
+  commit=$(git -C "$here" rev-parse --short HEAD)
+  git -C "$here" diff --quiet HEAD -- || commit+=" with uncommitted changes"
+  {
+    echo "# doc/crossings/run.sh grid on $netlist at VCM $vcm V, commit $commit, $(date +%F)," \
+         "one line a point of grid_points.txt sorted"
+    echo "corner passives temp vdd ${figures[*]}"
+    # Each point is its own run of this script. A row is one short write, so
+    # the rows of parallel runs do not interleave.
+    grep -v '^#' "$here/grid_points.txt" | xargs -P "$jobs" -L 1 bash "$0" | LC_ALL=C sort
+  } > "$run_root/results.txt"
+  column -t "$run_root/results.txt"
+elif [[ ${1:-} == all || ${1:-} == locked ]]; then
   [[ $1 == locked ]] && points=("${locked[@]}")
   mkdir -p "$run_root"
   echo "corner passives temp vdd ${figures[*]}" > "$run_root/results.txt"
