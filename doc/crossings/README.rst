@@ -295,6 +295,13 @@ the directory that holds ``sky130A``. A point takes about 4 s, and all 31
 take about 2 minutes on one core. The driver exits non-zero when ngspice
 fails or a figure is missing from its log.
 
+``run.sh grid`` runs the 55 points of ``grid_points.txt``, ``JOBS`` of them
+at once (default 1), and writes ``results.txt`` in ``RUN_ROOT`` with a
+first line that names the netlist, VCM and commit. A figure that reads an
+instance or a node that the amplifier lacks is printed as ``na``, and
+run.sh names such figures on standard error. Every other figure must be a
+number.
+
 5. The engine's design
 ----------------------
 
@@ -306,3 +313,12 @@ writes the netlists of the four attempts on the fast-hot gain, whose runs
 are in ``attempt_*.txt``. ``engine_design.txt`` and
 ``engine_crossings.txt`` are the runs of the engine's first design, with
 M13 at 15/0.35, at VCM 0.85 V.
+
+6. The extracted amplifier
+--------------------------
+
+``extracted_runs.rst`` gives the follower loop over the 55 points, Rz gm6
+at the locked corners and crossings and the probe against the broken loop
+at tt, run on the amplifier that ``signoff extract`` writes with R and C,
+with the commands that make them again. ``extracted_grid.txt`` holds the
+lines that ``run.sh grid`` printed for it.

@@ -271,7 +271,7 @@ def grid_text(path, bounds_path=LIMITS):
     for figure, (side, bound) in bounds.items():
         row = extremes[figure]
         word = "least" if side == "min" else "greatest"
-        lines.append(f"{word} {figure:8s} {row[figure]:8.3f} {units[figure]:3s} at "
+        lines.append(f"{word:8s} {figure:8s} {row[figure]:8.3f} {units[figure]:3s} at "
                      f"{point_text(row)} ({side} {bound:g})")
     for row, missed in misses:
         lines.append(f"miss {point_text(row)}: " + ", ".join(

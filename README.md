@@ -887,6 +887,10 @@ runs at the crossings, which are run outside CI.
 doc/crossings/engine_design.rst gives the runs of the engine's design over
 the operating range, the attempts on the fast-hot gain and the analysis of
 the replica form.
+doc/crossings/extracted_runs.rst gives the same follower runs, Rz gm6 of
+study 2 and the probe against the broken loop of study 3 at tt on the
+extracted amplifier, with the commands that make them again on a new
+extraction (`doc/crossings/run.sh grid` and launchsize/studies/extracted.py).
 
 ## 11. Nulling network study
 
