@@ -149,10 +149,12 @@ signoff: layout netlists netlist benches
 	signoff run signoff/opamp.toml
 
 # Wiring capacitance of VA, VZ and OUT in Magic's extraction of the whole
-# amplifier, beside the 20 to 40 fF that the sizing engine assumes
+# amplifier, beside the 20 to 40 fF that the sizing engine assumes, and the
+# resistance from the supply and output ports to each device group
 wiring: layout
 	signoff extract signoff/opamp.toml miller_opamp
-	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice --summary build/extracted/wiring.toml
+	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice --summary build/extracted/wiring.toml \
+		--resistance VDD OUT VSS
 
 test: install layout $(TABLES) $(SIZES)
 	$(PYTHON) -m pytest -q -rx

@@ -15,12 +15,29 @@ of the netlist's one subcircuit:
   coupling to signal nets is included.
 
 A C between two nodes of the same net is in neither sum.
+
+The resistance of a net is read from its R elements. The node named as
+the net is its port, and every device pin on the net is a terminal. The
+fingers of one schematic device share model, W, L and the nets of their
+pins, source and drain taken either way round, and form a group. With the
+port held at 0 V and 1 A shared equally among a group's terminals, the
+group's figure is the mean of their voltages, in ohm. Dummies, whose pins
+all lie on one net, are left out. Magic joins each terminal to the rest of
+the net through resistors of its own (about 200 ohm for a pfet finger),
+which the routing does not change, so the figure is also given with every
+node other than the terminals joined to the port. What remains lies in the
+terminals' own resistors, and the difference lies in the routing.
 """
 import argparse
 import re
 import sys
+from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import splu
 
 # Wiring capacitance that the sizing engine assumes on VA, VZ and OUT
 ASSUMED_MIN_FF = 20.0
@@ -35,6 +52,13 @@ FARAD_FF = 1e15
 # Plain decimal farads, as Magic writes them. float() alone would also take
 # nan and inf.
 VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?", re.IGNORECASE)
+
+# A resistor's value may carry a SPICE scale
+OHMS  = re.compile(r"(?P<number>\d+\.?\d*|\.\d+)(?P<exponent>e[+-]?\d+)?(?P<scale>meg|[tgkmunpf])?",
+                   re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+MOS_PINS = ("d", "g", "s", "b")
 
 
 class WiringError(ValueError):
@@ -265,6 +289,272 @@ def table(rows):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------
+# Resistance from the port to each device group
+# ----------------------------------------------------------------------
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    first: str
+    second: str
+    ohms: float
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    pins: tuple           # nodes in the order of the instance line
+    w: str
+    l: str
+
+
+@dataclass(frozen=True)
+class Network:
+    path: Path
+    cell: str
+    resistors: list
+    devices: list
+
+
+@dataclass(frozen=True)
+class GroupResistance:
+    net: str
+    model: str
+    w: str
+    l: str
+    nets: str             # the group's pins, each by its net
+    terminal: str         # pin on the net: s/d, g, b, or a number
+    count: int
+    mean_ohm: float
+    max_ohm: float
+    terminal_ohm: float   # mean, in the resistors that touch terminals
+
+
+def _ohms(path, number, words):
+    if len(words) != 4:
+        raise WiringError(f"{path}:{number}: resistor {words[0]} needs two nodes and a value, "
+                          f"found {' '.join(words[1:])!r}")
+    match = OHMS.fullmatch(words[3])
+    if not match:
+        raise WiringError(f"{path}:{number}: resistor {words[0]} has value {words[3]!r}, "
+                          f"not a number of ohms")
+    ohms = float(match["number"] + (match["exponent"] or ""))
+    ohms *= SCALE[match["scale"].lower()] if match["scale"] else 1.0
+    if ohms <= 0:
+        raise WiringError(f"{path}:{number}: resistor {words[0]} has no resistance")
+    if words[1].lower() == words[2].lower():
+        raise WiringError(f"{path}:{number}: resistor {words[0]} has both ends on "
+                          f"node {words[1]}")
+    return Resistor(words[0], words[1].lower(), words[2].lower(), ohms)
+
+
+def _device(path, number, words):
+    pins = element_nodes(path, number, words)
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+    model = [word for word in words[1:] if "=" not in word][-1]
+    if not pins:
+        raise WiringError(f"{path}:{number}: instance {words[0]} has no pins")
+    return Device(words[0], model, tuple(pin.lower() for pin in pins),
+                  parameters.get("w", "-"), parameters.get("l", "-"))
+
+
+def read_network(path):
+    """Resistors and device instances of the one subcircuit of a netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WiringError(f"{path}: {error}") from None
+
+    cells = []
+    cell = None
+    for number, line in logical_lines(path, text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if cell is not None:
+                raise WiringError(f"{path}:{number}: .subckt inside {cell.cell}")
+            if len(words) < 2:
+                raise WiringError(f"{path}:{number}: .subckt without a name")
+            cell = Network(path, words[1], [], [])
+        elif keyword == ".ends":
+            if cell is None:
+                raise WiringError(f"{path}:{number}: .ends with no .subckt")
+            cells.append(cell)
+            cell = None
+        elif cell is None or keyword.startswith("."):
+            continue
+        elif keyword.startswith("r"):
+            cell.resistors.append(_ohms(path, number, words))
+        elif keyword.startswith("x"):
+            cell.devices.append(_device(path, number, words))
+
+    if cell is not None:
+        raise WiringError(f"{path}: .subckt {cell.cell} has no .ends")
+    if not cells:
+        raise WiringError(f"{path}: no .subckt")
+    if len(cells) > 1:
+        names = ", ".join(found.cell for found in cells)
+        raise WiringError(f"{path}: {len(cells)} subcircuits ({names}), a flat extraction holds one")
+    return cells[0]
+
+
+def _groups(network, own):
+    """Terminal nodes on the net for each group of fingers, dummies left out."""
+    groups = {}
+    for device in network.devices:
+        nets = [net_of(pin) for pin in device.pins]
+        if own not in nets or len(set(nets)) == 1:
+            continue
+        if len(device.pins) == len(MOS_PINS) and "fet" in device.model.lower():
+            drain, gate, source, body = (net.upper() for net in nets)
+            channel = "/".join(sorted((drain, source)))
+            described = f"{channel} {gate} {body}"
+            names = ("s/d", "g", "s/d", "b")
+        else:
+            described = " ".join(net.upper() for net in nets)
+            names = tuple(str(index) for index in range(1, len(nets) + 1))
+        for pin, net, terminal in zip(device.pins, nets, names):
+            if net == own:
+                key = (device.model, device.w, device.l, described, terminal)
+                groups.setdefault(key, []).append((device.name, pin))
+    return groups
+
+
+def _resistors(network, net, own):
+    """The net's resistors. One that joins it to another net raises WiringError."""
+    found = []
+    for resistor in network.resistors:
+        ends = (net_of(resistor.first), net_of(resistor.second))
+        if own not in ends:
+            continue
+        if ends[0] != ends[1]:
+            raise WiringError(f"{network.path}: resistor {resistor.name} joins {resistor.first} "
+                              f"to {resistor.second}, another net")
+        found.append(resistor)
+    return found
+
+
+def _voltages(resistors, own, groups, root):
+    """Mean and greatest voltage at each group's terminals, with the port
+    at 0 V and 1 A shared among them, for nodes merged by root."""
+    neighbours = {}
+    for resistor in resistors:
+        first, second = root(resistor.first), root(resistor.second)
+        if first != second:
+            neighbours.setdefault(first, []).append(second)
+            neighbours.setdefault(second, []).append(first)
+
+    port = root(own)
+    reached = {port}
+    queue = deque([port])
+    while queue:
+        for other in neighbours.get(queue.popleft(), []):
+            if other not in reached:
+                reached.add(other)
+                queue.append(other)
+    index = {node: number for number, node in enumerate(sorted(reached - {port}))}
+
+    rows, columns, values = [], [], []
+    for resistor in resistors:
+        ends = [root(resistor.first), root(resistor.second)]
+        if ends[0] == ends[1] or ends[0] not in reached:
+            continue
+        conductance = 1.0 / resistor.ohms
+        ends = [index.get(node) for node in ends]
+        for end in ends:
+            if end is not None:
+                rows.append(end)
+                columns.append(end)
+                values.append(conductance)
+        if None not in ends:
+            rows += ends
+            columns += ends[::-1]
+            values += [-conductance, -conductance]
+    size = len(index)
+    solver = splu(coo_matrix((values, (rows, columns)), shape=(size, size)).tocsc()) \
+        if size else None
+
+    found = {}
+    for key, members in groups.items():
+        nodes = [root(pin) for _, pin in members]
+        for (name, pin), node in zip(members, nodes):
+            if node != port and node not in index:
+                raise WiringError(f"pin {pin} of {name} is not joined to the port by resistors")
+        injected = np.zeros(size)
+        for node in nodes:
+            if node != port:
+                injected[index[node]] += 1.0 / len(nodes)
+        solved = solver.solve(injected) if solver is not None else injected
+        at_terminals = [solved[index[node]] if node != port else 0.0 for node in nodes]
+        found[key] = (float(np.mean(at_terminals)), float(max(at_terminals)))
+    return found
+
+
+def _order(key):
+    def number(text):
+        return float(text) if VALUE.fullmatch(text) else float("inf")
+    model, w, l, described, terminal = key
+    return model, number(w), number(l), described, terminal
+
+
+def resistance(path, nets):
+    """Resistance in ohm from each net's port node to each device group on
+    it, in the order of nets and of the groups' models, sizes and pins. A
+    net with no node or no port node, a net on no device, or a terminal
+    that no resistor path joins to the port raises WiringError."""
+    network = read_network(path)
+    nodes = {node for resistor in network.resistors for node in (resistor.first, resistor.second)}
+    nodes |= {pin for device in network.devices for pin in device.pins}
+    present = {net_of(node) for node in nodes}
+    missing = [net for net in nets if net.lower() not in present]
+    if missing:
+        raise WiringError(f"{network.path}: no net {', '.join(missing)} in {network.cell}")
+
+    rows = []
+    for net in nets:
+        own = net.lower()
+        where = f"{network.path}: net {net} of {network.cell}"
+        if own not in nodes:
+            raise WiringError(f"{where} has no port node {net}")
+        groups = _groups(network, own)
+        if not groups:
+            raise WiringError(f"{where} reaches no device")
+        resistors = _resistors(network, net, own)
+        terminals = {pin for device in network.devices for pin in device.pins
+                     if net_of(pin) == own}
+        try:
+            full = _voltages(resistors, own, groups, lambda node: node)
+            own_part = _voltages(resistors, own, groups,
+                                 lambda node: node if node in terminals else own)
+        except WiringError as error:
+            raise WiringError(f"{where}: {error}") from None
+        for key in sorted(groups, key=_order):
+            model, w, l, described, terminal = key
+            rows.append(GroupResistance(net, model, w, l, described, terminal,
+                                        len(groups[key]), *full[key], own_part[key][0]))
+    return rows
+
+
+def resistance_table(rows):
+    heading = "pins (s/d g b)"
+    models = max(len(row.model) for row in rows)
+    pins = max([len(heading)] + [len(row.nets) for row in rows])
+    lines = [f"{'net':<8} {'model':<{models}} {'W':>6} {'L':>6}  {heading:<{pins}}  "
+             f"{'terminal':<8} {'count':>5} {'mean (ohm)':>10} {'max (ohm)':>10} "
+             f"{'in terminals':>12}"]
+    for row in rows:
+        lines.append(f"{row.net:<8} {row.model:<{models}} {row.w:>6} {row.l:>6}  "
+                     f"{row.nets:<{pins}}  {row.terminal:<8} {row.count:>5} "
+                     f"{row.mean_ohm:>10.2f} {row.max_ohm:>10.2f} {row.terminal_ohm:>12.2f}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m launchsize.wiring",
                                      description="wiring capacitance of nets in an extracted netlist")
@@ -274,16 +564,22 @@ def main(argv=None):
                         help="also write the pair capacitances of the loop's nodes here")
     parser.add_argument("--note", default="layout as built",
                         help="where the layout came from, for the summary's header")
+    parser.add_argument("--resistance", nargs="+", metavar="NET",
+                        help="also print the resistance from each net's port to its devices")
     options = parser.parse_args(argv)
 
     try:
         rows = wiring(options.file, options.nets)
         found = pairs(options.file) if options.summary else None
+        groups = resistance(options.file, options.resistance) if options.resistance else None
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
     print(f"wiring: {options.file}")
     print(table(rows))
+    if groups is not None:
+        print()
+        print(resistance_table(groups))
     if found is not None:
         Path(options.summary).write_text(summary(found, options.file, options.note))
         print(f"wiring: {options.summary}")

@@ -10,10 +10,11 @@ import pytest
 
 from launchsize.design import SIZES
 from launchsize.layout.__main__ import main as layout
-from launchsize.wiring import WiringError, main, wiring
+from launchsize.wiring import WiringError, main, resistance, wiring
 
 EXCERPT  = "tests/cases/extracted_excerpt.spice"
 VERDICTS = "tests/cases/extracted_verdicts.spice"
+NETWORK  = "tests/cases/extracted_network.spice"
 
 EXTRACT_TIMEOUT = 120
 
@@ -127,6 +128,133 @@ def test_no_subckt_fails(root, tmp_path, capsys):
     printed = capsys.readouterr()
     assert printed.out == ""
     assert "no .subckt" in printed.err
+
+
+# ----------------------------------------------------------------------
+# Resistance from the port to each device group
+# ----------------------------------------------------------------------
+def groups_by_pin(path, net):
+    return {(row.w, row.terminal): row for row in resistance(path, [net])}
+
+
+def network_copy(root, tmp_path, old, new):
+    text = (root / NETWORK).read_text()
+    assert old in text
+    path = tmp_path / "network.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_series_and_parallel_by_hand(root):
+    rows = groups_by_pin(root / NETWORK, "VDD")
+
+    # 1 A shared between the fingers' sources: 2 ohm carries 1 A, then
+    # 4 ohm and 6 ohm carry 0.5 A each, then 100 ohm each, so the sources
+    # sit at 2 + 2 + 50 = 54 V and 2 + 3 + 50 = 55 V
+    fingers = rows[("4", "s/d")]
+    assert fingers.count == 2
+    assert fingers.mean_ohm == pytest.approx(54.5)
+    assert fingers.max_ohm == pytest.approx(55.0)
+    assert fingers.terminal_ohm == pytest.approx(50.0)
+
+    # 1 A into the narrower device: 2 + 4 + 10 ohm, of which 10 are its own
+    narrow = rows[("2", "s/d")]
+    assert narrow.mean_ohm == pytest.approx(16.0)
+    assert narrow.terminal_ohm == pytest.approx(10.0)
+
+    # Bodies on the port node itself
+    assert rows[("4", "b")].mean_ohm == 0.0
+
+
+def test_loop_by_hand(root):
+    (row,) = resistance(root / NETWORK, ["OUT"])
+
+    # 0.5 A into node a (3 ohm to the port) and 0.5 A into node b (6 ohm),
+    # joined by 3 ohm: 4 Va - 2 Vb = 3 and -2 Va + 3 Vb = 3 (both times 6),
+    # so Va = 1.875 V and Vb = 2.25 V, and each drain sits 0.5 V higher
+    assert row.nets == "OUT/VDD G VDD"
+    assert row.count == 2
+    assert row.mean_ohm == pytest.approx(2.5625)
+    assert row.max_ohm == pytest.approx(2.75)
+    assert row.terminal_ohm == pytest.approx(0.5)
+
+
+def test_dummy_left_out(root):
+    # XD has all four pins on VDD, so the fingers 4 um wide are XM1 and XM2
+    rows = groups_by_pin(root / NETWORK, "VDD")
+    assert rows[("4", "s/d")].count == 2
+    assert rows[("4", "b")].count == 2
+
+
+@pytest.mark.parametrize("old, new", [
+    ("R2 VDD__n0 VDD__n1 4\nR3 VDD__n0 VDD__n2 6000m",
+     "R2 VDD__n0 VDD__n1 6\nR3 VDD__n0 VDD__n2 4"),
+    ("XM1 OUT__t0 G VDD__t0 VDD nokit__pfet w=4 l=1\nXM2 VDD__t1 G OUT__t1 VDD nokit__pfet w=4 l=1",
+     "XM2 VDD__t1 G OUT__t1 VDD nokit__pfet w=4 l=1\nXM1 OUT__t0 G VDD__t0 VDD nokit__pfet w=4 l=1"),
+], ids=["resistors", "fingers"])
+def test_greatest_terminal_in_either_order(root, tmp_path, old, new):
+    rows = groups_by_pin(network_copy(root, tmp_path, old, new), "VDD")
+    assert rows[("4", "s/d")].mean_ohm == pytest.approx(54.5)
+    assert rows[("4", "s/d")].max_ohm == pytest.approx(55.0)
+
+
+def test_series_on_the_excerpt(root):
+    # VA reaches each gate through 3.2531 ohm and then its own resistor;
+    # the excerpt's 1m resistor on the substrate is read on the way
+    rows = {row.model.split("__")[1]: row for row in resistance(root / EXCERPT, ["VA"])}
+    assert rows["nfet_01v8_lvt"].mean_ohm == pytest.approx(3.2531 + 14.6922)
+    assert rows["pfet_01v8_lvt"].mean_ohm == pytest.approx(3.2531 + 14.049)
+    assert rows["pfet_01v8_lvt"].terminal == "g"
+
+
+def test_resistance_printed(root, capsys):
+    assert main([str(root / NETWORK), "--nets", "OUT", "--resistance", "VDD", "OUT"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    table = lines[lines.index("") + 1:]
+    assert table[0].split()[:2] == ["net", "model"]
+    found = [line.split() for line in table[1:]]
+    assert [row[0] for row in found] == ["VDD", "VDD", "VDD", "VDD", "OUT"]
+    assert found[3][-3:] == ["54.50", "55.00", "50.00"]
+    assert found[4][-3:] == ["2.56", "2.75", "0.50"]
+
+
+@pytest.mark.parametrize("nets, message", [
+    (["VDD", "VP"], "no net VP in network"),
+    (["MID"], "net MID of network has no port node MID"),
+])
+def test_resistance_of_a_missing_net_fails(root, capsys, nets, message):
+    assert main([str(root / NETWORK), "--nets", "OUT", "--resistance", *nets]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert message in printed.err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("R2 VDD__n0 VDD__n1 4", "R2 VDD__n0 VDD__n1 4x", "not a number of ohms"),
+    ("R2 VDD__n0 VDD__n1 4", "R2 VDD__n0 VDD__n1 nan", "not a number of ohms"),
+    ("R2 VDD__n0 VDD__n1 4", "R2 VDD__n0 4", "needs two nodes and a value"),
+    ("R2 VDD__n0 VDD__n1 4", "R2 VDD__n0 VDD__n1 0", "has no resistance"),
+    ("R2 VDD__n0 VDD__n1 4", "R2 VDD__n0 VDD__n0 4", "both ends on node"),
+    ("R2 VDD__n0 VDD__n1 4", "R2 VDD__n0 OUT__a 4", "joins vdd__n0 to out__a, another net"),
+], ids=["garbled", "nan", "short", "zero", "loop", "two_nets"])
+def test_unreadable_resistor_fails(root, tmp_path, capsys, old, new, message):
+    path = network_copy(root, tmp_path, old, new)
+    assert main([str(path), "--nets", "OUT", "--resistance", "VDD"]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert message in printed.err
+
+
+def test_disconnected_terminal_fails(root, tmp_path):
+    path = network_copy(root, tmp_path, "R5 VDD__n2 VDD__t1 100\n", "")
+    with pytest.raises(WiringError, match="pin vdd__t1 of XM2 is not joined to the port"):
+        resistance(path, ["VDD"])
+
+
+def test_net_on_no_device_fails(root, tmp_path):
+    path = network_copy(root, tmp_path, "XM3 VSS__t0", "XM3 OUT__t2")
+    with pytest.raises(WiringError, match="net VSS of network reaches no device"):
+        resistance(path, ["VSS"])
 
 
 # ----------------------------------------------------------------------
