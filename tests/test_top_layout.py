@@ -11,7 +11,7 @@ import pytest
 from launchsize.design import SIZES, load_design
 from launchsize.layout.__main__ import main
 from launchsize.layout.magic import Script
-from launchsize.layout.top import PORTS, Placed, Router, miller_opamp
+from launchsize.layout.top import PORTS, Placed, Router, _spans, miller_opamp
 
 PROTOTYPE = "tests/cases/third_prototype.json"
 
@@ -93,6 +93,36 @@ def test_no_room_fails():
     routing.vertical(2.0, 0.0, 10.0)
     with pytest.raises(ValueError, match="no room"):
         routing.pick([2.0, 2.5], 1.0, 2.0)
+
+
+def test_wide_strap_keeps_its_spacing():
+    routing = router()
+    routing.vertical(2.0, 0.0, 10.0, width=0.9)
+    assert not routing.free(3.1, 0.0, 10.0, width=0.9)
+    assert routing.free(3.2, 0.0, 10.0, width=0.9)
+
+
+def test_crossings_leave_out_the_wide_nets():
+    routing = router()
+    routing.vertical(2.0, 0.0, 10.0, net="VA")
+    routing.vertical(4.0, 0.0, 10.0, width=0.9, net="OUT")
+    routing.vertical(6.0, 0.0, 10.0, net="VDD")
+    assert routing.crossings("VDD", 4.0, 5.0, 0.0, 10.0) == [(2.0, 0.5)]
+    assert routing.crossings("VA", 4.0, 5.0, 0.0, 10.0) == []
+    assert routing.crossings("VDD", 11.0, 12.0, 0.0, 10.0) == []
+
+
+def test_strap_crosses_another_track_only_where_it_reaches():
+    routing = Router(Script("test"), {(1, "X"): 5.0, (1, "VDD"): 10.0})
+    routing.reach[(1, "X")] = [2.0, 4.0]
+    assert routing.crosses("VDD", 3.0, 0.0, 10.0, 0.9)
+    assert not routing.crosses("VDD", 8.0, 0.0, 10.0, 0.9)
+    assert not routing.crosses("X", 3.0, 0.0, 10.0, 0.9)
+
+
+def test_spans_leave_out_the_holes():
+    assert _spans(0.0, 10.0, [(2.5, 4.0), (2.0, 3.0), (9.8, 11.0)]) == [(0.0, 2.0), (4.0, 9.8)]
+    assert _spans(0.0, 10.0, [(0.3, 9.7)]) == []
 
 
 # ----------------------------------------------------------------------

@@ -86,8 +86,8 @@ def draw_miller_cap(script, capacitor, columns=None):
 
     The units stand in a square array unless columns is given. Returns the
     count and size of the units and the plan of the cell in its
-    own um: the outline and the OUT (metal 3) and VZ (metal 4) buses, each
-    as x0, y0, x1, y1.
+    own um: the outline, the bottom plates' metal 3 sheet and the OUT
+    (metal 3) and VZ (metal 4) buses, each as x0, y0, x1, y1.
     """
     if capacitor.model != MODEL:
         raise ValueError(f"miller_cap draws {MODEL}, not {capacitor.model}")
@@ -147,6 +147,7 @@ def draw_miller_cap(script, capacitor, columns=None):
     script.emit("save miller_cap")
 
     plan = {"outline": (west, out_bus[0], east, vz_bus[1]),
+            "plate": (west, out_bus[0], east, north + BOTTOM_MARGIN),
             "OUT": (west, out_bus[0], east, out_bus[1]),
             "VZ": (west, vz_bus[0], east, vz_bus[1])}
     return count, width, length, plan

@@ -18,26 +18,60 @@ CELL_GAP     = 2.0       # between cells side by side
 ROW_GAP      = 1.0       # from a row to the nearest track of a channel
 TRACK_PITCH  = 0.9
 TRACK_WIDTH  = BUS_WIDTH
+TRACK_GAP    = TRACK_PITCH - TRACK_WIDTH
 RAIL_WIDTH   = 2.0
 STUB_WIDTH   = 0.5
 STUB_PITCH   = 1.0
-SPINE_PITCH  = 1.2
+METAL3_SPACE = 0.3
 VIA2_SIZE    = 0.28
 VIA1_SIZE    = 0.26
 VIA3_SIZE    = 0.32
-OUT_STUBS    = 4         # metal 3 stubs from the OUT track into Cc's bottom plates
+
+# Supplies and output
+STRAP_WIDTH     = 0.9    # metal 3 from a bus to its track
+STRAP_VIA       = 0.68   # two cuts of via 2 across a strap
+STRAP_PITCH     = 12.0   # least distance between two straps of one bus
+NECK_CLEARANCE  = 1.0    # wide track narrowed this far beside another net's crossing
+GAP_CLEARANCE   = 2.0    # band left out this far beside another net's crossing
+QUIET_CLEARANCE = 4.0    # from a strap to another net's metal 3 beside it
+SPINE_CLEARANCE = 0.75   # from the cells to the first spine
+SPINE_GAP       = 0.6
+LINK_HEIGHT     = 4.0    # metal 3 from the OUT spine into Cc's bottom plates
+LINK_OVERLAP    = 1.0
+CC_CLEARANCE    = 1.0    # added below Cc, to keep VZ's bus off the OUT collector
 
 # Channels from the bottom rail to the top rail, each a list of tracks
 # from the bottom up
 CHANNELS = [
     ["VSS"],
-    ["X", "VA", "TAIL", "OUT", "IBIAS", "VSS", "VDD", "INN", "INP"],
+    ["X", "VA", "TAIL", "IBIAS", "INN", "INP", "OUT", "VDD", "VSS"],
     ["VA", "VB", "VC", "VSS"],
-    ["OUT", "VDD"],
-    ["OUT", "VDD"],
+    ["VDD", "OUT"],
+    ["VDD"],
 ]
-RAILS = {(0, "VSS"), (4, "VDD")}
-SPINE = ["OUT", "VDD", "VSS"]
+RAILS  = {(0, "VSS"), (4, "VDD")}
+WIDTHS = {(1, "VDD"): 2.0, (1, "OUT"): 2.5, (3, "OUT"): 1.0}
+
+# OUT collects the output stage's straps on metal 3 above the VDD track
+METAL3_TRACKS = {(3, "OUT")}
+
+# The nets of the output stage's current cross each other at full width.
+# Wide metal of theirs narrows under the crossing of any other net, so that
+# no signal node gains capacitance from it.
+WIDE = ("VDD", "VSS", "OUT")
+
+# Spines at the left, innermost first, with their widths
+SPINE = {"OUT": 2.5, "VDD": 2.5, "VSS": 1.0}
+
+# Outermost buses widened across their rings into the track beside them:
+# cell, net, channel
+BANDS = [("output_stage", "VDD", 3), ("bias_mirror", "VSS", 1)]
+
+# Buses joined to their tracks by straps: cell, net, channel
+STRAPS = [("output_stage", "OUT", 3), ("bias_mirror", "OUT", 1), ("load_mirror", "VDD", 1)]
+
+# Ports labelled at the left end of a track, by channel; OUT on its spine
+LABELS = {"VSS": 0, "VDD": 4, "INP": 1, "INN": 1, "IBIAS": 1}
 
 
 # ----------------------------------------------------------------------
@@ -80,13 +114,18 @@ class Router:
     script: Script
     tracks: dict = field(default_factory=dict)       # (channel, net) -> y
     reach: dict = field(default_factory=dict)        # (channel, net) -> [x]
-    verticals: list = field(default_factory=list)    # x, y0, y1 of metal 3
-    keepouts: list = field(default_factory=list)
+    verticals: list = field(default_factory=list)    # x, y0, y1, width, net of metal 3
+    keepouts: list = field(default_factory=list)     # x, y0, y1
+    widths: dict = field(default_factory=dict)       # (channel, net) -> width, if not TRACK_WIDTH
 
-    def free(self, x, y0, y1):
+    def free(self, x, y0, y1, width=STUB_WIDTH):
         low, high = sorted((y0, y1))
-        for other_x, other_low, other_high in self.verticals + self.keepouts:
-            if abs(other_x - x) < STUB_PITCH and low < other_high + 0.5 \
+        others = [(other_x, other_low, other_high, STUB_WIDTH)
+                  for other_x, other_low, other_high in self.keepouts]
+        others += [vertical[:4] for vertical in self.verticals]
+        for other_x, other_low, other_high, other_width in others:
+            clearance = max(STUB_PITCH, (width + other_width) / 2 + METAL3_SPACE)
+            if abs(other_x - x) < clearance and low < other_high + 0.5 \
                     and other_low - 0.5 < high:
                 return False
         return True
@@ -99,27 +138,62 @@ class Router:
         raise ValueError(f"no room for a metal 3 stub among {len(candidates)} places "
                          f"from x = {candidates[0]:g} um")
 
+    def width(self, channel, net):
+        return self.widths.get((channel, net), TRACK_WIDTH)
+
     def stub(self, net, channel, x, y):
         """Metal 3 from a bus at (x, y) to the net's track in a channel."""
         track = self.tracks[(channel, net)]
-        self.vertical(x, y, track)
+        self.vertical(x, y, track, net=net)
         self.script.via("via2", x, y, VIA2_SIZE)
-        self.script.via("via2", x, track, VIA2_SIZE)
+        if (channel, net) not in METAL3_TRACKS:
+            self.script.via("via2", x, track, VIA2_SIZE)
+        self.reach.setdefault((channel, net), []).append(x)
+
+    def strap(self, net, channel, x, y):
+        """Wide metal 3 from a bus at (x, y) to the net's track, with two cuts
+        of via 2 at each end, or four on a wide track."""
+        track = self.tracks[(channel, net)]
+        self.vertical(x, y, track, STRAP_WIDTH, net)
+        _via_box(self.script, "via2", x, y, STRAP_VIA, VIA2_SIZE)
+        if (channel, net) not in METAL3_TRACKS:
+            across = STRAP_VIA if self.width(channel, net) >= STRAP_VIA + 0.2 else VIA2_SIZE
+            _via_box(self.script, "via2", x, track, STRAP_VIA, across)
         self.reach.setdefault((channel, net), []).append(x)
 
     def join(self, net, x, channels):
         """Metal 3 at x across the net's tracks in the channels, with a via on each."""
         levels = [self.tracks[(channel, net)] for channel in channels]
-        self.vertical(x, min(levels), max(levels))
+        self.vertical(x, min(levels), max(levels), net=net)
         for channel, y in zip(channels, levels):
             self.script.via("via2", x, y, VIA2_SIZE)
             self.reach.setdefault((channel, net), []).append(x)
 
-    def vertical(self, x, y0, y1):
+    def vertical(self, x, y0, y1, width=STUB_WIDTH, net=None):
         low, high = sorted((y0, y1))
-        self.script.paint("metal3", x - STUB_WIDTH / 2, low - 0.2, x + STUB_WIDTH / 2,
-                          high + 0.2)
-        self.verticals.append((x, low, high))
+        self.script.paint("metal3", x - width / 2, low - 0.2, x + width / 2, high + 0.2)
+        self.verticals.append((x, low, high, width, net))
+
+    def crossings(self, net, low, high, left, right):
+        """Metal 3 of other nets, save the wide ones, across the span from
+        left to right between the heights low and high: (x, width) each."""
+        return sorted((x, width) for x, y0, y1, width, other in self.verticals
+                      if other not in (net, *WIDE) and left < x + width / 2
+                      and x - width / 2 < right and y0 < high and low < y1)
+
+    def crosses(self, net, x, y0, y1, width):
+        """Whether metal 3 at x from y0 to y1 would cross the track of another
+        net, save the wide ones, as far as the track reaches so far."""
+        low, high = sorted((y0, y1))
+        for (channel, other), y in self.tracks.items():
+            if other in (net, *WIDE) or not low < y < high:
+                continue
+            xs = self.reach.get((channel, other), [])
+            left = float("-inf") if LABELS.get(other) == channel else min(xs, default=x) - 0.4
+            right = max(xs, default=float("-inf")) + 0.4
+            if left - NECK_CLEARANCE < x + width / 2 and x - width / 2 < right + NECK_CLEARANCE:
+                return True
+        return False
 
     def ring_stub(self, net, channel, x, ring_y, towards):
         """Via 1 onto a ring's first metal, then metal 3 to the track."""
@@ -128,6 +202,26 @@ class Router:
         self.script.paint("metal2", x - 0.2, min(ring_y, landing) - 0.2,
                           x + 0.2, max(ring_y, landing) + 0.2)
         self.stub(net, channel, x, landing)
+
+
+def _via_box(script, kind, x, y, width, height):
+    # The kit's via procedures fill the box with as many cuts as fit
+    script.box(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2),
+               snap(y + height / 2))
+    script.emit(f"sky130::{kind}_draw")
+
+
+def _spans(left, right, holes):
+    """Pieces of left to right outside the holes (x0, x1), none narrower than 0.5 um."""
+    pieces = []
+    start = left
+    for hole_left, hole_right in sorted(holes):
+        if hole_left - start >= 0.5:
+            pieces.append((start, min(hole_left, right)))
+        start = max(start, hole_right)
+    if right - start >= 0.5:
+        pieces.append((start, right))
+    return [(snap(x0), snap(x1)) for x0, x1 in pieces if x1 > x0]
 
 
 # ----------------------------------------------------------------------
@@ -162,17 +256,16 @@ def miller_opamp(record):
 
     # Rows and channels from the bottom up
     tracks = {}
+    widths = {}
     cursor = 0.0
 
     def channel(index):
         nonlocal cursor
         for net in CHANNELS[index]:
-            if (index, net) in RAILS:
-                tracks[(index, net)] = snap(cursor + RAIL_WIDTH / 2)
-                cursor += RAIL_WIDTH + TRACK_PITCH - TRACK_WIDTH
-            else:
-                tracks[(index, net)] = snap(cursor + TRACK_WIDTH / 2)
-                cursor += TRACK_PITCH
+            width = RAIL_WIDTH if (index, net) in RAILS else WIDTHS.get((index, net), TRACK_WIDTH)
+            widths[(index, net)] = width
+            tracks[(index, net)] = snap(cursor + width / 2)
+            cursor += width + TRACK_GAP
         cursor += ROW_GAP
 
     def height(name):
@@ -195,11 +288,11 @@ def miller_opamp(record):
     placed["nulling"].put(stage_right + CELL_GAP, cursor)
     cursor += max(height("output_stage"), height("nulling")) + ROW_GAP
     channel(3)
-    cap_bottom = cursor
-    cursor += height("miller_cap") + ROW_GAP
+    cap_bottom = cursor + CC_CLEARANCE
+    cursor = cap_bottom + height("miller_cap") + ROW_GAP
     channel(4)
 
-    router = Router(script, tracks)
+    router = Router(script, tracks, widths=widths)
 
     # Keep clear of the nulling cell's own stubs
     cell = placed["nulling"]
@@ -230,12 +323,14 @@ def miller_opamp(record):
     _, vz_trunk = placed["nulling"].point(0, vz_y)
     _, bus_y0, _, bus_y1 = cap["VZ"]
     _, plate = cap_cell.point(0, (bus_y0 + bus_y1) / 2)
-    router.vertical(vz_x, vz_trunk, plate)
+    router.vertical(vz_x, vz_trunk, plate, net="VZ")
     script.via("via2", vz_x, vz_trunk, VIA2_SIZE)
     script.via("via3", vz_x, plate, VIA3_SIZE)
 
-    _route_cells(router, placed, pair, mirror, bias, stage, null, cap)
-    _route_channels(router, placed)
+    arrays = {"input_pair": pair, "load_mirror": mirror, "bias_mirror": bias,
+              "output_stage": stage}
+    bands = _route_cells(router, placed, arrays, null)
+    _route_channels(router, placed, bands, cap)
 
     script.emit("select top cell")
     script.emit(f"save {CELL}")
@@ -246,10 +341,15 @@ def miller_opamp(record):
 
 
 def _between_fingers(cell, array, prefer="left"):
-    # Midway between two fingers no via 1 of a strip or a gate lies below
+    """Places midway between two fingers, where no via 1 of a strip or a
+    gate lies below, from the left, from the right, or nearest an x."""
     xs = sorted({finger["x"] for finger in array.placed})
     places = [cell.point(snap((left + right) / 2), 0)[0] for left, right in zip(xs, xs[1:])]
-    return places if prefer == "left" else places[::-1]
+    if prefer == "left":
+        return places
+    if prefer == "right":
+        return places[::-1]
+    return sorted(places, key=lambda x: (abs(x - prefer), x))
 
 
 def _along(left, right, prefer="left"):
@@ -261,8 +361,54 @@ def _along(left, right, prefer="left"):
     return places if prefer == "left" else places[::-1]
 
 
-def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
+def _facing(cell, array, net, towards):
+    """World height of the net's bus nearest the side of the cell that
+    faces up (towards 1) or down (towards -1)."""
+    return max(towards * cell.point(0, level)[1] for level in array.levels[net]) * towards
+
+
+def _band(router, cell, array, net, channel):
+    """Metal 2 that widens a cell's outermost bus across its ring to the
+    net's track in the channel beside it: x0, x1 and the heights of the bus
+    and of the track."""
+    _, _, _, top = cell.world()
+    towards = 1 if router.tracks[(channel, CHANNELS[channel][0])] > top else -1
+    bus = _facing(cell, array, net, towards)
+    outermost = max(towards * _facing(cell, array, other, towards) for other in array.levels)
+    nearest = CHANNELS[channel][0] if towards > 0 else CHANNELS[channel][-1]
+    if towards * bus < outermost or nearest != net:
+        raise ValueError(f"{array.cell}: {net} is not the outermost bus beside its track "
+                         f"in channel {channel}")
+    left, right = (array.ring[0], array.ring[2]) if net == array.ring_net else array.span
+    return {"net": net, "channel": channel, "x0": cell.point(left, 0)[0],
+            "x1": cell.point(right, 0)[0], "bus": bus, "track": router.tracks[(channel, net)]}
+
+
+def _straps(router, cell, array, net, channel):
+    """Straps from the net's bus nearest a channel to its track there, at
+    places between fingers at least STRAP_PITCH apart that cross no other
+    net's track and keep clear of other nets' metal 3."""
+    track = router.tracks[(channel, net)]
+    y = _facing(cell, array, net, 1 if track > cell.world()[3] else -1)
+    last = None
+    for x in _between_fingers(cell, array):
+        if last is not None and x - last < STRAP_PITCH:
+            continue
+        if not router.free(x, y, track, STRAP_WIDTH) or \
+                router.crosses(net, x, y, track, STRAP_WIDTH) or \
+                router.crossings(net, min(y, track), max(y, track), x - QUIET_CLEARANCE,
+                                 x + QUIET_CLEARANCE):
+            continue
+        router.strap(net, channel, x, y)
+        last = x
+    if last is None:
+        raise ValueError(f"no room for a strap of {net} from {array.cell}")
+
+
+def _route_cells(router, placed, arrays, null):
     script = router.script
+    pair, mirror = arrays["input_pair"], arrays["load_mirror"]
+    bias, stage = arrays["bias_mirror"], arrays["output_stage"]
 
     def tap(cell_name, array, bus, channel, level, prefer="left", net=None):
         net = net or bus
@@ -291,13 +437,13 @@ def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
     script.comment("Load mirror")
     tap("load_mirror", mirror, "D1", 1, level=min(mirror.levels["D1"]), net="X")
     tap("load_mirror", mirror, "D2", 1, level=min(mirror.levels["D2"]), net="VA")
-    tap("load_mirror", mirror, "VDD", 1, level=min(mirror.levels["VDD"]), prefer="right")
 
+    # Quiet nets take the places nearest their other stubs, to keep their
+    # tracks short
     script.comment("Bias mirror")
-    tap("bias_mirror", bias, "TAIL", 1, level=min(bias.levels["TAIL"]))
-    tap("bias_mirror", bias, "OUT", 1, level=min(bias.levels["OUT"]))
+    tap("bias_mirror", bias, "TAIL", 1, level=min(bias.levels["TAIL"]),
+        prefer=router.reach[(1, "TAIL")][0])
     tap("bias_mirror", bias, "IBIAS", 1, level=min(bias.levels["IBIAS"]))
-    tap("bias_mirror", bias, "VSS", 1, level=min(bias.levels["VSS"]))
     tap("bias_mirror", bias, "VC", 2, level=min(bias.levels["VC"]), prefer="right")
 
     # VA rises from the first channel to the second across the bias row
@@ -306,10 +452,8 @@ def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
     router.join("VA", x, (1, 2))
 
     script.comment("Output stage")
-    tap("output_stage", stage, "VA", 2, level=min(stage.levels["VA"]))
+    tap("output_stage", stage, "VA", 2, level=min(stage.levels["VA"]), prefer=x)
     tap("output_stage", stage, "VB", 2, level=max(stage.levels["VB"]), prefer="right")
-    tap("output_stage", stage, "OUT", 3, level=min(stage.levels["OUT"]))
-    tap("output_stage", stage, "VDD", 3, level=min(stage.levels["VDD"]), prefer="right")
 
     script.comment("Nulling network")
     cell = placed["nulling"]
@@ -332,45 +476,149 @@ def _route_cells(router, placed, pair, mirror, bias, stage, null, cap):
                     world_y, router.tracks[(3, "VDD")])
     router.stub("VDD", 3, x, world_y)
 
-    script.comment("Miller capacitor")
-    cap_cell = placed["miller_cap"]
-    x0, y0, x1, y1 = cap["OUT"]
-    _, out_y = cap_cell.point(0, (y0 + y1) / 2)
-    track = router.tracks[(4, "OUT")]
-    left, _ = cap_cell.point(x0, 0)
-    for k in range(OUT_STUBS):
-        x = snap(left + 1.0 + k * 1.0)
-        router.vertical(x, track, out_y)
-        script.via("via2", x, track, VIA2_SIZE)
-    router.reach.setdefault((4, "OUT"), []).append(snap(left + OUT_STUBS))
+    # Supplies and output last, in the places the other nets leave
+    script.comment("Supply and output straps")
+    bands = {name: _band(router, placed[name], arrays[name], net, channel)
+             for name, net, channel in BANDS}
+    for band in bands.values():
+        router.reach.setdefault((band["channel"], band["net"]), []).extend(
+            (band["x0"], band["x1"]))
+    for name, net, channel in STRAPS:
+        _straps(router, placed[name], arrays[name], net, channel)
+    return bands
 
 
-def _route_channels(router, placed):
+def _route_channels(router, placed, bands, cap):
     script = router.script
     left_edge = min(cell.world()[0] for cell in placed.values())
     right_edge = max(cell.world()[2] for cell in placed.values())
-    spine_x = {net: snap(left_edge - 1.0 - k * SPINE_PITCH) for k, net in enumerate(SPINE)}
 
-    script.comment("Spine")
+    spine_x = {}
+    edge = left_edge - SPINE_CLEARANCE
+    for net, width in SPINE.items():
+        spine_x[net] = snap(edge - width / 2)
+        edge -= width + SPINE_GAP
+    outer = snap(edge + SPINE_GAP - 1.0)
+
+    # OUT reaches the bottom plates of Cc on metal 3 from its spine
+    cap_cell = placed["miller_cap"]
+    x0, y0, _, y1 = cap["plate"]
+    west, _ = cap_cell.point(x0, 0)
+    plate = sorted((cap_cell.point(0, y0)[1], cap_cell.point(0, y1)[1]))
+    link = (snap(max(plate[1] - LINK_HEIGHT, plate[0])), snap(plate[1]))
+
+    # A band that joins a track runs on to the net's spine, and the spine
+    # lands on each of its tracks and bands with one array of via 2
+    landings = {}
+    for (channel, net), y in router.tracks.items():
+        half = router.width(channel, net) / 2
+        landings[(channel, net)] = (y - half, y + half)
+    for band in bands.values():
+        if band["net"] in spine_x:
+            key = (band["channel"], band["net"])
+            band["x0"] = min(band["x0"], spine_x[band["net"]] - SPINE[band["net"]] / 2)
+            low, high = landings[key]
+            landings[key] = (min(low, band["bus"]), max(high, band["bus"]))
+
+    spans = {}
     for net, x in spine_x.items():
-        router.join(net, x, [channel for channel, name in router.tracks if name == net])
+        channels = [channel for channel, name in router.tracks if name == net]
+        low = min(landings[(channel, net)][0] for channel in channels)
+        high = max(landings[(channel, net)][1] for channel in channels)
+        if net == "OUT":
+            high = max(high, link[1])
+        spans[net] = (snap(low), snap(high))
+        for channel in channels:
+            router.reach.setdefault((channel, net), []).append(x)
+
+    def extent(key):
+        channel, net = key
+        if key in RAILS or LABELS.get(net) == channel:
+            left = outer
+        else:
+            xs = router.reach.get(key, [])
+            if not xs:
+                raise ValueError(f"track {net} of channel {channel} joins nothing")
+            left = min(xs) - (SPINE[net] / 2 if min(xs) == spine_x.get(net) else 0.4)
+        xs = router.reach.get(key, [])
+        right = right_edge if key in RAILS else max(xs, default=left) + 0.4
+        if right <= left:
+            raise ValueError(f"track {net} of channel {channel} joins nothing")
+        return snap(left), snap(right)
+
+    extents = {key: extent(key) for key in router.tracks}
+
+    script.comment("Spines")
+    for net, x in spine_x.items():
+        width = SPINE[net]
+        low, high = spans[net]
+        necks = []
+        for (channel, other), y in router.tracks.items():
+            left, right = extents[(channel, other)]
+            if other in (net, *WIDE) or not low < y < high or not left < x < right:
+                continue
+            half = router.width(channel, other) / 2 + NECK_CLEARANCE
+            necks.append((y - half, y + half))
+        router.verticals.append((x, low, high, width, net))
+        script.paint("metal3", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
+        for y0, y1 in _spans(low, high, necks):
+            script.paint("metal3", x - width / 2, y0, x + width / 2, y1)
+        for channel, name in router.tracks:
+            if name == net and (channel, net) not in METAL3_TRACKS:
+                y0, y1 = landings[(channel, net)]
+                _via_box(script, "via2", x, snap((y0 + y1) / 2), width - 0.2,
+                         max(snap(y1 - y0 - 0.2), VIA2_SIZE))
 
     script.comment("Tracks")
-    outer = min(spine_x.values()) - 1.0
-    for (channel, net), y in router.tracks.items():
-        xs = router.reach.get((channel, net), [])
-        if (channel, net) in RAILS:
-            script.paint("metal2", outer, y - RAIL_WIDTH / 2, right_edge,
-                         y + RAIL_WIDTH / 2)
+    for key, y in router.tracks.items():
+        channel, net = key
+        left, right = extents[key]
+        width = router.width(channel, net)
+        if key in METAL3_TRACKS:
+            crossing = [x for x, y0, y1, other_width, other in router.verticals
+                        if other != net and y0 < y < y1
+                        and left < x + other_width / 2 and x - other_width / 2 < right]
+            if crossing:
+                raise ValueError(f"metal 3 at x = {crossing[0]:g} um crosses the {net} "
+                                 f"track of channel {channel}")
+            script.paint("metal3", left, y - width / 2, right, y + width / 2)
             continue
-        if not xs:
-            raise ValueError(f"track {net} of channel {channel} joins nothing")
-        start = outer if net in PORTS else min(xs) - 0.4
-        script.paint("metal2", start, y - TRACK_WIDTH / 2, max(xs) + 0.4,
-                     y + TRACK_WIDTH / 2)
+        script.paint("metal2", left, y - min(width, TRACK_WIDTH) / 2, right,
+                     y + min(width, TRACK_WIDTH) / 2)
+        if width <= TRACK_WIDTH:
+            continue
+        necks = [(x - other_width / 2 - NECK_CLEARANCE, x + other_width / 2 + NECK_CLEARANCE)
+                 for x, other_width in router.crossings(net, y - width / 2, y + width / 2,
+                                                        left, right)]
+        for x0, x1 in _spans(left, right, necks):
+            script.paint("metal2", x0, y - width / 2, x1, y + width / 2)
 
+    script.comment("Bands over the rings")
+    for band in bands.values():
+        low, high = sorted((band["bus"], band["track"]))
+        holes = [(x - width / 2 - GAP_CLEARANCE, x + width / 2 + GAP_CLEARANCE)
+                 for x, width in router.crossings(band["net"], low, high, band["x0"], band["x1"])]
+        for x0, x1 in _spans(band["x0"], band["x1"], holes):
+            script.paint("metal2", x0, low, x1, high)
+
+    script.comment("Output to Cc")
+    x = spine_x["OUT"]
+    script.paint("metal3", x - SPINE["OUT"] / 2, link[0], west + LINK_OVERLAP, link[1])
+
+    # Every port is labelled on metal 2, OUT on a pad under its spine where
+    # the collector of the output stage joins it. The label stands on a
+    # tab left of the pad's vias, so that it stays on metal 2.
     script.comment("Ports")
+    half = SPINE["OUT"] / 2
+    low = snap(router.tracks[(3, "OUT")] - router.width(3, "OUT") / 2)
+    high = snap(low + 2 * half)
+    tab = snap(x - half - SPINE_GAP / 2)
+    script.paint("metal2", x - half, low, x + half, high)
+    script.paint("metal2", tab, low, x - half, low + 0.6)
+    _via_box(script, "via2", x, snap((low + high) / 2), 2 * half - 0.2, high - low - 0.2)
     for net in PORTS:
-        channel = 0 if net == "VSS" else 4 if net in ("VDD", "OUT") else 1
-        y = router.tracks[(channel, net)]
+        if net == "OUT":
+            script.label(net, "metal2", tab + 0.05, low + 0.1, tab + 0.25, low + 0.5)
+            continue
+        y = router.tracks[(LABELS[net], net)]
         script.label(net, "metal2", outer + 0.1, y - 0.15, outer + 0.5, y + 0.15)
