@@ -17,7 +17,7 @@ the whole amplifier is written.
 | --- | --- |
 | `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, sizes the amplifier, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
 | `make test` | runs the tests (pytest), after drawing the layouts, sweeping the tables and writing the sizing record they read |
-| `make wiring` | extracts miller_opamp with `signoff extract` and prints the wiring capacitance of VA, VZ and OUT beside the engine's assumption |
+| `make wiring` | extracts miller_opamp with `signoff extract` and prints the wiring capacitance of VA, VZ and OUT beside the engine's assumption, and the resistance from the VDD, OUT and VSS ports to each device group |
 
 `make tables` writes build/tables/DEVICE_CORNER.npz (section 4), `make
 squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
@@ -532,11 +532,16 @@ The offset is the sigma of 40 mismatch samples at tt.
 | tt_hot | 62.8 | 21.7 | 60.09 | 17.1 | 242 | 12.7 | 74.2 | 63.1 |
 | ss_room | 67.5 | 23.6 | 68.58 | 13.3 | 237 | 13.2 | 80.3 | 65.6 |
 
-The offset sigma is 1.23 mV. The extracted amplifier misses the UGF at
-ss_hot (19.49 MHz against 20 MHz) and the phase margin at ff_cold (59.96
-deg against 60 deg), and of the crossing rows phase_margin_fast_hot (58.0
-to 59.5 deg); these three stay on signoff/pending with their figures, and
-closing them is the work of the next issue. At tt the same bench on the
+The offset sigma is 1.23 mV. On that commit the extracted amplifier
+missed the UGF at ss_hot (19.49 MHz against 20 MHz) and the phase margin at
+ff_cold (59.96 deg against 60 deg), and of the crossing rows
+phase_margin_fast_hot (58.0 to 59.5 deg). The supply and output routing of
+section 8.2 meets the phase margin at all six corners (60.29 deg at tt_hot
+the least, 60.82 deg at ff_cold) and raises the UGF at ss_hot to 19.96 MHz
+and the fast and hot crossing to 58.55 deg at its worst point (`signoff
+sim signoff/opamp.toml loop` on commit eb37af8). The UGF row and the fast
+and hot crossing are still missed, and closing them is the work of the
+next issue. At tt the same bench on the
 schematic reads 25.19 MHz and 71.08 deg against 23.26 MHz and 66.52 deg
 extracted (`signoff sim signoff/opamp.toml loop --corner tt`, with and
 without `--schematic`, on commit ac25d77). Section 8.3 gives the wiring that
@@ -593,22 +598,32 @@ m6_half_width_gain (the same patch as m6_half_width) dc_gain. Their builds
 rewrite the record, the schematic and the layout, so the row is simulated
 on the extracted netlist. In the CI run on commit b7c427a, on the
 schematic, second_stage_half was caught at 53.2 deg, m6_half_width at 55.0
-deg and m6_half_width_gain at 58.6 dB, each at tt_hot. Since the layout,
-phase_margin fails without a fault (59.96 deg at ff_cold), so no fault can
-turn it from pass to fail. m6_half_width, second_stage_half,
-inverted_load_ratio_spec and m8_shorted_phase_margin stay on
-signoff/pending for that reason until the row is met. m6_half_width_gain
-is caught on the extracted netlist (57.4 dB at tt_hot, run on commit
-ac25d77). inverted_load_ratio_spec (Cc/CL in step 6 of the engine)
-wrote the same netlist on the schematic as well. The same patch, planted
-as inverted_load_ratio_engine, is caught by the unit test of step 6
+deg and m6_half_width_gain at 58.6 dB, each at tt_hot. With the first
+layout, phase_margin failed without a fault (59.96 deg at ff_cold on
+commit ac25d77), so no fault could turn it from pass to fail, and
+m6_half_width, second_stage_half, inverted_load_ratio_spec and
+m8_shorted_phase_margin were put on signoff/pending for that reason.
+m6_half_width_gain is caught on the extracted netlist (57.4 dB at tt_hot,
+run on commit ac25d77). inverted_load_ratio_spec (Cc/CL in step 6 of the
+engine) wrote the same netlist on the schematic as well. The same patch,
+planted as inverted_load_ratio_engine, is caught by the unit test of step 6
 (section 5).
+
+Since the supply and output routing (commit eb37af8) phase_margin passes
+without a fault. On patched copies of that commit, built as their entries
+in signoff/opamp.toml say, `signoff sim signoff/opamp.toml loop` read
+33.3 deg at ff_cold with m8_shorted and 51.0 deg at ff_cold with
+second_stage_half, so both fail the row. m6_half_width met it (64.1 deg
+at ff_cold the least), because Rz follows 1/gm6, and
+inverted_load_ratio_spec wrote the same netlist and met it (60.29 deg).
+`signoff run signoff/opamp.toml --only faults` was not run to its end on
+that commit.
 
 m8_shorted (tests/faults/m8_shorted.patch) joins the drain and source of
 one finger of M8 on first metal in the layout writer, so VA and VZ are
 shorted and the right-half-plane zero returns. It is planted three times:
-m8_shorted_lvs must fail LVS, m8_shorted_phase_margin phase_margin (open,
-as above), and m8_shorted_phase_margin_slow_cold the slow and cold
+m8_shorted_lvs must fail LVS, m8_shorted_phase_margin phase_margin (see
+above), and m8_shorted_phase_margin_slow_cold the slow and cold
 crossing, which the extracted amplifier meets. On a patched copy of commit
 ac25d77 the extracted amplifier reads 32.1 deg (ff_cold) to 40.2 deg at
 the six corners and 39.6 to 40.6 deg at the slow and cold crossing
@@ -776,24 +791,50 @@ stubs that drop from a bus between two fingers, where no via 1 lies. VA
 crosses the bias row on one metal 3 riser. VZ rises from its trunk in the
 nulling cell on one metal 3 line straight to the top plates of Cc, which
 is flipped to bring its VZ bus down. OUT, VDD and VSS join their tracks
-on a spine of metal 3 at the left side. The ports are labelled on metal 2
-in the top cell: VSS on the bottom rail, VDD and OUT at the top, and INP,
-INN and IBIAS in the first channel.
+on spines of metal 3 at the left side. The ports are labelled on metal 2
+in the top cell: VSS on the bottom rail, VDD on the top rail, OUT on its
+spine beside the output stage, and INP, INN and IBIAS in the first channel.
+
+VDD, VSS and OUT carry the current of the second stage (164 uA) and are
+drawn wide. The VDD bus of the output stage and the VSS bus of the bias row
+are the outermost buses of their cells, and each is widened across its
+ring into the track beside it, so that it forms a band of metal 2 about
+4 um wide along the row that runs on to its spine. OUT leaves the output
+stage and the bias row, and VDD the load mirror, by straps of metal 3
+0.9 um wide with two cuts of via 2 on the bus, between fingers and at
+least 12 um apart. The straps of the output stage end in a metal 3
+collector above its VDD band, which joins the OUT spine, and the OUT spine
+rises beside Cc and enters its bottom plates on metal 3. The spines of OUT
+and VDD are 2.5 um wide and that of VSS 1 um, and the first channel's OUT
+and VDD tracks are 2.5 um and 2 um wide. The straps and tracks are placed
+by the same rules at any sizing, so a change of finger or unit counts
+redraws them.
+
+No signal node may gain capacitance from this metal. A wide track or band
+narrows to the bus or track width under the crossing of any other net
+(1 um clear of it for a track, 2 um for a band), straps keep 4 um from
+other nets' metal 3 and cross no other net's track, and the quiet nets
+lie at the bottom of the first channel (X, VA, TAIL, then IBIAS, INN,
+INP, OUT, VDD and VSS). The bias row's TAIL stub and the output stage's VA
+stub take the places nearest the other stubs of their nets, to keep those
+tracks short, and Cc stands 1 um further above the OUT collector than a
+channel's row gap, to keep VZ's bus off it.
 
 | Port | Track |
 | --- | --- |
 | VSS | bottom rail, metal 2, 2 um |
 | VDD | top rail, metal 2, 2 um |
-| OUT | top channel, joined to Cc's bottom plates, the spine, M6 and M7 |
+| OUT | metal 2 pad under the OUT spine where the output stage's collector joins it; the spine reaches M7 in the first channel and Cc's bottom plates |
 | INP, INN | first channel, from the upper gate buses of the input pair |
 | IBIAS | first channel, from the bias row |
 
 The layout passes the kit's DRC decks in Magic and KLayout, matches
 cells/miller_opamp.spice in LVS with its ports and device sizes (15
 devices, the four MIM units merged into Cc), and is extracted with R and C.
-Its bounding box is 18305 um2, which meets the stretch row of 20000 um2
-(`signoff run signoff/opamp.toml` on commit ac25d77). The cells take the
-areas below in that run, drawn on their own.
+Its bounding box is 19516 um2, which meets the stretch row of 20000 um2
+(`signoff run signoff/opamp.toml --only drc,lvs,pex` on commit eb37af8;
+18305 um2 on commit ac25d77 before the supply routing). The cells take the
+areas below in the run on commit ac25d77, drawn on their own.
 
 | Cell | Area (um2) |
 | --- | ---: |
@@ -807,25 +848,34 @@ areas below in that run, drawn on their own.
 
 ![miller_opamp](doc/miller_opamp.png)
 
-### 8.3 Wiring capacitance
+### 8.3 Wiring capacitance and resistance
 
 The engine assumes 20 fF to 40 fF of wiring on VA, VZ and OUT. `make
 wiring` extracts the amplifier with `signoff extract` and prints, with
 launchsize/wiring.py, each node's extracted capacitance to AC ground (VSS,
 VDD and the substrate) and to every other net. CI runs it after the
-layout. The figures below are from commit ac25d77.
+layout. The figures below are from commit eb37af8, beside those of commit
+e1ade21 before the supply and output routing of section 8.2 (the same as
+on commit ac25d77).
 
-| Net | To ground (fF) | Total (fF) | Assumed (fF) |
-| --- | ---: | ---: | --- |
-| VA | 89.5 | 179.0 | 20 to 40 |
-| VZ | 46.6 | 213.6 | 20 to 40 |
-| OUT | 187.9 | 402.3 | 20 to 40 |
+| Net | To ground (fF) | Total (fF) | To ground, e1ade21 (fF) | Total, e1ade21 (fF) | Assumed (fF) |
+| --- | ---: | ---: | ---: | ---: | --- |
+| VA | 88.25 | 178.48 | 89.46 | 179.01 | 20 to 40 |
+| VZ | 46.13 | 213.35 | 46.59 | 213.59 | 20 to 40 |
+| OUT | 226.62 | 440.96 | 187.90 | 402.28 | 20 to 40 |
+
+The wide supply and output metal adds 38.7 fF from OUT to ground, 1.9% of
+its 2 pF load, most of it in the OUT spine, the first channel's OUT track,
+the collector and the straps over the VDD and VSS bands. TAIL has
+17.11 fF to ground and 56.99 fF in total (17.19 fF and 57.63 fF on commit
+e1ade21). X has 61.989 fF to ground and 92.373 fF in total (61.984 fF and
+92.367 fF), 0.005 fF more, which no change of the routing near X removed.
 
 VA and OUT carry more than twice the assumption. Most of VA's figure lies
 inside the cells, as the extraction of each cell on its own shows (table
 below, `signoff extract` on a copy of commit 90f8be7 whose configuration
 names the cells, read by launchsize/wiring.py). The routing between the
-cells adds about 9.5 fF. OUT has 2 pF of load beside its wiring.
+cells adds about 8 fF. OUT has 2 pF of load beside its wiring.
 
 | Cell | Bus on VA | To ground (fF) |
 | --- | --- | ---: |
@@ -834,12 +884,12 @@ cells adds about 9.5 fF. OUT has 2 pF of load beside its wiring.
 | input_pair | drain buses D2 of M2 | 4.5 |
 | nulling | drain buses and trunk of M8 and M13 | 5.1 |
 | sum | | 80.0 |
- Of the total of
-VZ, 152.5 fF lies between VZ and OUT: Magic counts metal 4 over metal 3
-inside every MIM unit (38 fF each) on top of the MIM device, so the
-extracted Cc is 4.7% larger than drawn. The figure follows the metal 4
-that the kit's generator puts over each plate: on a copy of commit 90f8be7
-with the generator's contact coverage at 30% (ccov 30 in
+
+Of the total of VZ, 152.5 fF lies between VZ and OUT: Magic counts metal 4
+over metal 3 inside every MIM unit (38 fF each) on top of the MIM device,
+so the extracted Cc is 4.7% larger than drawn. The figure follows the
+metal 4 that the kit's generator puts over each plate: on a copy of commit
+90f8be7 with the generator's contact coverage at 30% (ccov 30 in
 launchsize/layout/capacitor.py), `signoff extract` of miller_cap gave
 13.6 fF a unit. On that copy the extracted amplifier read 19.75 MHz at
 ss_hot and 58.30 deg at ff_cold (`signoff run signoff/opamp.toml --only
@@ -847,6 +897,48 @@ drc,lvs,pex,spec`), so less metal 4 gains 1.3% of UGF and loses 1.7 deg of
 phase margin, and the design keeps the generator's full coverage. A direct
 33 fF lies between VA and OUT. These figures go into the engine's model in
 the next issue.
+
+The resistance of VDD, OUT and VSS is read from the same extraction
+(`python -m launchsize.wiring FILE --resistance VDD OUT VSS`, which `make
+wiring` runs). The fingers of one device form a group (same model, W, L
+and nets on their pins). With the port node held at 0 V and 1 A shared
+equally among a group's terminals, the reader solves the net's resistor
+network and gives the mean voltage of the terminals, in ohm. Magic joins
+every terminal to the rest of its net through resistors of its own, about
+210 ohm for each pfet finger and 20 ohm for each nfet unit here, which no
+routing changes. The reader therefore also gives the figure with every
+other node of the net joined to the port (in terminals), and the
+difference is the routing's share. The table below compares commit
+e1ade21 with commit eb37af8 (`make wiring`).
+
+| Port to | Terminals | Before (ohm) | After (ohm) | In terminals, after (ohm) | Routing, before (ohm) | Routing, after (ohm) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| VDD, sources of M6 | 21 | 49.35 | 12.06 | 10.03 | 39.19 | 2.03 |
+| VDD, sources of M3 | 4 | 96.02 | 61.60 | 52.78 | 43.39 | 8.82 |
+| VDD, sources of M4 | 4 | 96.23 | 61.58 | 52.67 | 43.39 | 8.91 |
+| OUT, drains of M6 | 21 | 34.71 | 11.75 | 10.04 | 24.69 | 1.71 |
+| OUT, drains of M7 | 16 | 34.65 | 5.99 | 1.27 | 33.40 | 4.72 |
+| OUT, bottom plates of Cc | 4 | 8.41 | 1.00 | 0.83 | | |
+| VSS, sources of M7 | 16 | 14.06 | 5.85 | 1.23 | 12.65 | 4.62 |
+| VSS, sources of M5 | 6 | 16.08 | 7.86 | 3.21 | 12.61 | 4.65 |
+
+The figures of the loop gain on the extracted amplifier follow, from
+`signoff sim signoff/opamp.toml loop --corner tt,ss_hot,ff_cold` on both
+commits. The last row is the fast and hot point of the crossing rows.
+
+| Corner | Gain before (dB) | Gain after (dB) | UGF before (MHz) | UGF after (MHz) | PM before (deg) | PM after (deg) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 67.96 | 68.44 | 23.26 | 23.78 | 66.52 | 67.29 |
+| ss_hot | 67.13 | 67.64 | 19.49 | 19.96 | 72.87 | 73.30 |
+| ff_cold | 68.38 | 68.84 | 28.97 | 29.63 | 59.96 | 60.82 |
+| ff_cold, 125 C, 1.26 V | 66.15 | 66.37 | 21.37 | 21.57 | 58.01 | 58.55 |
+
+With every resistor of VDD, OUT and VSS that touches no terminal set to
+1 mOhm, the same decks in ngspice on the extraction of commit eb37af8 gave
+at most 0.03 MHz and 0.04 deg more, so the routing's resistance no longer
+matters. With the terminals' own resistors set to 1 mOhm as well, they
+gave 0.5 MHz and 0.5 deg more (20.46 MHz at ss_hot, 61.29 deg at
+ff_cold). That part lies in Magic's model of each finger.
 
 `make wiring` also writes build/extracted/wiring.toml, the extracted
 capacitance between each two nodes of the engine's loop model (X, TAIL, VA,
