@@ -46,6 +46,7 @@ class Inputs:
     bias: dict
     nulling: dict
     gain_points: tuple = ()     # crossings where the search holds the gain as well
+    pm_points: tuple = ()       # and where it holds the phase margin
     wiring: dict = None         # extracted capacitance between loop nodes, in farads
 
 
@@ -137,11 +138,16 @@ def load_inputs(design_path):
     if (not isinstance(searched, list) or not searched
             or not all(isinstance(name, str) and name in crossing_names for name in searched)):
         raise SizingError(f"{design_path}: [nulling] search_points must name crossings")
-    gain_points = design.get("search", {}).get("gain_points", [])
-    if (not isinstance(gain_points, list)
-            or not all(isinstance(name, str) and name in crossing_names for name in gain_points)
-            or len(set(gain_points)) != len(gain_points)):
-        raise SizingError(f"{design_path}: [search] gain_points must name crossings, each once")
+
+    def search_points(key):
+        names = design.get("search", {}).get(key, [])
+        if (not isinstance(names, list)
+                or not all(isinstance(name, str) and name in crossing_names for name in names)
+                or len(set(names)) != len(names)):
+            raise SizingError(f"{design_path}: [search] {key} must name crossings, each once")
+        return tuple(names)
+
+    gain_points, pm_points = search_points("gain_points"), search_points("pm_points")
 
     # VCM is where steps 1 to 8 size the amplifier; the joint search then
     # moves it on the grid of VCM_STEP_MV, so it starts on that grid
@@ -167,7 +173,7 @@ def load_inputs(design_path):
         cl=read(section, "cl_pf", "[inputs]") * 1e-12,
         vcm=vcm,
         ibias=read(section, "ibias_ua", "[inputs]") * 1e-6,
-        margins=margins, bias=bias, nulling=nulling, gain_points=tuple(gain_points),
+        margins=margins, bias=bias, nulling=nulling, gain_points=gain_points, pm_points=pm_points,
         wiring=wiring)
 
 
@@ -188,7 +194,10 @@ def load_wiring(path):
         if len(names) != 2 or not set(names) <= known or names[0] == names[1]:
             raise SizingError(f"{path}: {key!r} is not two nodes of the loop model "
                               f"({', '.join(sorted(known))})")
-        farads = _number(value, f"{path}: {key}") * 1e-15
+        # A coupling under the summary's 0.01 fF is written as 0.00
+        farads = _number(value, f"{path}: {key}", positive=False) * 1e-15
+        if farads < 0:
+            raise SizingError(f"{path}: {key} must not be negative, not {value}")
         wiring[(names[0], "VSS" if names[1] == "ground" else names[1])] = farads
     return wiring
 
@@ -381,7 +390,7 @@ BOUNDS = {
 # Scale of each margin in the score: one unit of score is one scale
 SCALES = {
     "gain_db": 1.0, "ugf_mhz": 1.0, "pm_deg": 2.0, "noise_nv": 1.0, "offset_mv": 0.1,
-    "idd_ua": 10.0, "slew_vus": 2.0, "window_low_mv": 20.0, "window_high_mv": 20.0,
+    "idd_ua": 1.0, "slew_vus": 2.0, "window_low_mv": 20.0, "window_high_mv": 20.0,
     "margin9_mv": 20.0, "headroom4_mv": 20.0, "margin15_mv": 20.0,
 }
 
@@ -518,7 +527,7 @@ def targets(inputs):
         Target("ugf_mhz", bound("unity_gain_frequency", "min") * margins["ugf"], "min", locked,
                "unity_gain_frequency"),
         Target("pm_deg", bound("phase_margin", "min") + margins["pm_deg"] + margins["pm_model_deg"],
-               "min", locked, "phase_margin"),
+               "min", locked + inputs.pm_points, "phase_margin"),
         Target("noise_nv", bound("input_noise", "max") - margins["noise_nv"], "max", locked,
                "input_noise"),
         Target("offset_mv", bound("offset_sigma", "max") - margins["offset_mv"], "max", locked,
@@ -673,7 +682,8 @@ class Engine:
         self.targets = targets(inputs)
         self.points = {point.name: point for point in inputs.corners + inputs.crossings}
         self.searched = tuple(point.name for point in inputs.corners) + tuple(
-            dict.fromkeys((inputs.nulling["headroom4_point"],) + inputs.gain_points))
+            dict.fromkeys((inputs.nulling["headroom4_point"],) + inputs.gain_points
+                          + inputs.pm_points))
         self.crossing_targets = crossing_targets(inputs, inputs.nulling["search_points"])
         # Every point where a form of M13's gate is counted: the loop rows at
         # every crossing, beside every target at the locked corners

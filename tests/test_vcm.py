@@ -263,6 +263,16 @@ def test_gain_points_must_name_crossings_once(tmp_path, line):
         sizing.load_inputs(_design_copy(tmp_path, text))
 
 
+@pytest.mark.parametrize("line", ['pm_points = ["tt"]\n', 'pm_points = "ff_hot_126_low"\n',
+                                  'pm_points = ["ff_hot_126_low", "ff_hot_126_low"]\n',
+                                  'pm_points = ["nowhere"]\n'])
+def test_pm_points_must_name_crossings_once(tmp_path, line):
+    text, count = re.subn(r"^pm_points\s*=.*\n", line, DESIGN.read_text(), flags=re.M)
+    assert count == 1
+    with pytest.raises(sizing.SizingError, match=r"\[search\] pm_points must name crossings"):
+        sizing.load_inputs(_design_copy(tmp_path, text))
+
+
 def test_squarelaw_baseline_needs_its_own_vcm(tmp_path):
     from launchsize import squarelaw
     head, table, bias = DESIGN.read_text().rpartition("\n[squarelaw.bias]\n")

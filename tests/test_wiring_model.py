@@ -61,7 +61,8 @@ def test_summary_needs_every_loop_node(root, tmp_path, capsys):
     ('[capacitance_ff]\n"VA VQ" = 1.0\n', "not two nodes"),
     ('[capacitance_ff]\n"VA VA" = 1.0\n', "not two nodes"),
     ('[capacitance_ff]\n"VA ground" = "many"\n', "not a number"),
-    ('[capacitance_ff]\n"VA ground" = -1.0\n', "must be positive"),
+    ('[capacitance_ff]\n"VA ground" = -1.0\n', "must not be negative"),
+    ('[capacitance_ff]\n"VA ground" = -0.01\n', "must not be negative"),
     ("[capacitance_ff\n", "wiring.toml"),
 ])
 def test_garbled_summary_refused(tmp_path, body, words):
@@ -69,6 +70,12 @@ def test_garbled_summary_refused(tmp_path, body, words):
     path.write_text(body)
     with pytest.raises(sizing.SizingError, match=words.replace("[", r"\[")):
         sizing.load_wiring(path)
+
+
+def test_rounded_coupling_read_as_zero(tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text('[capacitance_ff]\n"X OUT" = 0.00\n"VA ground" = 0.01\n')
+    assert sizing.load_wiring(path) == {("X", "OUT"): 0.0, ("VA", "VSS"): pytest.approx(1e-17)}
 
 
 def test_missing_summary_refused(tmp_path):
