@@ -457,21 +457,45 @@ def _transconductance(matrix, nodes, out_a, out_b, in_a, in_b, value):
                 matrix[row, column] += sign_out * sign_in * value
 
 
-def loop_matrices(op, cc, cl, wiring=None):
+# Places of the nulling branches whose extracted resistance the loop takes:
+# one finger of M8, one of M13, and the two heads of the series poly
+TERMINALS = ("M8", "M13", "RP")
+
+
+def nulling_branches(op, terminals=None):
+    """Conductance of the M8 and M13 branches between VA and VZ, in series
+    with what the layout puts in them.
+
+    terminals gives the extracted resistance, in ohms, of the drain and
+    source of one finger of M8 ("M8") and of M13 ("M13"), and of both heads
+    of the series poly ("RP").
+    """
+    terminals = terminals or {}
+    g8, g13 = op.g8, op.g13
+    if g8 > 0:
+        g8 = 1 / (1 / g8 + terminals.get("M8", 0.0) / op.devices["M8"].device.fingers)
+    if g13 > 0:
+        heads = terminals.get("RP", 0.0) if op.form == "series" else 0.0
+        g13 = 1 / (1 / g13 + terminals.get("M13", 0.0) / op.devices["M13"].device.fingers + heads)
+    return g8, g13
+
+
+def loop_matrices(op, cc, cl, wiring=None, terminals=None):
     """Conductance and capacitance of the follower with its probe.
 
     wiring maps pairs of loop nodes (or a node and "ground") to the
-    extracted capacitance between them, in farads.
+    extracted capacitance between them, in farads; terminals is the
+    resistance of the nulling branches (nulling_branches).
     """
     nodes = {name: index for index, name in enumerate(LOOP_NODES)}
     size = len(nodes) + 1
     g, c = np.zeros((size, size)), np.zeros((size, size))
 
+    branches = dict(zip(("M8", "M13"), nulling_branches(op, terminals)))
     for name, bias in op.devices.items():
         drain, gate, source, body = nets(op.form, name)
-        if name in ("M8", "M13"):
-            conductance = op.g8 if name == "M8" else op.g13
-            _stamp(g, nodes, drain, source, conductance)
+        if name in branches:
+            _stamp(g, nodes, drain, source, branches[name])
         else:
             _transconductance(g, nodes, drain, source, gate, source, bias.gm)
             _transconductance(g, nodes, drain, source, body, source, bias.total("gmb"))
@@ -509,9 +533,9 @@ class Loop:
     response: np.ndarray
 
 
-def loop_gain(op, cc, cl, frequencies=None, wiring=None):
+def loop_gain(op, cc, cl, frequencies=None, wiring=None, terminals=None):
     """Loop gain of the follower by double injection at the probe, and its figures."""
-    nodes, g, c = loop_matrices(op, cc, cl, wiring)
+    nodes, g, c = loop_matrices(op, cc, cl, wiring, terminals)
     if frequencies is None:
         frequencies = np.logspace(0, 10, 1001)
     probe = len(g) - 1

@@ -48,6 +48,7 @@ class Inputs:
     gain_points: tuple = ()     # crossings where the search holds the gain as well
     pm_points: tuple = ()       # and where it holds the phase margin
     wiring: dict = None         # extracted capacitance between loop nodes, in farads
+    terminals: dict = None      # extracted resistance in the nulling branches, in ohms
 
 
 MARGINS = ("ugf", "gain_db", "pm_deg", "noise_nv", "offset_mv", "slew", "window_mv",
@@ -161,11 +162,12 @@ def load_inputs(design_path):
                           f"{low / 1e3:g} to {high / 1e3:g} V")
 
     # A relative name is taken from the project root, as for the limits
-    wiring = None
+    wiring = terminals = None
     if "wiring" in section:
         if not isinstance(section["wiring"], str):
             raise SizingError(f"{design_path}: [inputs] wiring is not a file name")
-        wiring = load_wiring(design_path.resolve().parent.parent / section["wiring"])
+        summary = design_path.resolve().parent.parent / section["wiring"]
+        wiring, terminals = load_wiring(summary), load_terminals(summary)
 
     return Inputs(
         path=design_path, kit=limits.kit, limits=limits, corners=corners, crossings=crossings,
@@ -174,7 +176,7 @@ def load_inputs(design_path):
         vcm=vcm,
         ibias=read(section, "ibias_ua", "[inputs]") * 1e-6,
         margins=margins, bias=bias, nulling=nulling, gain_points=gain_points, pm_points=pm_points,
-        wiring=wiring)
+        wiring=wiring, terminals=terminals)
 
 
 def load_wiring(path):
@@ -200,6 +202,28 @@ def load_wiring(path):
             raise SizingError(f"{path}: {key} must not be negative, not {value}")
         wiring[(names[0], "VSS" if names[1] == "ground" else names[1])] = farads
     return wiring
+
+
+def load_terminals(path):
+    """Resistance in the nulling branches from a wiring summary, in ohms; a
+    summary without [terminal_ohm] gives none."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    table = data.get("terminal_ohm", {})
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: [terminal_ohm] is not a table")
+    terminals = {}
+    for key, value in table.items():
+        if key not in amplifier.TERMINALS:
+            raise SizingError(f"{path}: [terminal_ohm] {key!r} is not one of "
+                              f"{', '.join(amplifier.TERMINALS)}")
+        terminals[key] = _number(value, f"{path}: [terminal_ohm] {key}", positive=False)
+        if terminals[key] < 0:
+            raise SizingError(f"{path}: [terminal_ohm] {key} must not be negative, not {value}")
+    return terminals
 
 
 def load_corner_tables(folder, inputs):
@@ -293,7 +317,8 @@ def predict(sizes, tables, point, inputs, nvt=None):
     try:
         op = amplifier.operating_point(sizes, tables, point, sizes.vcm, inputs.ibias)
         cc = amplifier.drawn_capacitance(sizes.cc_side, point.passives)
-        loop = amplifier.loop_gain(op, cc, inputs.cl, wiring=inputs.wiring)
+        loop = amplifier.loop_gain(op, cc, inputs.cl, wiring=inputs.wiring,
+                                   terminals=inputs.terminals)
     except (AmplifierError, TableError) as error:
         prediction.error = str(error)
         return prediction

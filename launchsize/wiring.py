@@ -251,8 +251,9 @@ def pairs(path, nets=LOOP):
     return found
 
 
-def summary(found, source, note):
-    """TOML text of pair capacitances, for the engine's loop model."""
+def summary(found, source, note, terminal_ohms=None):
+    """TOML text of pair capacitances and of the resistance in the nulling
+    branches, for the engine's loop model."""
     lines = [
         "# ----------------------------------------------------------------------",
         "# wiring.toml    extracted wiring capacitance of the loop's nodes",
@@ -269,6 +270,13 @@ def summary(found, source, note):
                                                            rank.get(item[0][1], 99))):
         key = f'"{first} {second}"'
         lines.append(f"{key:<{width}} = {value:.2f}")
+    if terminal_ohms:
+        lines += ["", "# Drain and source of one finger of M8 and of M13, and both heads of the",
+                  "# series poly, in ohms", "[terminal_ohm]"]
+        for name in NULLING:
+            if name in terminal_ohms:
+                key = f'"{name}"'
+                lines.append(f"{key:<5} = {terminal_ohms[name]:.1f}")
     return "\n".join(lines) + "\n"
 
 
@@ -547,6 +555,70 @@ def resistance_table(rows):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------
+# Resistance in the nulling branches
+# ----------------------------------------------------------------------
+# Magic ties each device terminal to its net through resistors of its own
+# (about 200 ohm on a PMOS finger), which lie in series with the channel of
+# M8 and M13 and so add to Rz
+NULLING = ("M8", "M13", "RP")
+
+
+def _terminal_ohms(network):
+    """Resistance from a node to the rest of its net: the resistors that touch
+    it, in parallel (zero for a node that no resistor touches)."""
+    conductance = {}
+    for resistor in network.resistors:
+        for node in (resistor.first, resistor.second):
+            conductance[node] = conductance.get(node, 0.0) + 1 / resistor.ohms
+    return lambda node: 1 / conductance[node] if node in conductance else 0.0
+
+
+def _nulling_place(device):
+    """M8, M13 or RP for a finger or poly of the nulling network, else None."""
+    model = device.model.lower()
+    nets = [net_of(pin) for pin in device.pins]
+    if "res_high_po" in model:
+        return "RP" if {nets[0], nets[1]} == {"vz", "vp"} else None
+    if "fet" not in model or len(nets) != 4:
+        return None
+    channel = {nets[0], nets[2]}
+    if "va" not in channel or len(channel) != 2:
+        return None
+    other = (channel - {"va"}).pop()
+    if "pfet" in model and other == "vz":
+        return "M8"
+    if "nfet" in model and other in ("vz", "vp"):
+        return "M13"
+    return None
+
+
+def terminals(path):
+    """Resistance of the drain and source of one finger of M8 and of M13 (the
+    mean over their fingers) and of both heads of the series poly, in ohms.
+    M8 is a PMOS between VA and VZ, M13 an NMOS between VA and VZ or VP, and
+    the poly joins VZ and VP; an extraction without M8 or M13 is refused."""
+    network = read_network(path)
+    ohms = _terminal_ohms(network)
+    found = {name: [] for name in NULLING}
+    for device in network.devices:
+        place = _nulling_place(device)
+        if place is None:
+            continue
+        ends = (device.pins[0], device.pins[1]) if place == "RP" else (device.pins[0],
+                                                                       device.pins[2])
+        found[place].append(sum(ohms(end) for end in ends))
+    missing = [name for name in ("M8", "M13") if not found[name]]
+    if missing:
+        raise WiringError(f"{network.path}: no finger of {' or '.join(missing)} between VA and "
+                          f"VZ or VP in {network.cell}")
+    result = {name: sum(values) / len(values) for name, values in found.items()
+              if values and name != "RP"}
+    if found["RP"]:
+        result["RP"] = sum(found["RP"])
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m launchsize.wiring",
                                      description="wiring capacitance of nets in an extracted netlist")
@@ -563,6 +635,7 @@ def main(argv=None):
     try:
         rows = wiring(options.file, options.nets)
         found = pairs(options.file) if options.summary else None
+        nulling = terminals(options.file) if options.summary else None
         groups = resistance(options.file, options.resistance) if options.resistance else None
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
@@ -573,7 +646,7 @@ def main(argv=None):
         print()
         print(resistance_table(groups))
     if found is not None:
-        Path(options.summary).write_text(summary(found, options.file, options.note))
+        Path(options.summary).write_text(summary(found, options.file, options.note, nulling))
         print(f"wiring: {options.summary}")
     return 0
 

@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------
 # test_wiring_model.py    extracted wiring in the engine's loop model
 # ----------------------------------------------------------------------
+import copy
 import json
 
 import pytest
 
 from launchsize import amplifier, sizing
-from launchsize.wiring import main, pairs, summary
+from launchsize.wiring import WiringError, main, pairs, summary, terminals
 from test_amplifier import inputs, model, sizes
 
 EXCERPT = "tests/cases/extracted_excerpt.spice"
+NULLING = "tests/cases/nulling_terminals.spice"
 
 
 # ----------------------------------------------------------------------
@@ -50,6 +52,84 @@ def test_summary_needs_every_loop_node(root, tmp_path, capsys):
     assert main([str(root / EXCERPT), "--nets", "VA", "--summary", str(out)]) == 2
     assert "no net X, TAIL, INN" in capsys.readouterr().err
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------
+# Resistance in the nulling branches
+# ----------------------------------------------------------------------
+def test_terminals_by_hand(root):
+    # M8: (200 + 250) and (150 + 200) ohm, mean 400; M13: 10 + 20 and 12 + 18;
+    # the poly's heads 40 and 30 || 60
+    assert terminals(root / NULLING) == pytest.approx({"M8": 400.0, "M13": 30.0, "RP": 60.0})
+
+
+def test_terminals_of_the_nulling_devices_only(root, tmp_path):
+    # A dummy of M8, a finger of M6 and a terminal no resistor touches count nothing
+    text = (root / NULLING).read_text().replace("R6 va__t6 va 10\n", "")
+    path = tmp_path / "excerpt.spice"
+    path.write_text(text)
+    assert terminals(path)["M13"] == pytest.approx((20 + 30) / 2)
+
+
+@pytest.mark.parametrize("device, line", [("M8", "X0 "), ("M13", "X3 ")])
+def test_terminals_need_m8_and_m13(root, tmp_path, device, line):
+    kept = [text for text in (root / NULLING).read_text().splitlines()
+            if not text.startswith((line, "X1 " if device == "M8" else "X4 "))]
+    path = tmp_path / "excerpt.spice"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(WiringError, match=f"no finger of {device} between VA"):
+        terminals(path)
+
+
+def test_terminals_read_back_into_the_engine(root, tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text(summary(pairs(root / EXCERPT, ("VA", "VZ", "OUT")), EXCERPT, "excerpt",
+                            terminals(root / NULLING)))
+    assert sizing.load_terminals(path) == pytest.approx({"M8": 400.0, "M13": 30.0, "RP": 60.0})
+    assert sizing.load_wiring(path)[("VZ", "OUT")] == pytest.approx(6e-15)
+
+
+@pytest.mark.parametrize("body, words", [
+    ('[terminal_ohm]\n"M9" = 1.0\n', "is not one of M8, M13, RP"),
+    ('[terminal_ohm]\n"M8" = -0.1\n', "must not be negative"),
+    ('[terminal_ohm]\n"M8" = "many"\n', "not a number"),
+    ('terminal_ohm = 3\n', "is not a table"),
+])
+def test_garbled_terminals_refused(tmp_path, body, words):
+    path = tmp_path / "wiring.toml"
+    path.write_text(body)
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.load_terminals(path)
+
+
+def test_summary_without_terminals_gives_none(root, tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text(summary(pairs(root / EXCERPT, ("VA", "VZ", "OUT")), EXCERPT, "excerpt"))
+    assert sizing.load_terminals(path) == {}
+
+
+def test_branches_in_series_with_their_terminals():
+    op = model("tt")
+    fingers8, fingers13 = op.devices["M8"].device.fingers, op.devices["M13"].device.fingers
+    g8, g13 = amplifier.nulling_branches(op, {"M8": 400.0, "M13": 30.0, "RP": 60.0})
+    assert 1 / g8 == pytest.approx(1 / op.g8 + 400.0 / fingers8, rel=1e-12)
+    heads = 60.0 if op.form == "series" else 0.0
+    assert 1 / g13 == pytest.approx(1 / op.g13 + 30.0 / fingers13 + heads, rel=1e-12)
+    assert amplifier.nulling_branches(op) == (op.g8, op.g13)
+
+
+def test_terminals_equal_a_larger_rz_in_the_loop():
+    # The loop with terminal resistance equals the loop whose M8 branch is
+    # that much weaker, and a larger Rz lowers the zero
+    op = model("tt")
+    _, _, cl = inputs()
+    cc = amplifier.mim_capacitance(sizes().cc_side, "nom")
+    extra = 300.0
+    wired = amplifier.loop_gain(op, cc, cl, terminals={"M8": extra * op.devices["M8"].device.fingers})
+    weaker = copy.copy(op)
+    weaker.g8 = 1 / (1 / op.g8 + extra)
+    assert wired.pm == pytest.approx(amplifier.loop_gain(weaker, cc, cl).pm, abs=1e-9)
+    assert wired.ugf > amplifier.loop_gain(op, cc, cl).ugf
 
 
 # ----------------------------------------------------------------------
