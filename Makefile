@@ -22,7 +22,7 @@ TABLES   := build/tables/.done
 SWEEP    := launchsize/tables.py launchsize/resistors.py launchsize/rawfile.py designs/opamp.toml signoff/opamp.limits.toml
 SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
-SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
+SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml designs/miller_opamp_wiring.toml signoff/opamp.limits.toml
 
 .PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff extracted wiring pictures test clean
 
@@ -157,12 +157,18 @@ extracted: | $(INSTALLED)
 	$(PYTHON) -m launchsize verify designs/opamp.toml --extracted $(SIGNOFF_VALUES)
 
 # Wiring capacitance of VA, VZ and OUT in Magic's extraction of the whole
-# amplifier, beside the 20 to 40 fF that the sizing engine assumes, and the
-# resistance from the supply and output ports to each device group
+# amplifier, beside the 20 to 40 fF that the sizing engine once assumed, the
+# resistance from the supply and output ports to each device group, and the
+# summary of the loop's nodes; the record is then predicted again with that
+# summary. `make design-wiring` copies the summary to the design's input.
 wiring: layout
 	signoff extract signoff/opamp.toml miller_opamp
 	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice --summary build/extracted/wiring.toml \
 		--resistance VDD OUT VSS
+	$(PYTHON) -m launchsize.rewire designs/opamp.toml --summary build/extracted/wiring.toml
+
+design-wiring:
+	cp build/extracted/wiring.toml designs/miller_opamp_wiring.toml
 
 test: install layout $(TABLES) $(SIZES)
 	$(PYTHON) -m pytest -q -rx
