@@ -24,7 +24,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml designs/miller_opamp_wiring.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff extracted wiring pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff extracted wiring design-wiring pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
