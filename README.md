@@ -180,12 +180,17 @@ widest bin (7 um and more), so that per-um figures scale to the wide
 fingers of the design. Signs follow the NMOS: a PMOS is stored with VGS,
 VDS and VSB as VSG, VSD and VBS.
 
-Stored per um of width (table format 2): ID, gm, gds, gmb, VTH, VDSsat,
+Stored per um of width (table format 3): ID, gm, gds, gmb, VTH, VDSsat,
 the capacitances cgg, cgs, cgd and cdd (intrinsic and overlap parts), the
 signed intrinsic transcapacitances cdg, cds, cbg, cbd and cbs, the overlap
 capacitances cgso, cgdo and cgbo, the junction capacitances capbd and
-capbs (the swept device has no drain or source area, so these are near
-zero), and the triode conductance gtriode, the gds at VDS = 0.
+capbs, and the triode conductance gtriode, the gds at VDS = 0. The swept
+finger has its own drain and source, 0.29 um of diffusion beyond the gate
+on each side as the kit's generator draws it (ad = 0.29 W, pd = 2 (W +
+0.29)), because the layout draws every finger alone; the junctions of a
+design are then its width times the table's figure at each terminal's own
+reverse bias. Format 2 swept the finger without diffusion, which left the
+junctions out of the loop model.
 `Point.capacitances()` assembles the 4 by 4 matrix dQ/dV over drain, gate,
 source and body that the loop model of the amplifier stamps. A second, coarser
 sweep (VGS in 50 mV steps, VDS 0.2, 0.5, 0.8 and 1.1 V, VSB 0, 0.2, 0.4
