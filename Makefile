@@ -162,7 +162,7 @@ extracted: | $(INSTALLED)
 wiring: layout
 	signoff extract signoff/opamp.toml miller_opamp
 	$(PYTHON) -m launchsize.wiring build/extracted/miller_opamp.spice --summary build/extracted/wiring.toml \
-		--resistance VDD OUT VSS
+		--resistance VDD OUT VSS --terminals
 
 test: install layout $(TABLES) $(SIZES)
 	$(PYTHON) -m pytest -q -rx

@@ -23,10 +23,13 @@ pins, source and drain taken either way round, and form a group. With the
 port held at 0 V and 1 A shared equally among a group's terminals, the
 group's figure is the mean of their voltages, in ohm. Dummies, whose pins
 all lie on one net, are left out. Magic joins each terminal to the rest of
-the net through resistors of its own (about 200 ohm for a pfet finger),
-which the routing does not change, so the figure is also given with every
-node other than the terminals joined to the port. What remains lies in the
-terminals' own resistors, and the difference lies in the routing.
+the net through resistors of its own (about 200 ohm for a finger with an
+even count of contact cuts, README section 8.4), which the routing does not
+change, so the figure is also given with every node other than the
+terminals joined to the port. What remains lies in the terminals' own
+resistors, and the difference lies in the routing. The terminal resistance
+of each finger alone, the parallel of the resistors that touch its drain or
+source node, is given for every MOS group.
 """
 import argparse
 import re
@@ -547,6 +550,64 @@ def resistance_table(rows):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------
+# Terminal resistance of each finger
+# ----------------------------------------------------------------------
+@dataclass(frozen=True)
+class TerminalResistance:
+    model: str
+    w: str
+    l: str
+    nets: str             # the group's pins, each by its net
+    net: str              # net of the channel terminals counted here
+    count: int            # terminals
+    least_ohm: float
+    greatest_ohm: float
+
+
+def terminals(path):
+    """Parallel of the resistors that touch each source or drain node of the
+    MOS fingers, least and greatest over each group's terminals on one net.
+    Groups are formed as for resistance(), so Magic's order of source and
+    drain does not matter. Dummies are left out, and a pin that no resistor
+    touches reads 0."""
+    network = read_network(path)
+    conductance = {}
+    for resistor in network.resistors:
+        for node in (resistor.first, resistor.second):
+            conductance[node] = conductance.get(node, 0.0) + 1.0 / resistor.ohms
+
+    found = {}
+    for device in network.devices:
+        nets = [net_of(pin) for pin in device.pins]
+        if len(device.pins) != len(MOS_PINS) or "fet" not in device.model.lower():
+            continue
+        if len(set(nets)) == 1:
+            continue
+        drain, gate, source, body = (net.upper() for net in nets)
+        described = f"{'/'.join(sorted((drain, source)))} {gate} {body}"
+        for pin, net in ((device.pins[0], drain), (device.pins[2], source)):
+            ohms = 1.0 / conductance[pin] if pin in conductance else 0.0
+            found.setdefault((device.model, device.w, device.l, described, net), []).append(ohms)
+
+    return [TerminalResistance(*key, len(values), min(values), max(values))
+            for key, values in sorted(found.items(), key=lambda item: _order(item[0]))]
+
+
+def terminal_table(rows):
+    heading = "pins (s/d g b)"
+    models = max(len(row.model) for row in rows)
+    pins = max([len(heading)] + [len(row.nets) for row in rows])
+    nets = max([len("net")] + [len(row.net) for row in rows])
+    lines = [f"{'model':<{models}} {'W':>6} {'L':>6}  {heading:<{pins}}  {'net':<{nets}} "
+             f"{'count':>5} {'least (ohm)':>11} {'greatest (ohm)':>14}"]
+    for row in rows:
+        lines.append(f"{row.model:<{models}} {row.w:>6} {row.l:>6}  {row.nets:<{pins}}  "
+                     f"{row.net:<{nets}} {row.count:>5} {row.least_ohm:>11.1f} "
+                     f"{row.greatest_ohm:>14.1f}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m launchsize.wiring",
                                      description="wiring capacitance of nets in an extracted netlist")
@@ -558,12 +619,15 @@ def main(argv=None):
                         help="where the layout came from, for the summary's header")
     parser.add_argument("--resistance", nargs="+", metavar="NET",
                         help="also print the resistance from each net's port to its devices")
+    parser.add_argument("--terminals", action="store_true",
+                        help="also print the terminal resistance of each MOS finger")
     options = parser.parse_args(argv)
 
     try:
         rows = wiring(options.file, options.nets)
         found = pairs(options.file) if options.summary else None
         groups = resistance(options.file, options.resistance) if options.resistance else None
+        fingers = terminals(options.file) if options.terminals else None
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
@@ -572,6 +636,9 @@ def main(argv=None):
     if groups is not None:
         print()
         print(resistance_table(groups))
+    if fingers:
+        print()
+        print(terminal_table(fingers))
     if found is not None:
         Path(options.summary).write_text(summary(found, options.file, options.note))
         print(f"wiring: {options.summary}")

@@ -10,7 +10,7 @@ import pytest
 
 from launchsize.design import SIZES
 from launchsize.layout.__main__ import main as layout
-from launchsize.wiring import WiringError, main, resistance, wiring
+from launchsize.wiring import WiringError, main, resistance, terminals, wiring
 
 EXCERPT  = "tests/cases/extracted_excerpt.spice"
 VERDICTS = "tests/cases/extracted_verdicts.spice"
@@ -255,6 +255,43 @@ def test_net_on_no_device_fails(root, tmp_path):
     path = network_copy(root, tmp_path, "XM3 VSS__t0", "XM3 OUT__t2")
     with pytest.raises(WiringError, match="net VSS of network reaches no device"):
         resistance(path, ["VSS"])
+
+
+# ----------------------------------------------------------------------
+# Terminal resistance of each finger
+# ----------------------------------------------------------------------
+def test_terminals_by_hand(root):
+    rows = {(row.w, row.net): row for row in terminals(root / NETWORK)}
+
+    # XM1 and XM2 have source and drain the other way round and form one
+    # group; XD is a dummy
+    assert sorted(rows) == [("2", "VDD"), ("2", "VSS"), ("4", "OUT"), ("4", "VDD")]
+    assert rows[("4", "OUT")].nets == "OUT/VDD G VDD"
+    assert rows[("4", "OUT")].count == 2
+    assert (rows[("4", "OUT")].least_ohm, rows[("4", "OUT")].greatest_ohm) == (1.0, 1.0)
+    assert rows[("4", "VDD")].least_ohm == pytest.approx(100.0)
+    assert rows[("2", "VDD")].least_ohm == pytest.approx(10.0)
+    assert rows[("2", "VSS")].least_ohm == pytest.approx(5.0)
+
+
+def test_terminal_in_parallel(root, tmp_path):
+    path = network_copy(root, tmp_path, "R5 VDD__n2 VDD__t1 100\n",
+                        "R5 VDD__n2 VDD__t1 100\nR5b VDD VDD__t1 25\n")
+    (row,) = [row for row in terminals(path) if (row.w, row.net) == ("4", "VDD")]
+    assert row.least_ohm == pytest.approx(20.0)
+    assert row.greatest_ohm == pytest.approx(100.0)
+
+
+def test_terminals_printed(root, capsys):
+    assert main([str(root / NETWORK), "--nets", "OUT", "--terminals"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    table = lines[lines.index("") + 1:]
+    assert table[0].split()[:2] == ["model", "W"]
+    found = [line.split() for line in table[1:]]
+    assert [row[-4:] for row in found] == [["VDD", "1", "10.0", "10.0"],
+                                           ["VSS", "1", "5.0", "5.0"],
+                                           ["OUT", "2", "1.0", "1.0"],
+                                           ["VDD", "2", "100.0", "100.0"]]
 
 
 # ----------------------------------------------------------------------
