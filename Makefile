@@ -24,7 +24,7 @@ SIZES    := build/design/miller_opamp.json
 BENCHES  := build/benches/.done
 SIZING   := launchsize/sizing.py launchsize/amplifier.py designs/opamp.toml signoff/opamp.limits.toml
 
-.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain rules signoff extracted wiring pictures test clean
+.PHONY: all install tools tables squarelaw size layout netlists netlist cells benches verify tracking study-nulling study-nulling-attempts study-square-law study-loop-gain study-terminal rules signoff extracted wiring pictures test clean
 
 all: install tables squarelaw size layout netlists netlist benches verify tracking rules signoff
 
@@ -103,6 +103,13 @@ LOOP_GAIN_RUNS ?= /tmp/loop_gain_study
 
 study-loop-gain: $(SIZES) cells/miller_opamp.spice
 	$(PYTHON) -m launchsize.studies.loop_gain designs/opamp.toml --runs $(LOOP_GAIN_RUNS) $(if $(JOBS),--jobs $(JOBS))
+
+# Terminal resistance of single fingers at several widths, drawn as in the
+# cells and extracted by signoff
+study-terminal: | $(INSTALLED)
+	$(PYTHON) -m launchsize.studies.terminal draw
+	signoff extract build/terminal/terminal.toml --to build/terminal/extracted
+	$(PYTHON) -m launchsize.studies.terminal read
 
 # ----------------------------------------------------------------------
 # Views
