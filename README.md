@@ -17,7 +17,7 @@ the whole amplifier is written.
 | --- | --- |
 | `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, sizes the amplifier, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
 | `make test` | runs the tests (pytest), after drawing the layouts, sweeping the tables and writing the sizing record they read |
-| `make wiring` | extracts miller_opamp with `signoff extract` and prints the wiring capacitance of VA, VZ and OUT beside the engine's assumption, and the resistance from the VDD, OUT and VSS ports to each device group |
+| `make wiring` | extracts miller_opamp with `signoff extract` and prints the wiring capacitance of VA, VZ and OUT beside the engine's assumption, the resistance from the VDD, OUT and VSS ports to each device group and the terminal resistance of each finger |
 
 `make tables` writes build/tables/DEVICE_CORNER.npz (section 4), `make
 squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
@@ -35,7 +35,8 @@ study-nulling-attempts` the attempts at its tracking form (section 11),
 `make study-square-law` the study of the square law (section 12) and
 `make study-loop-gain` the loop-gain study (section 13). Every one of
 them but the attempts draws a picture and needs matplotlib, from the `doc`
-extra of pyproject.toml, and CI runs none of them.
+extra of pyproject.toml. `make study-terminal` extracts single fingers
+(section 8.4) and draws no picture. CI runs none of them.
 
 ## 2. Tools
 
@@ -960,10 +961,10 @@ and nets on their pins). With the port node held at 0 V and 1 A shared
 equally among a group's terminals, the reader solves the net's resistor
 network and gives the mean voltage of the terminals, in ohm. Magic joins
 every terminal to the rest of its net through resistors of its own, about
-210 ohm for each pfet finger and 20 ohm for each nfet unit here, which no
-routing changes. The reader therefore also gives the figure with every
-other node of the net joined to the port (in terminals), and the
-difference is the routing's share. The table below compares commit
+210 ohm for each finger of M6, M3, M4 and M8 and 13 to 50 ohm for every
+other finger (section 8.4), which no routing changes. The reader therefore
+also gives the figure with every other node of the net joined to the port
+(in terminals), and the difference is the routing's share. The table below compares commit
 e1ade21 with commit eb37af8 (`make wiring`).
 
 | Port to | Terminals | Before (ohm) | After (ohm) | In terminals, after (ohm) | Routing, before (ohm) | Routing, after (ohm) |
@@ -993,7 +994,7 @@ With every resistor of VDD, OUT and VSS that touches no terminal set to
 at most 0.03 MHz and 0.04 deg more, so the routing's resistance no longer
 matters. With the terminals' own resistors set to 1 mOhm as well, they
 gave 0.5 MHz and 0.5 deg more (20.46 MHz at ss_hot, 61.29 deg at
-ff_cold). That part lies in Magic's model of each finger.
+ff_cold). That part lies in Magic's model of each finger (section 8.4).
 
 `make wiring` also writes build/extracted/wiring.toml, the extracted
 capacitance between each two nodes of the engine's loop model (X, TAIL, VA,
@@ -1003,6 +1004,98 @@ designs/opamp.toml names one, which it does not yet.
 tests/test_wiring_model.py holds the pair sums against a hand sum of
 tests/cases/extracted_excerpt.spice and a wiring capacitance across Cc
 against the same loop with a larger Cc.
+
+### 8.4 Terminal resistance of the fingers
+
+Every finger is contacted and strapped along its whole width on both
+sides, in either polarity. The kit's generator draws a column of licon
+cuts (0.17 um at a pitch of 0.34 um) on each diffusion, 0.06 um from the
+gate, with local interconnect, mcon and metal 1 over the whole column, and
+matched.py adds its metal 1 strip to the bus on top of that. The pfet and
+nfet fingers differ only in the kit's sheet and contact resistances (pdiff
+197 ohm/sq and 585 ohm a cut, ndiff 120 ohm/sq and 185 ohm a cut, in the
+kit's Magic technology file).
+
+The terminal resistances of about 210 ohm come from Magic's resistance
+extraction, not from the layout. Magic gives each source and drain one
+node, placed at the middle of the gate's edge, and all of the finger's
+current enters there. It then takes the current in the diffusion beside
+the gate as flowing across to the contact column when a cut lies within
+0.06 um of that node along the column, and as flowing along the column
+when none does. The count of cuts decides which. With an odd count the
+middle of the edge faces a cut, all cuts of the column are joined to the
+node, and the terminal reads 12 to 47 ohm. With an even count it faces the
+0.17 um gap between two cuts, 0.085 um from each, and the current spreads
+from one point along the column, through its 0.29 um width of diffusion,
+and out through the cuts near the node. That ladder reads about
+200 ohm on pdiff and 90 ohm on ndiff at any width. In the device the
+current crosses the 0.06 um along the whole width, as in the odd case, so
+the figure of the odd case is the one to believe. The layout is left as
+it is, because a finger width chosen for its count of cuts would only
+change Magic's model.
+
+`make study-terminal` (launchsize/studies/terminal.py) draws single
+fingers of both polarities with L = 1.5 um by the code of matched.py and
+extracts them with `signoff extract`. The table below gives its figures on
+commit 57a0af8: the cuts in one contact column, the distance from the
+middle of the gate edge to the nearest cut centre, and the parallel of
+the resistors at the drain and the source node. The count of cuts does not
+depend on L.
+
+| W (um) | Cuts | Offset (um) | pfet drain (ohm) | pfet source (ohm) | nfet drain (ohm) | nfet source (ohm) |
+| ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| 6 | 17 | 0 | 46.32 | 47.28 | 20.92 | 21.87 |
+| 8 | 23 | 0 | 36.23 | 37.19 | 17.41 | 18.37 |
+| 12 | 35 | 0 | 26.83 | 27.78 | 14.37 | 15.33 |
+| 13.5 | 39 | 0 | 25.06 | 26.01 | 13.84 | 14.80 |
+| 15 | 44 | 0.17 | 194.26 | 185.80 | 91.02 | 89.47 |
+| 24 | 70 | 0.17 | 194.30 | 194.06 | 90.03 | 90.03 |
+| 24.2 | 71 | 0 | 18.81 | 19.77 | 12.16 | 13.12 |
+| 26 | 76 | 0.17 | 194.30 | 194.30 | 90.05 | 90.05 |
+| 33 | 97 | 0 | 17.32 | 18.27 | 11.84 | 12.80 |
+
+In miller_opamp the same split holds. Every finger of M8, M6, M3 and M4
+(15, 24 and 26 um, an even count) reads 204 to 222 ohm, and every other
+finger reads 13 to 50 ohm, pfet or nfet. The table below gives the least
+and greatest terminal resistance of each device on commit 57a0af8 (`make
+wiring`, with cells/ rewritten by `make cells netlists` from the sizing
+record). The layout is the same on every commit of this section.
+
+| Device | Finger W/L (um) | Cuts | Terminal on | Terminal resistance (ohm) |
+| --- | --- | ---: | --- | --- |
+| M8 | 15/0.35 | 44 | VA, VZ | 217.9 to 218.4, 204.1 to 204.3 |
+| M6 | 24/1.5 | 70 | OUT, VDD | 210.2 to 211.7, 211.2 to 211.5 |
+| M3 | 26/2 | 76 | X, VDD | 205.8 to 207.4, 206.8 to 208.3 |
+| M4 | 26/2 | 76 | VA, VDD | 217.2 to 221.5, 206.8 to 207.8 |
+| M11 | 33/1.5 | 97 | VB, VDD | 27.7, 18.0 |
+| M10 | 6/0.35 | 17 | VB, VC | 49.8, 46.1 |
+| M13 | 13.5/0.5 | 39 | VA, VP | 13.5 to 14.2, 14.0 to 14.2 |
+| M1, M2 | 12/1 | 35 | X or VA, TAIL | 18.6 to 20.9, 15.0 to 15.6 |
+| M5, M7, M9, M12 | 8/2 | 23 | drain, VSS | 18.1 to 43.0, 19.0 to 19.6 |
+
+The loop runs of `signoff sim signoff/opamp.toml loop` on commit a099264
+(with cells/ rewritten as above, the same layout) are given below, beside
+the same decks in ngspice on a copy of that run's netlist in which the
+resistors at the terminals of M8, M6, M3, M4 and the dummies beside them
+were scaled so that each terminal reads the odd case of its width (25.5
+ohm at 15 um, 19.3 ohm at 24 and 26 um). The scaling was done by a script
+that is not in the repository.
+
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Gain, odd case (dB) | UGF, odd case (MHz) | PM, odd case (deg) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 68.03 | 26.74 | 68.87 | 68.14 | 25.97 | 69.92 |
+| ss_hot | 67.29 | 23.34 | 72.91 | 67.41 | 21.79 | 75.40 |
+| ff_cold | 68.19 | 32.25 | 63.27 | 68.30 | 31.81 | 64.17 |
+| tt_cold | 65.36 | 36.24 | 66.78 | 65.54 | 36.93 | 66.77 |
+| tt_hot | 63.22 | 25.39 | 59.53 | 63.42 | 23.93 | 62.31 |
+| ss_room | 67.71 | 26.11 | 71.56 | 67.82 | 26.14 | 72.11 |
+| ff_cold, 125 C, 1.14 V | 60.70 | 23.36 | 60.80 | 60.92 | 21.95 | 62.64 |
+| ff_cold, 125 C, 1.26 V | 65.74 | 24.15 | 59.49 | 65.84 | 22.57 | 61.63 |
+
+The first three columns are the sign-off figures. On them the phase margin
+misses 60 deg by about 0.5 deg at tt_hot and at ff_cold, 125 C, 1.26 V. In
+the odd case it meets 60 deg at every point, and the UGF keeps at least
+21.79 MHz.
 
 ## 9. Guard-ring rule
 
