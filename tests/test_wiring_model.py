@@ -7,7 +7,7 @@ import json
 import pytest
 
 from launchsize import amplifier, sizing
-from launchsize.wiring import WiringError, main, pairs, summary, terminals
+from launchsize.wiring import WiringError, main, nulling_terminals, pairs, summary
 from test_amplifier import inputs, model, sizes
 
 EXCERPT = "tests/cases/extracted_excerpt.spice"
@@ -60,7 +60,7 @@ def test_summary_needs_every_loop_node(root, tmp_path, capsys):
 def test_terminals_by_hand(root):
     # M8: (200 + 250) and (150 + 200) ohm, mean 400; M13: 10 + 20 and 12 + 18;
     # the poly's heads 40 and 30 || 60
-    assert terminals(root / NULLING) == pytest.approx({"M8": 400.0, "M13": 30.0, "RP": 60.0})
+    assert nulling_terminals(root / NULLING) == pytest.approx({"M8": 400.0, "M13": 30.0, "RP": 60.0})
 
 
 def test_terminals_of_the_nulling_devices_only(root, tmp_path):
@@ -68,7 +68,7 @@ def test_terminals_of_the_nulling_devices_only(root, tmp_path):
     text = (root / NULLING).read_text().replace("R6 va__t6 va 10\n", "")
     path = tmp_path / "excerpt.spice"
     path.write_text(text)
-    assert terminals(path)["M13"] == pytest.approx((20 + 30) / 2)
+    assert nulling_terminals(path)["M13"] == pytest.approx((20 + 30) / 2)
 
 
 @pytest.mark.parametrize("device, line", [("M8", "X0 "), ("M13", "X3 ")])
@@ -78,13 +78,13 @@ def test_terminals_need_m8_and_m13(root, tmp_path, device, line):
     path = tmp_path / "excerpt.spice"
     path.write_text("\n".join(kept) + "\n")
     with pytest.raises(WiringError, match=f"no finger of {device} between VA"):
-        terminals(path)
+        nulling_terminals(path)
 
 
 def test_terminals_read_back_into_the_engine(root, tmp_path):
     path = tmp_path / "wiring.toml"
     path.write_text(summary(pairs(root / EXCERPT, ("VA", "VZ", "OUT")), EXCERPT, "excerpt",
-                            terminals(root / NULLING)))
+                            nulling_terminals(root / NULLING)))
     assert sizing.load_terminals(path) == pytest.approx({"M8": 400.0, "M13": 30.0, "RP": 60.0})
     assert sizing.load_wiring(path)[("VZ", "OUT")] == pytest.approx(6e-15)
 
