@@ -13,7 +13,9 @@ from launchsize.layout.__main__ import main
 from launchsize.layout.cells import (bias_mirror, input_pair, interleave, load_mirror,
                                      output_stage)
 from launchsize.layout.magic import internal
-from launchsize.layout.matched import FINGER, TAP_GAP, draw, finger_name
+from launchsize.layout.matched import (FINGER, TAP_GAP, contact_coverage, contact_cuts, draw,
+                                       finger_name, make_finger)
+from launchsize.layout.magic import Script
 
 PROTOTYPE = "tests/cases/third_prototype.json"
 PFET      = "sky130_fd_pr__pfet_01v8_lvt"
@@ -58,6 +60,41 @@ def test_on_grid_value_converts():
 def test_off_grid_value_fails():
     with pytest.raises(ValueError, match="grid"):
         internal(0.0025)
+
+
+# ----------------------------------------------------------------------
+# Contact cuts beside the gate
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("width, cuts", [
+    # (W - 0.12 + 0.17) / 0.34 by hand, whole cuts only
+    (24.0, 70), (24.2, 71), (15.0, 44), (13.5, 39), (6.0, 17),
+    # Just either side of the 70th cut: 0.34 * 70 - 0.05 = 23.75 um
+    (23.75, 70), (23.745, 69),
+])
+def test_contact_cuts_by_hand(width, cuts):
+    assert contact_cuts(width) == cuts
+
+
+@pytest.mark.parametrize("width", [24.0, 26.0, 15.0, 23.75, 14.5])
+def test_an_even_column_loses_one_cut(width):
+    coverage = contact_coverage(width)
+    assert coverage < 100
+    assert contact_cuts(width, coverage) == contact_cuts(width) - 1
+    assert contact_cuts(width, coverage) % 2 == 1
+
+
+@pytest.mark.parametrize("width", [24.2, 33.0, 13.5, 23.745])
+def test_an_odd_column_is_kept_whole(width):
+    assert contact_coverage(width) == 100.0
+
+
+def test_finger_script_asks_for_the_coverage():
+    script = Script("test")
+    make_finger(script, "p", 24.0, 1.5)
+    make_finger(script, "n", 24.2, 1.5)
+    text = script.text()
+    assert f"diffcov {contact_coverage(24.0):g}" in text
+    assert "diffcov 100" in text
 
 
 # ----------------------------------------------------------------------

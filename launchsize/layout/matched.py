@@ -18,6 +18,16 @@ FINGER = {
     "p": {"diff_offset": -0.180, "gate_strip": 0.320},
 }
 STRIP_OFFSET = 0.145      # centre of a source or drain strip, beyond L/2
+
+# Magic's resistance extraction places a finger's source and drain terminal
+# at the middle of the gate edge and, where no contact cut lies there, leads
+# the whole current along the contact column to the nearest cut: about
+# 200 ohm on a PMOS and 90 ohm on an NMOS finger, against 20 ohm and 13 ohm
+# with a cut at the middle (make study-terminal). The contact area is
+# therefore shortened where the generator's full column would hold an even
+# count of cuts; it loses one cut of dozens.
+CONTACT_SURROUND = 0.06   # diffusion beyond the contact area, each end
+CUT, CUT_PITCH = 0.17, 0.34
 STRIP_HALF = 0.115        # half width of a source or drain strip
 DIFF_BEYOND_GATE = 0.29   # diffusion beyond the gate edge
 
@@ -89,6 +99,23 @@ def draw(array):
     return script
 
 
+def contact_cuts(width, coverage=100.0):
+    """Diffusion contact cuts in one column beside the gate of a finger."""
+    # In whole nm, as the cuts are laid on the layout's grid
+    height = round((width - 2 * CONTACT_SURROUND) * coverage / 100 * 1000)
+    return (height + round(CUT * 1000)) // round(CUT_PITCH * 1000)
+
+
+def contact_coverage(width):
+    """Diffusion contact coverage (%) that leaves an odd count of cuts, so that
+    one cut sits at the middle of the gate edge."""
+    count = contact_cuts(width)
+    if count % 2:
+        return 100.0
+    # The middle of the range that holds one cut fewer
+    return round(100 * CUT_PITCH * (count - 1) / (width - 2 * CONTACT_SURROUND), 3)
+
+
 def make_finger(script, polarity, width, length):
     """Draw one finger cell with the kit's generator, once for each script."""
     name = finger_name(polarity, width, length)
@@ -100,7 +127,7 @@ def make_finger(script, polarity, width, length):
     script.emit("box values 0 0 0 0")
     script.emit(f"set parameters [dict merge [sky130::{GENERATOR[polarity]}_defaults] "
                 f"{{w {width:g} l {length:g} nf 1 m 1 guard 0 "
-                f"topc 1 botc 0 full_metal 1}}]")
+                f"topc 1 botc 0 full_metal 1 diffcov {contact_coverage(width):g}}}]")
     script.emit(f"sky130::{GENERATOR[polarity]}_draw $parameters")
     script.emit(f"save {name}")
     return name
