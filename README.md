@@ -1021,86 +1021,51 @@ nfet fingers differ only in the kit's sheet and contact resistances (pdiff
 197 ohm/sq and 585 ohm a cut, ndiff 120 ohm/sq and 185 ohm a cut, in the
 kit's Magic technology file).
 
-The terminal resistances of about 210 ohm come from Magic's resistance
-extraction, not from the layout. Magic gives each source and drain one
-node, placed at the middle of the gate's edge, and all of the finger's
-current enters there. It then takes the current in the diffusion beside
-the gate as flowing across to the contact column when a cut lies within
-0.06 um of that node along the column, and as flowing along the column
-when none does. The count of cuts decides which. With an odd count the
-middle of the edge faces a cut, all cuts of the column are joined to the
-node, and the terminal reads 12 to 47 ohm. With an even count it faces the
-0.17 um gap between two cuts, 0.085 um from each, and the current spreads
-from one point along the column, through its 0.29 um width of diffusion,
-and out through the cuts near the node. That ladder reads about
-200 ohm on pdiff and 90 ohm on ndiff at any width. In the device the
-current crosses the 0.06 um along the whole width, as in the odd case, so
-the figure of the odd case is the one to believe. The layout is left as
-it is, because a finger width chosen for its count of cuts would only
-change Magic's model.
+Magic's resistance extraction gives each source and drain one node, placed
+at the middle of the gate's edge, and all of the finger's current enters
+there. It takes the current in the diffusion beside the gate as flowing
+across to the contact column when a cut lies within 0.06 um of that node
+along the column, and as flowing along the column when none does. The
+count of cuts decides which. With an odd count the middle of the edge
+faces a cut, every cut of the column is joined to the node, and the
+terminal reads 12 to 47 ohm. With an even count it faces the 0.17 um gap
+between two cuts, and the current spreads from one point along the column
+through its 0.29 um of diffusion: about 200 ohm on pdiff and 90 ohm on
+ndiff at any width. In the device the current crosses the 0.06 um along
+the whole width, as in the odd case. The even case put about 200 ohm into
+each finger of M8, M6, M3 and M4 on commit 57a0af8, which raised Rz by
+10% to 15% and cost up to 2.5 deg of phase margin in the sign-off's own
+extraction.
+
+The writer therefore draws every finger with an odd count of cuts. Where
+the generator's full column would hold an even count, the diffusion
+contact coverage (diffcov) is set to shorten the column by one cut, so
+that it stays centred and holds one cut at the middle of the gate edge. A
+finger loses one cut of dozens (70 to 69 at 24 um). The count is
+(W - 0.12 + 0.17) / 0.34 in whole cuts, computed on the layout's grid
+(launchsize/layout/matched.py, contact_cuts).
 
 `make study-terminal` (launchsize/studies/terminal.py) draws single
 fingers of both polarities with L = 1.5 um by the code of matched.py and
 extracts them with `signoff extract`. The table below gives its figures on
-commit 57a0af8: the cuts in one contact column, the distance from the
-middle of the gate edge to the nearest cut centre, and the parallel of
-the resistors at the drain and the source node. The count of cuts does not
-depend on L.
+commit 57a0af8, before the coverage rule, and on the commit that brought
+the rule in: the cuts in one contact column and the parallel of the
+resistors at the drain and the source node.
 
-| W (um) | Cuts | Offset (um) | pfet drain (ohm) | pfet source (ohm) | nfet drain (ohm) | nfet source (ohm) |
+| W (um) | Cuts before | pfet before (ohm) | nfet before (ohm) | Cuts after | pfet after (ohm) | nfet after (ohm) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 6 | 17 | 0 | 46.32 | 47.28 | 20.92 | 21.87 |
-| 8 | 23 | 0 | 36.23 | 37.19 | 17.41 | 18.37 |
-| 12 | 35 | 0 | 26.83 | 27.78 | 14.37 | 15.33 |
-| 13.5 | 39 | 0 | 25.06 | 26.01 | 13.84 | 14.80 |
-| 15 | 44 | 0.17 | 194.26 | 185.80 | 91.02 | 89.47 |
-| 24 | 70 | 0.17 | 194.30 | 194.06 | 90.03 | 90.03 |
-| 24.2 | 71 | 0 | 18.81 | 19.77 | 12.16 | 13.12 |
-| 26 | 76 | 0.17 | 194.30 | 194.30 | 90.05 | 90.05 |
-| 33 | 97 | 0 | 17.32 | 18.27 | 11.84 | 12.80 |
+| 6 | 17 | 46.3, 47.3 | 20.9, 21.9 | 17 | 46.3, 47.3 | 20.9, 21.9 |
+| 13.5 | 39 | 25.1, 26.0 | 13.8, 14.8 | 39 | 25.1, 26.0 | 13.8, 14.8 |
+| 15 | 44 | 194.3, 185.8 | 91.0, 89.5 | 43 | 23.7, 24.6 | 13.5, 14.4 |
+| 24 | 70 | 194.3, 194.1 | 90.0, 90.0 | 69 | 19.1, 20.1 | 12.3, 13.3 |
+| 24.2 | 71 | 18.8, 19.8 | 12.2, 13.1 | 71 | 18.8, 19.8 | 12.2, 13.1 |
+| 26 | 76 | 194.3, 194.3 | 90.1, 90.1 | 75 | 18.6, 19.5 | 12.2, 13.2 |
+| 33 | 97 | 17.3, 18.3 | 11.8, 12.8 | 97 | 17.3, 18.3 | 11.8, 12.8 |
 
-In miller_opamp the same split holds. Every finger of M8, M6, M3 and M4
-(15, 24 and 26 um, an even count) reads 204 to 222 ohm, and every other
-finger reads 13 to 50 ohm, pfet or nfet. The table below gives the least
-and greatest terminal resistance of each device on commit 57a0af8 (`make
-wiring`, with cells/ rewritten by `make cells netlists` from the sizing
-record). The layout is the same on every commit of this section.
-
-| Device | Finger W/L (um) | Cuts | Terminal on | Terminal resistance (ohm) |
-| --- | --- | ---: | --- | --- |
-| M8 | 15/0.35 | 44 | VA, VZ | 217.9 to 218.4, 204.1 to 204.3 |
-| M6 | 24/1.5 | 70 | OUT, VDD | 210.2 to 211.7, 211.2 to 211.5 |
-| M3 | 26/2 | 76 | X, VDD | 205.8 to 207.4, 206.8 to 208.3 |
-| M4 | 26/2 | 76 | VA, VDD | 217.2 to 221.5, 206.8 to 207.8 |
-| M11 | 33/1.5 | 97 | VB, VDD | 27.7, 18.0 |
-| M10 | 6/0.35 | 17 | VB, VC | 49.8, 46.1 |
-| M13 | 13.5/0.5 | 39 | VA, VP | 13.5 to 14.2, 14.0 to 14.2 |
-| M1, M2 | 12/1 | 35 | X or VA, TAIL | 18.6 to 20.9, 15.0 to 15.6 |
-| M5, M7, M9, M12 | 8/2 | 23 | drain, VSS | 18.1 to 43.0, 19.0 to 19.6 |
-
-The loop runs of `signoff sim signoff/opamp.toml loop` on commit a099264
-(with cells/ rewritten as above, the same layout) are given below, beside
-the same decks in ngspice on a copy of that run's netlist in which the
-resistors at the terminals of M8, M6, M3, M4 and the dummies beside them
-were scaled so that each terminal reads the odd case of its width (25.5
-ohm at 15 um, 19.3 ohm at 24 and 26 um). The scaling was done by a script
-that is not in the repository.
-
-| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Gain, odd case (dB) | UGF, odd case (MHz) | PM, odd case (deg) |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 68.03 | 26.74 | 68.87 | 68.14 | 25.97 | 69.92 |
-| ss_hot | 67.29 | 23.34 | 72.91 | 67.41 | 21.79 | 75.40 |
-| ff_cold | 68.19 | 32.25 | 63.27 | 68.30 | 31.81 | 64.17 |
-| tt_cold | 65.36 | 36.24 | 66.78 | 65.54 | 36.93 | 66.77 |
-| tt_hot | 63.22 | 25.39 | 59.53 | 63.42 | 23.93 | 62.31 |
-| ss_room | 67.71 | 26.11 | 71.56 | 67.82 | 26.14 | 72.11 |
-| ff_cold, 125 C, 1.14 V | 60.70 | 23.36 | 60.80 | 60.92 | 21.95 | 62.64 |
-| ff_cold, 125 C, 1.26 V | 65.74 | 24.15 | 59.49 | 65.84 | 22.57 | 61.63 |
-
-The first three columns are the sign-off figures. On them the phase margin
-misses 60 deg by about 0.5 deg at tt_hot and at ff_cold, 125 C, 1.26 V. In
-the odd case it meets 60 deg at every point, and the UGF keeps at least
-21.79 MHz.
+`make wiring` prints the least and greatest terminal resistance of each
+device group of miller_opamp (`--terminals`), and its summary for the
+engine carries the mean drain and source resistance of one finger of M8
+and of M13 and of the poly's heads (section 8.3).
 
 ## 9. Guard-ring rule
 
