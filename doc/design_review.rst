@@ -488,3 +488,81 @@ column gives the runs of the attempts (Nulling network tracking, section
        (3.96 at ss_room_low to 4.89 at tt_cold) with at least 62.2 deg.
        Kept. Its tests are tests/test_series_form.py and
        tests/test_resistors.py.
+
+8. Closure after extraction
+===========================
+
+The first whole layout (commit e1ade21) missed the UGF at ss_hot and the
+phase margin at ff_cold and at the fast-hot crossing after extraction,
+while the engine's loop model, with the extracted wiring capacitance
+stamped into it, still read 3.2 deg to 3.5 deg more phase margin and 5% to
+6% more UGF than the extracted netlist. The findings below come from the
+runs that traced that gap. Each named net or terminal was taken out of a
+copy of the extracted netlist of its commit (its resistors set to 1 mOhm,
+or its capacitors removed) and the loop bench of benches/loop.sp run on it
+in ngspice with the sign-off's own decks. Those copies and the scripts that
+made them are not in the repository.
+
+.. list-table:: Findings of the closure after extraction
+   :header-rows: 1
+   :widths: 4 9 26 26 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 25
+     - serious
+     - The loop model left out the junctions as drawn (every finger has
+       its own drain and source, while the tables swept a finger without
+       diffusion and the schematic shared it), Cc as four plates (each
+       grows by the kit's edge), and the wiring to every net outside the
+       loop's nodes. On e1ade21 the junctions as drawn took 1.3 deg at tt
+       from the schematic and the four plates added 0.4 deg.
+     - Tables of format 3 sweep a finger with 0.29 um of diffusion on each
+       side, the schematic carries the same junctions and plates, and the
+       wiring summary counts every other net as AC ground.
+     - tests/test_amplifier.py holds the table's capacitance matrix of a
+       finger with its junctions against ngspice within 5%, and
+       tests/test_wiring_model.py the summary's sums by hand.
+   * - 26
+     - serious
+     - Each net reached its cells through one 0.5 um stub with one via 2,
+       so 39 ohm of routing lay between VDD and the sources of M6 and 43
+       ohm between VDD and M3 and M4 (e1ade21). Shorting the resistors of
+       VDD alone raised the UGF at ss_hot from 19.49 to 20.59 MHz and the
+       phase margin at ff_cold from 59.96 to 61.24 deg.
+     - VDD and VSS bands over the rings, straps with via arrays, OUT on
+       metal 3 to Cc's bottom plates and a wide spine (README 8.2).
+     - ``make wiring`` prints the resistance from each port to each device
+       group: 2.0 ohm of routing to M6's sources and 8.8 ohm to M3 and M4
+       on commit eb37af8; shorting every routing resistor of VDD, OUT and
+       VSS there moves the loop by 0.04 deg.
+   * - 27
+     - serious
+     - Magic's resistance extraction puts about 200 ohm on the source and
+       drain of every PMOS finger whose contact column holds an even count
+       of cuts (90 ohm on NMOS), because it leads the current along the
+       column from the middle of the gate edge. On commit 57a0af8 the
+       fingers of M8 carried 422 ohm each in series with Rz, and shorting
+       the terminals of M8 and M13 alone moved the fast-hot crossing from
+       59.5 to 61.5 deg and the UGF at ss_hot from 23.3 to 21.0 MHz.
+     - Every finger is drawn with an odd count of cuts, one at the middle
+       of the gate edge (README 8.4). The summary carries the drain and
+       source resistance of one finger of M8 and M13 and of the poly's
+       heads, and the loop model puts them in series with each branch.
+     - ``make study-terminal`` extracts single fingers of both counts
+       (19 to 24 ohm on PMOS with an odd count); tests/test_layout.py
+       holds the count of cuts by hand on either side of a cut, and
+       tests/test_wiring_model.py the branch resistance by hand.
+   * - 28
+     - moderate
+     - The joint search holds its targets with the wiring of an earlier
+       layout, and moves between neighbouring designs for changes of a few
+       fF, so the summary and the design it sized need not agree.
+     - The record is predicted again with the wiring of its own layout
+       (launchsize.rewire, run by ``make wiring``), and every loop figure
+       must stay within 0.2 dB, 2% and 0.5 deg of the record.
+     - tests/test_rewire.py holds each bound on both sides; CI runs the
+       check on the layout it draws.
