@@ -412,7 +412,9 @@ BOUNDS = {
     "w14": (1, 120), "w15": (1, 40), "lp": (10, 80), "t8": (-4, 4),
 }
 
-# Scale of each margin in the score: one unit of score is one scale
+# Scale of each margin in the score: one unit of score is one scale. The
+# supply row has no margin beyond its limit, so its scale is 1 uA, and no
+# step trades a few uA over it for a degree of phase margin.
 SCALES = {
     "gain_db": 1.0, "ugf_mhz": 1.0, "pm_deg": 2.0, "noise_nv": 1.0, "offset_mv": 0.1,
     "idd_ua": 1.0, "slew_vus": 2.0, "window_low_mv": 20.0, "window_high_mv": 20.0,

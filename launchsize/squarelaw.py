@@ -126,7 +126,7 @@ def load_inputs(path):
 
 
 def _design_targets(path, data):
-    inputs = _table(path, data, "inputs", DESIGN, extra={"limits", "corner", "vcm_v"})
+    inputs = _table(path, data, "inputs", DESIGN, extra={"limits", "corner", "vcm_v", "wiring"})
     inputs.update(_table(path, data["squarelaw"], "bias", BASELINE_VCM, extra=BIAS))
     # The gm/ID engine's own margins share the table; the square law reads its four
     margins = _table(path, data, "margins", MARGINS,

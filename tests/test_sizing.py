@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import absolute_wiring
+
 from launchsize import amplifier, sizing
 from launchsize.amplifier import Transistor
 from launchsize.schematic import load_sizes
@@ -72,11 +74,11 @@ def test_bound_just_past_each_side(inputs, figure, below, above):
 
 def test_bounds_come_from_the_limits_and_margins(inputs):
     bounds = {t.figure: t.bound for t in sizing.targets(inputs)}
-    # Architecture 2.4: UGF 5% over 20 MHz, 61 dB, 63 deg and 1 deg of model
-    # error, 22 nV/rtHz, 1.7 mV, 250 uA
+    # UGF 5% over 20 MHz, 61 dB, 60 deg with 0.5 deg of margin and 0.5 deg
+    # of model error against the extracted netlist, 22 nV/rtHz, 1.7 mV, 250 uA
     assert bounds["ugf_mhz"] == pytest.approx(21.0)
     assert bounds["gain_db"] == pytest.approx(61.0)
-    assert bounds["pm_deg"] == pytest.approx(64.0)
+    assert bounds["pm_deg"] == pytest.approx(61.0)
     assert bounds["noise_nv"] == pytest.approx(22.0)
     assert bounds["offset_mv"] == pytest.approx(1.7)
     assert bounds["idd_ua"] == pytest.approx(250.0)
@@ -146,7 +148,7 @@ def _design_copy(tmp_path, limits_text=None, limits=None, drop=None, extra=""):
         limits = tmp_path / "limits.toml"
         limits.write_text(limits_text)
     limits = limits or LIMITS
-    text = re.sub(r'^limits\s*=.*$', f'limits   = "{limits}"', text, flags=re.M)
+    text = absolute_wiring(re.sub(r'^limits\s*=.*$', f'limits   = "{limits}"', text, flags=re.M))
     if drop:
         text = re.sub(rf'^{drop}\s*=.*$', "", text, flags=re.M)
     path = tmp_path / "opamp.toml"

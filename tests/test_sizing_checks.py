@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import absolute_wiring
+
 from launchsize import amplifier, sizing
 from launchsize.__main__ import main
 from launchsize.schematic import FORMS, load_sizes
@@ -310,7 +312,8 @@ def test_miss_line_with_and_without_a_figure(value, error, crossing, expected):
 # Exit status of a refused design
 # ----------------------------------------------------------------------
 def _design_copy(folder, **changes):
-    text = re.sub(r"^limits\s*=.*$", f'limits   = "{LIMITS}"', DESIGN.read_text(), flags=re.M)
+    text = absolute_wiring(re.sub(r"^limits\s*=.*$", f'limits   = "{LIMITS}"', DESIGN.read_text(),
+                                  flags=re.M))
     for key, value in changes.items():
         # The first is that of [inputs]; vcm_v is also in [squarelaw.bias]
         text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, count=1, flags=re.M)

@@ -523,7 +523,7 @@ def test_score_of_a_design_with_a_missing_figure_is_the_floor(small, monkeypatch
     ("offset_mv", 1.7, "max", 1.5, 2.0),
     ("offset_mv", 1.7, "max", 1.9, -2.0),
     ("window_high_mv", 100.0, "min", 120.0, 1.0),
-    ("idd_ua", 250.0, "max", 270.0, -2.0),
+    ("idd_ua", 250.0, "max", 252.0, -2.0),
 ])
 def test_margin_in_units_of_its_scale(figure, bound, side, value, expected):
     target = Target(figure, bound, side, ("tt",), "case")

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import absolute_wiring
+
 from launchsize import benches, plots, sizing, verify
 # inputs and corner_tables are the fixtures of test_sizing_checks, shared by name
 from tests.test_sizing_checks import BELOW_CORNER, corner_tables, inputs, window_below
@@ -177,8 +179,8 @@ def test_the_record_carries_the_chosen_vcm(record):
 # A design file without a usable vcm_v
 # ----------------------------------------------------------------------
 def _design_copy(folder, text=None):
-    text = re.sub(r"^limits\s*=.*$", f'limits   = "{LIMITS}"', text or DESIGN.read_text(),
-                  flags=re.M)
+    text = absolute_wiring(re.sub(r"^limits\s*=.*$", f'limits   = "{LIMITS}"',
+                                  text or DESIGN.read_text(), flags=re.M))
     path = folder / "opamp.toml"
     path.write_text(text)
     return path
