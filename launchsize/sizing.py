@@ -179,16 +179,35 @@ def load_inputs(design_path):
         wiring=wiring, terminals=terminals)
 
 
-def load_wiring(path):
-    """Pair capacitances of the loop's nodes from a wiring summary, in farads."""
+def _summary(path, name, required):
+    """One table of a wiring summary."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
-    table = data.get("capacitance_ff")
-    if not isinstance(table, dict) or not table:
-        raise SizingError(f"{path}: no [capacitance_ff] table")
+    table = data.get(name)
+    if table is None and not required:
+        return path, {}
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: no [{name}] table" if table is None
+                          else f"{path}: [{name}] is not a table")
+    if required and not table:
+        raise SizingError(f"{path}: no [{name}] table")
+    return path, table
+
+
+def _not_negative(value, what):
+    # A coupling under the summary's 0.01 fF is written as 0.00
+    number = _number(value, what, positive=False)
+    if number < 0:
+        raise SizingError(f"{what} must not be negative, not {value}")
+    return number
+
+
+def load_wiring(path):
+    """Pair capacitances of the loop's nodes from a wiring summary, in farads."""
+    path, table = _summary(path, "capacitance_ff", required=True)
     known = set(amplifier.LOOP_NODES) | {"ground"}
     wiring = {}
     for key, value in table.items():
@@ -196,10 +215,7 @@ def load_wiring(path):
         if len(names) != 2 or not set(names) <= known or names[0] == names[1]:
             raise SizingError(f"{path}: {key!r} is not two nodes of the loop model "
                               f"({', '.join(sorted(known))})")
-        # A coupling under the summary's 0.01 fF is written as 0.00
-        farads = _number(value, f"{path}: {key}", positive=False) * 1e-15
-        if farads < 0:
-            raise SizingError(f"{path}: {key} must not be negative, not {value}")
+        farads = _not_negative(value, f"{path}: {key}") * 1e-15
         wiring[(names[0], "VSS" if names[1] == "ground" else names[1])] = farads
     return wiring
 
@@ -207,22 +223,13 @@ def load_wiring(path):
 def load_terminals(path):
     """Resistance in the nulling branches from a wiring summary, in ohms; a
     summary without [terminal_ohm] gives none."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
-    table = data.get("terminal_ohm", {})
-    if not isinstance(table, dict):
-        raise SizingError(f"{path}: [terminal_ohm] is not a table")
+    path, table = _summary(path, "terminal_ohm", required=False)
     terminals = {}
     for key, value in table.items():
         if key not in amplifier.TERMINALS:
             raise SizingError(f"{path}: [terminal_ohm] {key!r} is not one of "
                               f"{', '.join(amplifier.TERMINALS)}")
-        terminals[key] = _number(value, f"{path}: [terminal_ohm] {key}", positive=False)
-        if terminals[key] < 0:
-            raise SizingError(f"{path}: [terminal_ohm] {key} must not be negative, not {value}")
+        terminals[key] = _not_negative(value, f"{path}: [terminal_ohm] {key}")
     return terminals
 
 

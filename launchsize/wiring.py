@@ -144,7 +144,9 @@ def element_nodes(path, number, words):
     return []
 
 
-def read_extraction(path):
+def _one_subcircuit(path, start, add):
+    """The one subcircuit of a flat netlist: start(name, ports) makes it and
+    add(cell, number, words) takes each of its element lines."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -156,31 +158,19 @@ def read_extraction(path):
     for number, line in logical_lines(path, text):
         words = line.split()
         keyword = words[0].lower()
-
         if keyword == ".subckt":
             if cell is not None:
                 raise WiringError(f"{path}:{number}: .subckt inside {cell.cell}")
             if len(words) < 2:
                 raise WiringError(f"{path}:{number}: .subckt without a name")
-            cell = Extraction(path, words[1], set(words[2:]), [])
-            continue
-        if keyword == ".ends":
+            cell = start(path, words[1], words[2:])
+        elif keyword == ".ends":
             if cell is None:
                 raise WiringError(f"{path}:{number}: .ends with no .subckt")
             cells.append(cell)
             cell = None
-            continue
-        if cell is None or keyword.startswith("."):
-            continue
-
-        nodes = element_nodes(path, number, words)
-        cell.nodes.update(nodes)
-        if keyword.startswith("c"):
-            value = words[3]
-            if not VALUE.fullmatch(value):
-                raise WiringError(f"{path}:{number}: capacitor {words[0]} has value "
-                                  f"{value!r}, not a number of farads")
-            cell.capacitors.append(Capacitor(words[0], nodes[0], nodes[1], float(value)))
+        elif cell is not None and not keyword.startswith("."):
+            add(cell, number, words)
 
     if cell is not None:
         raise WiringError(f"{path}: .subckt {cell.cell} has no .ends")
@@ -190,6 +180,21 @@ def read_extraction(path):
         names = ", ".join(found.cell for found in cells)
         raise WiringError(f"{path}: {len(cells)} subcircuits ({names}), a flat extraction holds one")
     return cells[0]
+
+
+def read_extraction(path):
+    def add(cell, number, words):
+        nodes = element_nodes(cell.path, number, words)
+        cell.nodes.update(nodes)
+        if words[0][0].lower() == "c":
+            value = words[3]
+            if not VALUE.fullmatch(value):
+                raise WiringError(f"{cell.path}:{number}: capacitor {words[0]} has value "
+                                  f"{value!r}, not a number of farads")
+            cell.capacitors.append(Capacitor(words[0], nodes[0], nodes[1], float(value)))
+
+    return _one_subcircuit(path, lambda path, name, ports: Extraction(path, name, set(ports), []),
+                           add)
 
 
 # ----------------------------------------------------------------------
@@ -368,43 +373,14 @@ def _device(path, number, words):
 
 def read_network(path):
     """Resistors and device instances of the one subcircuit of a netlist."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WiringError(f"{path}: {error}") from None
+    def add(cell, number, words):
+        head = words[0][0].lower()
+        if head == "r":
+            cell.resistors.append(_ohms(cell.path, number, words))
+        elif head == "x":
+            cell.devices.append(_device(cell.path, number, words))
 
-    cells = []
-    cell = None
-    for number, line in logical_lines(path, text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if cell is not None:
-                raise WiringError(f"{path}:{number}: .subckt inside {cell.cell}")
-            if len(words) < 2:
-                raise WiringError(f"{path}:{number}: .subckt without a name")
-            cell = Network(path, words[1], [], [])
-        elif keyword == ".ends":
-            if cell is None:
-                raise WiringError(f"{path}:{number}: .ends with no .subckt")
-            cells.append(cell)
-            cell = None
-        elif cell is None or keyword.startswith("."):
-            continue
-        elif keyword.startswith("r"):
-            cell.resistors.append(_ohms(path, number, words))
-        elif keyword.startswith("x"):
-            cell.devices.append(_device(path, number, words))
-
-    if cell is not None:
-        raise WiringError(f"{path}: .subckt {cell.cell} has no .ends")
-    if not cells:
-        raise WiringError(f"{path}: no .subckt")
-    if len(cells) > 1:
-        names = ", ".join(found.cell for found in cells)
-        raise WiringError(f"{path}: {len(cells)} subcircuits ({names}), a flat extraction holds one")
-    return cells[0]
+    return _one_subcircuit(path, lambda path, name, ports: Network(path, name, [], []), add)
 
 
 def _groups(network, own):

@@ -17,8 +17,10 @@ the whole amplifier is written.
 | --- | --- |
 | `make` | installs what is missing, sweeps the gm/ID tables, runs the square-law procedure, sizes the amplifier, draws every layout and writes every netlist from source, runs the guard-ring rule check and `signoff run signoff/opamp.toml` |
 | `make test` | runs the tests (pytest), after drawing the layouts, sweeping the tables and writing the sizing record they read |
-| `make wiring` | extracts miller_opamp with `signoff extract` and prints the wiring capacitance of VA, VZ and OUT beside the engine's assumption, the resistance from the VDD, OUT and VSS ports to each device group and the terminal resistance of each finger |
+| `make wiring` | extracts miller_opamp with `signoff extract`, prints the wiring capacitance of VA, VZ and OUT, the resistance from the VDD, OUT and VSS ports to each device group and the terminal resistance of each finger, writes the summary of the loop's wiring and predicts the sizing record again with it (section 5.1) |
 
+`make design-wiring` copies the summary that `make wiring` wrote to
+designs/miller_opamp_wiring.toml, the engine's input (section 5.1).
 `make tables` writes build/tables/DEVICE_CORNER.npz (section 4), `make
 squarelaw` writes build/squarelaw/opamp.json (section 3), `make size`
 writes the sizing record build/design/miller_opamp.json, `make netlist`
@@ -344,17 +346,22 @@ are reported); the design does not use it.
 
 The targets at every locked corner are UGF 5% over its limit, gain 61 dB
 (also at the crossings of `[search] gain_points`, ff, 125 C, 1.14 V with
-low R and C, where the project keeps the gain as a row),
-phase margin 63 deg plus 1 deg for the loop model's error, noise
-22 nV/rtHz, offset sigma 1.7 mV, supply current 250 uA, ID5/Cc twice the
-slew row and a window of 100 mV each side of VCM; VDS9 at least 50 mV over
-its saturation voltage at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at
-least 50 mV at ff, 125 C, 1.14 V. The thirteen crossings of `[[crossing]]`
-in designs/opamp.toml (architecture section 6.5, and ss at 27 C and
-1.14 V) are predicted and their misses printed as crossing misses. The
-joint search holds none of them but the gain at `gain_points` and the
-window below VCM; the search of the nulling devices holds the loop rows
-at three of them.
+low R and C, where the project keeps the gain as a row), phase margin
+61 deg (0.5 deg over the row and 0.5 deg for the loop model's error
+against the extracted netlist, also at the crossings of `[search]
+pm_points`, ff, 125 C with low R and C at 1.14 V and 1.26 V, where the
+project keeps the phase margin as a row), noise 22 nV/rtHz, offset sigma
+1.7 mV, supply current 250 uA, ID5/Cc twice the slew row and a window of
+100 mV each side of VCM; VDS9 at least 50 mV over its saturation voltage
+at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at least 50 mV at ff, 125 C,
+1.14 V. The supply row has no margin beyond its limit, so its scale in the
+score is 1 uA and no step of the search trades a few uA over it for phase
+margin. The thirteen crossings of `[[crossing]]` in designs/opamp.toml
+(architecture section 6.5, and ss at 27 C and 1.14 V) are predicted and
+their misses printed as crossing misses. The joint search holds none of
+them but the gain at `gain_points`, the phase margin at `pm_points` and
+the window below VCM; the search of the nulling devices holds the loop
+rows at three of them.
 
 In the CI run on commit b7c427a (clean clone, two cores) the joint search
 took two passes at VCM 0.82 V and three with VCM among its choices, 387
@@ -400,26 +407,15 @@ drain and source areas for every finger and no m= on any instance; `make
 cells` copies it to cells/miller_opamp.spice, which is committed and which
 CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
 
-In the present design (VCM 0.83 V) M1 and M2 are 40/1.5, M3 and M4 128/2,
-M6 504/1.5 at 164 uA, M8 29/0.35, M13 24/0.5 over 0.35 um by 0.6 um of
-poly, and Cc 40 x 40 um (launchsize size on commit eb25dad). Its series
-form holds 11 of the 19 points with
-every target and its margin met and spreads Rz gm6 by 1.226 on the
-tables; the vdd form (M13 9/0.5) holds 8 and the replica none, since it
-has no operating point at tt_hot, the four fast and hot crossings and
-ff_room_high. The 55 points of doc/crossings on the series form's netlist
-(doc/crossings/engine_grid_series.txt) give a phase margin of at least
-62.2 deg, a UGF of at least 20.4 MHz and a gain of at least 61.5 dB. On
-the vdd form's netlist, the follower loop of doc/crossings at 55 points of
-the operating range
-(doc/crossings/engine_design.rst, sections 1 to 3, run on the netlist of
-commit b7c427a), meets every limit at every point: phase margin at least
-61.0 deg (ff_cold), UGF at least 20.1 MHz and gain at least 61.5 dB (both
-on fast silicon at 125 C and 1.14 V), and at most 242 uA. The gain there
-was out of reach in three attempts at VCM 0.85 V (58.2 dB on the design of
-commit 7f85eb0) and is met by the fourth, in which the engine searches
-VCM; the margins of phase and UGF are thinner than before
-(engine_design.rst, section 5).
+In the present design (VCM 0.82 V) M1 and M2 are 44/1, M3 and M4 136/2,
+M6 576/1.5 at 164 uA, M8 30/0.35, M13 29/0.5 over 0.35 um by 0.55 um of
+poly, and Cc 43 x 43 um in four plates (launchsize size on commit
+6d82856). doc/post_layout.rst gives its figures after extraction at the
+six corners and over the 55 points of doc/crossings. The figures of the
+earlier designs on the schematic are kept in doc/crossings
+(engine_grid_series.txt for the series form at VCM 0.83 V, and
+engine_design.rst, sections 1 to 5, for the vdd form and the attempts on
+the fast-hot gain).
 
 tests/test_sizing.py holds each bound just past its limit on both sides
 (window 99 and 101 mV, VSG6 - VDSsat4 and the VDS9 margin 49 and 51 mV,
@@ -499,6 +495,34 @@ its own VCM, and a sizing record or loop bench without a usable VCM
 (benches, verify and the pictures); doc/crossings/run.sh must refuse to
 run without VCM or with a garbled one.
 
+### 5.1 Wiring of the layout in the loop model
+
+The loop model stamps the extracted wiring of the amplifier's own layout,
+read from designs/miller_opamp_wiring.toml (`[inputs] wiring`). That file
+is written by `make wiring` (launchsize/wiring.py, `--summary`) from the
+flat extraction of `signoff extract` and copied to designs/ by `make
+design-wiring`. It holds the capacitance between each two of the loop's
+nodes (X, TAIL, VA, VZ, OUT and INN) and from each to AC ground, where
+every other net (the supplies, the substrate, INP and the bias nodes)
+counts as ground, and the extracted resistance of the drain and source of
+one finger of M8 and of M13 and of the poly's two heads, which the model
+puts in series with each nulling branch. The junctions come from the
+tables (section 4) and Cc is predicted as the equal plates that the layout
+draws.
+
+The engine sizes the design with the wiring of an earlier layout, and its
+own layout then carries slightly other wiring. A fixed point is not
+sought, because the joint search moves between neighbouring designs for
+changes of a few fF. `make wiring` instead predicts the written record
+again with the summary of its own layout (launchsize/rewire.py) and fails
+when a gain moves by more than 0.2 dB, a UGF by more than 2% or a phase
+margin by more than 0.5 deg at any point; CI runs it on the layout it
+draws. On commit 6d82856 the largest moves were 0.3% of UGF and 0.06 deg
+at tt_cold. tests/test_rewire.py holds each bound on both sides, the
+largest move picked in both orders, missing and garbled inputs, and the
+record predicted again with its own summary as a second computation of
+predicted.csv.
+
 ## 6. Benches
 
 `launchsize benches designs/opamp.toml` (`make benches`) writes one
@@ -526,33 +550,23 @@ schematic is cells/miller_opamp.spice and whose layout is drawn by
 `make layout` (section 8). `signoff run` simulates every bench on the
 netlist that it extracts from the layout with R and C, at the six locked
 corners. `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench
-on the schematic instead. The figures on the extracted netlist, from
-`signoff run signoff/opamp.toml` on two cores for commit ac25d77, are below.
-The offset is the sigma of 40 mismatch samples at tt.
+on the schematic instead. doc/post_layout.rst gives the figures of every
+row at every corner on the schematic and on the extracted netlist, from
+`signoff run signoff/opamp.toml` and `signoff sim ... --schematic` on
+commit 6d82856. Every binding row is met after extraction: the UGF is
+20.80 MHz at ss_hot the least, the phase margin 62.01 deg at tt_hot the
+least, the gain 64.48 dB at tt_hot, the noise 15.84 nV/rtHz at most, the
+supply current 242.0 uA at most and the offset sigma 1.44 mV.
 
-| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Noise (nV/rtHz) | IDD (uA) | Slew (V/us) | CMRR (dB) | PSRR (dB) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 68.0 | 23.3 | 66.52 | 13.2 | 241 | 13.1 | 75.3 | 68.8 |
-| ss_hot | 67.1 | 19.5 | 72.87 | 17.3 | 241 | 11.1 | 73.2 | 67.4 |
-| ff_cold | 68.4 | 29.0 | 59.96 | 10.5 | 241 | 14.9 | 75.3 | 70.4 |
-| tt_cold | 64.9 | 31.6 | 66.72 | 10.6 | 234 | 13.4 | 73.3 | 60.0 |
-| tt_hot | 62.8 | 21.7 | 60.09 | 17.1 | 242 | 12.7 | 74.2 | 63.1 |
-| ss_room | 67.5 | 23.6 | 68.58 | 13.3 | 237 | 13.2 | 80.3 | 65.6 |
-
-The offset sigma is 1.23 mV. On that commit the extracted amplifier
-missed the UGF at ss_hot (19.49 MHz against 20 MHz) and the phase margin at
-ff_cold (59.96 deg against 60 deg), and of the crossing rows
-phase_margin_fast_hot (58.0 to 59.5 deg). The supply and output routing of
-section 8.2 meets the phase margin at all six corners (60.29 deg at tt_hot
-the least, 60.82 deg at ff_cold) and raises the UGF at ss_hot to 19.96 MHz
-and the fast and hot crossing to 58.55 deg at its worst point (`signoff
-sim signoff/opamp.toml loop` on commit eb37af8). The UGF row and the fast
-and hot crossing are still missed, and closing them is the work of the
-next issue. At tt the same bench on the
-schematic reads 25.19 MHz and 71.08 deg against 23.26 MHz and 66.52 deg
-extracted (`signoff sim signoff/opamp.toml loop --corner tt`, with and
-without `--schematic`, on commit ac25d77). Section 8.3 gives the wiring that
-the extraction adds.
+The first layout (commit ac25d77, sized without its wiring) had missed the
+UGF at ss_hot (19.49 MHz) and the phase margin at ff_cold (59.96 deg), and
+of the crossing rows phase_margin_fast_hot (58.0 deg). The closure took
+four changes, each with its run in doc/design_review.rst, section 8: the
+junctions as drawn and Cc's plates in the loop model, the supply and
+output routing of section 8.2, an odd count of contact cuts in every
+finger (section 8.4), and the extracted wiring of the layout in the
+engine's loop model (section 5.1), after which the engine resized the
+amplifier.
 
 The table below is the schematic at the design's VCM of 0.83 V in the vdd
 form, from the CI run on commit b7c427a (clean clone, two cores), before
@@ -616,15 +630,14 @@ engine) wrote the same netlist on the schematic as well. The same patch,
 planted as inverted_load_ratio_engine, is caught by the unit test of step 6
 (section 5).
 
-Since the supply and output routing (commit eb37af8) phase_margin passes
-without a fault. On patched copies of that commit, built as their entries
-in signoff/opamp.toml say, `signoff sim signoff/opamp.toml loop` read
-33.3 deg at ff_cold with m8_shorted and 51.0 deg at ff_cold with
-second_stage_half, so both fail the row. m6_half_width met it (64.1 deg
-at ff_cold the least), because Rz follows 1/gm6, and
-inverted_load_ratio_spec wrote the same netlist and met it (60.29 deg).
-`signoff run signoff/opamp.toml --only faults` was not run to its end on
-that commit.
+Since the closure phase_margin passes without a fault. In the sign-off run
+on commit 6d82856, m6_half_width read 54.92 deg at ff_cold, second_stage_half
+and m8_shorted_phase_margin failed the row too, and each is a caught fault
+once the row is off signoff/pending. m6_half_width_gain is no longer
+caught: the resized amplifier keeps 60.21 dB at tt_hot with M6 at half
+width (64.48 dB without the fault), and it is listed in signoff/pending;
+the same patch is caught by m6_half_width and m6_half_width_tracking.
+inverted_load_ratio_spec writes the same design and stays listed.
 
 m8_shorted (tests/faults/m8_shorted.patch) joins the drain and source of
 one finger of M8 on first metal in the layout writer, so VA and VZ are
@@ -892,9 +905,11 @@ channel's row gap, to keep VZ's bus off it.
 The layout passes the kit's DRC decks in Magic and KLayout, matches
 cells/miller_opamp.spice in LVS with its ports and device sizes (15
 devices, the four MIM units merged into Cc), and is extracted with R and C.
-Its bounding box is 19516 um2, which meets the stretch row of 20000 um2
-(`signoff run signoff/opamp.toml --only drc,lvs,pex` on commit eb37af8;
-18305 um2 on commit ac25d77 before the supply routing). The cells take the
+Its bounding box is 21981 um2 (`signoff run signoff/opamp.toml` on
+commit 6d82856), over the stretch row of 20000 um2, which gates nothing.
+The first layout met it with 18305 um2 (commit ac25d77), and the supply
+routing with the earlier sizes with 19516 um2 (commit eb37af8); the
+resized devices (M6 576 um, M3 and M4 136 um, Cc 43 um) take the rest. The cells take the
 areas below in the run on commit ac25d77, drawn on their own.
 
 | Cell | Area (um2) |
@@ -956,8 +971,10 @@ launchsize/layout/capacitor.py), `signoff extract` of miller_cap gave
 ss_hot and 58.30 deg at ff_cold (`signoff run signoff/opamp.toml --only
 drc,lvs,pex,spec`), so less metal 4 gains 1.3% of UGF and loses 1.7 deg of
 phase margin, and the design keeps the generator's full coverage. A direct
-33 fF lies between VA and OUT. These figures go into the engine's model in
-the next issue.
+33 fF lies between VA and OUT. Since the closure these figures go into the
+engine's loop model (section 5.1). On the resized amplifier (`make wiring`
+on commit 6d82856) VA carries 97.15 fF to ground and 194.66 fF in all, VZ
+47.76 fF and 237.53 fF, and OUT 256.85 fF and 498.69 fF.
 
 The resistance of VDD, OUT and VSS is read from the same extraction
 (`python -m launchsize.wiring FILE --resistance VDD OUT VSS`, which `make
@@ -966,8 +983,8 @@ and nets on their pins). With the port node held at 0 V and 1 A shared
 equally among a group's terminals, the reader solves the net's resistor
 network and gives the mean voltage of the terminals, in ohm. Magic joins
 every terminal to the rest of its net through resistors of its own, about
-210 ohm for each finger of M6, M3, M4 and M8 and 13 to 50 ohm for every
-other finger (section 8.4), which no routing changes. The reader therefore
+210 ohm for each finger of M6, M3, M4 and M8 on commit eb37af8 and 13 to
+50 ohm for every other finger (section 8.4), which no routing changes. The reader therefore
 also gives the figure with every other node of the net joined to the port
 (in terminals), and the difference is the routing's share. The table below compares commit
 e1ade21 with commit eb37af8 (`make wiring`).
