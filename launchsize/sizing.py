@@ -412,11 +412,13 @@ REPLICA_LEAST = 0.2     # least share of M17's current left to M16
 VCM_STEP_MV = 10
 
 # Bounds of each choice, in steps (or units, or um for the MIM side, or mV
-# for VCM, whose true range is where step 4's window holds: Engine.refusal)
+# for VCM, whose true range is where step 4's window holds: Engine.refusal).
+# The series poly starts at 0.55 um, because the kit's generator drew a
+# 0.5 um body that Magic's DRC of miller_opamp refused (P+poly.1a).
 BOUNDS = {
     "cc_side": (16, 60), "n5": (2, 12), "n7": (4, 24), "vcm_mv": (500, 1100),
     "w1": (1, 60), "w3": (1, 60), "w6": (2, 40), "w8": (1, 60), "w10": (1, 40), "w13": (0, 80),
-    "w14": (1, 120), "w15": (1, 40), "lp": (10, 80), "t8": (-4, 4),
+    "w14": (1, 120), "w15": (1, 40), "lp": (11, 80), "t8": (-4, 4),
 }
 
 # Scale of each margin in the score: one unit of score is one scale. The
@@ -438,7 +440,7 @@ NULLING_FIELDS = {"vdd": ("w8", "w13", "l13"), "replica": ("w8", "w13", "l13", "
                   "series": ("w13", "lp", "l13", "w8", "t8")}
 # Series form: the starts of its search (M13 width in steps, poly length in
 # steps) and the spread of Rz gm6 that it aims under (architecture 2.2.1)
-SERIES_STARTS = ((20, 10), (30, 10), (40, 15))
+SERIES_STARTS = ((20, 11), (30, 11), (40, 15))
 SPREAD_TARGET = 1.3
 NOISE_MIRROR = 1.5      # first guess of the mirror's share of the pair's thermal noise
 BOLTZMANN = 1.380649e-23
