@@ -566,3 +566,24 @@ made them are not in the repository.
        must stay within 0.2 dB, 2% and 0.5 deg of the record.
      - tests/test_rewire.py holds each bound on both sides; CI runs the
        check on the layout it draws.
+   * - 29
+     - serious
+     - The first design sized with its wiring (commit 6d82856) met every
+       row after extraction but read 59.94 deg and 59.17 deg at ff, 27 C,
+       1.2 V and 1.26 V with nominal R and C, a point of the 55 that no row
+       and no crossing of the engine held. Three attempts on the engine's
+       grid of that commit each lost the UGF at ss_hot.
+     - The grid of L6 takes 1.25 um, between 1.0 and 1.5 um, and the joint
+       search holds the phase margin at ff_room_126 (ff, 27 C, 1.26 V,
+       nominal R and C).
+     - doc/post_layout.rst, sections 4 and 5: every one of the 55 points
+       meets every limit on commit f8f3cf9 (61.19 deg the least).
+   * - 30
+     - moderate
+     - The engine's series poly could be 0.5 um long, and the kit's
+       generator drew that body so that Magic's DRC of miller_opamp refused
+       it (P+poly.1a, ``signoff run`` on commit 5e624fe).
+     - The poly starts at 0.55 um (launchsize/sizing.py, BOUNDS and the
+       starts of the series search).
+     - ``signoff run signoff/opamp.toml`` on commit f8f3cf9: DRC clean with
+       0.55 um of poly.

@@ -8,10 +8,10 @@ miller_opamp after extraction
 miller_opamp is the two-stage Miller amplifier of launchsize with the
 series nulling form (M8, and M13 with a res_high_po_0p35 in series), sized
 by ``launchsize size designs/opamp.toml`` with the extracted wiring of its
-own layout in the loop model (designs/miller_opamp_wiring.toml), drawn by
-``make layout`` and extracted with R and C by the sign-off command. The
-sizes below are those of the sizing record on commit 6d82856, at an input
-common mode of 0.82 V chosen by the engine.
+predecessor's layout in the loop model (designs/miller_opamp_wiring.toml),
+drawn by ``make layout`` and extracted with R and C by the sign-off
+command. The sizes below are those of the sizing record on commit f8f3cf9,
+at an input common mode of 0.82 V chosen by the engine.
 
 .. list-table:: Devices of the signed-off amplifier
    :header-rows: 1
@@ -21,11 +21,11 @@ common mode of 0.82 V chosen by the engine.
      - Fingers
      - Current at tt (uA)
    * - M1, M2
-     - 44 / 1
+     - 40 / 1
      - 4
      - 28.7
    * - M3, M4
-     - 136 / 2
+     - 152 / 2
      - 4
      - 28.7
    * - M5
@@ -33,8 +33,8 @@ common mode of 0.82 V chosen by the engine.
      - 6
      - 57.4
    * - M6
-     - 576 / 1.5
-     - 24
+     - 432 / 1.25
+     - 18
      - 164.0
    * - M7
      - 128 / 2
@@ -53,26 +53,27 @@ common mode of 0.82 V chosen by the engine.
      - 1
      - 9.3
    * - M11
-     - 36 / 1.5
+     - 27 / 1.25
      - 1
      - 9.3
    * - M13
-     - 29 / 0.5
+     - 27 / 0.5
      - 2
      - none, with 0.35 x 0.55 um of poly in series
    * - Cc
-     - 43 x 43 MIM
-     - 4 plates of 21.5 x 21.5
-     - 3.75 pF nominal
+     - 38 x 38 MIM
+     - 2 plates of 28.88 x 25
+     - 2.92 pF nominal
 
 2. Specification
 ================
 
 Every binding row is met after extraction at the six locked corners. The
 extracted figures are those of ``signoff run signoff/opamp.toml`` on commit
-6d82856 (build/signoff/opamp/spec/values.csv), and the schematic figures
+f8f3cf9 (build/signoff/opamp/spec/values.csv), and the schematic figures
 those of ``signoff sim signoff/opamp.toml BENCH --schematic`` for each bench
-on the same commit. The loop figures are given first.
+on commit ff91388, which holds the same design. The loop figures are given
+first.
 
 .. list-table:: Loop in the unity follower, schematic against extracted
    :header-rows: 1
@@ -85,57 +86,58 @@ on the same commit. The loop figures are given first.
      - PM, sch. (deg)
      - PM, ext. (deg)
    * - tt
-     - 68.49
-     - 68.45
-     - 26.20
-     - 25.05
-     - 72.79
-     - 69.59
+     - 67.20
+     - 67.16
+     - 28.67
+     - 27.32
+     - 71.41
+     - 68.86
    * - ss_hot
-     - 67.95
-     - 67.91
-     - 21.65
-     - 20.80
-     - 78.44
-     - 74.92
+     - 66.58
+     - 66.54
+     - 23.16
+     - 22.17
+     - 77.11
+     - 74.45
    * - ff_cold
-     - 68.57
-     - 68.54
-     - 32.33
-     - 30.83
-     - 67.37
-     - 64.10
+     - 67.42
+     - 67.38
+     - 36.09
+     - 34.32
+     - 66.77
+     - 64.02
    * - tt_cold
-     - 66.34
-     - 66.27
-     - 35.22
-     - 34.87
-     - 74.08
-     - 67.87
+     - 65.01
+     - 64.95
+     - 38.06
+     - 37.43
+     - 74.89
+     - 70.48
    * - tt_hot
-     - 64.56
-     - 64.48
-     - 24.15
-     - 22.81
-     - 64.96
-     - 62.01
+     - 63.19
+     - 63.11
+     - 26.30
+     - 24.87
+     - 65.48
+     - 63.02
    * - ss_room
-     - 68.23
-     - 68.19
-     - 25.40
-     - 24.59
-     - 74.77
-     - 71.94
+     - 66.89
+     - 66.85
+     - 28.46
+     - 27.36
+     - 72.64
+     - 70.45
    * - limit
      - at least 60
-     -
+     - 
      - at least 20
-     -
+     - 
      - at least 60
-     -
+     - 
 
-The other binding rows and the stretch rows are given below at the same
-corners, schematic figure first.
+Extraction costs 0.04 dB to 0.08 dB of gain, 1.7% to 5.4% of UGF and
+2.2 deg to 4.4 deg of phase margin. The other binding rows and the stretch
+rows are given below at the same corners, schematic figure first.
 
 .. list-table:: Noise, supply current, rejection and slew, schematic / extracted
    :header-rows: 1
@@ -147,41 +149,41 @@ corners, schematic figure first.
      - PSRR (dB)
      - Slew (V/us)
    * - tt
-     - 12.00 / 12.22
-     - 240.8 / 240.9
-     - 70.7 / 70.2
-     - 74.2 / 74.5
-     - 12.4 / 11.6
+     - 12.27 / 12.49
+     - 240.8 / 240.8
+     - 78.7 / 77.7
+     - 66.8 / 66.9
+     - 15.2 / 14.2
    * - ss_hot
-     - 15.60 / 15.84
-     - 241.9 / 241.2
-     - 69.8 / 69.4
-     - 72.5 / 72.7
-     - 10.6 / 10.1
+     - 15.94 / 16.19
+     - 241.8 / 241.1
+     - 79.1 / 78.0
+     - 65.2 / 65.2
+     - 13.0 / 12.4
    * - ff_cold
-     - 9.63 / 9.82
-     - 239.7 / 240.8
-     - 71.2 / 70.7
-     - 74.7 / 75.1
-     - 14.2 / 13.2
+     - 9.84 / 10.04
+     - 239.6 / 240.7
+     - 75.7 / 74.9
+     - 68.9 / 69.0
+     - 17.4 / 16.2
    * - tt_cold
-     - 9.69 / 9.90
-     - 234.3 / 234.3
-     - 68.3 / 67.4
-     - 72.9 / 74.1
-     - 12.5 / 12.0
+     - 9.91 / 10.13
+     - 234.2 / 234.2
+     - 78.4 / 80.7
+     - 61.1 / 61.2
+     - 16.1 / 15.2
    * - tt_hot
-     - 15.47 / 15.69
-     - 242.0 / 242.0
-     - 70.2 / 69.8
-     - 67.7 / 67.7
-     - 12.8 / 12.0
+     - 15.81 / 16.04
+     - 241.9 / 241.9
+     - 80.5 / 79.3
+     - 62.4 / 62.4
+     - 15.4 / 14.4
    * - ss_room
-     - 12.08 / 12.31
-     - 238.1 / 237.2
-     - 69.0 / 68.5
-     - 74.3 / 74.9
-     - 12.3 / 11.5
+     - 12.35 / 12.59
+     - 237.9 / 237.0
+     - 96.4 / 89.2
+     - 63.8 / 63.9
+     - 15.3 / 14.3
    * - limit
      - at most 25
      - at most 250
@@ -189,18 +191,16 @@ corners, schematic figure first.
      - measured only
      - at least 10 (stretch)
 
-The CMRR misses its stretch row of 70 dB at four corners after extraction
-(67.4 dB at tt_cold the least) and at three on the schematic. It was met on
-the first layout (73.2 dB the least, commit ac25d77), whose pair and
-mirror were sized differently and whose VCM was 0.83 V. The stretch rows
-gate nothing.
-
 3. Offset
 =========
 
 The offset sigma over 40 mismatch samples at tt (the sign-off's seeds 1 to
-40) is 1.44 mV on the extracted netlist and 1.36 mV on the schematic,
-against the row's 2 mV, from the same two runs as section 2.
+40) is 0.92 mV on the extracted netlist and 1.42 mV on the schematic,
+against the row's 2 mV, from the same two runs as section 2. The engine
+predicts 1.35 mV from the kit's threshold mismatch. The extracted netlist
+holds each finger as its own instance, so its samples draw the mismatch
+finger by finger; why its sigma reads a third lower than the schematic's
+was not looked into.
 
 4. Crossing rows and the operating range
 ========================================
@@ -216,44 +216,41 @@ sign-off run.
      - Figure
    * - phase_margin_slow_cold
      - ss, -40 C, 1.14 V / 1.2 V / 1.26 V
-     - 78.91 / 75.19, 78.55 / 74.26, 78.51 / 74.09 deg
+     - 76.56 / 73.97, 76.57 / 73.65, 76.62 / 73.59 deg
    * - phase_margin_fast_hot
      - ff, 125 C, low R and C, 1.14 V / 1.26 V
-     - 64.48 / 62.04, 63.89 / 61.36 deg
+     - 63.96 / 61.90, 63.32 / 61.19 deg
    * - dc_gain_fast_hot
      - ff, 125 C, 1.14 V
-     - 62.33 / 62.21 dB
+     - 61.33 / 61.22 dB
 
 The follower loop was also run at the 55 points of doc/crossings on the
-extracted netlist (``VCM=0.82 NETLIST=build/extracted/miller_opamp.spice
-JOBS=3 doc/crossings/run.sh grid``, summarised by ``python -m
-launchsize.studies.extracted grid``). Its table is
-doc/crossings/extracted_grid.txt, whose header names the commit of its
-run. Over the 55 points the least gain is 62.21 dB (ff, 125 C, 1.14 V, low
-R and C), the least UGF 20.05 MHz (ff, 125 C, 1.14 V, nominal R and C) and
-the greatest supply current 243.0 uA. The phase margin misses 60 deg at two
-points, fast silicon at 27 C with nominal R and C: 59.94 deg at 1.2 V and
-59.17 deg at 1.26 V.
+extracted netlist of commit f8f3cf9 (``VCM=0.82
+NETLIST=build/extracted/miller_opamp.spice JOBS=3 doc/crossings/run.sh
+grid``, summarised by ``python -m launchsize.studies.extracted grid``). Its
+table is doc/crossings/extracted_grid.txt. Every point meets every limit:
+the least gain is 61.22 dB (ff, 125 C, 1.14 V, low R and C), the least UGF
+22.17 MHz (ss, 125 C, 1.2 V, high R and C), the least phase margin
+61.19 deg (ff, 125 C, 1.26 V, low R and C) and the greatest supply current
+242.9 uA.
 
-5. The passives crossing at fast and room temperature
-=====================================================
+5. The passives crossing at fast silicon and room temperature
+=============================================================
 
-The two misses of section 4 lie at the passives crossing of the plan (ff
-with nominal R and C), between the ff points with low R and C, where the
-margin is 61.4 deg or more, and ff_room_high with high R and C (63.7 deg).
-The engine's loop model reads the same figure there (59.19 deg at ff,
-27 C, 1.26 V against 59.17 deg extracted). The margin is least there
-because Rz gm6 is at its greatest (4.86, against 4.05 to 4.19 at the ff
-points with low R and C, whose poly is lower) while Cc is nominal and the
-UGF is 31 MHz. Lowering Rz or raising Cc there lowers the UGF at ss_hot,
-which has 4% over its row.
+The first design resized with its wiring (commit 6d82856: M6 576/1.5, Cc
+43 um) met every row after extraction, but the 55 points of section 4 read
+59.94 deg at ff, 27 C, 1.2 V and 59.17 deg at 1.26 V, both with nominal R
+and C, a point that no row and no crossing of the engine held. The engine's
+loop model read the same figure there (59.19 deg). The margin was least
+there because Rz gm6 was at its greatest (4.86, against 4.05 to 4.19 at
+the ff points with low R and C, whose poly is lower) while Cc was nominal
+and the UGF 31 MHz.
 
-Three attempts to hold the point were made with ``launchsize size`` on a
-copy of commit 6d82856, with a crossing ff_room_126 (ff, 27 C, 1.26 V,
-nominal R and C) added to the design file. The figures are the engine's
-predictions.
+Three attempts were made with ``launchsize size`` on a copy of commit
+6d82856, with a crossing ff_room_126 (ff, 27 C, 1.26 V, nominal R and C)
+added to the design file. The figures are the engine's predictions.
 
-.. list-table:: Attempts at the passives crossing
+.. list-table:: Attempts at the passives crossing on the grid of commit 6d82856
    :header-rows: 1
 
    * - Attempt
@@ -273,29 +270,36 @@ predictions.
      - 62.9 deg
      - 19.5 MHz
 
-Each attempt either misses the UGF row at ss_hot or leaves the point under
-60 deg, so the design keeps the point as a listed miss with its figures
-(signoff/pending, unbuilt:opamp:crossings). No row of the project runs ff
-with nominal passives.
+Each attempt missed the UGF target at ss_hot or left the point under
+60 deg. The predictions of single steps from that design (launchsize's
+predict on each changed choice, by a script that is not in the
+repository) showed why: the coordinate search moves one choice at a time,
+and the one that helps, a shorter M6, needs the gain that its grid could
+not give. M6 at L = 1.0 um raised the margin at ff_room_126 to 72.2 deg and
+the UGF at ss_hot to 24.6 MHz, but the gain at ff, 125 C, 1.14 V fell to
+59.6 dB. At L = 1.25 um, between the grid's 1.0 and 1.5 um, the step read
+64.2 deg and 23.0 MHz with 61.2 dB. The engine's grid of L6 now holds
+1.25 um (the tables interpolate in ln L between their curves, as for every
+other off-grid length), the joint search holds ff_room_126, and the design
+of section 1 came out of it.
 
 6. Area and wiring
 ==================
 
-The bounding box of the layout is 21981 um2 (sign-off run of section 2),
-over the stretch row of 20000 um2, which the first layout met with
-18305 um2 (commit ac25d77). The supply and output straps of README section
-8.2 and the larger devices of this sizing (M6 576 um against 504 um, M3
-and M4 136 um against 128 um, Cc 43 um against 40 um) take the difference.
-The extracted wiring of the loop's nodes, which the engine stamps into its
-model, is designs/miller_opamp_wiring.toml. ``make wiring`` on commit
-6d82856 reads 97.2 fF to ground and 194.7 fF in all on VA, 47.8 fF and
-237.5 fF on VZ, and 256.9 fF and 498.7 fF on OUT.
+The bounding box of the layout is 18178 um2 (sign-off run of section 2),
+which meets the stretch row of 20000 um2. The extracted wiring of the
+loop's nodes that the engine stamped into its model is
+designs/miller_opamp_wiring.toml, extracted from the layout of the
+previous sizing. ``make wiring`` on commit f8f3cf9 reads 81.2 fF to ground
+and 165.6 fF in all on VA, 44.1 fF and 191.1 fF on VZ, and 196.3 fF and
+382.2 fF on OUT, and the record predicted again with that layout's own
+summary moves by 0.19 deg at most (launchsize.rewire).
 
 7. Figure of merit
 ==================
 
 The figure of merit UGF CL / IDD, with CL = 2 pF and the extracted UGF and
-supply current of section 2, is 208 MHz pF/mA at tt and 173 MHz pF/mA at
+supply current of section 2, is 227 MHz pF/mA at tt and 184 MHz pF/mA at
 ss_hot, the least of the six corners.
 
 8. Predicted against extracted
@@ -303,15 +307,27 @@ ss_hot, the least of the six corners.
 
 ``make extracted`` compares the engine's predictions (build/design/
 predicted.csv) with the sign-off's figures. On the run of section 2 every
-ratio lies within 0.975 (noise at ff_cold) and 1.038 (UGF at ss_room),
-against the gate of 0.5 to 2. The engine reads the phase margin 0.6 to
-1.2 deg low and the UGF 1.6% to 3.8% high. On the first layout (commit
-e1ade21), whose sizing saw no wiring, junction or terminal resistance, the
-UGF ratio reached 1.148 and the phase margin was read 3.7 to 5.7 deg high.
+ratio lies within 0.976 (noise at ff_cold) and 1.027 (UGF at ss_room),
+against the gate of 0.5 to 2. On the first layout (commit e1ade21), whose
+sizing saw no wiring, junction or terminal resistance, the UGF ratio
+reached 1.148 and the phase margin was read 3.7 to 5.7 deg high.
 
-9. Not run
-==========
+9. Studies on the extracted netlist
+===================================
 
-The Monte Carlo was run at tt only, as the row asks. The crossings of
-section 4 were run with nominal device mismatch. The fault runs of the
-sign-off are listed in signoff/pending where a fault is not caught.
+Rz gm6 of study 2 and the probe against the broken loop of study 3 were
+run on the extracted netlist of commit f8f3cf9 by ``python -m
+launchsize.studies.extracted rz`` and ``loop``. Over the six locked corners
+and the fourteen crossings Rz gm6 runs from 4.05 (ss_room_low) to 5.10
+(tt_cold), a spread of 1.261. At tt the broken loop reads 1.36 deg more
+phase margin than the probe in the follower and 2.70 deg more in the gain
+of 4. doc/crossings/extracted_runs.rst gives the tables and commands.
+
+10. Not run
+===========
+
+The Monte Carlo was run at tt only, as the row asks. The 55 points of
+section 4 were run with nominal device mismatch. Study 3 was run at tt
+only on the extracted netlist, and its own cross-check of the input
+capacitance (5%) does not hold there: the admittance reads 164.7 fF and
+M1's operating point 137.9 fF, while the extraction puts 27.6 fF on INN.

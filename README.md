@@ -349,15 +349,17 @@ The targets at every locked corner are UGF 5% over its limit, gain 61 dB
 low R and C, where the project keeps the gain as a row), phase margin
 61 deg (0.5 deg over the row and 0.5 deg for the loop model's error
 against the extracted netlist, also at the crossings of `[search]
-pm_points`, ff, 125 C with low R and C at 1.14 V and 1.26 V, where the
-project keeps the phase margin as a row), noise 22 nV/rtHz, offset sigma
+pm_points`: ff, 125 C with low R and C at 1.14 V and 1.26 V, where the
+project keeps the phase margin as a row, and ff, 27 C, 1.26 V with
+nominal R and C, doc/post_layout.rst, section 5), noise 22 nV/rtHz, offset sigma
 1.7 mV, supply current 250 uA, ID5/Cc twice the slew row and a window of
 100 mV each side of VCM; VDS9 at least 50 mV over its saturation voltage
 at tt, tt_hot and ss_hot; and VSG6 - VDSsat4 at least 50 mV at ff, 125 C,
 1.14 V. The supply row has no margin beyond its limit, so its scale in the
 score is 1 uA and no step of the search trades a few uA over it for phase
-margin. The thirteen crossings of `[[crossing]]` in designs/opamp.toml
-(architecture section 6.5, and ss at 27 C and 1.14 V) are predicted and
+margin. The fourteen crossings of `[[crossing]]` in designs/opamp.toml
+(architecture section 6.5, ss at 27 C and 1.14 V, and ff at 27 C and
+1.26 V) are predicted and
 their misses printed as crossing misses. The joint search holds none of
 them but the gain at `gain_points`, the phase margin at `pm_points` and
 the window below VCM; the search of the nulling devices holds the loop
@@ -379,7 +381,7 @@ alone took 68 s with `--jobs 2` on two cores of the development machine
 for commit b7c427a, against 95 s for commit a0d520b.
 
 The points of one design are predicted in forked worker processes, one
-per usable core and no more than there are points (19). The look-up arrays
+per usable core and no more than there are points (20). The look-up arrays
 of the tables are built before the fork, so the workers share them: on
 commit 9ce5f84 each worker built its own, about 430 MB, and in the project's
 CI run of that commit one `make size` of a planted fault had not finished
@@ -407,10 +409,10 @@ drain and source areas for every finger and no m= on any instance; `make
 cells` copies it to cells/miller_opamp.spice, which is committed and which
 CI and the sign-off's [[rebuilt]] entry compare with the rebuilt one.
 
-In the present design (VCM 0.82 V) M1 and M2 are 44/1, M3 and M4 136/2,
-M6 576/1.5 at 164 uA, M8 30/0.35, M13 29/0.5 over 0.35 um by 0.55 um of
-poly, and Cc 43 x 43 um in four plates (launchsize size on commit
-6d82856). doc/post_layout.rst gives its figures after extraction at the
+In the present design (VCM 0.82 V) M1 and M2 are 40/1, M3 and M4 152/2,
+M6 432/1.25 at 164 uA, M8 30/0.35, M13 27/0.5 over 0.35 um by 0.55 um of
+poly, and Cc 38 x 38 um in two plates (launchsize size on commit
+f8f3cf9). doc/post_layout.rst gives its figures after extraction at the
 six corners and over the 55 points of doc/crossings. The figures of the
 earlier designs on the schematic are kept in doc/crossings
 (engine_grid_series.txt for the series form at VCM 0.83 V, and
@@ -517,8 +519,8 @@ changes of a few fF. `make wiring` instead predicts the written record
 again with the summary of its own layout (launchsize/rewire.py) and fails
 when a gain moves by more than 0.2 dB, a UGF by more than 2% or a phase
 margin by more than 0.5 deg at any point; CI runs it on the layout it
-draws. On commit 6d82856 the largest moves were 0.3% of UGF and 0.06 deg
-at tt_cold. tests/test_rewire.py holds each bound on both sides, the
+draws. On commit f8f3cf9 the largest moves were 0.37% of UGF at
+ss_cold_120 and 0.19 deg at tt_cold. tests/test_rewire.py holds each bound on both sides, the
 largest move picked in both orders, missing and garbled inputs, and the
 record predicted again with its own summary as a second computation of
 predicted.csv.
@@ -553,10 +555,11 @@ corners. `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench
 on the schematic instead. doc/post_layout.rst gives the figures of every
 row at every corner on the schematic and on the extracted netlist, from
 `signoff run signoff/opamp.toml` and `signoff sim ... --schematic` on
-commit 6d82856. Every binding row is met after extraction: the UGF is
-20.80 MHz at ss_hot the least, the phase margin 62.01 deg at tt_hot the
-least, the gain 64.48 dB at tt_hot, the noise 15.84 nV/rtHz at most, the
-supply current 242.0 uA at most and the offset sigma 1.44 mV.
+commit f8f3cf9. Every binding row is met after extraction: the UGF is
+22.17 MHz at ss_hot the least, the phase margin 63.02 deg at tt_hot the
+least, the gain 63.11 dB at tt_hot, the noise 16.19 nV/rtHz at most, the
+supply current 241.9 uA at most and the offset sigma 0.92 mV, and the
+stretch rows of CMRR, slew and area are met.
 
 The first layout (commit ac25d77, sized without its wiring) had missed the
 UGF at ss_hot (19.49 MHz) and the phase margin at ff_cold (59.96 deg), and
@@ -566,7 +569,9 @@ junctions as drawn and Cc's plates in the loop model, the supply and
 output routing of section 8.2, an odd count of contact cuts in every
 finger (section 8.4), and the extracted wiring of the layout in the
 engine's loop model (section 5.1), after which the engine resized the
-amplifier.
+amplifier. That design missed the phase margin at ff, 27 C with nominal R
+and C, which no row held; the engine's grid of L6 took 1.25 um and its
+search holds that point now (doc/post_layout.rst, section 5).
 
 The table below is the schematic at the design's VCM of 0.83 V in the vdd
 form, from the CI run on commit b7c427a (clean clone, two cores), before
@@ -631,13 +636,13 @@ planted as inverted_load_ratio_engine, is caught by the unit test of step 6
 (section 5).
 
 Since the closure phase_margin passes without a fault. In the sign-off run
-on commit 6d82856, m6_half_width read 54.92 deg at ff_cold, second_stage_half
-and m8_shorted_phase_margin failed the row too, and each is a caught fault
-once the row is off signoff/pending. m6_half_width_gain is no longer
-caught: the resized amplifier keeps 60.21 dB at tt_hot with M6 at half
-width (64.48 dB without the fault), and it is listed in signoff/pending;
-the same patch is caught by m6_half_width and m6_half_width_tracking.
-inverted_load_ratio_spec writes the same design and stays listed.
+on commit f8f3cf9 second_stage_half read 51.39 deg at ff_cold and
+m8_shorted_phase_margin 32.95 deg at tt_hot, so both are caught, and
+m6_half_width_gain is caught at 58.57 dB at tt_hot. m6_half_width is not:
+with M6 at half width the phase margin rises to 64.82 deg at ff_cold the
+least (63.02 deg without the fault), because Rz follows 1/gm6, and it is
+listed in signoff/pending. inverted_load_ratio_spec writes the same design
+and stays listed.
 
 m8_shorted (tests/faults/m8_shorted.patch) joins the drain and source of
 one finger of M8 on first metal in the layout writer, so VA and VZ are
@@ -905,11 +910,10 @@ channel's row gap, to keep VZ's bus off it.
 The layout passes the kit's DRC decks in Magic and KLayout, matches
 cells/miller_opamp.spice in LVS with its ports and device sizes (15
 devices, the four MIM units merged into Cc), and is extracted with R and C.
-Its bounding box is 21981 um2 (`signoff run signoff/opamp.toml` on
-commit 6d82856), over the stretch row of 20000 um2, which gates nothing.
-The first layout met it with 18305 um2 (commit ac25d77), and the supply
-routing with the earlier sizes with 19516 um2 (commit eb37af8); the
-resized devices (M6 576 um, M3 and M4 136 um, Cc 43 um) take the rest. The cells take the
+Its bounding box is 18178 um2 (`signoff run signoff/opamp.toml` on
+commit f8f3cf9), which meets the stretch row of 20000 um2. The first
+layout had 18305 um2 (commit ac25d77), and the first resized design, with
+M6 576/1.5 and Cc 43 um, 21981 um2 (commit 6d82856). The cells take the
 areas below in the run on commit ac25d77, drawn on their own.
 
 | Cell | Area (um2) |
@@ -973,8 +977,8 @@ drc,lvs,pex,spec`), so less metal 4 gains 1.3% of UGF and loses 1.7 deg of
 phase margin, and the design keeps the generator's full coverage. A direct
 33 fF lies between VA and OUT. Since the closure these figures go into the
 engine's loop model (section 5.1). On the resized amplifier (`make wiring`
-on commit 6d82856) VA carries 97.15 fF to ground and 194.66 fF in all, VZ
-47.76 fF and 237.53 fF, and OUT 256.85 fF and 498.69 fF.
+on commit f8f3cf9) VA carries 81.17 fF to ground and 165.59 fF in all, VZ
+44.12 fF and 191.09 fF, and OUT 196.28 fF and 382.15 fF.
 
 The resistance of VDD, OUT and VSS is read from the same extraction
 (`python -m launchsize.wiring FILE --resistance VDD OUT VSS`, which `make
