@@ -537,9 +537,8 @@ def resistance_table(rows):
 # ----------------------------------------------------------------------
 # Resistance in the nulling branches
 # ----------------------------------------------------------------------
-# Magic ties each device terminal to its net through resistors of its own
-# (about 200 ohm on a PMOS finger), which lie in series with the channel of
-# M8 and M13 and so add to Rz
+# Magic ties each device terminal to its net through resistors of its own,
+# which lie in series with the channel of M8 and M13 and so add to Rz
 NULLING = ("M8", "M13", "RP")
 
 
