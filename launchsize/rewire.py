@@ -96,19 +96,19 @@ def recorded_figures(path, points):
 def rewired_figures(design, summary, record, tables_folder):
     """Figures of the recorded choice at every point, with the wiring of summary."""
     try:
+        choice = sizing.Choice(**json.loads(Path(record).read_text())["choice"])
+        sizes = sizing.sizes_of(choice)
+    except (OSError, UnicodeDecodeError) as error:
+        raise RewireError(f"{record}: cannot read the sizing record: {error}") from error
+    except (ValueError, KeyError, TypeError) as error:
+        raise RewireError(f"{record}: garbled sizing record: {error}") from error
+    try:
         inputs = sizing.load_inputs(design)
         inputs = dataclasses.replace(inputs, wiring=sizing.load_wiring(summary),
                                      terminals=sizing.load_terminals(summary))
         tables = sizing.load_corner_tables(tables_folder, inputs)
     except sizing.SizingError as error:
         raise RewireError(str(error)) from error
-    try:
-        choice = sizing.Choice(**json.loads(Path(record).read_text())["choice"])
-    except (OSError, UnicodeDecodeError) as error:
-        raise RewireError(f"{record}: cannot read the sizing record: {error}") from error
-    except (ValueError, KeyError, TypeError) as error:
-        raise RewireError(f"{record}: garbled sizing record: {error}") from error
-    sizes = sizing.sizes_of(choice)
     figures = {}
     for point in inputs.corners + inputs.crossings:
         prediction = sizing.predict(sizes, tables[point.name], point, inputs)
@@ -161,6 +161,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
+        # The record's own predictions are read first, so that a garbled file
+        # stops before the tables load
+        recorded_figures(options.predicted, ())
         rewired = rewired_figures(options.design, options.summary, options.record, options.tables)
         found = shifts(recorded_figures(options.predicted, list(rewired)), rewired)
         write(options.out, found)

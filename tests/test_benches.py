@@ -182,8 +182,6 @@ def edges(op, cc):
     return rising / 1e6, falling / 1e6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the design at VCM 0.83 V with M7 halved the "
-                   "falling edge reads 10.2 V/us, under 0.85 of (ID7 - ID5)/CL = 12.3 V/us")
 def test_slew_edges_against_currents(runs):
     cc = mim_capacitance(NETLIST)
     op, slew = runs["op_halved"], runs["slew_halved"]
