@@ -587,3 +587,10 @@ made them are not in the repository.
        starts of the series search).
      - ``signoff run signoff/opamp.toml`` on commit f8f3cf9: DRC clean with
        0.55 um of poly.
+   * - 31
+     - moderate
+     - No document said that the loop rows hold only with INP driven from a
+       source of low impedance.
+     - doc/post_layout.rst, section 2, and README 6 state the source and
+       the condition.
+     - None, a change to the documents.

@@ -72,7 +72,10 @@ Every binding row is met after extraction at the six locked corners. The
 extracted figures are those of ``signoff run signoff/opamp.toml`` on commit
 f8f3cf9 (build/signoff/opamp/spec/values.csv), and the schematic figures
 those of ``signoff sim signoff/opamp.toml BENCH --schematic`` for each bench
-on commit ff91388, which holds the same design. The loop figures are given
+on commit ff91388, which holds the same design. INP is driven from an
+ideal voltage source at VCM. The loop rows hold for a source of low
+impedance, and a resistance of several kilohms in series with INP takes
+the phase margin below 60 deg at ff_cold. The loop figures are given
 first.
 
 .. list-table:: Loop in the unity follower, schematic against extracted

@@ -535,7 +535,11 @@ build/design/miller_opamp.json), whose VCM each bench's header states. The
 committed copies in benches/ are compared with
 them by CI and by the sign-off's [[rebuilt]] entry. Each deck holds the
 amplifier in the unity follower with CL = 2 pF and 10 uA fed from VDD into
-IBIAS, and prints its figures as `name = number` in the row's unit.
+IBIAS, drives INP from an ideal voltage source at VCM (the slew deck steps
+it about VCM), and prints its figures as `name = number` in the row's unit.
+The loop rows hold for a source of low impedance, and a resistance of
+several kilohms in series with INP takes the phase margin below 60 deg at
+ff_cold.
 
 | Bench | Method | Figures |
 | --- | --- | --- |
